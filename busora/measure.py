@@ -14,29 +14,46 @@ class MeasureError(Exception):
     pass
 
 
-def read_response(path):
+def read_columns(path, count, header=None):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    first = 1
+    if header is not None:
+        if not lines or lines[0].split() != header:
+            raise MeasureError(f"{path}:1: expected the header {' '.join(header)!r}")
+        first = 2
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(lines[first - 1:], first):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 3:
-            raise MeasureError(f"{path}:{number}: expected frequency, real and imaginary part, got {line!r}")
+        if len(fields) != count:
+            raise MeasureError(f"{path}:{number}: expected {count} columns, got {line!r}")
         try:
             rows.append([float(field) for field in fields])
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number in {line!r}") from None
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two points")
+    if not rows:
+        raise MeasureError(f"{path}: no data")
     data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds a value that is not finite")
+    return data
+
+
+def read_response(path):
+    data = read_columns(path, 3)
+    if len(data) < 2:
+        raise MeasureError(f"{path}: fewer than two points")
     frequency = data[:, 0]
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise MeasureError(f"{path}: frequencies are not positive and rising")
     return frequency, data[:, 1] + 1j * data[:, 2]
 
+
+# ac
 
 def gain_db_at(frequency, response, at_hz):
     if not frequency[0] <= at_hz <= frequency[-1]:
@@ -86,6 +103,67 @@ def read_ac(folder):
     return [read_response(Path(folder) / f"ac_code{code}.txt") for code in range(CODES)]
 
 
+# dc
+
+DC_COLUMNS = ["code", "vctl", "idd", "voutp", "voutn", "vsp", "vsn"]
+
+
+def read_dc(folder):
+    path = Path(folder) / "dc_op.txt"
+    data = read_columns(path, len(DC_COLUMNS), header=DC_COLUMNS)
+    if len(data) != CODES or not np.array_equal(data[:, 0], np.arange(CODES)):
+        raise MeasureError(f"{path}: expected one row for each code 0 to {CODES - 1} in order")
+    return {name: data[:, index] for index, name in enumerate(DC_COLUMNS)}
+
+
+def dc_figures(table):
+    output_common_mode = (table["voutp"] + table["voutn"]) / 2
+    return {
+        "idd_max_ma": float(np.max(table["idd"])) * 1e3,
+        "vocm_min_v": float(np.min(output_common_mode)),
+        "vocm_max_v": float(np.max(output_common_mode)),
+        "vsource_min_v": float(min(np.min(table["vsp"]), np.min(table["vsn"]))),
+    }
+
+
+# offset
+
+def read_sweep(path):
+    data = read_columns(path, 2)
+    if len(data) < 2:
+        raise MeasureError(f"{path}: fewer than two points")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: the input sweep is not rising")
+    return data[:, 0], data[:, 1]
+
+
+def null_input(sweep, output):
+    # a falling crossing means an inverted or folded transfer, whose null is not the offset
+    falling = np.nonzero((output[:-1] > 0) & (output[1:] <= 0))[0]
+    if falling.size:
+        raise MeasureError(f"the output falls through zero near {sweep[falling[0]] * 1e3:.4g} mV")
+    rising = np.nonzero((output[:-1] < 0) & (output[1:] >= 0))[0]
+    if rising.size == 0:
+        raise MeasureError(f"the output never crosses zero between {sweep[0] * 1e3:.4g} mV and {sweep[-1] * 1e3:.4g} mV")
+    if rising.size > 1:
+        raise MeasureError(f"the output crosses zero {rising.size} times")
+    index = int(rising[0])
+    fraction = -output[index] / (output[index + 1] - output[index])
+    return float(sweep[index] + fraction * (sweep[index + 1] - sweep[index]))
+
+
+def offset_figures(folder):
+    figures = {}
+    for name, code in (("vos_bottom_mv", 0), ("vos_top_mv", CODES - 1)):
+        path = Path(folder) / f"offset_code{code}.txt"
+        sweep, output = read_sweep(path)
+        try:
+            figures[name] = null_input(sweep, output) * 1e3
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+    return figures
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in BENCHES:
@@ -102,7 +180,11 @@ def main(argv=None):
     return 0
 
 
-BENCHES = {"ac": lambda folder: ac_figures(read_ac(folder))}
+BENCHES = {
+    "ac": lambda folder: ac_figures(read_ac(folder)),
+    "dc": lambda folder: dc_figures(read_dc(folder)),
+    "offset": offset_figures,
+}
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,0 +1,64 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from busora import ROOT
+
+
+def command_size(arguments):
+    from busora import netlist, size, spec
+
+    target = spec.load(arguments.target)
+    out = Path(arguments.out)
+    result = size.size(target, out / "work")
+    result["target"] = str(arguments.target)
+    size.write(result, out / "sizing.json")
+    netlist.write(out / "sizing.json", out / "ctle.spice")
+    for name, entry in result["predictions"].items():
+        top, bottom = entry["top"], entry["bottom"]
+        simulated = result["verification"][name]
+        print(f"{name}: peaking top {top['peaking_db']:.2f} dB (ngspice {simulated['top']['peaking_db']:.2f}), "
+              f"bottom {bottom['peaking_db']:.2f} dB (ngspice {simulated['bottom']['peaking_db']:.2f}), "
+              f"tail margin {entry['tail_margin_v'] * 1e3:.0f} mV, offset sigma {top['offset_mv']:.2f} mV at code 15")
+    return 0
+
+
+def command_netlist(arguments):
+    from busora import netlist
+
+    netlist.write(arguments.sizing, arguments.out)
+    return 0
+
+
+def command_layout(arguments):
+    from busora import layout
+
+    devices = json.loads(Path(arguments.sizing).read_text())["devices"]
+    layout.build(devices, arguments.out)
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="busora")
+    commands = parser.add_subparsers(dest="command", required=True)
+    sizing = commands.add_parser("size", help="size the core for a target and write sizing.json and the netlist")
+    sizing.add_argument("target")
+    sizing.add_argument("--out", default=str(ROOT / "build" / "ctle"))
+    rendering = commands.add_parser("netlist", help="render the netlist from sizing.json")
+    rendering.add_argument("sizing")
+    rendering.add_argument("out")
+    drawing = commands.add_parser("layout", help="write and run the Magic script for the core")
+    drawing.add_argument("sizing")
+    drawing.add_argument("--out", default=str(ROOT / "build" / "ctle"))
+    arguments = parser.parse_args(argv)
+    handlers = {"size": command_size, "netlist": command_netlist, "layout": command_layout}
+    try:
+        return handlers[arguments.command](arguments)
+    except Exception as error:
+        print(f"busora {arguments.command}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,262 @@
+import json
+import math
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy
+
+from busora import kit, netlist
+
+NFET = "msky130_fd_pr__nfet_01v8"
+QUANTITIES = ("gm", "gmbs", "gds", "vdsat", "vth", "vds", "vgs", "id", "capbd", "capbs", "cgdo", "cgso")
+PROBE_CURRENT_A = 10e-6
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Bias:
+    """Operating point of the core at one corner and one level of vctl."""
+
+    corner: str
+    vctl: float
+    current_a: float
+    gm: float
+    gmb: float
+    gds: float
+    pair_vth: float
+    pair_vgd: float
+    pair_drain_cap: float
+    pair_source_cap: float
+    tail_gds: float
+    tail_gm: float
+    tail_vds: float
+    tail_vdsat: float
+    tail_drain_cap: float
+    md_gds: float
+    md_junction_cap: float
+    source_v: float
+    output_v: float
+    rl: float
+    rdeg: float
+
+    @property
+    def tail_margin_v(self):
+        return self.tail_vds - self.tail_vdsat
+
+    @property
+    def md_ohm(self):
+        return 1 / self.md_gds
+
+
+def _device(name):
+    return f"@m.xdut.{name}.{NFET}"
+
+
+def _units(point):
+    side = netlist.context(point)
+    pair = [f"xm{unit['side']}{unit['index']}" for unit in side["pair"]["units"] if unit["side"] == "2"]
+    tail = [f"xm{unit['side']}{unit['index']}" for unit in side["tail"]["units"] if unit["side"] == "4"]
+    return pair, tail
+
+
+def op_deck(point, item, vctl):
+    pair, tail = _units(point)
+    probes = ["v(outp)", "v(xdut.sn)", "v(rprobe)"]
+    for name in pair + tail + ["xmd"]:
+        probes += [f"{_device(name)}[{quantity}]" for quantity in QUANTITIES]
+    vdd = item.vdd
+    params = item.params
+    rdeg = point["rdeg"]
+    lines = [
+        f"* busora operating point, {item.name}, vctl {vctl:g} V",
+        kit.model_header(item),
+        netlist.render(point),
+        f"vsupply vdd 0 {vdd:g}",
+        f"iref vdd ibias {params['ibias']:g}",
+        f"vinp inp 0 {params['vcm_in']:g}",
+        f"vinn inn 0 {params['vcm_in']:g}",
+        f"vcode vctl 0 {vctl:g}",
+        "xdut vdd 0 inp inn outp outn ibias vctl ctle",
+        f"iprobe 0 rprobe {PROBE_CURRENT_A:g}",
+        f"xrprobe rprobe 0 0 sky130_fd_pr__res_high_po w={rdeg['w']} l={rdeg['l']}",
+        # device capacitances are only filled in when asked for after the op, so copy them into vectors
+        ".control",
+        "op",
+        *[f"let probe{index} = {probe}" for index, probe in enumerate(probes)],
+        "write probes.raw " + " ".join(f"probe{index}" for index in range(len(probes))),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", probes
+
+
+def simulate(deck_text, folder, deck_name):
+    """Runs one deck in its own folder with one thread; returns the traces it wrote to probes.raw."""
+    from spicelib import RawRead
+    from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    deck = folder / deck_name
+    deck.write_text(deck_text)
+    raw = folder / "probes.raw"
+    raw.unlink(missing_ok=True)
+    code = NGspiceSimulator.run(deck, cwd=folder, exe_log=True)
+    if code != 0 or not raw.is_file():
+        raise SimulationError(f"ngspice failed on {deck} (exit {code}); see {deck.with_suffix('.log')}")
+    data = RawRead(raw, verbose=False)
+    traces = {}
+    for name in data.get_trace_names():
+        key = name.lower()
+        # the raw file wraps voltages in v() and currents in i()
+        if key[:2] in ("v(", "i(") and key.endswith(")"):
+            key = key[2:-1]
+        traces[key] = numpy.asarray(data.get_trace(name).get_wave(0))
+    if "frequency" in traces:
+        traces["frequency"] = numpy.real(traces["frequency"])
+    return traces
+
+
+def run_op(deck, folder):
+    deck_text, probes = deck
+    traces = simulate(deck_text, folder, "op.sp")
+    values = {}
+    for index, probe in enumerate(probes):
+        if f"probe{index}" not in traces:
+            raise SimulationError(f"{folder}: {probe} was not written")
+        values[probe.lower()] = float(numpy.real(traces[f"probe{index}"])[0])
+    return values
+
+
+def _get(values, key):
+    try:
+        value = values[key.lower()]
+    except KeyError:
+        raise SimulationError(f"the operating point has no {key}") from None
+    if not math.isfinite(value):
+        raise SimulationError(f"{key} is {value}")
+    return value
+
+
+def bias(point, item, vctl, folder):
+    values = run_op(op_deck(point, item, vctl), folder)
+    pair, tail = _units(point)
+
+    def total(names, quantity):
+        return sum(_get(values, f"{_device(name)}[{quantity}]") for name in names)
+
+    def first(names, quantity):
+        return _get(values, f"{_device(names[0])}[{quantity}]")
+
+    current = total(pair, "id")
+    output = _get(values, "v(outp)")
+    md_gds = _get(values, f"{_device('xmd')}[gds]")
+    return Bias(
+        corner=item.name,
+        vctl=vctl,
+        current_a=current,
+        gm=total(pair, "gm"),
+        gmb=total(pair, "gmbs"),
+        gds=total(pair, "gds"),
+        pair_vth=first(pair, "vth"),
+        pair_vgd=item.params["vcm_in"] - output,
+        pair_drain_cap=total(pair, "capbd") + total(pair, "cgdo"),
+        pair_source_cap=total(pair, "capbs"),
+        tail_gds=total(tail, "gds"),
+        tail_gm=total(tail, "gm"),
+        tail_vds=first(tail, "vds"),
+        tail_vdsat=first(tail, "vdsat"),
+        tail_drain_cap=total(tail, "capbd"),
+        md_gds=md_gds,
+        md_junction_cap=_get(values, f"{_device('xmd')}[capbd]"),
+        source_v=_get(values, "v(xdut.sn)"),
+        output_v=output,
+        rl=(item.vdd - output) / current,
+        rdeg=2 * _get(values, "v(rprobe)") / PROBE_CURRENT_A,
+    )
+
+
+def save(biases, path):
+    Path(path).write_text(json.dumps([asdict(entry) for entry in biases], indent=1))
+
+
+def ac_deck(point, item, vctl):
+    params = item.params
+    lines = [
+        f"* busora ac check, {item.name}, vctl {vctl:g} V",
+        kit.model_header(item),
+        netlist.render(point),
+        f"vsupply vdd 0 {item.vdd:g}",
+        f"iref vdd ibias {params['ibias']:g}",
+        f"vinp inp_src 0 dc {params['vcm_in']:g} ac 0.5",
+        f"vinn inn_src 0 dc {params['vcm_in']:g} ac -0.5",
+        f"rsp inp_src inp {params['rs_in']:g}",
+        f"rsn inn_src inn {params['rs_in']:g}",
+        f"vcode vctl 0 {vctl:g}",
+        "xdut vdd 0 inp inn outp outn ibias vctl ctle",
+        f"cloadp outp 0 {params['cload']:g}",
+        f"cloadn outn 0 {params['cload']:g}",
+        ".control",
+        "ac dec 40 1e5 50e9",
+        "let hdiff = v(outp) - v(outn)",
+        "write probes.raw hdiff",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_ac(deck_text, folder):
+    traces = simulate(deck_text, folder, "ac.sp")
+    if "hdiff" not in traces:
+        raise SimulationError(f"{folder}: hdiff was not written")
+    return traces["frequency"], traces["hdiff"]
+
+
+def response(point, item, vctl, folder):
+    return run_ac(ac_deck(point, item, vctl), folder)
+
+
+def offset_deck(point, item, vctl, seed):
+    params = item.params
+    lines = [
+        f"* busora offset sample {seed}, {item.name}, vctl {vctl:g} V",
+        kit.model_header(item, mismatch=True),
+        f".option seed={seed}",
+        netlist.render(point),
+        f"vsupply vdd 0 {item.vdd:g}",
+        f"iref vdd ibias {params['ibias']:g}",
+        "vdiff diff 0 0",
+        f"einp inp_src 0 vol='{params['vcm_in']:g} + v(diff) / 2'",
+        f"einn inn_src 0 vol='{params['vcm_in']:g} - v(diff) / 2'",
+        f"rsp inp_src inp {params['rs_in']:g}",
+        f"rsn inn_src inn {params['rs_in']:g}",
+        f"vcode vctl 0 {vctl:g}",
+        "xdut vdd 0 inp inn outp outn ibias vctl ctle",
+        ".control",
+        "dc vdiff -0.03 0.03 0.0005",
+        "let vout = v(outp) - v(outn)",
+        "let vin = v(diff)",
+        "write probes.raw vout vin",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def offset_sample(point, item, vctl, seed, folder):
+    """Differential input that nulls the differential output, in volts."""
+    traces = simulate(offset_deck(point, item, vctl, seed), folder, "offset.sp")
+    if "vout" not in traces or "vin" not in traces:
+        raise SimulationError(f"{folder}: the offset sweep was not written")
+    vin = numpy.real(traces["vin"])
+    vout = numpy.real(traces["vout"])
+    crossings = numpy.nonzero(numpy.diff(numpy.sign(vout)) != 0)[0]
+    if crossings.size != 1:
+        raise SimulationError(f"{folder}: the output crosses zero {crossings.size} times over the sweep")
+    index = int(crossings[0])
+    return float(vin[index] - vout[index] * (vin[index + 1] - vin[index]) / (vout[index + 1] - vout[index]))

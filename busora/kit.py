@@ -1,0 +1,82 @@
+import os
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from busora import ROOT
+
+LIMITS = ROOT / "signoff" / "ctle.limits.toml"
+RESCAP = {None: "nom", "high": "high", "low": "low"}
+
+
+class KitError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "nom"
+    cap: str = "nom"
+    params: dict = field(default_factory=dict)
+
+
+def corners(limits=LIMITS):
+    data = tomllib.loads(Path(limits).read_text())
+    found = []
+    for entry in data.get("corner", []):
+        found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                            RESCAP[entry.get("res")], RESCAP[entry.get("cap")], dict(entry.get("params", {}))))
+    if not found:
+        raise KitError(f"{limits}: no [[corner]] entries")
+    return found
+
+
+def corner(name, limits=LIMITS):
+    for item in corners(limits):
+        if item.name == name:
+            return item
+    raise KitError(f"no corner named {name!r} in {limits}")
+
+
+def models_dir():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    folder = Path(root) / "sky130A" / "libs.tech" / "combined" / "continuous"
+    if not folder.is_dir():
+        raise KitError(f"no sky130A continuous models under {folder}")
+    return folder
+
+
+def model_header(item, mismatch=False):
+    folder = models_dir()
+    lines = [
+        f".param mc_mm_switch={1 if mismatch else 0} mc_pr_switch=0",
+        ".param corner_factor=1 process_mc_factor=1 mismatch_factor=1",
+        f".include {folder}/parameters_fet_{item.process}.spice",
+        f".include {folder}/parameters_res_{item.res}.spice",
+        f".include {folder}/parameters_cap_{item.cap}.spice",
+    ]
+    for name in ("global", "fet", "resistors", "capacitors"):
+        lines.append(f".include {folder}/models_{name}.spice")
+    lines.append(f".temp {item.temp:g}")
+    return "\n".join(lines) + "\n"
+
+
+def _kit_param(file_name, name):
+    text = (models_dir() / file_name).read_text()
+    match = re.search(rf"\.param\s+{name}\s*=\s*\{{([-+0-9.eE]+)\+corner_factor\*([-+0-9.eE]+)\}}", text)
+    if not match:
+        raise KitError(f"{file_name}: cannot read {name}")
+    return float(match.group(1)) + float(match.group(2))
+
+
+def mim_capacitance(w_um, l_um, item):
+    area_f = _kit_param(f"parameters_cap_{item.cap}.spice", "sw_cap_mim_ca")
+    delta_um = _kit_param(f"parameters_cap_{item.cap}.spice", "sw_cap_mim_dw") * 1e6
+    return area_f * (w_um + delta_um) * (l_um + delta_um)
