@@ -1,39 +1,40 @@
 PYTHON ?= python3
 VENV := .venv
-BIN := $(VENV)/bin
 TARGET ?= specs/ctle_2g.toml
 BUILD := build/ctle
+
+# the tree's own busora is run with python -m from here, so a patched copy of the project runs its own code
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup size layout build signoff test lock clean
 
 all: signoff
 
-$(BIN)/busora: pyproject.toml
+$(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(BIN)/pip install --quiet --upgrade pip
-	$(BIN)/pip install --quiet -e '.[test]'
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-setup: $(BIN)/busora
+setup: $(VENV)/.installed
 
-$(BUILD)/sizing.json: $(BIN)/busora $(TARGET) busora/*.py templates/ctle.spice.j2
-	$(BIN)/busora size $(TARGET) --out $(BUILD)
+$(BUILD)/sizing.json: $(VENV)/.installed $(TARGET) busora/*.py templates/ctle.spice.j2
+	python3 -m busora.cli size $(TARGET) --out $(BUILD)
 
 size: $(BUILD)/sizing.json
 
 $(BUILD)/ctle.gds: $(BUILD)/sizing.json busora/layout.py
-	$(BIN)/busora layout $(BUILD)/sizing.json --out $(BUILD)
+	python3 -m busora.cli layout $(BUILD)/sizing.json --out $(BUILD)
 
 layout: $(BUILD)/ctle.gds
 
 build: size layout
 
-# signoff's post scripts call python3, so the virtual environment goes first on PATH
 signoff: build
-	PATH=$(CURDIR)/$(BIN):$$PATH signoff run signoff/ctle.toml
+	signoff run signoff/ctle.toml
 
-test: $(BIN)/busora
-	PATH=$(CURDIR)/$(BIN):$$PATH $(BIN)/python -m pytest -q
+test: $(VENV)/.installed
+	python3 -m pytest -q
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

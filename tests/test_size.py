@@ -1,5 +1,8 @@
 import copy
+import importlib.util
 import json
+import shutil
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -63,15 +66,51 @@ def test_a_conducting_md_at_code_15_is_reported(biases):
     assert any("MD at the code-15 level" in line for line in size.violations(POINT, predictions, TARGET))
 
 
-def test_the_offset_model_agrees_with_40_mismatch_samples(biases, tmp_path):
+@pytest.fixture(scope="module")
+def sampled_offsets(tmp_path_factory):
     item = kit.corner("tt")
+    folder = tmp_path_factory.mktemp("offset")
+    sigmas = {}
     for code_name, vctl in (("top", 0.0), ("bottom", item.vdd)):
         def sample(seed):
-            return devices.offset_sample(POINT, item, vctl, seed, tmp_path / f"{code_name}_{seed}")
+            return devices.offset_sample(POINT, item, vctl, seed, folder / f"{code_name}_{seed}")
 
         with ThreadPoolExecutor(max_workers=4) as pool:
             values = list(pool.map(sample, range(1, SAMPLES + 1)))
-        simulated = float(np.std(values, ddof=1))
+        sigmas[code_name] = float(np.std(values, ddof=1))
+    return sigmas
+
+
+def patched_model(tmp_path, patch_name):
+    copy_root = tmp_path / "copy"
+    shutil.copytree(ROOT / "busora", copy_root / "busora")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / patch_name)], cwd=copy_root, check=True)
+    loader = importlib.util.spec_from_file_location(f"patched_{patch_name}", copy_root / "busora" / "model.py")
+    module = importlib.util.module_from_spec(loader)
+    loader.loader.exec_module(module)
+    return module
+
+
+def model_agrees(biases, sampled_offsets):
+    item = kit.corner("tt")
+    for code_name, simulated in sampled_offsets.items():
         modelled = size.offset(POINT, biases[("tt", code_name)], item).total_v
         # a 40-sample sigma has about 11 % standard error, so 30 % still catches a factor of 2
-        assert modelled == pytest.approx(simulated, rel=0.3), (code_name, modelled, simulated)
+        if modelled != pytest.approx(simulated, rel=0.3):
+            return False
+    return True
+
+
+def test_the_offset_model_agrees_with_40_mismatch_samples(biases, sampled_offsets):
+    assert model_agrees(biases, sampled_offsets), sampled_offsets
+
+
+def test_an_offset_model_off_by_two_fails_the_comparison(biases, sampled_offsets):
+    doubled = {name: 2 * value for name, value in sampled_offsets.items()}
+    assert not model_agrees(biases, doubled)
+
+
+@pytest.mark.xfail(strict=True, reason="busora:miss:offset_model_without_head_term in signoff/pending")
+def test_an_offset_model_without_the_head_term_fails_the_comparison(biases, sampled_offsets, tmp_path, monkeypatch):
+    monkeypatch.setattr(size, "model", patched_model(tmp_path, "offset_no_head.patch"))
+    assert not model_agrees(biases, sampled_offsets)

@@ -1,0 +1,78 @@
+Design review findings
+======================
+
+The plan was reviewed once before design work began. This table records each finding, what the design does about it and which test or run covers it. Test names refer to ``tests/``. Where the part is not built yet, the table names the step that will cover it and the open row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The source node cannot reach 0.55 V and the first point's tails were in triode. A 20/0.3 pair at 1 mA leaves the source node near 0.15 V at ss_hot, so the tails lose their current and the top code drops from 10.4 dB to 3.3 dB.
+     - high
+     - The input common mode is 1.3 V. The sizing takes the source node, tail Vds and Vdsat from ngspice operating points at every corner and holds the tail 0.15 V above Vdsat. The tail output conductance and capacitance enter the half circuit.
+     - ``test_size.py::test_the_old_20_by_0p3_point_is_rejected_at_ss_hot`` (tail 57 mV above Vdsat at ss_hot). The dc bench prints ``vsource_min_v`` at every corner. The slow_cold crossing is not run yet (``busora:crossings:*``).
+   * - 2
+     - At Vgs = Vth, MD still conducts (1.0 to 2.1 kohm), which cuts the top-code boost from 4.75 to 2.81.
+     - high
+     - Code 15 puts MD's gate well below threshold, so its resistance is far above 10·RD at every corner. That resistance enters every prediction. Until the DAC is built, the benches drive MD's gate at 0 V for code 15.
+     - ``test_size.py::test_md_at_the_code_15_level_is_far_above_rd_at_every_corner`` and ``test_a_conducting_md_at_code_15_is_reported``. The ac comparison of the DAC's code 15 with MD's gate at vss waits for the DAC (``busora:dac:*``).
+   * - 3
+     - Equal DAC voltage steps cannot hold the bottom code at ss_hot and the 0.05 dB step at ff_cold. The ff_cold steps near code 0 shrink to 0.010 to 0.044 dB.
+     - high
+     - Codes are defined by MD's resistance relative to RD, with a servoed replica at code 0, a cut-off replica at code 15 and graded levels between. The bench's stand-in levels are graded in the same sense at tt.
+     - Not built. The model test of the smallest ff_cold step and the ac bench at the fast crossings come with the DAC (``busora:dac:*``, ``busora:crossings:*``). With the stand-in levels the schematic's smallest ff_cold step is 0.053 dB.
+   * - 4
+     - Only the string DAC keeps the tracked ends. The R-2R ladder current moves its replica by about 1.5 LSB, a current-steering span follows res_high_po, and the DAC's own sweep does not see either.
+     - medium
+     - The versions are compared on the in-circuit smallest peaking step with their reference circuitry counted in their area. The dac bench sweeps the chosen DAC in place.
+     - Not built (``busora:dac:*``, ``busora:fault:string_tap_short``).
+   * - 5
+     - The half-circuit fault (gm·Rdeg in place of gm·Rdeg/2) moves the 1 GHz peaking by only 0.5 to 1.4 dB but the DC gain by 4.9 dB.
+     - high
+     - The prediction rows compare DC gain and first pole as well as peaking and zero.
+     - ``test_model.py`` checks the model against a hand calculation at one point and shows that the fault moves the DC gain by 4.1 dB there. The prediction report and the planted fault come later (``busora:fault:half_circuit_rdeg``).
+   * - 6
+     - The offset budget underestimated mismatch by about 1.8 times. It treated per-device coefficients as pair figures and left out length scaling and the resistor head term.
+     - high
+     - The offset model in ``busora/model.py`` uses the kit's coefficients with the delvto length and width factors, the res_high_po head term, √2 for each matched pair and gm/I from the tt operating point.
+     - ``test_size.py::test_the_offset_model_agrees_with_40_mismatch_samples`` (within 30 %, and ``test_an_offset_model_off_by_two_fails_the_comparison``). The variant without the head term is not caught: it moves the modelled code-15 sigma by 12 %, about the standard error of a 40-sample sigma. That case stays as ``busora:miss:offset_model_without_head_term``.
+   * - 7
+     - One Verilog-A fit per code misses the 1 dB row at ss_hot and ff_cold, because the top code spans 6.5 dB to 9.7 dB over the corners.
+     - high
+     - One fitted set for each code and corner, with the corner as a parameter set from SIGNOFF_CORNER.
+     - Not built (``busora:model:veriloga``).
+   * - 8
+     - The guard-ring check cannot import KLayout in a fresh environment, so the removed-ring fault never counts as caught.
+     - medium
+     - klayout is a dependency of the package and is installed into the virtual environment. A failed import or a missing GDS fails the check.
+     - ``test_guardring.py``.
+   * - 9
+     - The output common mode misses both stretch rows: 0.93 V at ss_hot and 1.50 V at ff_cold with a fixed reference.
+     - medium, stretch only
+     - None yet. A tail current derived from vdd and a replica of RL remains a candidate for the sizing.
+     - The dc bench prints ``vocm_min_v`` and ``vocm_max_v`` at every corner. The miss stays printed under ``busora:stretch:output_common_mode``.
+
+Cases from the second review
+----------------------------
+
+Two further cases were found by reading the plan. Both held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - #
+     - Case
+     - Handling
+   * - 1
+     - The plan did not say which drain is ``outp``, so an inverting equaliser could pass every row, all of which are magnitudes or a sigma.
+     - ``outp`` is the drain of the transistor whose gate is ``inn``, so v(outp) - v(outn) rises with v(inp) - v(inn). The ac measurement fails when the real part of the 1 MHz differential gain is not positive at any code (``test_measure.py``). The model bench must apply the same rule when it is built.
+   * - 2
+     - The model bench compared peaking only, so a model whose gain is half the true value (outp alone fitted) would pass.
+     - The model bench, when built, also compares the differential gain at 1 MHz and at 1 GHz with the extracted netlist's at every code and corner, and exits non-zero when either differs by more than 1 dB (``busora:model:veriloga``).
