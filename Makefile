@@ -6,9 +6,9 @@ BUILD := build/ctle
 # the tree's own busora is run with python -m from here, so a patched copy of the project runs its own code
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup size layout build signoff test lock clean
+.PHONY: all setup size layout build guardring signoff test lock clean
 
-all: signoff
+all: setup signoff
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -18,7 +18,7 @@ $(VENV)/.installed: pyproject.toml
 
 setup: $(VENV)/.installed
 
-$(BUILD)/sizing.json: $(VENV)/.installed $(TARGET) busora/*.py templates/ctle.spice.j2
+$(BUILD)/sizing.json: $(TARGET) busora/*.py templates/ctle.spice.j2
 	python3 -m busora.cli size $(TARGET) --out $(BUILD)
 
 size: $(BUILD)/sizing.json
@@ -30,7 +30,10 @@ layout: $(BUILD)/ctle.gds
 
 build: size layout
 
-signoff: build
+guardring: $(BUILD)/ctle.gds
+	python3 -m busora.guardring $(BUILD)/ctle.gds $(BUILD)/layout.json
+
+signoff: build guardring
 	signoff run signoff/ctle.toml
 
 test: $(VENV)/.installed

@@ -98,7 +98,8 @@ def simulate(deck_text, folder, deck_name):
     from spicelib import RawRead
     from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
-    folder = Path(folder)
+    # ngspice runs inside the folder, so every path it gets must be absolute
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     deck = folder / deck_name

@@ -43,14 +43,18 @@ def corner(name, limits=LIMITS):
     raise KitError(f"no corner named {name!r} in {limits}")
 
 
-def models_dir():
+def kit_path(*parts):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise KitError("PDK_ROOT is not set")
-    folder = Path(root) / "sky130A" / "libs.tech" / "combined" / "continuous"
-    if not folder.is_dir():
-        raise KitError(f"no sky130A continuous models under {folder}")
-    return folder
+    path = Path(root, "sky130A", *parts)
+    if not path.exists():
+        raise KitError(f"the sky130A kit has no {path}")
+    return path
+
+
+def models_dir():
+    return kit_path("libs.tech", "combined", "continuous")
 
 
 def model_header(item, mismatch=False):
