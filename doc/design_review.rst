@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed once before design work began. This table records each finding, what the design does about it and which test or run covers it. Test names refer to ``tests/``. Where the part is not built yet, the table names the step that will cover it and the open row in ``signoff/pending``.
+The plan had one review, by three reviewers, before design work began. This table records each finding, what the design does about it and which test or run covers it. Test names refer to ``tests/``. Where the part is not built yet, the table names the step that will cover it and the open row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
