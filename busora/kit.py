@@ -72,7 +72,7 @@ def model_header(item, mismatch=False):
     return "\n".join(lines) + "\n"
 
 
-def _kit_param(file_name, name):
+def param(file_name, name):
     text = (models_dir() / file_name).read_text()
     match = re.search(rf"\.param\s+{name}\s*=\s*\{{([-+0-9.eE]+)\+corner_factor\*([-+0-9.eE]+)\}}", text)
     if not match:
@@ -81,6 +81,6 @@ def _kit_param(file_name, name):
 
 
 def mim_capacitance(w_um, l_um, item):
-    area_f = _kit_param(f"parameters_cap_{item.cap}.spice", "sw_cap_mim_ca")
-    delta_um = _kit_param(f"parameters_cap_{item.cap}.spice", "sw_cap_mim_dw") * 1e6
+    area_f = param(f"parameters_cap_{item.cap}.spice", "sw_cap_mim_ca")
+    delta_um = param(f"parameters_cap_{item.cap}.spice", "sw_cap_mim_dw") * 1e6
     return area_f * (w_um + delta_um) * (l_um + delta_um)

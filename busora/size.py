@@ -47,23 +47,19 @@ class SizingError(RuntimeError):
 
 def poly_parasitic_f(w_um, l_um, item):
     # the kit hangs half of the body's field capacitance on each end
-    scale = kit._kit_param(f"parameters_cap_{item.cap}.spice", "sw_fox_poly_cap")
+    scale = kit.param(f"parameters_cap_{item.cap}.spice", "sw_fox_poly_cap")
     return 0.5 * w_um * (l_um + 2.08) * 1.06e-4 * 1e-12 * scale
 
 
-def half_circuit(point, bias, item, rdeg=None, cdeg=None, ideal=False):
-    """Half circuit of the core at one bias; rdeg and cdeg default to the point's own."""
-    rd = bias.rdeg if rdeg is None else rdeg
-    cd = cdeg if cdeg is not None else 2 * kit.mim_capacitance(point["cdeg"]["w"], point["cdeg"]["l"], item)
+def half_circuit(point, bias, item):
+    cdeg = 2 * kit.mim_capacitance(point["cdeg"]["w"], point["cdeg"]["l"], item)
     load = point["load"]
     output_cap = (item.params["cload"] + bias.pair_drain_cap + BUDGET["wiring_f"]
                   + load["units_per_side"] * poly_parasitic_f(load["w"], load["l"], item))
-    if ideal:
-        return model.HalfCircuit(gm=bias.gm, rl=bias.rl, rdeg=model.parallel(rd, bias.md_ohm), cdeg=cd, cout=output_cap)
     source_cap = (bias.tail_drain_cap + bias.pair_source_cap + bias.md_junction_cap
                   + poly_parasitic_f(point["rdeg"]["w"], point["rdeg"]["l"], item))
     return model.HalfCircuit(gm=bias.gm, gmb=bias.gmb, gds=bias.gds, rl=bias.rl,
-                             rdeg=model.parallel(rd, bias.md_ohm), cdeg=cd, cout=output_cap,
+                             rdeg=model.parallel(bias.rdeg, bias.md_ohm), cdeg=cdeg, cout=output_cap,
                              g_tail=bias.tail_gds, c_source=source_cap)
 
 
@@ -117,11 +113,9 @@ def predict(point, biases):
         for code_name, code in (("bottom", 0), ("top", 15)):
             bias = biases[(item.name, code_name)]
             half = half_circuit(point, bias, item)
-            ideal = half_circuit(point, bias, item, ideal=True)
             entry[code_name] = {
                 "code": code,
                 "peaking_db": half.peaking_db(),
-                "ideal_peaking_db": ideal.peaking_db(),
                 "dc_gain_db": 20 * math.log10(half.dc_gain),
                 "zero_hz": half.zero_hz,
                 "pole_hz": half.pole_hz,
@@ -274,27 +268,24 @@ def size(target, work, point=None):
     else:
         raise SizingError(f"no load width of {LOAD_WIDTHS} holds every budget")
     top_offset_db = {}
-    history = []
     for round_index in range(ROUNDS):
         point = choose_degeneration(point, biases, target, top_offset_db)
         biases = operating_points(point, work / f"round_{round_index}")
         predictions = predict(point, biases)
         simulated = verify(point, work / f"round_{round_index}")
-        history.append({"point": copy.deepcopy(point), "simulated": simulated})
-        misses = violations(point, predictions, target)
-        misses += violations(point, merge_simulated(predictions, simulated), target)
+        misses = violations(point, merge_simulated(predictions, simulated), target)
         if not misses:
             break
-        # correct the model by what ngspice showed and choose again
+        # correct the model's top-code peaking by what ngspice showed at this point and choose again
         for name in predictions:
-            top_offset_db[name] = top_offset_db.get(name, 0.0) + simulated[name]["top"]["peaking_db"] - predictions[name]["top"]["peaking_db"]
+            top_offset_db[name] = simulated[name]["top"]["peaking_db"] - predictions[name]["top"]["peaking_db"]
     else:
         raise SizingError(f"the point still misses after {ROUNDS} rounds: {'; '.join(misses)}")
     return {
         "devices": point,
         "predictions": predictions,
         "verification": simulated,
-        "rounds": len(history),
+        "rounds": round_index + 1,
         "model_corrections_db": top_offset_db,
     }
 
