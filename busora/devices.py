@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy
 
-from busora import kit, netlist
+from busora import kit, measure, netlist
 
 NFET = "msky130_fd_pr__nfet_01v8"
 QUANTITIES = ("gm", "gmbs", "gds", "vdsat", "vth", "vds", "vgs", "id", "capbd", "capbs", "cgdo", "cgso")
@@ -254,10 +254,7 @@ def offset_sample(point, item, vctl, seed, folder):
     traces = simulate(offset_deck(point, item, vctl, seed), folder, "offset.sp")
     if "vout" not in traces or "vin" not in traces:
         raise SimulationError(f"{folder}: the offset sweep was not written")
-    vin = numpy.real(traces["vin"])
-    vout = numpy.real(traces["vout"])
-    crossings = numpy.nonzero(numpy.diff(numpy.sign(vout)) != 0)[0]
-    if crossings.size != 1:
-        raise SimulationError(f"{folder}: the output crosses zero {crossings.size} times over the sweep")
-    index = int(crossings[0])
-    return float(vin[index] - vout[index] * (vin[index + 1] - vin[index]) / (vout[index + 1] - vout[index]))
+    try:
+        return measure.null_input(numpy.real(traces["vin"]), numpy.real(traces["vout"]))
+    except measure.MeasureError as error:
+        raise SimulationError(f"{folder}: {error}") from None
