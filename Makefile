@@ -6,7 +6,7 @@ BUILD := build/ctle
 # the tree's own busora is run with python -m from here, so a patched copy of the project runs its own code
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup size layout build guardring signoff test lock clean
+.PHONY: all setup size layout build guardring signoff crossings test lock clean
 
 all: setup signoff
 
@@ -35,6 +35,10 @@ guardring: $(BUILD)/ctle.gds
 
 signoff: build guardring
 	signoff run signoff/ctle.toml
+
+# outside CI: the ac and dc benches at the crossings, on the netlist that the last signoff run extracted
+crossings:
+	python3 -m busora.crossings --netlist build/signoff/ctle/netlists/ctle.spice --out build/crossings
 
 test: $(VENV)/.installed
 	python3 -m pytest -q

@@ -93,9 +93,8 @@ def op_deck(point, item, vctl):
     return "\n".join(lines) + "\n", probes
 
 
-def simulate(deck_text, folder, deck_name):
-    """Runs one deck in its own folder with one thread; returns the traces it wrote to probes.raw."""
-    from spicelib import RawRead
+def run_deck(deck_text, folder, deck_name, expected):
+    """Runs one deck in its own folder with one thread; fails unless the deck wrote every expected file."""
     from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
     # ngspice runs inside the folder, so every path it gets must be absolute
@@ -104,11 +103,21 @@ def simulate(deck_text, folder, deck_name):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     deck = folder / deck_name
     deck.write_text(deck_text)
-    raw = folder / "probes.raw"
-    raw.unlink(missing_ok=True)
+    for name in expected:
+        (folder / name).unlink(missing_ok=True)
     code = NGspiceSimulator.run(deck, cwd=folder, exe_log=True)
-    if code != 0 or not raw.is_file():
-        raise SimulationError(f"ngspice failed on {deck} (exit {code}); see {deck.with_suffix('.log')}")
+    missing = [name for name in expected if not (folder / name).is_file()]
+    if code != 0 or missing:
+        raise SimulationError(f"ngspice failed on {deck} (exit {code}, missing {', '.join(missing) or 'nothing'}); "
+                              f"see {deck.with_suffix('.log')}")
+    return folder
+
+
+def simulate(deck_text, folder, deck_name):
+    """Runs one deck; returns the traces it wrote to probes.raw."""
+    from spicelib import RawRead
+
+    raw = run_deck(deck_text, folder, deck_name, ["probes.raw"]) / "probes.raw"
     data = RawRead(raw, verbose=False)
     traces = {}
     for name in data.get_trace_names():

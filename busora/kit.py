@@ -8,6 +8,7 @@ from busora import ROOT
 
 LIMITS = ROOT / "signoff" / "ctle.limits.toml"
 RESCAP = {None: "nom", "high": "high", "low": "low"}
+RESCAP_FILE = {"nom": "typical", "high": "high", "low": "low"}
 
 
 class KitError(RuntimeError):
@@ -66,8 +67,17 @@ def model_header(item, mismatch=False):
         f".include {folder}/parameters_res_{item.res}.spice",
         f".include {folder}/parameters_cap_{item.cap}.spice",
     ]
-    for name in ("global", "fet", "resistors", "capacitors"):
+    for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
         lines.append(f".include {folder}/models_{name}.spice")
+    # the discrete files define the width-named resistors that Magic's extraction writes
+    combined = folder.parent
+    rescap = f"res_{RESCAP_FILE[item.res]}__cap_{RESCAP_FILE[item.cap]}"
+    lines += [
+        f".include {combined}/corners/{item.process}.spice",
+        f".include {combined}/corners/{item.process}/specialized_cells.spice",
+        f".include {combined}/rescap/{rescap}.spice",
+        f".include {combined}/rescap/{rescap}__lin.spice",
+    ]
     lines.append(f".temp {item.temp:g}")
     return "\n".join(lines) + "\n"
 

@@ -1,0 +1,94 @@
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from busora import ROOT, devices, kit, measure
+
+CROSSINGS = (
+    kit.Corner("slow_cold", "ss", 1.62, -40),
+    kit.Corner("fast_hot_low", "ff", 1.62, 125),
+    kit.Corner("slow_low_passives", "ss", 1.62, 125, "low", "low"),
+    kit.Corner("fast_high_passives", "ff", 1.98, -40, "high", "high"),
+    kit.Corner("skewed_sf", "sf", 1.8, 27),
+    kit.Corner("skewed_fs", "fs", 1.8, 27),
+)
+BENCH_FILES = {"ac": [f"ac_code{code}.txt" for code in range(measure.CODES)], "dc": ["dc_op.txt"]}
+
+
+def with_params(item, params):
+    return kit.Corner(item.name, item.process, item.vdd, item.temp, item.res, item.cap, dict(params))
+
+
+def bench_deck(bench, item, netlist):
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    # the bench's own title line is replaced by one that names the crossing
+    body = "\n".join(lines[1:])
+    params = "\n".join(f".param {name}={value:g}" for name, value in {"vdd": item.vdd, **item.params}.items())
+    return (f"* busora {bench} bench at the crossing {item.name}\n" + kit.model_header(item)
+            + params + f"\n.include {Path(netlist).resolve()}\n" + body + "\n")
+
+
+def run(bench, item, netlist, folder):
+    folder = devices.run_deck(bench_deck(bench, item, netlist), folder, f"{bench}.sp", BENCH_FILES[bench])
+    return measure.BENCHES[bench](folder)
+
+
+def misses(figures, rows):
+    found = []
+    for row in rows:
+        bench, _, name = row["figure"].partition(".")
+        if name not in figures:
+            continue
+        value = figures[name]
+        if "min" in row and value < row["min"]:
+            found.append(f"{row['name']} {value:.4g} under {row['min']:g}")
+        if "max" in row and value > row["max"]:
+            found.append(f"{row['name']} {value:.4g} over {row['max']:g}")
+    return found
+
+
+def binding_rows(limits=kit.LIMITS):
+    import tomllib
+
+    return [row for row in tomllib.loads(Path(limits).read_text())["spec"] if not row.get("stretch")]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m busora.crossings")
+    parser.add_argument("--netlist", default="build/signoff/ctle/netlists/ctle.spice")
+    parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--benches", default="ac,dc")
+    arguments = parser.parse_args(argv)
+    if not Path(arguments.netlist).is_file():
+        print(f"busora.crossings: no netlist at {arguments.netlist}", file=sys.stderr)
+        return 1
+    params = kit.corner("tt").params
+    jobs = [(bench, with_params(item, params)) for item in CROSSINGS for bench in arguments.benches.split(",")]
+    for bench, _ in jobs:
+        if bench not in BENCH_FILES:
+            print(f"busora.crossings: no bench named {bench}", file=sys.stderr)
+            return 1
+
+    def job(entry):
+        bench, item = entry
+        return run(bench, item, arguments.netlist, Path(arguments.out) / item.name / bench)
+
+    try:
+        with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+            results = list(pool.map(job, jobs))
+    except (devices.SimulationError, measure.MeasureError) as error:
+        print(f"busora.crossings: {error}", file=sys.stderr)
+        return 1
+    rows = binding_rows()
+    failed = False
+    for (bench, item), figures in zip(jobs, results):
+        found = misses(figures, rows)
+        failed = failed or bool(found)
+        values = ", ".join(f"{name} = {value:.4g}" for name, value in figures.items())
+        print(f"{item.name} {bench}: {values}" + (f"; missed: {'; '.join(found)}" if found else ""))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
