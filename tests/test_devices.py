@@ -58,3 +58,10 @@ def test_the_load_resistance_comes_from_the_operating_point(tmp_path):
     unit = 325 * (load["l"] + 0.247) / (load["w"] - 0.001) + 345.8312 / (load["w"] - 0.001 + 0.1558)
     assert bias.rl == pytest.approx(unit / load["units_per_side"], rel=0.01)
     assert bias.current_a == pytest.approx(1e-3, rel=0.05)
+
+
+def test_the_rdeg_probe_matches_the_kit_formula(tmp_path):
+    bias = devices.bias(POINT, kit.corner("tt"), 0.0, tmp_path)
+    rdeg = POINT["rdeg"]
+    half = 325 * (rdeg["l"] + 0.247) / (rdeg["w"] - 0.001) + 345.8312 / (rdeg["w"] - 0.001 + 0.1558)
+    assert bias.rdeg == pytest.approx(2 * half, rel=0.01)

@@ -11,7 +11,7 @@ Two commands do all set-up on a fresh machine. Each creates the virtual environm
 | `make` | sizes the core for `specs/ctle_2g.toml`, writes its netlist and layout under `build/ctle/`, and runs `signoff run signoff/ctle.toml` |
 | `make test` | runs the tests |
 
-`make TARGET=specs/other.toml` sizes for another target. `make lock` copies the locked specification from `../shared/lock` and is never run by CI.
+`make TARGET=specs/other.toml` sizes for another target. `make crossings` runs the ac and dc benches at the plan's crossings on the netlist of the last signoff run, outside CI. `make lock` copies the locked specification from `../shared/lock` and is never run by CI.
 
 ## Tools
 
