@@ -1,6 +1,5 @@
-import json
 import math
-from dataclasses import asdict, dataclass
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
@@ -188,10 +187,6 @@ def bias(point, item, vctl, folder):
         rl=(item.vdd - output) / current,
         rdeg=2 * _get(values, "v(rprobe)") / PROBE_CURRENT_A,
     )
-
-
-def save(biases, path):
-    Path(path).write_text(json.dumps([asdict(entry) for entry in biases], indent=1))
 
 
 def ac_deck(point, item, vctl):
