@@ -1,3 +1,4 @@
+import functools
 import os
 import re
 import tomllib
@@ -27,14 +28,20 @@ class Corner:
 
 
 def corners(limits=LIMITS):
-    data = tomllib.loads(Path(limits).read_text())
+    return list(_corners(Path(limits)))
+
+
+# the sizing grid asks for corners and kit parameters on every candidate, so each file is read once
+@functools.cache
+def _corners(limits):
+    data = tomllib.loads(limits.read_text())
     found = []
     for entry in data.get("corner", []):
         found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
                             RESCAP[entry.get("res")], RESCAP[entry.get("cap")], dict(entry.get("params", {}))))
     if not found:
         raise KitError(f"{limits}: no [[corner]] entries")
-    return found
+    return tuple(found)
 
 
 def corner(name, limits=LIMITS):
@@ -83,7 +90,13 @@ def model_header(item, mismatch=False):
 
 
 def param(file_name, name):
-    text = (models_dir() / file_name).read_text()
+    return _param(models_dir() / file_name, name)
+
+
+@functools.cache
+def _param(path, name):
+    file_name = path.name
+    text = path.read_text()
     match = re.search(rf"\.param\s+{name}\s*=\s*\{{([-+0-9.eE]+)\+corner_factor\*([-+0-9.eE]+)\}}", text)
     if not match:
         raise KitError(f"{file_name}: cannot read {name}")
