@@ -1,5 +1,6 @@
 import argparse
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -37,7 +38,7 @@ def run(bench, item, netlist, folder):
 def misses(figures, rows):
     found = []
     for row in rows:
-        bench, _, name = row["figure"].partition(".")
+        name = row["figure"].partition(".")[2]
         if name not in figures:
             continue
         value = figures[name]
@@ -49,8 +50,6 @@ def misses(figures, rows):
 
 
 def binding_rows(limits=kit.LIMITS):
-    import tomllib
-
     return [row for row in tomllib.loads(Path(limits).read_text())["spec"] if not row.get("stretch")]
 
 

@@ -61,24 +61,29 @@ def _units(point):
     return pair, tail
 
 
+def _testbench(title, point, item, vctl, mismatch=False):
+    """The lines every Busora deck shares: models, the core, its supply, reference and boost level."""
+    return [
+        title,
+        kit.model_header(item, mismatch),
+        netlist.render(point),
+        f"vsupply vdd 0 {item.vdd:g}",
+        f"iref vdd ibias {item.params['ibias']:g}",
+        f"vcode vctl 0 {vctl:g}",
+        "xdut vdd 0 inp inn outp outn ibias vctl ctle",
+    ]
+
+
 def op_deck(point, item, vctl):
     pair, tail = _units(point)
     probes = ["v(outp)", "v(xdut.sn)", "v(rprobe)"]
     for name in pair + tail + ["xmd"]:
         probes += [f"{_device(name)}[{quantity}]" for quantity in QUANTITIES]
-    vdd = item.vdd
     params = item.params
     rdeg = point["rdeg"]
-    lines = [
-        f"* busora operating point, {item.name}, vctl {vctl:g} V",
-        kit.model_header(item),
-        netlist.render(point),
-        f"vsupply vdd 0 {vdd:g}",
-        f"iref vdd ibias {params['ibias']:g}",
+    lines = _testbench(f"* busora operating point, {item.name}, vctl {vctl:g} V", point, item, vctl) + [
         f"vinp inp 0 {params['vcm_in']:g}",
         f"vinn inn 0 {params['vcm_in']:g}",
-        f"vcode vctl 0 {vctl:g}",
-        "xdut vdd 0 inp inn outp outn ibias vctl ctle",
         f"iprobe 0 rprobe {PROBE_CURRENT_A:g}",
         f"xrprobe rprobe 0 0 sky130_fd_pr__res_high_po w={rdeg['w']} l={rdeg['l']}",
         # device capacitances are only filled in when asked for after the op, so copy them into vectors
@@ -191,18 +196,11 @@ def bias(point, item, vctl, folder):
 
 def ac_deck(point, item, vctl):
     params = item.params
-    lines = [
-        f"* busora ac check, {item.name}, vctl {vctl:g} V",
-        kit.model_header(item),
-        netlist.render(point),
-        f"vsupply vdd 0 {item.vdd:g}",
-        f"iref vdd ibias {params['ibias']:g}",
+    lines = _testbench(f"* busora ac check, {item.name}, vctl {vctl:g} V", point, item, vctl) + [
         f"vinp inp_src 0 dc {params['vcm_in']:g} ac 0.5",
         f"vinn inn_src 0 dc {params['vcm_in']:g} ac -0.5",
         f"rsp inp_src inp {params['rs_in']:g}",
         f"rsn inn_src inn {params['rs_in']:g}",
-        f"vcode vctl 0 {vctl:g}",
-        "xdut vdd 0 inp inn outp outn ibias vctl ctle",
         f"cloadp outp 0 {params['cload']:g}",
         f"cloadn outn 0 {params['cload']:g}",
         ".control",
@@ -228,20 +226,14 @@ def response(point, item, vctl, folder):
 
 def offset_deck(point, item, vctl, seed):
     params = item.params
-    lines = [
-        f"* busora offset sample {seed}, {item.name}, vctl {vctl:g} V",
-        kit.model_header(item, mismatch=True),
+    title = f"* busora offset sample {seed}, {item.name}, vctl {vctl:g} V"
+    lines = _testbench(title, point, item, vctl, mismatch=True) + [
         f".option seed={seed}",
-        netlist.render(point),
-        f"vsupply vdd 0 {item.vdd:g}",
-        f"iref vdd ibias {params['ibias']:g}",
         "vdiff diff 0 0",
         f"einp inp_src 0 vol='{params['vcm_in']:g} + v(diff) / 2'",
         f"einn inn_src 0 vol='{params['vcm_in']:g} - v(diff) / 2'",
         f"rsp inp_src inp {params['rs_in']:g}",
         f"rsn inn_src inn {params['rs_in']:g}",
-        f"vcode vctl 0 {vctl:g}",
-        "xdut vdd 0 inp inn outp outn ibias vctl ctle",
         ".control",
         "dc vdiff -0.03 0.03 0.0005",
         "let vout = v(outp) - v(outn)",
