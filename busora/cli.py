@@ -34,8 +34,8 @@ def command_netlist(arguments):
 def command_layout(arguments):
     from busora import layout
 
-    devices = json.loads(Path(arguments.sizing).read_text())["devices"]
-    layout.build(devices, arguments.out)
+    sizing = json.loads(Path(arguments.sizing).read_text())
+    layout.build(sizing["devices"], layout.branch_currents(sizing), arguments.out)
     return 0
 
 

@@ -9,28 +9,52 @@ from busora import kit
 GRID = 0.005
 FINISHED = "ctle layout finished"
 
-# spacings of the floorplan, in um
-PAIR_GAP = 0.4
-TAIL_GAP = 0.6
-LOAD_GAP = 1.4
+# floorplan clearances, um
+UNIT_GAP = 0.6
+PAIR_GAP = 0.5
+LOAD_GAP = 1.0
+RD_GAP = 0.6
 RING_CLEARANCE = 0.6
-ROW_CLEARANCE = 0.5
-COLUMN_GAP = 1.0
-CAPM_CLEARANCE = 1.5
-
-# wire widths, in um
-BUS_WIDTH = 0.6
-LINE_WIDTH = 0.5
-OUTPUT_STRAP = 0.4
+PART_GAP = 0.6
+CHANNEL_HALF = 0.6
+MIM_GAP = 0.2
+EDGE = 0.4
 
 # tap ring cross-section
 TAP_WIDTH = 0.29
 CONTACT = 0.17
 RING_METAL1 = 0.23
+IMPLANT = 0.125
 
-PAIR_UNITS = [("xmdummy0", "dummy"), ("xm1a", "1"), ("xm2a", "2"), ("xm2b", "2"), ("xm1b", "1"), ("xmdummy1", "dummy")]
-TAIL_UNITS = ["xm3a", "xm4a", "xm5", "xm4b", "xm3b"]
+# quiet wires that carry no DC
+LINE_WIDTH = 0.5
+TIE_WIDTH = 0.23
+
+# DCCURRENTDENSITY AVERAGE of the sky130 hd technology LEF, rated at Tj = 90 C
+CUT_RATING_90C_A = {"via1": 0.29e-3, "via2": 0.48e-3, "via3": 0.48e-3}
+WIRE_RATING_90C_A_PER_UM = {"metal1": 2.8e-3, "metal2": 2.8e-3, "metal3": 6.8e-3, "metal4": 6.8e-3}
+
+# The LEF rates its limits at 90 C and the hottest corner runs at 125 C. Black's equation with
+# n = 2 and Ea = 0.9 eV, the upper end of what is quoted for aluminium-copper lines and their
+# tungsten vias, keeps the same lifetime at 0.28 of the 90 C figure.
+EM_ACTIVATION_EV = 0.9
+EM_EXPONENT = 2
+BOLTZMANN_EV_PER_K = 8.617333e-5
+RATED_K = 363.15
+HOT_K = 398.15
+DERATING = math.exp(EM_ACTIVATION_EV / (EM_EXPONENT * BOLTZMANN_EV_PER_K) * (1 / HOT_K - 1 / RATED_K))
+MARGIN = 1.5
+
+# contact area of one cut and the pitch of further cuts, as Magic's squares-grid cuts them
+VIAS = {
+    "via1": {"base": 0.26, "pitch": 0.32, "below": "metal1", "above": "metal2"},
+    "via2": {"base": 0.28, "pitch": 0.40, "below": "metal2", "above": "metal3"},
+    "via3": {"base": 0.32, "pitch": 0.40, "below": "metal3", "above": "metal4"},
+}
+VIA_METAL = 0.05
+
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "ibias", "vctl"]
+RATED_PATHS = ("vss", "tail", "source", "drain", "load", "vdd")
 
 
 def grid(value):
@@ -49,11 +73,47 @@ def number(value):
     return f"{value:.4f}".rstrip("0").rstrip(".")
 
 
-class Nfet:
-    """An nfet_01v8 as Magic's generator draws it, in um about the cell origin; w is one finger."""
+def cut_rating_a(layer):
+    return CUT_RATING_90C_A[layer] * DERATING
 
-    def __init__(self, w, l, nf):
-        self.w, self.l, self.nf = w, l, nf
+
+def wire_rating_a_per_um(layer):
+    return WIRE_RATING_90C_A_PER_UM[layer] * DERATING
+
+
+def cuts_for(layer, current_a):
+    return max(1, math.ceil(MARGIN * current_a / cut_rating_a(layer) - 1e-9))
+
+
+def width_for(layer, current_a, least=0.0):
+    return max(least, grid_up(MARGIN * current_a / wire_rating_a_per_um(layer)))
+
+
+def span(layer, cuts):
+    return VIAS[layer]["base"] + (cuts - 1) * VIAS[layer]["pitch"]
+
+
+def most_cuts(layer, length):
+    return int((length - VIAS[layer]["base"]) / VIAS[layer]["pitch"] + 1e-9) + 1
+
+
+def branch_currents(sizing):
+    """Largest branch currents over the corners, from the predictions of sizing.json."""
+    sides, bias = [], 0.0
+    for name, entry in sizing["predictions"].items():
+        ibias = kit.corner(name).params["ibias"]
+        sides.append((entry["current_a"] - ibias) / 2)
+        bias = max(bias, ibias)
+    if not sides:
+        raise ValueError("sizing.json has no predictions to take the branch currents from")
+    return {"side_a": max(sides), "bias_a": bias}
+
+
+class Nfet:
+    """An nfet_01v8 as Magic's generator draws it, about its diffusion centre; w is one finger."""
+
+    def __init__(self, w, l, nf, one_side=False):
+        self.w, self.l, self.nf, self.one_side = w, l, nf, one_side
         # the generator stretches the finger pitch of short multi-finger gates
         half_gate = max(l, 0.185) / 2 if nf > 1 else l / 2
         self.pitch = 2 * grid_up(half_gate + 0.145)
@@ -65,6 +125,9 @@ class Nfet:
         self.poly_half = max(l - 0.16, CONTACT) / 2 + 0.08
         self.bar_low = w / 2 + 0.16
         self.bar_high = w / 2 + 0.48
+        # with botc 0 the cell reaches 0.46 above the diffusion and 0.13 below it
+        self.below = 0.13 if one_side else 0.46
+        self.cell_half_width = self.half_width + IMPLANT
 
     def sources(self):
         return self.contacts[0::2]
@@ -73,13 +136,23 @@ class Nfet:
         return self.contacts[1::2]
 
     def params(self):
-        return f"w {number(self.w)} l {number(self.l)} nf {self.nf} guard 0"
+        return f"w {number(self.w)} l {number(self.l)} nf {self.nf} guard 0" + (" botc 0" if self.one_side else "")
+
+    def strip_currents(self, current_a, contacts):
+        """DC current of each source or drain strip when the device carries current_a."""
+        finger = current_a / self.nf
+        found = []
+        for x in contacts:
+            index = self.contacts.index(x)
+            found.append(finger * ((index > 0) + (index < self.nf)))
+        return found
 
 
 class Resistor:
     def __init__(self, w, l):
         self.w, self.l = w, l
-        self.half_height = l / 2 + 2.08
+        self.half_width = w / 2 + 0.2
+        self.half_height = l / 2 + 2.28
         self.pad_half = w / 2 - 0.02
         self.pad_low = l / 2 - 0.025
         self.pad_high = l / 2 + 2.02
@@ -89,7 +162,7 @@ class Resistor:
 
 
 class Mim:
-    """cap_mim_m3_1 unflipped: capm sits left of the origin, the bottom-plate via strip on the right."""
+    """cap_mim_m3_1 unflipped: capm sits left of the origin, the bottom-plate strip on the right."""
 
     def __init__(self, w, l):
         self.w, self.l = w, l
@@ -98,23 +171,32 @@ class Mim:
         self.capm_low = -(w / 2 + 0.73)
         self.capm_high = w / 2 - 0.73
         self.top_low = -(w / 2 + 0.535)
+        self.top_high = w / 2 - 0.925
+        self.top_half_height = l / 2 - 0.195
 
 
 class Script:
     def __init__(self):
         self.lines = []
+        self.rated = []
+        self.box = None
         self.pair_box = None
 
     def add(self, line):
         self.lines.append(line)
 
+    def extend_box(self, x0, y0, x1, y1):
+        if self.box is None:
+            self.box = [x0, y0, x1, y1]
+        else:
+            self.box = [min(self.box[0], x0), min(self.box[1], y0), max(self.box[2], x1), max(self.box[3], y1)]
+
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((x0, x1))
         y0, y1 = sorted((y0, y1))
         self.add(f"rect {layer} {internal(x0)} {internal(y0)} {internal(x1)} {internal(y1)}")
-
-    def square(self, layer, x, y, half):
-        self.rect(layer, x - half, y - half, x + half, y + half)
+        margin = IMPLANT if layer == "psd" else 0.0
+        self.extend_box(x0 - margin, y0 - margin, x1 + margin, y1 + margin)
 
     def hline(self, layer, x0, x1, y, width):
         self.rect(layer, x0, y - width / 2, x1, y + width / 2)
@@ -122,26 +204,73 @@ class Script:
     def vline(self, layer, x, y0, y1, width):
         self.rect(layer, x - width / 2, y0, x + width / 2, y1)
 
-    def via1(self, x, y):
-        self.square("metal1", x, y, 0.18)
-        self.square("metal2", x, y, 0.18)
-        self.square("via1", x, y, 0.13)
+    def wire(self, path, layer, x0, y0, x1, y1, current_a):
+        """A wire that carries DC, recorded with its current for the rating check."""
+        self.rect(layer, x0, y0, x1, y1)
+        self.rated.append({"path": path, "layer": layer, "box": [min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)],
+                           "current_a": current_a})
 
-    def via2(self, x, y):
-        self.square("metal2", x, y, 0.19)
-        self.square("metal3", x, y, 0.19)
-        self.square("via2", x, y, 0.14)
+    def via(self, layer, x, y, columns=1, rows=1, path=None, current_a=0.0):
+        """A via array of exactly columns x rows cuts centred on x, y, with its metals."""
+        half_x, half_y = span(layer, columns) / 2, span(layer, rows) / 2
+        below, above = VIAS[layer]["below"], VIAS[layer]["above"]
+        for metal in (below, above):
+            self.rect(metal, x - half_x - VIA_METAL, y - half_y - VIA_METAL, x + half_x + VIA_METAL, y + half_y + VIA_METAL)
+        self.rect(layer, x - half_x, y - half_y, x + half_x, y + half_y)
+        if path is not None:
+            self.rated.append({"path": path, "layer": layer, "box": [x - half_x, y - half_y, x + half_x, y + half_y],
+                               "current_a": current_a, "cuts": columns * rows})
 
-    def via3(self, x, y):
-        self.square("metal3", x, y, 0.21)
-        self.square("metal4", x, y, 0.21)
-        self.square("via3", x, y, 0.16)
+    def rated_via(self, path, layer, x, y, current_a, columns=None, rows=None):
+        """The fewest cuts that rate current_a, laid out in the given columns or rows."""
+        cuts = cuts_for(layer, current_a)
+        if columns is None and rows is None:
+            columns = 1
+        if columns is not None:
+            rows = math.ceil(cuts / columns)
+        else:
+            columns = math.ceil(cuts / rows)
+        self.via(layer, x, y, columns, rows, path, current_a)
+        return span(layer, columns), span(layer, rows)
 
-    def device(self, name, generator, params, x, y, flip=False):
-        self.add(f"device {name} {internal(x)} {internal(y)} {int(flip)} {generator} {params}")
+    def stack(self, x, y, top="metal3"):
+        """Single cuts from metal1 up to top, for quiet nets."""
+        for layer in ("via1", "via2", "via3"):
+            self.via(layer, x, y)
+            if VIAS[layer]["above"] == top:
+                break
+            if layer == "via2":
+                # metal3 between two single cuts is under its minimum area (met3.6)
+                self.rect("metal3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+    def device(self, name, generator, params, x, y, half_width, half_height, flip=False, upside=False):
+        self.add(f"device {name} {internal(x)} {internal(y)} {int(flip)} {int(upside)} {generator} {params}")
+        self.extend_box(x - half_width, y - half_height, x + half_width, y + half_height)
+
+    def nfet(self, name, device, x, y, upside=False):
+        """Places a device by the centre of its diffusion; upside puts its gate contacts below."""
+        # with contacts on top only, the cell's box centre sits 0.165 um above the diffusion centre
+        offset = 0.165 if device.one_side else 0.0
+        centre = y - offset if upside else y + offset
+        self.device(name, "sky130_fd_pr__nfet_01v8", device.params(), x, centre,
+                    device.cell_half_width, (device.w + device.below + 0.46) / 2, upside=upside)
 
     def pin(self, name, layer, x, y):
         self.add(f"pin {name} {layer} {internal(x - 0.15)} {internal(y - 0.15)} {internal(x + 0.15)} {internal(y + 0.15)}")
+
+    def tap_strip(self, x0, y0, x1, y1, metal=True):
+        """A straight strip of tap and li, with contacts along it; x0..x1, y0..y1 is its centre line."""
+        layers = [("psd", TAP_WIDTH), ("locali", CONTACT)] + ([("metal1", RING_METAL1)] if metal else [])
+        for layer, width in layers:
+            half = width / 2
+            self.rect(layer, x0 - half, y0 - half, x1 + half, y1 + half)
+        half = CONTACT / 2
+        contacts = [("psc", 0.3)] + ([("mcon", 0.35)] if metal else [])
+        for layer, inset in contacts:
+            if x0 == x1:
+                self.rect(layer, x0 - half, y0 + inset, x0 + half, y1 - inset)
+            else:
+                self.rect(layer, x0 + inset, y0 - half, x1 - inset, y0 + half)
 
     def ring(self, x0, y0, x1, y1):
         """A closed tap ring whose centre line runs x0..x1, y0..y1."""
@@ -172,241 +301,387 @@ def row(halves, gap):
     return centres
 
 
-def load_stripes(load):
-    count = 2 * load["units_per_side"]
-    pitch = load["w"] + LOAD_GAP
-    letters = {"outn": iter("abcdefgh"), "outp": iter("abcdefgh")}
-    stripes = []
-    for position in range(count):
-        # ABBA, outn outside
-        node = "outn" if position % 4 in (0, 3) else "outp"
-        side = "1" if node == "outn" else "2"
-        stripes.append((f"xrl{side}{next(letters[node])}", node, grid((position - (count - 1) / 2) * pitch)))
-    return stripes
+def gate_bars(script, device, x, y, sides=(1, -1), low=None, high=None):
+    """Metal1 bars over the gate contacts, and poly bars where the contacts alternate."""
+    left = x + device.fingers[0] - device.poly_half if low is None else low
+    right = x + device.fingers[-1] + device.poly_half if high is None else high
+    if right - left < 0.36:
+        left, right = x - 0.18, x + 0.18
+    for side in sides:
+        script.rect("metal1", left, y + side * device.bar_low, right, y + side * device.bar_high)
+        if device.alternate:
+            script.rect("poly", x + device.fingers[0] - device.poly_half, y + side * (device.w / 2 + 0.11),
+                        x + device.fingers[-1] + device.poly_half, y + side * (device.w / 2 + 0.44))
 
 
-def draw(devices):
-    pair_nf, tail_nf = devices["pair"]["nf"], devices["tail"]["nf"]
-    pair = Nfet(devices["pair"]["w"] / pair_nf, devices["pair"]["l"], pair_nf)
-    dummy = Nfet(devices["pair"]["dummy_w"], devices["pair"]["l"], 1)
-    tail = Nfet(devices["tail"]["w"] / tail_nf, devices["tail"]["l"], tail_nf)
-    bias = Nfet(devices["bias"]["w"] / devices["bias"]["nf"], devices["bias"]["l"], devices["bias"]["nf"])
-    md = Nfet(devices["md"]["w"] / devices["md"]["nf"], devices["md"]["l"], devices["md"]["nf"])
-    load = Resistor(devices["load"]["w"], devices["load"]["l"])
-    rdeg = Resistor(devices["rdeg"]["w"], devices["rdeg"]["l"])
-    cdeg = Mim(devices["cdeg"]["w"], devices["cdeg"]["l"])
+def dummy_tie(script, device, x, y0, y1):
+    """Metal1 over every terminal of a dummy, from y0 to y1."""
+    script.rect("metal1", x + device.contacts[0] - 0.115, y0, x + device.contacts[-1] + 0.115, y1)
+
+
+def check_point(devices):
     if devices["tail"]["units_per_side"] != 2 or devices["pair"]["dummies"] != 2:
         raise ValueError("the floorplan holds two tail units a side and two pair dummies")
+    if devices["load"]["units_per_side"] != 2:
+        raise ValueError("the floorplan holds two load units a side")
     if devices["bias"]["nf"] != 1:
         raise ValueError("the bias diode is drawn with one finger")
-    if md.w < 2:
-        raise ValueError(f"md fingers of {md.w} um are too short to take both source lines")
-    for name, device in (("pair", pair), ("tail", tail)):
-        # taps run only along the rings above and below each row (LU.2 allows 15 um)
-        if device.bar_high + RING_CLEARANCE + TAP_WIDTH > 14.5:
-            raise ValueError(f"{name} fingers of {number(device.w)} um leave their middle too far from a tap, "
-                             f"use more fingers")
+    if devices["md"]["w"] / devices["md"]["nf"] < 2:
+        raise ValueError(f"md fingers of {number(devices['md']['w'] / devices['md']['nf'])} um are too short "
+                         f"to take both source lines")
+    if devices["pair"]["nf"] < 2:
+        raise ValueError("the pair units need two fingers or more")
+    # a tail finger has a tap at each end, so its middle sets the latch-up distance (LU.2, 15 um)
+    finger = devices["tail"]["w"] / devices["tail"]["nf"]
+    if finger / 2 + CHANNEL_HALF + TAP_WIDTH > 14.5:
+        raise ValueError(f"tail fingers of {number(finger)} um leave their middle too far from a tap, use more fingers")
 
-    script = Script()
 
-    def nfet(name, device, x, y):
-        script.device(name, "sky130_fd_pr__nfet_01v8", device.params(), x, y)
+class Plan:
+    """The devices, the branch currents, and the places that one part leaves for the next."""
 
-    def gate_bars(device, x, y, sides=(1, -1), left=None):
-        low = x + device.fingers[0] - device.poly_half
-        high = x + device.fingers[-1] + device.poly_half
-        if left is not None:
-            low = min(low, left)
-        if high - low < 0.36:
-            low, high = x - 0.18, x + 0.18
-        for side in sides:
-            script.rect("metal1", low, y + side * device.bar_low, high, y + side * device.bar_high)
-            # a poly bar ties the fingers whose contacts sit on the other side
-            if device.alternate:
-                script.rect("poly", x + device.fingers[0] - device.poly_half, y + side * (device.w / 2 + 0.11),
-                            x + device.fingers[-1] + device.poly_half, y + side * (device.w / 2 + 0.44))
+    def __init__(self, devices, currents):
+        check_point(devices)
+        self.devices = devices
+        self.side_a, self.bias_a = currents["side_a"], currents["bias_a"]
+        self.unit_a = self.side_a / devices["tail"]["units_per_side"]
+        self.script = Script()
+        self.anchor = {}
+        pair, tail = devices["pair"], devices["tail"]
+        self.pair = Nfet(pair["w"] / pair["nf"], pair["l"], pair["nf"])
+        self.pair_dummy = Nfet(pair["dummy_w"], pair["l"], 1)
+        self.tail = Nfet(tail["w"] / tail["nf"], tail["l"], tail["nf"], one_side=True)
+        self.tail_end = Nfet(self.tail.w, self.tail.l, 1, one_side=True)
+        self.bias = Nfet(devices["bias"]["w"], devices["bias"]["l"], 1, one_side=True)
+        self.md = Nfet(devices["md"]["w"] / devices["md"]["nf"], devices["md"]["l"], devices["md"]["nf"])
+        self.load = Resistor(devices["load"]["w"], devices["load"]["l"])
+        self.rdeg = Resistor(devices["rdeg"]["w"], devices["rdeg"]["l"])
+        self.cdeg = Mim(devices["cdeg"]["w"], devices["cdeg"]["l"])
+        self.riser_width = width_for("metal3", self.unit_a, 0.6)
+        self.riser_via_half = span("via2", 2) / 2 + VIA_METAL
 
-    # tail row, 3a 4a bias 4b 3b
-    tail_devices = [tail, tail, bias, tail, tail]
-    tail_x = row([device.half_width for device in tail_devices], TAIL_GAP)
-    for name, device, x in zip(TAIL_UNITS, tail_devices, tail_x):
-        nfet(name, device, x, 0.0)
-    row_right = tail_x[-1] + tail.half_width
-    vss_y, sp_y, sn_y = -tail.w / 3, 0.0, tail.w / 3
-    strap = min(1.0, tail.w / 3 - 0.5)
+        # pair row, ABBA between two dummies
+        self.pair_units = [("xmdummy0", self.pair_dummy, None), ("xm1a", self.pair, "1"), ("xm2a", self.pair, "2"),
+                           ("xm2b", self.pair, "2"), ("xm1b", self.pair, "1"), ("xmdummy1", self.pair_dummy, None)]
+        self.pair_x = row([device.half_width for _, device, _ in self.pair_units], PAIR_GAP)
 
-    ring_x = row_right + RING_CLEARANCE + TAP_WIDTH / 2
-    ring_top = tail.bar_high + RING_CLEARANCE + TAP_WIDTH / 2
-    ring_bottom = -ring_top
-    script.ring(-ring_x, ring_bottom, ring_x, ring_top)
+        # risers: sp lands on the outer pair units, sn on the inner pair and on the top plate of xcd2
+        self.sp_x = abs(self.pair_x[1])
+        plate_start = MIM_GAP + self.cdeg.half_width - self.cdeg.top_high
+        self.sn_x = grid_up(max(plate_start + 0.3, self.riser_width / 2 + 0.5))
+        outer_start = self.pair_x[4] - self.pair.half_width
+        if self.sn_x + self.riser_via_half + 0.14 > outer_start:
+            raise ValueError("the inner pair units are too narrow to take the sn risers")
 
-    # tail gates and bias diode
-    bar_left = tail_x[0] + tail.fingers[0] - tail.poly_half
-    bar_right = tail_x[-1] + tail.fingers[-1] + tail.poly_half
-    script.rect("metal1", bar_left, tail.bar_low, bar_right, tail.bar_high)
-    bias_x = tail_x[2]
-    drain_x = bias_x + bias.contacts[0]
-    gate_bars(bias, bias_x, 0.0, sides=(1,), left=drain_x - 0.115)
-    script.rect("metal1", drain_x - 0.115, bias.w / 2 - 0.1, drain_x + 0.115, bias.bar_high)
-    script.rect("metal1", bias_x - 0.2, bias.bar_low, bias_x + 0.2, tail.bar_high)
-    source_x = bias_x + bias.contacts[1]
-    neighbour_x = tail_x[3] + tail.contacts[0]
-    script.rect("metal1", source_x - 0.115, -bias.w / 2, neighbour_x + 0.115, -bias.w / 2 + 0.5)
+        # tail rows: end dummy, unit, bias diode, unit, end dummy
+        self.tail_x = row([device.half_width for device in (self.tail_end, self.tail, self.bias, self.tail, self.tail_end)],
+                          UNIT_GAP)
+        self.tail_ring_x = grid(self.tail_x[-1] + self.tail_end.half_width + RING_CLEARANCE + TAP_WIDTH / 2)
 
-    # where the source buses and capacitors go
-    bus_x = grid(md.half_width + COLUMN_GAP + rdeg.w + COLUMN_GAP + BUS_WIDTH / 2)
-    # capm keeps 1.34 um from unrelated metal3 (capm.11), so from the bus
-    cap_x = grid(bus_x + BUS_WIDTH / 2 + CAPM_CLEARANCE - cdeg.capm_low)
-    plate_via_x = grid(cap_x + (cdeg.capm_high + cdeg.half_width) / 2)
+        # loads above, at a pitch of one cell and one gap
+        self.load_pitch = 2 * self.load.half_width + LOAD_GAP
+        self.load_x = [grid((index - 2.5) * self.load_pitch) for index in range(6)]
 
-    # tail straps
-    reach = max(row_right, plate_via_x + 0.3)
-    script.hline("metal2", -ring_x, ring_x, vss_y, strap)
-    script.hline("metal2", -reach, reach, sp_y, strap)
-    script.hline("metal2", -reach, reach, sn_y, strap)
-    script.via1(-ring_x, vss_y)
-    script.via1(ring_x, vss_y)
-    for name, x in zip(TAIL_UNITS, tail_x):
-        if name == "xm5":
-            continue
-        for contact in tail.sources():
-            script.via1(x + contact, vss_y)
-        for contact in tail.drains():
-            script.via1(x + contact, sp_y if name.startswith("xm3") else sn_y)
 
-    ibias_y = (tail.bar_low + tail.bar_high) / 2
-    ibias_end = ring_x + 0.8
-    script.via1(bar_right - 0.2, ibias_y)
-    script.hline("metal2", bar_right - 0.2, ibias_end, ibias_y, 0.36)
-    script.pin("ibias", "metal2", ibias_end - 0.2, ibias_y)
+def tails(plan):
+    """The tail quad, A B over B A with the bias diode between, and the capacitors over its lower row."""
+    script, unit, end, half, cdeg = plan.script, plan.tail, plan.tail_end, plan.bias, plan.cdeg
+    rows = {1: [("xmtd0", end), ("xm3a", unit), ("xm5", half), ("xm4a", unit), ("xmtd1", end)],
+            -1: [("xmtd2", end), ("xm4b", unit), (None, half), ("xm3b", unit), ("xmtd3", end)]}
+    drain_nodes = {"xm3a": "sp", "xm4a": "sn", "xm3b": "sp", "xm4b": "sn"}
+    xs, ring_x = plan.tail_x, plan.tail_ring_x
+    ring_y = grid(CHANNEL_HALF + unit.w + unit.bar_high - unit.w / 2 + RING_CLEARANCE + TAP_WIDTH / 2)
+    script.ring(-ring_x, -ring_y, ring_x, ring_y)
+    # the channel tap serves the inner ends of both rows
+    script.tap_strip(-ring_x, 0.0, ring_x, 0.0, metal=False)
+    edge = plan.anchor["edge_x"]
 
-    # degeneration capacitors, mirrored
-    # they stay off the tail row, where plates over the straps and gate bar would load sp and sn
-    band_bottom = ring_top + TAP_WIDTH / 2 + ROW_CLEARANCE
-    cap_y = grid_up(band_bottom + cdeg.half_height)
-    cap_bottom = cap_y - cdeg.half_height
-    cap_top = cap_y + cdeg.half_height
-    for name, side, strap_y in (("xcd1", -1, sn_y), ("xcd2", 1, sp_y)):
-        centre = side * cap_x
+    # vss strap along the channel, a pin at each end
+    vss_a = 2 * plan.side_a + plan.bias_a
+    vss_height = width_for("metal2", vss_a)
+    script.wire("vss", "metal2", -edge, -vss_height / 2, edge, vss_height / 2, vss_a)
+    script.pin("vss", "metal2", -edge + 0.2, 0.0)
+    script.pin("vss", "metal2", edge - 0.2, 0.0)
+    # the ring hangs on the strap at one point, so no supply current runs through it
+    script.via("via1", -ring_x, 0.0)
+
+    track_y = grid(CHANNEL_HALF + unit.w / 2)
+    track_height = width_for("metal2", plan.unit_a, span("via2", 3) + 2 * VIA_METAL)
+    segments = {}
+    for side, placed in rows.items():
+        diff_top = CHANNEL_HALF + unit.w
+        for (name, device), x in zip(placed, xs):
+            y = side * (diff_top - device.w / 2)
+            if name is None:
+                # the bias diode's drain runs down the empty middle of the lower row to its gate bar
+                drain_x = x + device.drains()[0]
+                script.rect("metal1", drain_x - 0.115, 0.0, drain_x + 0.115, -(diff_top + 0.48))
+                continue
+            script.nfet(name, device, x, y, upside=side < 0)
+            if device is end:
+                dummy_tie(script, device, x, 0.0, side * (diff_top + 0.39))
+                continue
+            if device is half:
+                # diode tie to the bar, and drain and source strips down to the channel
+                drain_x, source_x = x + device.drains()[0], x + device.sources()[0]
+                script.rect("metal1", drain_x - 0.115, side * (diff_top - 0.1), drain_x + 0.115, side * (diff_top + 0.48))
+                for strip_x in (drain_x, source_x):
+                    script.rect("metal1", strip_x - 0.115, 0.0, strip_x + 0.115, side * (diff_top - device.w + 0.1))
+                continue
+            for contact in device.sources():
+                script.rect("metal1", x + contact - 0.115, 0.0, x + contact + 0.115, side * (CHANNEL_HALF + 0.1))
+            for contact, current in zip(device.drains(), device.strip_currents(plan.unit_a, device.drains())):
+                script.rated_via("tail", "via1", x + contact, side * track_y, current, columns=1)
+            segments[(side, drain_nodes[name])] = [x - device.half_width, x + device.half_width]
+        gate_bars(script, unit, 0.0, side * (diff_top - unit.w / 2), sides=(side,),
+                  low=xs[1] + unit.fingers[0] - unit.poly_half, high=xs[3] + unit.fingers[-1] + unit.poly_half)
+
+    # source strips of both rows meet on the vss strap
+    for x in (xs[1], xs[3]):
+        for contact, current in zip(unit.sources(), unit.strip_currents(plan.unit_a, unit.sources())):
+            script.rated_via("vss", "via1", x + contact, 0.0, 2 * current, columns=1)
+    script.rated_via("vss", "via1", xs[2] + half.sources()[0], 0.0, plan.bias_a, columns=1)
+    for x in (xs[0], xs[-1]):
+        script.via("via1", x, 0.0, 1, 2)
+
+    # drain tracks; the lower row reaches in to the capacitor plate strips
+    strip_x = MIM_GAP + (cdeg.half_width - cdeg.capm_high) / 2
+    for (side, node), (low, high) in segments.items():
+        if side < 0:
+            low, high = (low, -MIM_GAP - 0.3) if high < 0 else (MIM_GAP + 0.3, high)
+        script.wire("tail", "metal2", low, side * track_y - track_height / 2, high, side * track_y + track_height / 2,
+                    plan.unit_a)
+    script.rated_via("tail", "via2", -plan.sp_x, track_y, plan.unit_a, columns=2)
+    script.rated_via("tail", "via2", plan.sn_x, track_y, plan.unit_a, columns=2)
+
+    # degeneration capacitors over the lower row, plate strips towards the axis
+    cap_y = -track_y
+    for name, side in (("xcd1", -1), ("xcd2", 1)):
         script.device(name, "sky130_fd_pr__cap_mim_m3_1", f"w {number(cdeg.w)} l {number(cdeg.l)}",
-                      centre, cap_y, flip=side < 0)
-        # bottom plate down to the tail strap of the other side
-        via_x = side * plate_via_x
-        script.rect("metal3", via_x - 0.3, strap_y - 0.3, via_x + 0.3, cap_bottom + 0.3)
-        script.via2(via_x, strap_y)
-        # top plate across to the bus of its own side
-        plate_edge = centre + side * cdeg.top_low
-        script.rect("metal4", plate_edge + side * 0.5, cap_y - 0.5, side * bus_x, cap_y + 0.5)
-        script.via3(side * bus_x, cap_y)
+                      side * (MIM_GAP + cdeg.half_width), cap_y, cdeg.half_width, cdeg.half_height, flip=side > 0)
+        script.rated_via("tail", "via2", side * strip_x, cap_y, plan.unit_a, columns=2)
 
-    # centre column, rd1 md rd2
-    sc_y = LINE_WIDTH / 2 + 0.2
-    vctl_y = sc_y + 0.635
-    md_y = vctl_y + md.w / 2 + 0.32
-    rd_y = md_y - rdeg.l / 2 - 0.9975
-    lowest = min(0.0, md_y - md.bar_high, rd_y - rdeg.half_height)
-    lift = grid_up(band_bottom - lowest)
-    sc_y, vctl_y, md_y, rd_y = (grid(value + lift) for value in (sc_y, vctl_y, md_y, rd_y))
-    sp_line_y, sn_line_y = md_y - 0.5, md_y + 0.5
-    rd_x = grid(md.half_width + COLUMN_GAP + rdeg.w / 2)
-    nfet("xmd", md, 0.0, md_y)
-    gate_bars(md, 0.0, md_y)
-    script.via1(0.0, vctl_y)
-    script.via2(0.0, vctl_y)
-    for name, side in (("xrd1", -1), ("xrd2", 1)):
-        script.device(name, rdeg.generator(), f"l {number(rdeg.l)} guard 0", side * rd_x, rd_y)
-        low, high = rd_y - rdeg.pad_high, rd_y - rdeg.pad_low
-        if sc_y - LINE_WIDTH / 2 < low or sc_y + LINE_WIDTH / 2 > high:
-            script.rect("metal1", side * rd_x - rdeg.pad_half, min(low, sc_y - LINE_WIDTH / 2),
-                        side * rd_x + rdeg.pad_half, max(high, sc_y + LINE_WIDTH / 2))
-        script.via1(side * rd_x, sc_y)
-    script.hline("metal2", -rd_x - 0.18, rd_x + 0.18, sc_y, LINE_WIDTH)
-    script.hline("metal2", -bus_x, md.sources()[-1] + 0.18, sp_line_y, LINE_WIDTH)
-    script.hline("metal2", md.drains()[0] - 0.18, bus_x, sn_line_y, LINE_WIDTH)
-    script.via1(-rd_x, sp_line_y)
-    script.via1(rd_x, sn_line_y)
+    # top plates up to the short riser of their own node
+    top_y = track_y + track_height / 2 + 0.6
+    plate_edge = cap_y + cdeg.top_half_height
+    for x in (-plan.sp_x, plan.sn_x):
+        script.vline("metal4", x, plate_edge - 0.5, top_y + 0.3, 0.6)
+        script.via("via3", x, top_y)
+
+    # ibias leaves the upper bar for the left edge
+    bar_y = CHANNEL_HALF + unit.w + (unit.bar_low + unit.bar_high) / 2 - unit.w / 2
+    bar_left = xs[1] + unit.fingers[0] - unit.poly_half
+    # the cut's metal1 is taller than the bar, so it grows away from the strips below
+    script.via("via1", bar_left + 0.2, bar_y + 0.02)
+    script.hline("metal2", -edge, bar_left + 0.38, bar_y, 0.36)
+    script.pin("ibias", "metal2", -edge + 0.2, bar_y)
+
+    plate_top = cap_y + cdeg.half_height
+    plan.anchor.update(tail_top=ring_y + TAP_WIDTH / 2 + IMPLANT, tail_ring_y=ring_y,
+                       risers={"sp": [(-plan.sp_x, track_y), (plan.sp_x, plate_top - 0.5)],
+                               "sn": [(plan.sn_x, track_y), (-plan.sn_x, plate_top - 0.5)]})
+
+
+def degeneration(plan):
+    """RD halves beside MD, a dummy stripe at each end, and the sp and sn lines that join the risers."""
+    script, md, rdeg = plan.script, plan.md, plan.rdeg
+    bottom = plan.anchor["tail_top"] + PART_GAP
+    centre = grid_up(bottom + max(md.w / 2 + 0.46, rdeg.half_height))
+    rd_x = grid(md.cell_half_width + RD_GAP + rdeg.half_width)
+    dummy_x = grid(rd_x + 2 * rdeg.half_width + RD_GAP)
+    script.nfet("xmd", md, 0.0, centre)
+    gate_bars(script, md, 0.0, centre)
+    for name, x in (("xrdd0", -dummy_x), ("xrd1", -rd_x), ("xrd2", rd_x), ("xrdd1", dummy_x)):
+        script.device(name, rdeg.generator(), f"l {number(rdeg.l)} guard 0", x, centre,
+                      rdeg.half_width, rdeg.half_height)
+
+    # sp and sn lines inside the lower heads and across MD's strips
+    head_low, head_high = centre - rdeg.pad_high, centre - rdeg.pad_low
+    sp_y = grid(max(head_low + 0.45, centre - md.w / 2 + 0.35))
+    sn_y = sp_y + 0.9
+    if sn_y + 0.45 > min(head_high, centre + md.w / 2):
+        raise ValueError("the lower heads of RD and the fingers of MD are too short for the sp and sn lines")
+    reach = plan.sp_x + plan.riser_via_half
+    script.hline("metal2", -reach, reach, sp_y, LINE_WIDTH)
+    script.hline("metal2", -reach, reach, sn_y, LINE_WIDTH)
+    script.via("via1", -rd_x, sp_y)
+    script.via("via1", rd_x, sn_y)
     for contact in md.sources():
-        script.via1(contact, sp_line_y)
+        script.via("via1", contact, sp_y)
     for contact in md.drains():
-        script.via1(contact, sn_line_y)
-    script.via2(-bus_x, sp_line_y)
-    script.via2(bus_x, sn_line_y)
-    column_top = max(md_y + md.bar_high, rd_y + rdeg.half_height)
+        script.via("via1", contact, sn_y)
+    for x, _ in plan.anchor["risers"]["sp"]:
+        script.via("via2", x, sp_y)
+    for x, _ in plan.anchor["risers"]["sn"]:
+        script.via("via2", x, sn_y)
 
-    # input pair, ABBA between two dummies, in its own ring
-    unit_devices = [dummy if kind == "dummy" else pair for _, kind in PAIR_UNITS]
-    pair_x = row([device.half_width for device in unit_devices], PAIR_GAP)
-    pair_half = pair_x[-1] + dummy.half_width
-    pair_ring_x = pair_half + RING_CLEARANCE + TAP_WIDTH / 2
-    pair_ring_bottom = max(column_top, cap_top) + ROW_CLEARANCE + TAP_WIDTH / 2
-    pair_y = grid(pair_ring_bottom + TAP_WIDTH / 2 + RING_CLEARANCE + pair.bar_high)
-    pair_ring_top = pair_y + pair.bar_high + RING_CLEARANCE + TAP_WIDTH / 2
-    script.ring(-pair_ring_x, pair_ring_bottom, pair_ring_x, pair_ring_top)
-    script.pair_box = [-pair_half, pair_y - pair.bar_high, pair_half, pair_y + pair.bar_high]
-    straps = {"outn": 3 * pair.w / 8, "outp": pair.w / 8, "sp": -pair.w / 8, "sn": -3 * pair.w / 8}
-    for (name, kind), device, x in zip(PAIR_UNITS, unit_devices, pair_x):
-        nfet(name, device, x, pair_y)
-        if kind == "dummy":
+    # centre tap across the upper heads
+    tap_y = centre + (rdeg.pad_low + rdeg.pad_high) / 2
+    script.hline("metal2", -rd_x - 0.18, rd_x + 0.18, tap_y, LINE_WIDTH)
+    script.via("via1", -rd_x, tap_y)
+    script.via("via1", rd_x, tap_y)
+
+    # vctl from MD's lower gate bar to the left edge on metal4
+    vctl_y = centre - (md.bar_low + md.bar_high) / 2
+    script.stack(0.0, vctl_y, top="metal4")
+    script.hline("metal4", -plan.anchor["edge_x"], 0.21, vctl_y, 0.42)
+    script.pin("vctl", "metal4", -plan.anchor["edge_x"] + 0.25, vctl_y)
+
+    heads = [centre - (rdeg.pad_low + rdeg.pad_high) / 2, tap_y]
+    plan.anchor.update(band_top=centre + max(md.w / 2 + 0.46, rdeg.half_height),
+                       ties=[(dummy_x + rdeg.pad_half, y) for y in heads])
+
+
+def pair(plan):
+    """The input pair, ABBA between two dummies in a closed ring, with a drain track and a source track."""
+    script, device, dummy = plan.script, plan.pair, plan.pair_dummy
+    pair_half = plan.pair_x[-1] + dummy.half_width
+    ring_x = grid(pair_half + RING_CLEARANCE + TAP_WIDTH / 2)
+    ring_bottom = grid(plan.anchor["band_top"] + PART_GAP + IMPLANT + TAP_WIDTH / 2)
+    y = grid(ring_bottom + TAP_WIDTH / 2 + RING_CLEARANCE + device.bar_high)
+    ring_top = grid(y + device.bar_high + RING_CLEARANCE + TAP_WIDTH / 2)
+    script.ring(-ring_x, ring_bottom, ring_x, ring_top)
+    script.pair_box = [-pair_half, y - device.bar_high, pair_half, y + device.bar_high]
+
+    # tracks over the upper and lower halves of the fingers
+    drain_cuts = max(cuts_for("via1", current) for current in device.strip_currents(plan.unit_a, device.drains()))
+    source_cuts = max(cuts_for("via1", current) for current in device.strip_currents(plan.unit_a, device.sources()))
+    track_height = max(span("via1", max(drain_cuts, source_cuts)), span("via2", 3)) + 2 * VIA_METAL
+    track_height = max(track_height, width_for("metal2", plan.unit_a))
+    if track_height + 0.2 > device.w / 2:
+        raise ValueError(f"pair fingers of {number(device.w)} um are too short for the rated source and drain vias")
+    drain_y, source_y = y + device.w / 4, y - device.w / 4
+    outn_x, outp_x = abs(plan.load_x[1]), abs(plan.load_x[2])
+
+    for (name, unit, kind), x in zip(plan.pair_units, plan.pair_x):
+        script.nfet(name, unit, x, y)
+        if kind is None:
             # every terminal of a dummy is tied to the ring
-            script.rect("metal1", x + device.contacts[0] - 0.115, pair_y - device.w / 2 - 0.39,
-                        x + device.contacts[-1] + 0.115, pair_y + device.w / 2 + 0.39)
-            script.rect("metal1", x, pair_y - 0.4, math.copysign(pair_ring_x, x), pair_y + 0.4)
+            dummy_tie(script, unit, x, y - unit.w / 2 - 0.39, y + unit.w / 2 + 0.39)
+            script.rect("metal1", x, y - 0.4, math.copysign(ring_x, x), y + 0.4)
             continue
-        gate_bars(device, x, pair_y)
-        drain, source = ("outn", "sp") if kind == "1" else ("outp", "sn")
-        for contact in device.drains():
-            script.via1(x + contact, pair_y + straps[drain])
-        for contact in device.sources():
-            script.via1(x + contact, pair_y + straps[source])
-        script.via1(x, pair_y + (1 if kind == "1" else -1) * (pair.bar_low + pair.bar_high) / 2)
+        gate_bars(script, unit, x, y)
+        for contact, current in zip(unit.drains(), unit.strip_currents(plan.unit_a, unit.drains())):
+            script.rated_via("drain", "via1", x + contact, drain_y, current, columns=1)
+        for contact, current in zip(unit.sources(), unit.strip_currents(plan.unit_a, unit.sources())):
+            script.rated_via("source", "via1", x + contact, source_y, current, columns=1)
 
-    stripes = load_stripes(devices["load"])
-    load_reach = max(abs(x) for _, _, x in stripes)
-    unit_reach = pair_x[-2] + pair.half_width
-    for net, offset in straps.items():
-        if net == "outn":
-            script.hline("metal2", -max(unit_reach, load_reach), max(unit_reach, load_reach), pair_y + offset, OUTPUT_STRAP)
-        elif net == "outp":
-            script.hline("metal2", -unit_reach, unit_reach, pair_y + offset, OUTPUT_STRAP)
-        else:
-            source_reach = max(unit_reach, bus_x + 0.19)
-            script.hline("metal2", -source_reach, source_reach, pair_y + offset, min(0.6, pair.w / 4 - 0.3))
-    for net, names, side in (("inp", ("xm1a", "xm1b"), 1), ("inn", ("xm2a", "xm2b"), -1)):
-        ends = [x for (name, _), x in zip(PAIR_UNITS, pair_x) if name in names]
-        gate_y = pair_y + side * (pair.bar_low + pair.bar_high) / 2
-        script.hline("metal2", min(ends) - 0.18, max(ends) + 0.18, gate_y, 0.36)
-        script.pin(net, "metal2", 0.0, gate_y)
-    script.pin("outn", "metal2", 0.0, pair_y + straps["outn"])
-    script.pin("outp", "metal2", 0.0, pair_y + straps["outp"])
-
-    # source buses, sp left and sn right
-    for side, net, strap_y in ((-1, "sp", sp_y), (1, "sn", sn_y)):
-        script.vline("metal3", side * bus_x, min(strap_y, cap_y) - 0.21, pair_y + straps[net] + 0.19, BUS_WIDTH)
-        script.via2(side * bus_x, strap_y)
-        script.via2(side * bus_x, pair_y + straps[net])
-
-    # vss between the rings
+    # segments: outn and sp on the outer units, outp and sn across the inner two
+    hw = device.half_width
+    inner = plan.pair_x[3] + hw
+    outer_low, outer_high = plan.pair_x[4] - hw, plan.pair_x[4] + hw
     for side in (-1, 1):
-        script.vline("metal1", side * pair_ring_x, ring_top, pair_ring_bottom, 0.4)
-    script.pin("vss", "metal1", -pair_ring_x, (ring_top + pair_ring_bottom) / 2)
+        low, high = sorted((side * outer_low, side * max(outer_high, outn_x + plan.riser_via_half)))
+        script.wire("drain", "metal2", low, drain_y - track_height / 2, high, drain_y + track_height / 2, plan.unit_a)
+        low, high = sorted((side * outer_low, side * outer_high))
+        script.wire("source", "metal2", low, source_y - track_height / 2, high, source_y + track_height / 2, plan.unit_a)
+    script.wire("drain", "metal2", -inner, drain_y - track_height / 2, inner, drain_y + track_height / 2, plan.unit_a)
+    reach = max(inner, plan.sn_x + plan.riser_via_half)
+    script.wire("source", "metal2", -reach, source_y - track_height / 2, reach, source_y + track_height / 2, plan.unit_a)
 
-    vctl_end = ring_bottom - TAP_WIDTH / 2 - 0.8
-    script.vline("metal3", 0.0, vctl_end, vctl_y + 0.19, 0.4)
-    script.pin("vctl", "metal3", 0.0, vctl_end + 0.25)
+    # gate lines of equal length, inp over the upper bars and inn under the lower ones
+    line_reach = outn_x + 0.4
+    gate_offset = (device.bar_low + device.bar_high) / 2
+    for net, kind, side in (("inp", "1", 1), ("inn", "2", -1)):
+        line_y = y + side * gate_offset
+        script.hline("metal2", -line_reach, line_reach, line_y, 0.36)
+        for (_, _, unit_kind), x in zip(plan.pair_units, plan.pair_x):
+            if unit_kind == kind:
+                script.via("via1", x, line_y)
+        script.pin(net, "metal2", -line_reach + 0.2, line_y)
 
-    # loads above the pair
-    load_y = grid(pair_ring_top + TAP_WIDTH / 2 + RING_CLEARANCE + load.half_height)
-    for name, node, x in stripes:
-        script.device(name, load.generator(), f"l {number(load.l)} guard 0", x, load_y)
-        pad_y = grid(load_y - (load.pad_low + load.pad_high) / 2)
-        script.via1(x, pad_y)
-        script.via2(x, pad_y)
-        script.vline("metal3", x, pair_y + straps[node] - 0.19, pad_y + 0.19, 0.4)
-        script.via2(x, pair_y + straps[node])
-    vdd_low, vdd_high = load_y + load.pad_low, load_y + load.pad_high
-    script.rect("metal1", -load_reach - load.pad_half, vdd_low, load_reach + load.pad_half, vdd_high)
-    script.pin("vdd", "metal1", 0.0, (vdd_low + vdd_high) / 2)
-    return script
+    # risers from the tail quad land on the source track
+    for node, places in plan.anchor["risers"].items():
+        for x, start in places:
+            script.wire("source", "metal3", x - plan.riser_width / 2, start - 0.3, x + plan.riser_width / 2,
+                        source_y + 0.6, plan.unit_a)
+            script.rated_via("source", "via2", x, source_y, plan.unit_a, columns=2)
+
+    plan.anchor.update(pair_top=ring_top + TAP_WIDTH / 2 + IMPLANT, pair_ring_x=ring_x, pair_y=y,
+                       drain_y=drain_y, outn_x=outn_x, outp_x=outp_x)
+
+
+def loads(plan):
+    """The loads, ABBA with a dummy stripe at each end, their joiners below and the vdd strap over their heads."""
+    script, load = plan.script, plan.load
+    drain_y, outn_x, outp_x = plan.anchor["drain_y"], plan.anchor["outn_x"], plan.anchor["outp_x"]
+    joiner_n = grid(plan.anchor["pair_top"] + 0.3 + LINE_WIDTH / 2)
+    joiner_p = grid(joiner_n + LINE_WIDTH + 0.3)
+    bottom = grid(joiner_p + LINE_WIDTH / 2 + 0.2)
+    centre = grid(bottom + load.half_height)
+    low_head = centre - (load.pad_low + load.pad_high) / 2
+    high_head = centre + (load.pad_low + load.pad_high) / 2
+    names = [("xrld0", None), ("xrl1a", "outn"), ("xrl2a", "outp"), ("xrl2b", "outp"), ("xrl1b", "outn"), ("xrld1", None)]
+    columns = most_cuts("via1", 2 * load.pad_half - 2 * VIA_METAL)
+    for (name, node), x in zip(names, plan.load_x):
+        script.device(name, load.generator(), f"l {number(load.l)} guard 0", x, centre, load.half_width, load.half_height)
+        if node is None:
+            continue
+        for head, to_strap in ((low_head, False), (high_head, True)):
+            via1_y, via2_y = head - 0.45, head + 0.5
+            script.rated_via("load", "via1", x, via1_y, plan.unit_a, columns=columns)
+            script.rated_via("load", "via2", x, via2_y, plan.unit_a, columns=3)
+            script.rect("metal2", x - 0.59, via1_y, x + 0.59, via2_y)
+        # riser from the pair's drain track
+        script.rated_via("drain", "via2", x, drain_y, plan.unit_a, columns=2)
+        script.wire("drain", "metal3", x - plan.riser_width / 2, drain_y - 0.6, x + plan.riser_width / 2,
+                    low_head + 0.95, plan.unit_a)
+
+    # joiners of equal length; outp's halves already meet on the drain track
+    reach = outn_x + plan.riser_via_half
+    script.hline("metal2", -reach, reach, joiner_n, LINE_WIDTH)
+    script.hline("metal2", -reach, reach, joiner_p, LINE_WIDTH)
+    for x in (-outn_x, outn_x):
+        script.via("via2", x, joiner_n)
+    for x in (-outp_x, outp_x):
+        script.via("via2", x, joiner_p)
+    script.pin("outn", "metal2", -(outn_x + outp_x) / 2, joiner_n)
+    script.pin("outp", "metal2", (outn_x + outp_x) / 2, joiner_p)
+
+    # vdd strap over the upper heads, rated for the whole supply current, a pin at each end
+    edge = plan.anchor["edge_x"]
+    vdd_a = 2 * plan.side_a
+    strap = width_for("metal3", vdd_a)
+    strap_y = high_head + 0.5
+    script.wire("vdd", "metal3", -edge, strap_y - strap / 2, edge, strap_y + strap / 2, vdd_a)
+    script.pin("vdd", "metal3", -edge + 0.2, strap_y)
+    script.pin("vdd", "metal3", edge - 0.2, strap_y)
+    plan.anchor["load_heads"] = [(plan.load_x[-1] + load.pad_half, y) for y in (low_head, high_head)]
+    plan.anchor["load_top"] = centre + load.half_height
+
+
+def ties(plan):
+    """Quiet metal1 lines that hang the pair ring and the dummy stripes on the tail ring."""
+    script = plan.script
+    tie_x = plan.anchor["tie_x"]
+    bottom = plan.anchor["tail_ring_y"] - 0.1
+    top = max(y for _, y in plan.anchor["load_heads"])
+    for side in (-1, 1):
+        script.vline("metal1", side * tie_x, bottom, top + 0.2, TIE_WIDTH)
+        for edge_x, y in plan.anchor["ties"] + plan.anchor["load_heads"]:
+            script.hline("metal1", side * (edge_x - 0.2), side * tie_x, y, TIE_WIDTH)
+        script.hline("metal1", side * plan.anchor["pair_ring_x"], side * tie_x, plan.anchor["pair_y"], TIE_WIDTH)
+
+
+def draw(devices, currents):
+    plan = Plan(devices, currents)
+    load_reach = plan.load_x[-1] + plan.load.half_width
+    tail_ring = plan.tail_ring_x + TAP_WIDTH / 2 + IMPLANT
+    plan.anchor["tie_x"] = grid(max(load_reach, MIM_GAP + 2 * plan.cdeg.half_width) + 0.5)
+    plan.anchor["edge_x"] = grid(max(tail_ring, plan.anchor["tie_x"] + TIE_WIDTH / 2) + EDGE)
+    for part in (tails, degeneration, pair, loads, ties):
+        part(plan)
+    return plan.script
+
+
+def bounding_box(devices, currents):
+    """The cell's bounding box in um, as the generator will draw it, without running Magic."""
+    return draw(devices, currents).box
+
+
+def area_um2(devices, currents):
+    x0, y0, x1, y1 = bounding_box(devices, currents)
+    return (x1 - x0) * (y1 - y0)
 
 
 PREAMBLE = """\
@@ -420,12 +695,13 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-proc device {name x y flip generator args} {
+proc device {name x y flip upside generator args} {
     box values 0 0 0 0
     magic::gencell sky130::$generator $name {*}$args
     if {[instance list celldef $name] eq ""} { error "$name was not drawn" }
     select cell $name
     if {$flip} { sideways }
+    if {$upside} { upsidedown }
     select cell $name
     lassign [box values] x0 y0 x1 y1
     move to [expr {$x - ($x1 - $x0) / 2}] [expr {$y - ($y1 - $y0) / 2}]
@@ -440,8 +716,8 @@ proc pin {name layer x0 y0 x1 y1} {
 """
 
 
-def write_tcl(devices, tcl_path, gds_path):
-    script = draw(devices)
+def write_tcl(devices, currents, tcl_path, gds_path):
+    script = draw(devices, currents)
     body = "".join("    " + line + "\n" for line in script.lines)
     text = (PREAMBLE
             + "\nproc draw_ctle {} {\n    cellname create ctle\n    load ctle\n" + body + "}\n\n"
@@ -459,7 +735,7 @@ def write_tcl(devices, tcl_path, gds_path):
     return script
 
 
-def build(devices, out_dir):
+def build(devices, currents, out_dir):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     tcl_path, gds_path, log_path = out_dir / "ctle.tcl", out_dir / "ctle.gds", out_dir / "ctle.magic.log"
@@ -467,7 +743,7 @@ def build(devices, out_dir):
     if magic is None:
         raise RuntimeError("magic is not on the PATH")
     rcfile = kit.kit_path("libs.tech", "magic", "sky130A.magicrc")
-    script = write_tcl(devices, tcl_path, gds_path)
+    script = write_tcl(devices, currents, tcl_path, gds_path)
     lef_path = gds_path.with_suffix(".lef")
     gds_path.unlink(missing_ok=True)
     lef_path.unlink(missing_ok=True)
@@ -479,5 +755,7 @@ def build(devices, out_dir):
     if result.returncode != 0 or FINISHED not in result.stdout or "ctle layout failed" in log or not gds_path.is_file() or not lef_path.is_file():
         tail = "\n".join(log.splitlines()[-30:])
         raise RuntimeError(f"magic did not write {gds_path} and its LEF (exit {result.returncode}), {log_path} ends with:\n{tail}")
-    (out_dir / "layout.json").write_text(json.dumps({"cell": "ctle", "pair_box_um": script.pair_box}, indent=1) + "\n")
+    record = {"cell": "ctle", "pair_box_um": script.pair_box, "box_um": script.box, "currents": currents,
+              "derating": DERATING, "margin": MARGIN, "rated": script.rated}
+    (out_dir / "layout.json").write_text(json.dumps(record, indent=1) + "\n")
     return gds_path

@@ -10,19 +10,26 @@ xm{{ unit.side }}{{ unit.index }} {{ unit.drain }} {{ unit.gate }} {{ unit.sourc
 {% for index in range(pair.dummies) -%}
 xmdummy{{ index }} vss vss vss vss sky130_fd_pr__nfet_01v8 w={{ pair.dummy_w }} l={{ pair.l }} nf=1
 {% endfor %}
-* loads
+* loads, a dummy stripe at each end
 {% for unit in load.units -%}
 xrl{{ unit.side }}{{ unit.index }} vdd {{ unit.node }} vss sky130_fd_pr__res_high_po w={{ load.w }} l={{ load.l }}
-{% endfor %}
-* tails and bias diode
+{% endfor -%}
+xrld0 vss vss vss sky130_fd_pr__res_high_po w={{ load.w }} l={{ load.l }}
+xrld1 vss vss vss sky130_fd_pr__res_high_po w={{ load.w }} l={{ load.l }}
+
+* tails in a common-centroid quad with the bias diode between them, a dummy at each row end
 {% for unit in tail.units -%}
 xm{{ unit.side }}{{ unit.index }} {{ unit.node }} ibias vss vss sky130_fd_pr__nfet_01v8 w={{ tail.w }} l={{ tail.l }} nf={{ tail.nf }}
 {% endfor -%}
 xm5 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w={{ bias.w }} l={{ bias.l }} nf={{ bias.nf }}
-
+{% for index in range(4) -%}
+xmtd{{ index }} vss vss vss vss sky130_fd_pr__nfet_01v8 w={{ tail.w / tail.nf }} l={{ tail.l }} nf=1
+{% endfor %}
 * degeneration
 xrd1 sp sc vss sky130_fd_pr__res_high_po w={{ rdeg.w }} l={{ rdeg.l }}
 xrd2 sn sc vss sky130_fd_pr__res_high_po w={{ rdeg.w }} l={{ rdeg.l }}
+xrdd0 vss vss vss sky130_fd_pr__res_high_po w={{ rdeg.w }} l={{ rdeg.l }}
+xrdd1 vss vss vss sky130_fd_pr__res_high_po w={{ rdeg.w }} l={{ rdeg.l }}
 xcd1 sp sn sky130_fd_pr__cap_mim_m3_1 w={{ cdeg.w }} l={{ cdeg.l }}
 xcd2 sn sp sky130_fd_pr__cap_mim_m3_1 w={{ cdeg.w }} l={{ cdeg.l }}
 xmd sp vctl sn vss sky130_fd_pr__nfet_01v8 w={{ md.w }} l={{ md.l }} nf={{ md.nf }}
