@@ -360,17 +360,24 @@ class Plan:
         self.riser_width = width_for("metal3", self.unit_a, 0.6)
         self.riser_via_half = span("via2", 2) / 2 + VIA_METAL
 
-        # pair row, ABBA between two dummies
+        # loads above, at a pitch of one cell and one gap
+        self.load_pitch = 2 * self.load.half_width + LOAD_GAP
+        self.load_x = [grid((index - 2.5) * self.load_pitch) for index in range(6)]
+
+        # pair row, ABBA between two dummies, each unit under its own load and the dummies one gap out
         self.pair_units = [("xmdummy0", self.pair_dummy, None), ("xm1a", self.pair, "1"), ("xm2a", self.pair, "2"),
                            ("xm2b", self.pair, "2"), ("xm1b", self.pair, "1"), ("xmdummy1", self.pair_dummy, None)]
-        self.pair_x = row([device.half_width for _, device, _ in self.pair_units], PAIR_GAP)
+        gap = self.load_pitch - 2 * self.pair.half_width
+        if gap < PAIR_GAP:
+            raise ValueError("the pair units are wider than the load pitch")
+        dummy_x = grid(self.load_x[4] + self.pair.half_width + gap + self.pair_dummy.half_width)
+        self.pair_x = [-dummy_x] + self.load_x[1:5] + [dummy_x]
 
-        # risers: sp lands on the outer pair units, sn on the inner pair and on the top plate of xcd2
+        # risers: sp lands on the outer pair units, sn on the inner ones and on the top plate of xcd2
         self.sp_x = abs(self.pair_x[1])
         plate_start = MIM_GAP + self.cdeg.half_width - self.cdeg.top_high
-        self.sn_x = grid_up(max(plate_start + 0.3, self.riser_width / 2 + 0.5))
-        outer_start = self.pair_x[4] - self.pair.half_width
-        if self.sn_x + self.riser_via_half + 0.14 > outer_start:
+        self.sn_x = grid_up(max(plate_start + 0.3, self.pair_x[3]))
+        if self.sn_x + self.riser_via_half > self.pair_x[3] + self.pair.half_width:
             raise ValueError("the inner pair units are too narrow to take the sn risers")
 
         # tail rows: end dummy, unit, bias diode, unit, end dummy
@@ -378,9 +385,6 @@ class Plan:
                           UNIT_GAP)
         self.tail_ring_x = grid(self.tail_x[-1] + self.tail_end.half_width + RING_CLEARANCE + TAP_WIDTH / 2)
 
-        # loads above, at a pitch of one cell and one gap
-        self.load_pitch = 2 * self.load.half_width + LOAD_GAP
-        self.load_x = [grid((index - 2.5) * self.load_pitch) for index in range(6)]
 
 
 def tails(plan):
@@ -566,18 +570,13 @@ def pair(plan):
         for contact, current in zip(unit.sources(), unit.strip_currents(plan.unit_a, unit.sources())):
             script.rated_via("source", "via1", x + contact, source_y, current, columns=1)
 
-    # segments: outn and sp on the outer units, outp and sn across the inner two
-    hw = device.half_width
-    inner = plan.pair_x[3] + hw
-    outer_low, outer_high = plan.pair_x[4] - hw, plan.pair_x[4] + hw
-    for side in (-1, 1):
-        low, high = sorted((side * outer_low, side * max(outer_high, outn_x + plan.riser_via_half)))
+    # a drain and a source segment over each unit
+    for (_, unit, kind), x in zip(plan.pair_units, plan.pair_x):
+        if kind is None:
+            continue
+        low, high = x - device.half_width, x + device.half_width
         script.wire("drain", "metal2", low, drain_y - track_height / 2, high, drain_y + track_height / 2, plan.unit_a)
-        low, high = sorted((side * outer_low, side * outer_high))
         script.wire("source", "metal2", low, source_y - track_height / 2, high, source_y + track_height / 2, plan.unit_a)
-    script.wire("drain", "metal2", -inner, drain_y - track_height / 2, inner, drain_y + track_height / 2, plan.unit_a)
-    reach = max(inner, plan.sn_x + plan.riser_via_half)
-    script.wire("source", "metal2", -reach, source_y - track_height / 2, reach, source_y + track_height / 2, plan.unit_a)
 
     # gate lines of equal length, inp over the upper bars and inn under the lower ones
     line_reach = outn_x + 0.4
@@ -605,9 +604,9 @@ def loads(plan):
     """The loads, ABBA with a dummy stripe at each end, their joiners below and the vdd strap over their heads."""
     script, load = plan.script, plan.load
     drain_y, outn_x, outp_x = plan.anchor["drain_y"], plan.anchor["outn_x"], plan.anchor["outp_x"]
-    joiner_n = grid(plan.anchor["pair_top"] + 0.3 + LINE_WIDTH / 2)
-    joiner_p = grid(joiner_n + LINE_WIDTH + 0.3)
-    bottom = grid(joiner_p + LINE_WIDTH / 2 + 0.2)
+    joiner_p = grid(plan.anchor["pair_top"] + 0.3 + LINE_WIDTH / 2)
+    joiner_n = grid(joiner_p + LINE_WIDTH + 0.3)
+    bottom = grid(max(joiner_n, joiner_p) + LINE_WIDTH / 2 + 0.2)
     centre = grid(bottom + load.half_height)
     low_head = centre - (load.pad_low + load.pad_high) / 2
     high_head = centre + (load.pad_low + load.pad_high) / 2
@@ -627,7 +626,7 @@ def loads(plan):
         script.wire("drain", "metal3", x - plan.riser_width / 2, drain_y - 0.6, x + plan.riser_width / 2,
                     low_head + 0.95, plan.unit_a)
 
-    # joiners of equal length; outp's halves already meet on the drain track
+    # joiners of equal length, one for each output
     reach = outn_x + plan.riser_via_half
     script.hline("metal2", -reach, reach, joiner_n, LINE_WIDTH)
     script.hline("metal2", -reach, reach, joiner_p, LINE_WIDTH)
