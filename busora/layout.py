@@ -192,11 +192,14 @@ class Script:
             self.box = [min(self.box[0], x0), min(self.box[1], y0), max(self.box[2], x1), max(self.box[3], y1)]
 
     def rect(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((x0, x1))
-        y0, y1 = sorted((y0, y1))
-        self.add(f"rect {layer} {internal(x0)} {internal(y0)} {internal(x1)} {internal(y1)}")
+        """Paints a rectangle on Magic's grid and returns its corners as painted."""
+        x0, x1 = sorted((internal(x0), internal(x1)))
+        y0, y1 = sorted((internal(y0), internal(y1)))
+        self.add(f"rect {layer} {x0} {y0} {x1} {y1}")
+        box = [x0 * GRID, y0 * GRID, x1 * GRID, y1 * GRID]
         margin = IMPLANT if layer == "psd" else 0.0
-        self.extend_box(x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+        self.extend_box(box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
+        return box
 
     def hline(self, layer, x0, x1, y, width):
         self.rect(layer, x0, y - width / 2, x1, y + width / 2)
@@ -206,9 +209,8 @@ class Script:
 
     def wire(self, path, layer, x0, y0, x1, y1, current_a):
         """A wire that carries DC, recorded with its current for the rating check."""
-        self.rect(layer, x0, y0, x1, y1)
-        self.rated.append({"path": path, "layer": layer, "box": [min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)],
-                           "current_a": current_a})
+        box = self.rect(layer, x0, y0, x1, y1)
+        self.rated.append({"path": path, "layer": layer, "box": box, "current_a": current_a})
 
     def via(self, layer, x, y, columns=1, rows=1, path=None, current_a=0.0):
         """A via array of exactly columns x rows cuts centred on x, y, with its metals."""
@@ -216,10 +218,9 @@ class Script:
         below, above = VIAS[layer]["below"], VIAS[layer]["above"]
         for metal in (below, above):
             self.rect(metal, x - half_x - VIA_METAL, y - half_y - VIA_METAL, x + half_x + VIA_METAL, y + half_y + VIA_METAL)
-        self.rect(layer, x - half_x, y - half_y, x + half_x, y + half_y)
+        box = self.rect(layer, x - half_x, y - half_y, x + half_x, y + half_y)
         if path is not None:
-            self.rated.append({"path": path, "layer": layer, "box": [x - half_x, y - half_y, x + half_x, y + half_y],
-                               "current_a": current_a, "cuts": columns * rows})
+            self.rated.append({"path": path, "layer": layer, "box": box, "current_a": current_a, "cuts": columns * rows})
 
     def rated_via(self, path, layer, x, y, current_a, columns=None, rows=None):
         """The fewest cuts that rate current_a, laid out in the given columns or rows."""
@@ -616,11 +617,11 @@ def loads(plan):
         script.device(name, load.generator(), f"l {number(load.l)} guard 0", x, centre, load.half_width, load.half_height)
         if node is None:
             continue
-        for head, to_strap in ((low_head, False), (high_head, True)):
+        for head, path in ((low_head, "load"), (high_head, "vdd")):
             via1_y, via2_y = head - 0.45, head + 0.5
-            script.rated_via("load", "via1", x, via1_y, plan.unit_a, columns=columns)
-            script.rated_via("load", "via2", x, via2_y, plan.unit_a, columns=3)
-            script.rect("metal2", x - 0.59, via1_y, x + 0.59, via2_y)
+            script.rated_via(path, "via1", x, via1_y, plan.unit_a, columns=columns)
+            script.rated_via(path, "via2", x, via2_y, plan.unit_a, columns=3)
+            script.wire(path, "metal2", x - 0.59, via1_y, x + 0.59, via2_y, plan.unit_a)
         # riser from the pair's drain track
         script.rated_via("drain", "via2", x, drain_y, plan.unit_a, columns=2)
         script.wire("drain", "metal3", x - plan.riser_width / 2, drain_y - 0.6, x + plan.riser_width / 2,
@@ -641,7 +642,7 @@ def loads(plan):
     edge = plan.anchor["edge_x"]
     vdd_a = 2 * plan.side_a
     strap = width_for("metal3", vdd_a)
-    strap_y = high_head + 0.5
+    strap_y = grid(high_head + 0.5)
     script.wire("vdd", "metal3", -edge, strap_y - strap / 2, edge, strap_y + strap / 2, vdd_a)
     script.pin("vdd", "metal3", -edge + 0.2, strap_y)
     script.pin("vdd", "metal3", edge - 0.2, strap_y)

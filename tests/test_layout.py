@@ -9,12 +9,23 @@ from busora import ROOT, layout, netlist
 
 POINTS = {name: json.loads((ROOT / "tests" / "cases" / f"{name}.json").read_text())
           for name in ("first_point", "sized_point")}
+# the branch currents of the sized point at ss_hot, the largest over the corners
+CURRENTS = {"side_a": 0.985e-3, "bias_a": 20e-6}
 
 
 def tcl_of(tmp_path, point):
     path = tmp_path / "ctle.tcl"
-    layout.write_tcl(point, path, tmp_path / "ctle.gds")
+    layout.write_tcl(point, CURRENTS, path, tmp_path / "ctle.gds")
     return path.read_text()
+
+
+def placed(point):
+    found = {}
+    for line in layout.draw(point, CURRENTS).lines:
+        words = line.split()
+        if words[:1] == ["device"]:
+            found[words[1]] = (int(words[2]) * layout.GRID, int(words[3]) * layout.GRID)
+    return found
 
 
 def netlist_devices(point):
@@ -33,7 +44,7 @@ def drawn_devices(tcl):
     for line in tcl.splitlines():
         words = line.split()
         if words[:1] == ["device"]:
-            found[words[1]] = (words[5], dict(zip(words[6::2], words[7::2])))
+            found[words[1]] = (words[6], dict(zip(words[7::2], words[8::2])))
     return found
 
 
@@ -87,46 +98,71 @@ def test_a_quarter_cdeg_is_drawn_at_its_own_size(tmp_path):
 
 
 def test_the_pair_ring_closes_around_the_pair():
-    script = layout.draw(POINTS["first_point"])
+    script = layout.draw(POINTS["first_point"], CURRENTS)
     x0, y0, x1, y1 = script.pair_box
     assert x0 == -x1 and y0 < y1
-    rings = [line for line in script.lines if line.startswith("rect psd ")]
-    # eight sides: the tail ring and the pair ring
-    assert len(rings) == 8
-    boxes = [tuple(int(value) * layout.GRID for value in line.split()[2:]) for line in rings[4:]]
-    left = min(box[0] for box in boxes)
-    right = max(box[2] for box in boxes)
-    bottom = min(box[1] for box in boxes)
-    top = max(box[3] for box in boxes)
-    assert left < x0 and right > x1 and bottom < y0 and top > y1
+    taps = [tuple(int(value) * layout.GRID for value in line.split()[2:])
+            for line in script.lines if line.startswith("rect psd ")]
+    # the tail ring and its channel strip come first, the four sides of the pair ring last
+    assert len(taps) == 9
+    sides = taps[5:]
+    assert min(box[0] for box in sides) < x0 and max(box[2] for box in sides) > x1
+    assert min(box[1] for box in sides) < y0 and max(box[3] for box in sides) > y1
 
 
-def test_differential_nets_are_mirrored():
-    script = layout.draw(POINTS["first_point"])
-    placed = {}
-    for line in script.lines:
-        words = line.split()
-        if words[:1] == ["device"]:
-            placed[words[1]] = (int(words[2]), int(words[3]))
-    for left, right in (("xm1a", "xm1b"), ("xm2a", "xm2b"), ("xm3a", "xm3b"), ("xm4a", "xm4b"),
-                        ("xrl1a", "xrl1b"), ("xrl2a", "xrl2b"), ("xrd1", "xrd2"), ("xcd1", "xcd2"),
-                        ("xmdummy0", "xmdummy1")):
-        assert placed[left][0] == -placed[right][0] < 0
-        assert placed[left][1] == placed[right][1]
-    assert placed["xmd"][0] == placed["xm5"][0] == 0
+@pytest.mark.parametrize("name", POINTS)
+def test_differential_devices_are_mirror_images(name):
+    found = placed(POINTS[name])
+    for left, right in (("xm1a", "xm1b"), ("xm2a", "xm2b"), ("xm3a", "xm4a"), ("xm4b", "xm3b"), ("xrl1a", "xrl1b"),
+                        ("xrl2a", "xrl2b"), ("xrd1", "xrd2"), ("xcd1", "xcd2"), ("xmdummy0", "xmdummy1"),
+                        ("xrld0", "xrld1"), ("xrdd0", "xrdd1"), ("xmtd0", "xmtd1"), ("xmtd2", "xmtd3")):
+        assert found[left][0] == pytest.approx(-found[right][0]) and found[left][0] < 0
+        assert found[left][1] == pytest.approx(found[right][1])
+    assert found["xmd"][0] == found["xm5"][0] == 0
+
+
+@pytest.mark.parametrize("name", POINTS)
+def test_each_tail_pair_shares_the_centre_of_the_quad(name):
+    found = placed(POINTS[name])
+    for first, second in (("xm3a", "xm3b"), ("xm4a", "xm4b")):
+        assert found[first][0] == pytest.approx(-found[second][0])
+        assert found[first][1] == pytest.approx(-found[second][1])
+
+
+@pytest.mark.parametrize("name", POINTS)
+def test_every_matched_array_ends_in_dummies(name):
+    found = placed(POINTS[name])
+    for dummies, members in ((("xmdummy0", "xmdummy1"), ("xm1a", "xm2a", "xm2b", "xm1b")),
+                             (("xrld0", "xrld1"), ("xrl1a", "xrl2a", "xrl2b", "xrl1b")),
+                             (("xrdd0", "xrdd1"), ("xrd1", "xrd2")),
+                             (("xmtd0", "xmtd1"), ("xm3a", "xm4a")),
+                             (("xmtd2", "xmtd3"), ("xm4b", "xm3b"))):
+        xs = [found[member][0] for member in members]
+        assert found[dummies[0]][0] < min(xs) and found[dummies[1]][0] > max(xs)
+
+
+def test_the_pair_units_sit_under_their_loads():
+    found = placed(POINTS["sized_point"])
+    for unit, load in (("xm1a", "xrl1a"), ("xm2a", "xrl2a"), ("xm2b", "xrl2b"), ("xm1b", "xrl1b")):
+        assert found[unit][0] == pytest.approx(found[load][0])
+        assert found[unit][1] < found[load][1]
+
+
+def test_the_sized_point_fits_in_3000_um2():
+    assert layout.area_um2(POINTS["sized_point"], CURRENTS) <= 3000
 
 
 def test_a_tail_too_tall_for_its_taps_is_refused():
     point = copy.deepcopy(POINTS["first_point"])
     point["tail"].update(w=360, nf=12)
     with pytest.raises(ValueError, match="too far from a tap"):
-        layout.draw(point)
+        layout.draw(point, CURRENTS)
 
 
 def test_build_fails_without_magic(tmp_path, monkeypatch):
     monkeypatch.setattr(shutil, "which", lambda name: None)
     with pytest.raises(RuntimeError, match="magic"):
-        layout.build(POINTS["first_point"], tmp_path)
+        layout.build(POINTS["first_point"], CURRENTS, tmp_path)
 
 
 def test_build_fails_without_the_kit(tmp_path, monkeypatch):
@@ -134,25 +170,51 @@ def test_build_fails_without_the_kit(tmp_path, monkeypatch):
     if shutil.which("magic") is None:
         pytest.fail("magic is not installed")
     with pytest.raises(RuntimeError, match="PDK_ROOT"):
-        layout.build(POINTS["first_point"], tmp_path)
+        layout.build(POINTS["first_point"], CURRENTS, tmp_path)
 
 
-def test_magic_writes_the_gds(tmp_path):
-    # a missing magic must fail this test, never skip it
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    # a missing magic must fail these tests, never skip them
     assert shutil.which("magic") is not None, "magic is not installed"
-    gds = layout.build(POINTS["first_point"], tmp_path)
-    assert gds == tmp_path / "ctle.gds" and gds.stat().st_size > 0
+    built = {}
+    for name, point in POINTS.items():
+        folder = tmp_path_factory.mktemp(name)
+        built[name] = layout.build(point, CURRENTS, folder)
+    return built
+
+
+def gds_box(path):
     import klayout.db as db
 
     drawing = db.Layout()
-    drawing.read(str(gds))
+    drawing.read(str(path))
     top = drawing.cell("ctle")
     assert top is not None
+    return drawing, top, top.dbbox()
+
+
+def test_magic_writes_the_gds(drawn):
+    gds = drawn["first_point"]
+    assert gds.name == "ctle.gds" and gds.stat().st_size > 0
+    drawing, top, _ = gds_box(gds)
     texts = set()
     for index in drawing.layer_indexes():
         for shape in top.shapes(index).each():
             if shape.is_text():
                 texts.add(shape.text.string)
     assert set(layout.PORTS) <= texts
-    box = json.loads((tmp_path / "layout.json").read_text())["pair_box_um"]
-    assert len(box) == 4
+    record = json.loads((gds.parent / "layout.json").read_text())
+    assert len(record["pair_box_um"]) == 4 and record["rated"]
+
+
+@pytest.mark.parametrize("name", POINTS)
+def test_the_area_function_matches_the_drawn_cell(drawn, name):
+    _, _, box = gds_box(drawn[name])
+    drawn_area = box.width() * box.height()
+    assert layout.area_um2(POINTS[name], CURRENTS) == pytest.approx(drawn_area, rel=0.02)
+
+
+def test_the_two_points_differ_in_area(drawn):
+    areas = [gds_box(drawn[name])[2].area() for name in POINTS]
+    assert abs(areas[0] - areas[1]) > 0.05 * min(areas)
