@@ -6,7 +6,7 @@ BUILD := build/ctle
 # the tree's own busora is run with python -m from here, so a patched copy of the project runs its own code
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup size layout build guardring signoff crossings test lock clean
+.PHONY: all setup size layout build guardring rating balance signoff crossings test lock clean
 
 all: setup signoff
 
@@ -33,7 +33,15 @@ build: size layout
 guardring: $(BUILD)/ctle.gds
 	python3 -m busora.guardring $(BUILD)/ctle.gds $(BUILD)/layout.json
 
-signoff: build guardring
+rating: $(BUILD)/ctle.gds
+	python3 -m busora.rating $(BUILD)/ctle.gds $(BUILD)/layout.json
+
+# signoff extract writes build/extracted/ctle.spice in seconds, without the rest of a run
+balance: $(BUILD)/ctle.gds
+	signoff extract signoff/ctle.toml
+	python3 -m busora.balance build/extracted/ctle.spice
+
+signoff: build guardring rating balance
 	signoff run signoff/ctle.toml
 
 # outside CI: the ac and dc benches at the crossings, on the netlist that the last signoff run extracted

@@ -218,3 +218,21 @@ def test_the_area_function_matches_the_drawn_cell(drawn, name):
 def test_the_two_points_differ_in_area(drawn):
     areas = [gds_box(drawn[name])[2].area() for name in POINTS]
     assert abs(areas[0] - areas[1]) > 0.05 * min(areas)
+
+
+def test_the_derating_matches_a_hand_calculation():
+    # exp(0.9 / (2 * 8.617e-5) * (1 / 398.15 - 1 / 363.15)) worked by hand is 0.2825
+    assert layout.DERATING == pytest.approx(0.2825, abs=5e-4)
+    # 0.25 mA through via1 at 0.29 mA * 0.2825 a cut, with a margin of 1.5, needs 4.58 so 5 cuts
+    assert layout.cuts_for("via1", 0.25e-3) == 5
+    # four cuts rate 4 * 0.0819 mA / 1.5 = 0.2185 mA
+    assert layout.cuts_for("via1", 0.2186e-3) == 5 and layout.cuts_for("via1", 0.2184e-3) == 4
+
+
+def test_branch_currents_take_the_largest_side_over_the_corners():
+    predictions = {"tt": {"current_a": 1.96e-3}, "ss_hot": {"current_a": 2.02e-3}, "ff_cold": {"current_a": 1.98e-3}}
+    assert layout.branch_currents({"predictions": predictions})["side_a"] == pytest.approx(1.0e-3)
+    predictions["tt"]["current_a"] = 2.06e-3
+    assert layout.branch_currents({"predictions": predictions})["side_a"] == pytest.approx(1.02e-3)
+    with pytest.raises(ValueError, match="no predictions"):
+        layout.branch_currents({"predictions": {}})
