@@ -76,3 +76,37 @@ Two further cases were found by reading the plan. Both held for the plan as writ
    * - 2
      - The model bench compared peaking only, so a model whose gain is half the true value (outp alone fitted) would pass.
      - The model bench, when built, also compares the differential gain at 1 MHz and at 1 GHz with the extracted netlist's at every code and corner, and exits non-zero when either differs by more than 1 dB (``busora:model:veriloga``).
+
+Layout findings
+---------------
+
+The first block's layout was read against the kit's current ratings and traced net by net after extraction. Each finding below was mended in ``busora/layout.py``, which draws the cell as placed parts (tails, degeneration, pair, loads, ties).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Finding
+     - Change
+     - Covered by
+   * - L1
+     - The tail sources reached vss through one via1 cut at each end of a met2 strap and then through the guard ring's met1. The only vss pin was a thin met1 line on one side.
+     - The source strips of both tail rows meet on one met2 strap in the channel between the rows, rated for the whole supply current. It carries a vss pin at each end. Each ring hangs on vss at a single point, so no supply current runs through a ring.
+     - ``test_rating.py`` (every path at both case points) and ``make rating`` in CI. The sized point's vss strap carries 66.6 % of its rating at 125 °C.
+   * - L2
+     - Single cuts carried the 1 mA branches (a via2 at 2.1 times its rating, a load head via1 at 1.7 times).
+     - Every via and strap on the vss, tail, source, drain, load and vdd paths is sized from the branch currents in ``sizing.json`` (the largest over the corners) and the technology LEF's per-cut and per-um ratings. The ratings are taken at 125 °C with Black's equation (n = 2, Ea = 0.9 eV), which gives 0.2825 of the 90 °C figures, and each path must carry at most two thirds of its rating.
+     - ``busora.rating`` counts the cuts and measures the straps in the drawn GDS. ``test_rating.py`` holds a case just past the limit for a via and a wire, a removed cut and the current totals of each path. ``test_layout.py::test_the_derating_matches_a_hand_calculation`` checks the derating and a cut count by hand.
+   * - L3
+     - The loads had no end dummies, so both outn stripes were the array's edge stripes. RD had no dummies.
+     - A dummy stripe with both heads on vss ends the load row and the RD row. The tail rows and the pair row also end in dummies. The dummies are in the netlist and pass LVS as devices.
+     - ``test_layout.py::test_every_matched_array_ends_in_dummies``.
+   * - L4
+     - Differential nets were not routed alike. The inp gate line was 8.19 um against 2.97 um for inn, and the outputs differed by 0.75 fF after extraction.
+     - The tails form a common-centroid quad (A B over B A), so sp and sn are mirror images. The pair units sit under their own loads and each has its own drain and source segment. The gate lines and the output joiners of each pair of nets have equal lengths. ``busora.balance`` reads the extracted netlist and fails when inp/inn, outp/outn or sp/sn differ by more than 3 %.
+     - ``test_balance.py``, ``make balance`` in CI, and the ``outp_strap_long`` fault, which lengthens outp's joiner and must fail the balance check.
+   * - L5
+     - The devices filled 52 % of a 3612 um² box, and the single row of tail units set the width.
+     - The MIM halves sit over the lower tail row, with their bottom plates on that row's drain tracks. The tails fold into two rows of two units, 35.5 um wide where the single row was 57 um. ``busora.layout.area_um2`` gives the box that the generator will draw without running Magic.
+     - ``test_layout.py::test_the_sized_point_fits_in_3000_um2`` and ``test_the_area_function_matches_the_drawn_cell`` (within 2 % of the GDS at both case points).

@@ -8,8 +8,10 @@ Two commands do all set-up on a fresh machine. Each creates the virtual environm
 
 | Command | What it does |
 |---|---|
-| `make` | sizes the core for `specs/ctle_2g.toml`, writes its netlist and layout under `build/ctle/`, and runs `signoff run signoff/ctle.toml` |
+| `make` | sizes the core for `specs/ctle_2g.toml`, writes its netlist and layout under `build/ctle/`, runs Busora's own layout checks and then `signoff run signoff/ctle.toml` |
 | `make test` | runs the tests |
+| `make rating` | checks every via and strap of the supply and signal paths against its current rating at 125 °C, on the drawn GDS |
+| `make balance` | extracts the layout with `signoff extract` and checks that inp/inn, outp/outn and sp/sn differ by at most 3 % in wiring capacitance |
 
 `make TARGET=specs/other.toml` sizes for another target. `make crossings` runs the ac and dc benches at the plan's crossings on the netlist of the last signoff run, outside CI. `make lock` copies the locked specification from `../shared/lock` and is never run by CI.
 
@@ -21,7 +23,7 @@ The flow needs ngspice, Magic, Netgen and KLayout on the PATH and the sky130A ki
 
 | Path | Contents |
 |---|---|
-| `busora/` | the package: target reader, kit corners, operating points, model, sizing, netlist, layout, measurements, command line |
+| `busora/` | the package: target reader, kit corners, operating points, model, sizing, netlist, layout, the guard-ring, rating and balance checks, measurements, command line |
 | `templates/` | the Jinja2 template of the `ctle` netlist |
 | `benches/` | the ngspice decks that signoff runs (ac, dc, offset) |
 | `specs/` | equalisation targets |
