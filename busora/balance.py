@@ -10,7 +10,8 @@ LIMIT_PCT = 3.0
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*")
-PIECE = re.compile(r"(.+)__\d+")
+# magic names the pieces of an RC-extracted net NET__ followed by its own node name
+PIECE = re.compile(r"(.+?)__.+")
 
 
 class BalanceError(Exception):

@@ -79,6 +79,14 @@ def test_pieces_of_a_net_are_summed(tmp_path):
     assert "inp__1" not in wiring
 
 
+def test_pieces_named_as_magic_names_them_are_summed(tmp_path):
+    lines = ["Cw0 inp__label3xn5 vss 1f", "Cw1 inp__label3xt4 sp__a_n2658_122t27 2f", "Cw2 inp vss 0.5f",
+             "Rw0 inp inp__label3xn5 7.5"]
+    wiring = wiring_ff(write_netlist(tmp_path, lines))
+    assert wiring["inp"] == pytest.approx(3.5)
+    assert wiring["sp"] == pytest.approx(2)
+
+
 def test_coupling_counts_on_both_nets(tmp_path):
     wiring = wiring_ff(write_netlist(tmp_path, ["C0 inp inn 2f", "C1 inn vss 1f"]))
     assert wiring["inp"] == pytest.approx(2)
