@@ -16,7 +16,7 @@ The plan had one review, by three reviewers, before design work began. This tabl
      - The source node cannot reach 0.55 V and the first point's tails were in triode. A 20/0.3 pair at 1 mA leaves the source node near 0.15 V at ss_hot, so the tails lose their current and the top code drops from 10.4 dB to 3.3 dB.
      - high
      - The input common mode is 1.3 V. The sizing takes the source node, tail Vds and Vdsat from ngspice operating points at every corner and holds the tail 0.15 V above Vdsat. The tail output conductance and capacitance enter the half circuit.
-     - ``test_size.py::test_the_old_20_by_0p3_point_is_rejected_at_ss_hot`` (tail 57 mV above Vdsat at ss_hot). The dc bench prints ``vsource_min_v`` at every corner (0.367 V at ss_hot after extraction) and, run by ``make crossings``, at slow_cold (0.336 V).
+     - ``test_size.py::test_the_old_20_by_0p3_point_is_rejected_at_ss_hot`` (tail 57 mV above Vdsat at ss_hot). The dc bench prints ``vsource_min_v`` at every corner (0.359 V at ss_hot after RC extraction) and, run by ``make crossings``, at slow_cold (0.328 V).
    * - 2
      - At Vgs = Vth, MD still conducts (1.0 to 2.1 kohm), which cuts the top-code boost from 4.75 to 2.81.
      - high
@@ -26,7 +26,7 @@ The plan had one review, by three reviewers, before design work began. This tabl
      - Equal DAC voltage steps cannot hold the bottom code at ss_hot and the 0.05 dB step at ff_cold. The ff_cold steps near code 0 shrink to 0.010 to 0.044 dB.
      - high
      - Codes are defined by MD's resistance relative to RD, with a servoed replica at code 0, a cut-off replica at code 15 and graded levels between. The bench's stand-in levels are graded in the same sense at tt.
-     - Not built. The model test of the smallest ff_cold step comes with the DAC (``busora:dac:*``). The ac bench ran at every crossing (``doc/reports/crossings.md``). With the stand-in levels the extracted netlist's smallest step is 0.055 dB at ff_cold and 0.033 dB at the slow_cold crossing (``busora:crossings:slow_cold``).
+     - Not built. The model test of the smallest ff_cold step comes with the DAC (``busora:dac:*``). The ac bench ran at every crossing (``doc/reports/crossings.md``). With the stand-in levels the RC-extracted netlist's smallest step is 0.073 dB at ff_cold and 0.045 dB at the slow_cold crossing (``busora:crossings:slow_cold``).
    * - 4
      - Only the string DAC keeps the tracked ends. The R-2R ladder current moves its replica by about 1.5 LSB, a current-steering span follows res_high_po, and the DAC's own sweep does not see either.
      - medium
