@@ -26,6 +26,10 @@ CONTACT = 0.17
 RING_METAL1 = 0.23
 IMPLANT = 0.125
 
+# source and drain strips widened over the generator's 0.23 um to carry their current
+PAIR_STRIP = 0.32
+TAIL_SOURCE_STRIP = 0.4
+
 # quiet wires that carry no DC
 LINE_WIDTH = 0.5
 TIE_WIDTH = 0.23
@@ -315,6 +319,19 @@ def gate_bars(script, device, x, y, sides=(1, -1), low=None, high=None):
                         x + device.fingers[-1] + device.poly_half, y + side * (device.w / 2 + 0.44))
 
 
+def strip_segments(script, path, x, width, centre, length, via_y, layer, cuts, current_a):
+    """A source or drain strip of width over its finger, rated on each side of the via array that drains it.
+
+    Current enters the strip evenly along the finger, so each side carries its share of the length.
+    """
+    low, high = centre - length / 2, centre + length / 2
+    half = span(layer, cuts) / 2
+    for end, near in ((low, via_y - half), (high, via_y + half)):
+        share = abs(near - end) / length
+        if share > 0:
+            script.wire(path, "metal1", x - width / 2, min(end, near), x + width / 2, max(end, near), current_a * share)
+
+
 def dummy_tie(script, device, x, y0, y1):
     """Metal1 over every terminal of a dummy, from y0 to y1."""
     script.rect("metal1", x + device.contacts[0] - 0.115, y0, x + device.contacts[-1] + 0.115, y1)
@@ -433,9 +450,13 @@ def tails(plan):
                 for strip_x in (drain_x, source_x):
                     script.rect("metal1", strip_x - 0.115, 0.0, strip_x + 0.115, side * (diff_top - device.w + 0.1))
                 continue
-            for contact in device.sources():
-                script.rect("metal1", x + contact - 0.115, 0.0, x + contact + 0.115, side * (CHANNEL_HALF + 0.1))
+            # a source strip takes its whole current to the channel, so it is widened over its length
+            for contact, current in zip(device.sources(), device.strip_currents(plan.unit_a, device.sources())):
+                script.wire("vss", "metal1", x + contact - TAIL_SOURCE_STRIP / 2, 0.0, x + contact + TAIL_SOURCE_STRIP / 2,
+                            side * diff_top, current)
             for contact, current in zip(device.drains(), device.strip_currents(plan.unit_a, device.drains())):
+                strip_segments(script, "tail", x + contact, 0.23, side * (diff_top - device.w / 2), device.w,
+                               side * track_y, "via1", cuts_for("via1", current), current)
                 script.rated_via("tail", "via1", x + contact, side * track_y, current, columns=1)
             segments[(side, drain_nodes[name])] = [x - device.half_width, x + device.half_width]
         gate_bars(script, unit, 0.0, side * (diff_top - unit.w / 2), sides=(side,),
@@ -566,10 +587,11 @@ def pair(plan):
             script.rect("metal1", x, y - 0.4, math.copysign(ring_x, x), y + 0.4)
             continue
         gate_bars(script, unit, x, y)
-        for contact, current in zip(unit.drains(), unit.strip_currents(plan.unit_a, unit.drains())):
-            script.rated_via("drain", "via1", x + contact, drain_y, current, columns=1)
-        for contact, current in zip(unit.sources(), unit.strip_currents(plan.unit_a, unit.sources())):
-            script.rated_via("source", "via1", x + contact, source_y, current, columns=1)
+        for path, contacts, track in (("drain", unit.drains(), drain_y), ("source", unit.sources(), source_y)):
+            for contact, current in zip(contacts, unit.strip_currents(plan.unit_a, contacts)):
+                strip_segments(script, path, x + contact, PAIR_STRIP, y, unit.w, track, "via1",
+                               cuts_for("via1", current), current)
+                script.rated_via(path, "via1", x + contact, track, current, columns=1)
 
     # a drain and a source segment over each unit
     for (_, unit, kind), x in zip(plan.pair_units, plan.pair_x):
