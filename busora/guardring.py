@@ -4,6 +4,8 @@ import math
 import sys
 import traceback
 
+from busora.gds import GdsError, flat, klayout_db, read_cell
+
 TAP = (65, 44)
 LICON = (66, 44)
 LI = (67, 20)
@@ -11,16 +13,8 @@ LI = (67, 20)
 LICON_GAP_MAX_UM = 5.0
 
 
-class GuardRingError(Exception):
+class GuardRingError(GdsError):
     pass
-
-
-def _klayout():
-    try:
-        import klayout.db as db
-    except ImportError as error:
-        raise GuardRingError(f"cannot import klayout.db ({error}), install klayout from PyPI into the environment") from None
-    return db
 
 
 def _pair_box(path):
@@ -41,25 +35,6 @@ def _pair_box(path):
     if x0 >= x1 or y0 >= y1:
         raise GuardRingError(f"{path}: pair_box_um {box!r} is empty (x0 < x1 and y0 < y1 are required)")
     return box
-
-
-def _read_cell(db, path, name):
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise GuardRingError(f"{path}: cannot read GDS ({error})") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise GuardRingError(f"{path}: no cell named {name}")
-    return layout, cell
-
-
-def _flat(db, layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def _holes(db, polygon):
@@ -130,15 +105,15 @@ def _licon_problems(db, layout, ring, hole, licon):
 
 
 def check(gds_path, layout_json_path, cell="ctle"):
-    db = _klayout()
+    db = klayout_db()
     pair = _pair_box(layout_json_path)
-    layout, top = _read_cell(db, gds_path, cell)
+    layout, top = read_cell(db, gds_path, cell)
     box = db.DBox(*pair).to_itype(layout.dbu)
 
     # layers, flat and merged
-    tap = _flat(db, layout, top, TAP)
-    li = _flat(db, layout, top, LI)
-    licon = _flat(db, layout, top, LICON)
+    tap = flat(db, layout, top, TAP)
+    li = flat(db, layout, top, LI)
+    licon = flat(db, layout, top, LICON)
     both = (tap & li).merged()
 
     # ring closure
@@ -167,7 +142,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         problems = check(arguments.gds, arguments.layout_json, arguments.cell)
-    except GuardRingError as error:
+    except GdsError as error:
         print(f"guard ring: cannot check: {error}", file=sys.stderr)
         return 2
     except Exception as error:

@@ -6,6 +6,7 @@ import traceback
 from dataclasses import dataclass, field
 
 from busora import layout
+from busora.gds import GdsError, flat, klayout_db, read_cell
 
 GDS_LAYERS = {
     "via1": (68, 44),
@@ -26,7 +27,7 @@ BALANCE_TOLERANCE = 0.01
 ROUNDING = 1e-9
 
 
-class RatingError(Exception):
+class RatingError(GdsError):
     pass
 
 
@@ -72,14 +73,6 @@ class Rated:
 
 def milliamps(current_a):
     return f"{current_a * 1e3:.3f}"
-
-
-def _klayout():
-    try:
-        import klayout.db as db
-    except ImportError as error:
-        raise RatingError(f"cannot import klayout.db ({error}), install klayout from PyPI into the environment") from None
-    return db
 
 
 # layout.json
@@ -149,32 +142,13 @@ def _document(path):
 
 # drawn layout
 
-def _read_cell(db, path, name):
-    layout_db = db.Layout()
-    try:
-        layout_db.read(str(path))
-    except RuntimeError as error:
-        raise RatingError(f"{path}: cannot read GDS ({error})") from None
-    cell = layout_db.cell(name)
-    if cell is None:
-        raise RatingError(f"{path}: no cell named {name}")
-    return layout_db, cell
-
-
-def _flat(db, layout_db, cell, layer):
-    index = layout_db.find_layer(*GDS_LAYERS[layer])
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
 def _count_cuts(db, layout_db, cell, records):
     by_layer = {}
     for record in records:
         if record.is_via:
             by_layer.setdefault(record.layer, []).append(record)
     for layer, group in by_layer.items():
-        cuts = [polygon.bbox() for polygon in _flat(db, layout_db, cell, layer).each()]
+        cuts = [polygon.bbox() for polygon in flat(db, layout_db, cell, GDS_LAYERS[layer]).each()]
         for record in group:
             # one database unit of slack for the rounding of the listed box
             box = db.DBox(*record.box).to_itype(layout_db.dbu).enlarged(1, 1)
@@ -189,7 +163,7 @@ def _cover_wires(db, layout_db, cell, records):
         if record.is_via:
             continue
         if record.layer not in metals:
-            metals[record.layer] = _flat(db, layout_db, cell, record.layer)
+            metals[record.layer] = flat(db, layout_db, cell, GDS_LAYERS[record.layer])
         box = db.DBox(*record.box).to_itype(layout_db.dbu)
         record.covered = (db.Region(box) - metals[record.layer]).is_empty()
         record.rating_a = record.width * layout.wire_rating_a_per_um(record.layer)
@@ -248,9 +222,9 @@ def _path_problems(records, currents):
 
 def evaluate(gds_path, layout_json_path, cell="ctle"):
     """The rated records as drawn, and the problems found with them."""
-    db = _klayout()
+    db = klayout_db()
     data, records = _document(layout_json_path)
-    layout_db, top = _read_cell(db, gds_path, cell)
+    layout_db, top = read_cell(db, gds_path, cell)
     if data["cell"] != cell:
         raise RatingError(f"{layout_json_path}: describes cell {data['cell']!r}, not {cell}")
     _count_cuts(db, layout_db, top, records)
@@ -283,7 +257,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         records, problems = evaluate(arguments.gds, arguments.layout_json, arguments.cell)
-    except RatingError as error:
+    except GdsError as error:
         print(f"rating: cannot check: {error}", file=sys.stderr)
         return 2
     except Exception as error:
