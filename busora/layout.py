@@ -30,6 +30,11 @@ IMPLANT = 0.125
 PAIR_STRIP = 0.32
 TAIL_SOURCE_STRIP = 0.4
 
+# The inp line runs beside the drain track and the inn line beside the source track, and the drain side
+# couples more. With lines of equal length, extraction of the sized point left inn 2.7 % under inp, so the
+# inn line reaches 0.5 um further at each end.
+GATE_LINE_REACH = {"inp": 0.4, "inn": 0.9}
+
 # quiet wires that carry no DC
 LINE_WIDTH = 0.5
 TIE_WIDTH = 0.23
@@ -601,11 +606,11 @@ def pair(plan):
         script.wire("drain", "metal2", low, drain_y - track_height / 2, high, drain_y + track_height / 2, plan.unit_a)
         script.wire("source", "metal2", low, source_y - track_height / 2, high, source_y + track_height / 2, plan.unit_a)
 
-    # gate lines of equal length, inp over the upper bars and inn under the lower ones
-    line_reach = outn_x + 0.4
+    # gate lines, inp over the upper bars and inn under the lower ones
     gate_offset = (device.bar_low + device.bar_high) / 2
     for net, kind, side in (("inp", "1", 1), ("inn", "2", -1)):
         line_y = y + side * gate_offset
+        line_reach = outn_x + GATE_LINE_REACH[net]
         script.hline("metal2", -line_reach, line_reach, line_y, 0.36)
         for (_, _, unit_kind), x in zip(plan.pair_units, plan.pair_x):
             if unit_kind == kind:
