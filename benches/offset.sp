@@ -18,13 +18,13 @@ set num_threads=1
 set wr_singlescale
 
 * code 0
-dc vdiff -0.1 0.1 0.1m
+dc vdiff -0.05 0.05 0.5m
 let vout = v(outp) - v(outn)
 wrdata offset_code0.txt vout
 
 * code 15
 alter vcode dc = 0
-dc vdiff -0.1 0.1 0.1m
+dc vdiff -0.05 0.05 0.5m
 let vout = v(outp) - v(outn)
 wrdata offset_code15.txt vout
 .endc
