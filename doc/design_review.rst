@@ -16,7 +16,7 @@ The plan had one review, by three reviewers, before design work began. This tabl
      - The source node cannot reach 0.55 V and the first point's tails were in triode. A 20/0.3 pair at 1 mA leaves the source node near 0.15 V at ss_hot, so the tails lose their current and the top code drops from 10.4 dB to 3.3 dB.
      - high
      - The input common mode is 1.3 V. The sizing takes the source node, tail Vds and Vdsat from ngspice operating points at every corner and holds the tail 0.15 V above Vdsat. The tail output conductance and capacitance enter the half circuit.
-     - ``test_size.py::test_the_old_20_by_0p3_point_is_rejected_at_ss_hot`` (tail 57 mV above Vdsat at ss_hot). The dc bench prints ``vsource_min_v`` at every corner (0.359 V at ss_hot after RC extraction) and, run by ``make crossings``, at slow_cold (0.328 V).
+     - ``test_size.py::test_the_old_20_by_0p3_point_is_rejected_at_ss_hot`` (tail 57 mV above Vdsat at ss_hot). The dc bench prints ``vsource_min_v`` at every corner (0.358 V at ss_hot after RC extraction) and, run by ``make crossings``, at slow_cold (0.328 V).
    * - 2
      - At Vgs = Vth, MD still conducts (1.0 to 2.1 kohm), which cuts the top-code boost from 4.75 to 2.81.
      - high
@@ -96,7 +96,7 @@ The first block's layout was read against the kit's current ratings and traced n
      - ``test_rating.py`` (every path at both case points) and ``make rating`` in CI. The sized point's vss strap carries 66.6 % of its rating at 125 °C.
    * - L2
      - Single cuts carried the 1 mA branches (a via2 at 2.1 times its rating, a load head via1 at 1.7 times).
-     - Every via and strap on the vss, tail, source, drain, load and vdd paths is sized from the branch currents in ``sizing.json`` (the largest over the corners) and the technology LEF's per-cut and per-um ratings. The ratings are taken at 125 °C with Black's equation (n = 2, Ea = 0.9 eV), which gives 0.2825 of the 90 °C figures, and each path must carry at most two thirds of its rating.
+     - Every via and strap on the vss, tail, source, drain, load and vdd paths is sized from the branch currents in ``sizing.json`` (the largest over the corners) and the technology LEF's per-cut and per-um ratings. The pair's source and drain strips are widened from the generator's 0.23 um to 0.32 um, and the tail source strips, which take their whole current to the channel, to 0.4 um. Each strip is rated for the share of its current on each side of the via array that drains it. The ratings are taken at 125 °C with Black's equation (n = 2, Ea = 0.9 eV), which gives 0.2825 of the 90 °C figures, and each path must carry at most two thirds of its rating.
      - ``busora.rating`` counts the cuts and measures the straps in the drawn GDS. ``test_rating.py`` holds a case just past the limit for a via and a wire, a removed cut and the current totals of each path. ``test_layout.py::test_the_derating_matches_a_hand_calculation`` checks the derating and a cut count by hand.
    * - L3
      - The loads had no end dummies, so both outn stripes were the array's edge stripes. RD had no dummies.
@@ -104,7 +104,7 @@ The first block's layout was read against the kit's current ratings and traced n
      - ``test_layout.py::test_every_matched_array_ends_in_dummies``.
    * - L4
      - Differential nets were not routed alike. The inp gate line was 8.19 um against 2.97 um for inn, and the outputs differed by 0.75 fF after extraction.
-     - The tails form a common-centroid quad (A B over B A), so sp and sn are mirror images. The pair units sit under their own loads and each has its own drain and source segment. The gate lines and the output joiners of each pair of nets have equal lengths. ``busora.balance`` reads the extracted netlist and fails when inp/inn, outp/outn or sp/sn differ by more than 3 %.
+     - The tails form a common-centroid quad (A B over B A), so sp and sn are mirror images. The pair units sit under their own loads and each has its own drain and source segment. The output joiners have equal lengths. The inn line runs beside the source track and the inp line beside the drain track, which couples more, so the inn line reaches 0.5 um further at each end. ``busora.balance`` reads the extracted netlist and fails when inp/inn, outp/outn or sp/sn differ by more than 3 %.
      - ``test_balance.py``, ``make balance`` in CI, and the ``outp_strap_long`` fault, which lengthens outp's joiner and must fail the balance check.
    * - L5
      - The devices filled 52 % of a 3612 um² box, and the single row of tail units set the width.
