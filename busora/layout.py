@@ -177,9 +177,7 @@ class Mim:
         self.w, self.l = w, l
         self.half_width = w / 2 + 0.93
         self.half_height = l / 2 + 0.2
-        self.capm_low = -(w / 2 + 0.73)
         self.capm_high = w / 2 - 0.73
-        self.top_low = -(w / 2 + 0.535)
         self.top_high = w / 2 - 0.925
         self.top_half_height = l / 2 - 0.195
 
@@ -365,7 +363,6 @@ class Plan:
 
     def __init__(self, devices, currents):
         check_point(devices)
-        self.devices = devices
         self.side_a, self.bias_a = currents["side_a"], currents["bias_a"]
         self.unit_a = self.side_a / devices["tail"]["units_per_side"]
         self.script = Script()
@@ -407,7 +404,6 @@ class Plan:
         self.tail_x = row([device.half_width for device in (self.tail_end, self.tail, self.bias, self.tail, self.tail_end)],
                           UNIT_GAP)
         self.tail_ring_x = grid(self.tail_x[-1] + self.tail_end.half_width + RING_CLEARANCE + TAP_WIDTH / 2)
-
 
 
 def tails(plan):
@@ -598,13 +594,11 @@ def pair(plan):
                                cuts_for("via1", current), current)
                 script.rated_via(path, "via1", x + contact, track, current, columns=1)
 
-    # a drain and a source segment over each unit
-    for (_, unit, kind), x in zip(plan.pair_units, plan.pair_x):
-        if kind is None:
-            continue
+        # a drain and a source segment over each unit
         low, high = x - device.half_width, x + device.half_width
         script.wire("drain", "metal2", low, drain_y - track_height / 2, high, drain_y + track_height / 2, plan.unit_a)
-        script.wire("source", "metal2", low, source_y - track_height / 2, high, source_y + track_height / 2, plan.unit_a)
+        script.wire("source", "metal2", low, source_y - track_height / 2, high, source_y + track_height / 2,
+                    plan.unit_a)
 
     # gate lines, inp over the upper bars and inn under the lower ones
     gate_offset = (device.bar_low + device.bar_high) / 2
@@ -674,7 +668,6 @@ def loads(plan):
     script.pin("vdd", "metal3", -edge + 0.2, strap_y)
     script.pin("vdd", "metal3", edge - 0.2, strap_y)
     plan.anchor["load_heads"] = [(plan.load_x[-1] + load.pad_half, y) for y in (low_head, high_head)]
-    plan.anchor["load_top"] = centre + load.half_height
 
 
 def ties(plan):
