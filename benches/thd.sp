@@ -1,6 +1,6 @@
 * ctle distortion bench: 200 mVpp differential sine at 100 MHz, codes 0 and 15
 * Each input swings 50 mV peak about vcm_in in antiphase. Five periods settle, then five
-* whole periods are resampled at a 10 ps step for the DFT in busora.thd.
+* whole periods are resampled at a 50 ps step for the DFT in busora.thd.
 
 vsupply vdd 0 {vdd}
 iref vdd ibias {ibias}
@@ -19,14 +19,14 @@ set wr_singlescale
 save v(outp) v(outn)
 
 * code 0
-tran 10p 100n 50n 10p
+tran 50p 100n 50n 50p
 let vout = v(outp) - v(outn)
 linearize vout
 wrdata thd_code0.txt vout
 
 * code 15
 alter vcode dc = 0
-tran 10p 100n 50n 10p
+tran 50p 100n 50n 50p
 let vout = v(outp) - v(outn)
 linearize vout
 wrdata thd_code15.txt vout
