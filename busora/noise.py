@@ -1,0 +1,136 @@
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+POINTS_PER_DECADE = 200
+FLICKER_EXPONENT = 0.84
+
+# nfet_01v8 runs BSIM4 with tnoimod=1 and fnoimod=1 in every bin (noia 2.5e42, noib and noic 0, ef 0.84).
+# gamma and K were fitted as S = 4kT gamma gm + K Id / f^0.84 to the drain noise of one-device .noise runs of a
+# pair unit (w 20, l 0.18, nf 4) and a tail unit (w 200, l 1, nf 10) at their tt code-15 operating points,
+# 1 kHz to 1 GHz, so the flicker terms hold for these two lengths only
+PAIR_GAMMA = 1.557
+TAIL_GAMMA = 2.158
+PAIR_FLICKER_A = 1.911e-12
+TAIL_FLICKER_A = 1.073e-13
+FIT_KELVIN = 300.15
+
+
+class NoiseError(ValueError):
+    pass
+
+
+def _number(name, value, positive=True):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise NoiseError(f"{name} is {value!r}, not a number") from None
+    if not math.isfinite(number):
+        raise NoiseError(f"{name} is {number}")
+    if positive and number <= 0:
+        raise NoiseError(f"{name} is {number:g}, not positive")
+    return number
+
+
+def _checked(half, tail_gm, temp_c, current_a, low_hz, high_hz):
+    if half is None:
+        raise NoiseError("no half circuit")
+    for field in ("gm", "rl", "rdeg", "cdeg", "cout"):
+        _number(f"half.{field}", getattr(half, field, None))
+    for field in ("gmb", "gds", "g_tail", "c_source"):
+        if _number(f"half.{field}", getattr(half, field, None), positive=False) < 0:
+            raise NoiseError(f"half.{field} is negative")
+    _number("tail_gm", tail_gm)
+    _number("current_a", current_a)
+    kelvin = _number("temp_c", temp_c, positive=False) + 273.15
+    if kelvin <= 0:
+        raise NoiseError(f"temp_c is {temp_c:g}, below absolute zero")
+    if not 0 < _number("low_hz", low_hz) < _number("high_hz", high_hz):
+        raise NoiseError(f"the band {low_hz:g} to {high_hz:g} Hz is empty")
+    return kelvin
+
+
+def frequency_grid(low_hz, high_hz):
+    count = max(2, math.ceil(math.log10(high_hz / low_hz) * POINTS_PER_DECADE) + 1)
+    return np.logspace(math.log10(low_hz), math.log10(high_hz), count)
+
+
+def _solve(half, frequency_hz):
+    """v(outp) - v(outn) for unit current injections, grouped by source; nodes sp, sn, outn, outp."""
+    s = 2j * math.pi * frequency_hz
+    count = len(frequency_hz)
+    through = half.gm + half.gmb + half.gds
+    degeneration = 1 / half.rdeg + s * half.cdeg
+    source = half.g_tail + s * half.c_source + degeneration + through
+    output = 1 / half.rl + s * half.cout + half.gds
+    matrix = np.zeros((count, 4, 4), dtype=complex)
+    for side in (0, 1):
+        node, out = side, side + 2
+        matrix[:, node, node] = source
+        matrix[:, node, 1 - side] = -degeneration
+        matrix[:, node, out] = -half.gds
+        matrix[:, out, node] = -through
+        matrix[:, out, out] = output
+
+    # unit injections: each pair's drain-source current, each tail at its source, each load, RD between the sources
+    columns = {
+        "pair": [[1, 0, -1, 0], [0, 1, 0, -1]],
+        "tails": [[1, 0, 0, 0], [0, 1, 0, 0]],
+        "loads": [[0, 0, 1, 0], [0, 0, 0, 1]],
+        "rd": [[1, -1, 0, 0]],
+        # v(inp) - v(inn) = 1 moves gm/2 from outn into sp and the opposite on the inn side
+        "input": [[half.gm / 2, -half.gm / 2, -half.gm / 2, half.gm / 2]],
+    }
+    names = [name for name, vectors in columns.items() for _ in vectors]
+    stacked = np.array([vector for vectors in columns.values() for vector in vectors], dtype=complex).T
+    right = np.broadcast_to(stacked, (count, 4, len(names)))
+    voltages = np.linalg.solve(matrix, right)
+    differential = voltages[:, 3, :] - voltages[:, 2, :]
+    transfers = {}
+    for index, name in enumerate(names):
+        transfers.setdefault(name, []).append(differential[:, index])
+    return transfers
+
+
+def spectra(half, tail_gm, temp_c, frequency_hz, current_a):
+    """Input-referred noise density of each group, V^2/Hz, at each frequency."""
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    kelvin = _checked(half, tail_gm, temp_c, current_a, frequency_hz[0], frequency_hz[-1])
+    thermal = 4 * BOLTZMANN * kelvin
+    # flicker follows the kT factor in front of the unified model; its mobility change is left out
+    flicker_scale = kelvin / FIT_KELVIN / frequency_hz ** FLICKER_EXPONENT
+    densities = {
+        "pair": thermal * PAIR_GAMMA * half.gm,
+        "pair_flicker": PAIR_FLICKER_A * current_a * flicker_scale,
+        "loads": thermal / half.rl,
+        "tails": thermal * TAIL_GAMMA * tail_gm,
+        "tails_flicker": TAIL_FLICKER_A * current_a * flicker_scale,
+        "rd": thermal / half.rdeg,
+    }
+    transfers = _solve(half, frequency_hz)
+    gain = np.abs(transfers["input"][0]) ** 2
+    if not np.all(gain > 0):
+        raise NoiseError("the differential gain vanishes in the band")
+    found = {}
+    for group, density in densities.items():
+        path = group.removesuffix("_flicker")
+        output = sum(np.abs(transfer) ** 2 for transfer in transfers[path])
+        found[group] = density * output / gain
+    return found
+
+
+def contributions(half, tail_gm, temp_c, low_hz=1e6, high_hz=1e9, *, current_a):
+    """Input-referred noise power of each group from low_hz to high_hz, V^2."""
+    _checked(half, tail_gm, temp_c, current_a, low_hz, high_hz)
+    frequency = frequency_grid(low_hz, high_hz)
+    found = spectra(half, tail_gm, temp_c, frequency, current_a)
+    return {group: float(np.trapezoid(density, frequency)) for group, density in found.items()}
+
+
+def input_noise_vrms(half, tail_gm, temp_c, low_hz=1e6, high_hz=1e9, *, current_a):
+    """Input-referred rms noise of the CTLE, V; current_a is one side's drain current."""
+    total = math.sqrt(sum(contributions(half, tail_gm, temp_c, low_hz, high_hz, current_a=current_a).values()))
+    if not math.isfinite(total):
+        raise NoiseError(f"the integrated noise is {total}")
+    return total

@@ -1,0 +1,127 @@
+import dataclasses
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from busora import ROOT, devices, kit, model, netlist, noise, size
+
+CASES = Path(__file__).parent / "cases"
+KELVIN = 300.15
+BOLTZMANN = 1.380649e-23
+CURRENT_A = 1e-3
+
+
+def sample_half(**changes):
+    values = dict(gm=10e-3, gmb=1.5e-3, gds=0.3e-3, rl=600.0, rdeg=630.0, cdeg=400e-15, cout=50e-15,
+                  g_tail=0.12e-3, c_source=90e-15)
+    values.update(changes)
+    return model.HalfCircuit(**values)
+
+
+def total_v2(half=None, tail_gm=12e-3, temp_c=27, **keywords):
+    keywords.setdefault("current_a", CURRENT_A)
+    parts = noise.contributions(half or sample_half(), tail_gm, temp_c, **keywords)
+    return sum(parts.values()), parts
+
+
+# against ngspice
+
+def bench_deck(point, item):
+    title, body = (ROOT / "benches" / "noise.sp").read_text().split("\n", 1)
+    for name, value in dict(item.params, vdd=item.vdd).items():
+        body = body.replace(f"{{{name}}}", f"{value:g}")
+    body = body.replace(".endc", "write probes.raw vn_in_uvrms\n.endc")
+    return "\n".join([title, kit.model_header(item), netlist.render(point), body])
+
+
+def test_hand_calculation_tracks_ngspice_at_tt(tmp_path):
+    point = json.loads((CASES / "sized_point.json").read_text())
+    item = kit.corner("tt")
+    bias = devices.bias(point, item, size.TOP_VCTL, tmp_path / "op")
+    half = size.half_circuit(point, bias, item)
+    hand = noise.input_noise_vrms(half, bias.tail_gm, item.temp, current_a=bias.current_a)
+    traces = devices.simulate(bench_deck(point, item), tmp_path / "noise", "noise.sp")
+    simulated = float(np.real(traces["vn_in_uvrms"])[0]) * 1e-6
+    # a factor of 2 in power is 41 % in rms
+    assert hand == pytest.approx(simulated, rel=0.08)
+
+
+# pieces
+
+def test_pair_noise_refers_to_the_input_as_its_own_gate_noise():
+    half = sample_half(gmb=0.0, gds=0.0)
+    frequency = np.logspace(6, 9, 31)
+    found = noise.spectra(half, 12e-3, 27, frequency, CURRENT_A)
+    expected = 2 * 4 * BOLTZMANN * KELVIN * noise.PAIR_GAMMA / half.gm
+    assert found["pair"] == pytest.approx(np.full(31, expected), rel=1e-9)
+
+
+def test_load_noise_at_low_frequency_follows_the_dc_gain():
+    half = sample_half(gds=0.0, cout=1e-18)
+    found = noise.spectra(half, 12e-3, 27, np.array([1.0, 2.0]), CURRENT_A)
+    expected = 2 * 4 * BOLTZMANN * KELVIN * half.rl / half.dc_gain ** 2
+    assert found["loads"][0] == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("name, group", [("TAIL_GAMMA", "tails"), ("PAIR_GAMMA", "pair")])
+def test_doubling_one_source_adds_its_own_share(monkeypatch, name, group):
+    before, parts = total_v2()
+    monkeypatch.setattr(noise, name, 2 * getattr(noise, name))
+    after, _ = total_v2()
+    assert after == pytest.approx(before + parts[group], rel=1e-9)
+
+
+def test_doubling_the_current_doubles_the_flicker_only():
+    before, parts = total_v2()
+    after, doubled = total_v2(current_a=2 * CURRENT_A)
+    assert doubled["pair_flicker"] == pytest.approx(2 * parts["pair_flicker"], rel=1e-12)
+    assert doubled["tails"] == parts["tails"]
+    assert after == pytest.approx(before + parts["pair_flicker"] + parts["tails_flicker"], rel=1e-9)
+
+
+def test_thermal_noise_follows_absolute_temperature():
+    cold, _ = total_v2(temp_c=-40)
+    hot, _ = total_v2(temp_c=125)
+    assert hot / cold == pytest.approx(398.15 / 233.15, rel=1e-9)
+
+
+def test_a_wider_band_holds_more_noise():
+    narrow = noise.input_noise_vrms(sample_half(), 12e-3, 27, 1e6, 1e8, current_a=CURRENT_A)
+    wide = noise.input_noise_vrms(sample_half(), 12e-3, 27, 1e6, 1e9, current_a=CURRENT_A)
+    assert wide > narrow > 0
+
+
+@pytest.mark.parametrize("field", ["gm", "rl", "rdeg", "cdeg", "cout", "gds", "g_tail"])
+@pytest.mark.parametrize("value", [math.nan, math.inf, None])
+def test_a_bad_half_circuit_field_fails(field, value):
+    half = dataclasses.replace(sample_half(), **{field: value})
+    with pytest.raises(noise.NoiseError, match=field):
+        noise.input_noise_vrms(half, 12e-3, 27, current_a=CURRENT_A)
+
+
+@pytest.mark.parametrize("arguments", [
+    dict(half=None),
+    dict(tail_gm=None),
+    dict(tail_gm=math.nan),
+    dict(tail_gm=0.0),
+    dict(temp_c=math.inf),
+    dict(temp_c=None),
+    dict(temp_c=-300),
+    dict(current_a=math.nan),
+    dict(current_a=None),
+    dict(low_hz=1e9, high_hz=1e6),
+    dict(low_hz=0.0),
+])
+def test_a_missing_or_bad_input_fails(arguments):
+    values = dict(half=sample_half(), tail_gm=12e-3, temp_c=27, current_a=CURRENT_A)
+    values.update(arguments)
+    with pytest.raises(noise.NoiseError):
+        noise.input_noise_vrms(**values)
+
+
+def test_the_current_must_be_given():
+    with pytest.raises(TypeError, match="current_a"):
+        noise.input_noise_vrms(sample_half(), 12e-3, 27)
