@@ -46,7 +46,7 @@ def test_hand_calculation_tracks_ngspice_at_tt(tmp_path):
     traces = devices.simulate(bench_deck(point, item), tmp_path / "noise", "noise.sp")
     simulated = float(np.real(traces["vn_in_uvrms"])[0]) * 1e-6
     # a factor of 2 in power is 41 % in rms
-    assert hand == pytest.approx(simulated, rel=0.08)
+    assert hand == pytest.approx(simulated, rel=0.08, abs=0)
 
 
 # pieces
@@ -56,14 +56,23 @@ def test_pair_noise_refers_to_the_input_as_its_own_gate_noise():
     frequency = np.logspace(6, 9, 31)
     found = noise.spectra(half, 12e-3, 27, frequency, CURRENT_A)
     expected = 2 * 4 * BOLTZMANN * KELVIN * noise.PAIR_GAMMA / half.gm
-    assert found["pair"] == pytest.approx(np.full(31, expected), rel=1e-9)
+    assert found["pair"] == pytest.approx(np.full(31, expected), rel=1e-9, abs=0)
 
 
 def test_load_noise_at_low_frequency_follows_the_dc_gain():
     half = sample_half(gds=0.0, cout=1e-18)
     found = noise.spectra(half, 12e-3, 27, np.array([1.0, 2.0]), CURRENT_A)
     expected = 2 * 4 * BOLTZMANN * KELVIN * half.rl / half.dc_gain ** 2
-    assert found["loads"][0] == pytest.approx(expected, rel=1e-6)
+    assert found["loads"][0] == pytest.approx(expected, rel=1e-6, abs=0)
+
+
+def test_rd_and_tail_noise_at_low_frequency_without_tail_conductance():
+    # with an ideal tail, RD's noise voltage sits in series with the input, and each tail sees half of RD
+    half = sample_half(gmb=0.0, gds=0.0, g_tail=0.0, cdeg=1e-21, c_source=1e-21, cout=1e-21)
+    found = noise.spectra(half, 12e-3, 27, np.array([1.0, 2.0]), CURRENT_A)
+    thermal = 4 * BOLTZMANN * KELVIN
+    assert found["rd"][0] == pytest.approx(thermal * half.rdeg, rel=1e-6, abs=0)
+    assert found["tails"][0] == pytest.approx(2 * thermal * noise.TAIL_GAMMA * 12e-3 * (half.rdeg / 2) ** 2, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("name, group", [("TAIL_GAMMA", "tails"), ("PAIR_GAMMA", "pair")])
@@ -71,21 +80,21 @@ def test_doubling_one_source_adds_its_own_share(monkeypatch, name, group):
     before, parts = total_v2()
     monkeypatch.setattr(noise, name, 2 * getattr(noise, name))
     after, _ = total_v2()
-    assert after == pytest.approx(before + parts[group], rel=1e-9)
+    assert after == pytest.approx(before + parts[group], rel=1e-9, abs=0)
 
 
 def test_doubling_the_current_doubles_the_flicker_only():
     before, parts = total_v2()
     after, doubled = total_v2(current_a=2 * CURRENT_A)
-    assert doubled["pair_flicker"] == pytest.approx(2 * parts["pair_flicker"], rel=1e-12)
+    assert doubled["pair_flicker"] == pytest.approx(2 * parts["pair_flicker"], rel=1e-12, abs=0)
     assert doubled["tails"] == parts["tails"]
-    assert after == pytest.approx(before + parts["pair_flicker"] + parts["tails_flicker"], rel=1e-9)
+    assert after == pytest.approx(before + parts["pair_flicker"] + parts["tails_flicker"], rel=1e-9, abs=0)
 
 
-def test_thermal_noise_follows_absolute_temperature():
+def test_noise_power_follows_absolute_temperature():
     cold, _ = total_v2(temp_c=-40)
     hot, _ = total_v2(temp_c=125)
-    assert hot / cold == pytest.approx(398.15 / 233.15, rel=1e-9)
+    assert hot / cold == pytest.approx(398.15 / 233.15, rel=1e-9, abs=0)
 
 
 def test_a_wider_band_holds_more_noise():
