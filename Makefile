@@ -6,7 +6,7 @@ BUILD := build/ctle
 # the tree's own busora is run with python -m from here, so a patched copy of the project runs its own code
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup size layout build guardring rating balance signoff crossings test lock clean
+.PHONY: all setup size layout build redraw guardring rating balance signoff crossings test lock clean
 
 all: setup signoff
 
@@ -18,7 +18,7 @@ $(VENV)/.installed: pyproject.toml
 
 setup: $(VENV)/.installed
 
-$(BUILD)/sizing.json: $(TARGET) busora/*.py templates/ctle.spice.j2
+$(BUILD)/sizing.json: $(TARGET) busora/*.py templates/ctle.spice.j2 benches/ac.sp
 	python3 -m busora.cli size $(TARGET) --out $(BUILD)
 
 size: $(BUILD)/sizing.json
@@ -29,6 +29,11 @@ $(BUILD)/ctle.gds: $(BUILD)/sizing.json busora/layout.py
 layout: $(BUILD)/ctle.gds
 
 build: size layout
+
+# the netlist and the layout again from the sizing already built, as the planted faults need
+redraw:
+	python3 -m busora.cli netlist $(BUILD)/sizing.json $(BUILD)/ctle.spice
+	python3 -m busora.cli layout $(BUILD)/sizing.json --out $(BUILD)
 
 guardring: $(BUILD)/ctle.gds
 	python3 -m busora.guardring $(BUILD)/ctle.gds $(BUILD)/layout.json

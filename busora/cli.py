@@ -20,7 +20,13 @@ def command_size(arguments):
         simulated = result["verification"][name]
         print(f"{name}: peaking top {top['peaking_db']:.2f} dB (ngspice {simulated['top']['peaking_db']:.2f}), "
               f"bottom {bottom['peaking_db']:.2f} dB (ngspice {simulated['bottom']['peaking_db']:.2f}), "
-              f"tail margin {entry['tail_margin_v'] * 1e3:.0f} mV, offset sigma {top['offset_mv']:.2f} mV at code 15")
+              f"tail margin {entry['tail_margin_v'] * 1e3:.0f} mV, noise {entry.get('noise_uvrms', float('nan')):.0f} uVrms, "
+              f"offset sigma {top['offset_mv']:.2f} mV at code 15")
+    cost = result["cost"]
+    print(f"area {result['area_um2']:.0f} um2 after {cost['evaluations']} evaluations and {cost['ngspice_runs']} ngspice runs, "
+          f"{result['rounds']} rounds")
+    for entry in result["binding"]:
+        print(f"binding: {entry['name']}, {entry['figure']}")
     return 0
 
 

@@ -90,6 +90,12 @@ def model_header(item, mismatch=False):
 
 
 def param(file_name, name):
+    return _param_in(os.environ.get("PDK_ROOT"), file_name, name)
+
+
+# the sizing asks for the same few parameters on every candidate
+@functools.cache
+def _param_in(root, file_name, name):
     return _param(models_dir() / file_name, name)
 
 

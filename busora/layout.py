@@ -18,6 +18,10 @@ RING_CLEARANCE = 0.6
 PART_GAP = 0.6
 CHANNEL_HALF = 0.6
 MIM_GAP = 0.2
+# a capacitor's bottom plate keeps 1.2 um from other metal3 (capm.2b)
+MIM_CLEARANCE = 1.25
+HEAD_VIA2_COLUMNS = 3
+HEAD_PIECE = 0.95
 EDGE = 0.4
 
 # tap ring cross-section
@@ -95,7 +99,8 @@ def cuts_for(layer, current_a):
 
 
 def width_for(layer, current_a, least=0.0):
-    return max(least, grid_up(MARGIN * current_a / wire_rating_a_per_um(layer)))
+    # an even number of grid steps, so a wire centred on a grid line keeps its whole width
+    return max(least, 2 * grid_up(MARGIN * current_a / wire_rating_a_per_um(layer) / 2))
 
 
 def span(layer, cuts):
@@ -221,6 +226,8 @@ class Script:
 
     def via(self, layer, x, y, columns=1, rows=1, path=None, current_a=0.0):
         """A via array of exactly columns x rows cuts centred on x, y, with its metals."""
+        # a centre off the grid would round a single row or column under the cut size
+        x, y = grid(x), grid(y)
         half_x, half_y = span(layer, columns) / 2, span(layer, rows) / 2
         below, above = VIAS[layer]["below"], VIAS[layer]["above"]
         for metal in (below, above):
@@ -347,6 +354,8 @@ def check_point(devices):
         raise ValueError("the floorplan holds two load units a side")
     if devices["bias"]["nf"] != 1:
         raise ValueError("the bias diode is drawn with one finger")
+    if devices["bias"]["w"] > devices["tail"]["w"] / devices["tail"]["nf"]:
+        raise ValueError("the bias diode is wider than a tail finger, so it reaches into the channel")
     if devices["md"]["w"] / devices["md"]["nf"] < 2:
         raise ValueError(f"md fingers of {number(devices['md']['w'] / devices['md']['nf'])} um are too short "
                          f"to take both source lines")
@@ -379,6 +388,18 @@ class Plan:
         self.cdeg = Mim(devices["cdeg"]["w"], devices["cdeg"]["l"])
         self.riser_width = width_for("metal3", self.unit_a, 0.6)
         self.riser_via_half = span("via2", 2) / 2 + VIA_METAL
+        # the capacitor halves sit over the lower tail row and must keep clear of the upper row's riser vias
+        track_y = grid(CHANNEL_HALF + self.tail.w / 2)
+        track_via_half = span("via2", math.ceil(cuts_for("via2", self.unit_a) / 2)) / 2 + VIA_METAL
+        if -track_y + self.cdeg.half_height + MIM_CLEARANCE > track_y - max(self.riser_via_half, track_via_half):
+            raise ValueError(f"capacitor halves of {number(self.cdeg.l)} um reach the upper tail row's risers, "
+                             f"use longer tail fingers or a smaller capacitor")
+
+        # each load head takes at most two rows of via1 and two rows of three via2, and a 0.95 um metal2 piece
+        head_columns = most_cuts("via1", 2 * self.load.pad_half - 2 * VIA_METAL)
+        if (cuts_for("via1", self.unit_a) > 2 * head_columns or cuts_for("via2", self.unit_a) > 2 * HEAD_VIA2_COLUMNS
+                or width_for("metal2", self.unit_a) > HEAD_PIECE + 1e-9):
+            raise ValueError(f"a load unit's {self.unit_a * 1e3:.3f} mA is more than its heads are drawn to carry")
 
         # loads above, at a pitch of one cell and one gap
         self.load_pitch = 2 * self.load.half_width + LOAD_GAP
@@ -639,9 +660,10 @@ def loads(plan):
         if node is None:
             continue
         for head, path in ((low_head, "load"), (high_head, "vdd")):
-            via1_y, via2_y = head - 0.45, head + 0.5
+            via1_y = head - 0.45
+            via2_y = via1_y + HEAD_PIECE
             script.rated_via(path, "via1", x, via1_y, plan.unit_a, columns=columns)
-            script.rated_via(path, "via2", x, via2_y, plan.unit_a, columns=3)
+            script.rated_via(path, "via2", x, via2_y, plan.unit_a, columns=HEAD_VIA2_COLUMNS)
             script.wire(path, "metal2", x - 0.59, via1_y, x + 0.59, via2_y, plan.unit_a)
         # riser from the pair's drain track
         script.rated_via("drain", "via2", x, drain_y, plan.unit_a, columns=2)

@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -6,15 +7,21 @@ BOLTZMANN = 1.380649e-23
 POINTS_PER_DECADE = 200
 FLICKER_EXPONENT = 0.84
 
-# nfet_01v8 runs BSIM4 with tnoimod=1 and fnoimod=1 in every bin (noia 2.5e42, noib and noic 0, ef 0.84).
-# gamma and K were fitted as S = 4kT gamma gm + K Id / f^0.84 to the drain noise of one-device .noise runs of a
-# pair unit (w 20, l 0.18, nf 4) and a tail unit (w 200, l 1, nf 10) at their tt code-15 operating points,
-# 1 kHz to 1 GHz, so the flicker terms hold for these two lengths only
-PAIR_GAMMA = 1.557
-TAIL_GAMMA = 2.158
-PAIR_FLICKER_A = 1.911e-12
-TAIL_FLICKER_A = 1.073e-13
-FIT_KELVIN = 300.15
+
+
+@dataclass(frozen=True)
+class Factors:
+    """Channel-noise factors of the pair and the tails, as S = 4kT gamma gm + flicker Id / f^0.84 per device.
+
+    nfet_01v8 runs BSIM4 with tnoimod=1 and fnoimod=1 in every bin, so gamma is well above 2/3. The factors are
+    fitted to one-device .noise runs at the corner (busora.tables), at fit_kelvin.
+    """
+
+    pair_gamma: float
+    tail_gamma: float
+    pair_flicker: float
+    tail_flicker: float
+    fit_kelvin: float
 
 
 class NoiseError(ValueError):
@@ -33,9 +40,13 @@ def _number(name, value, positive=True):
     return number
 
 
-def _checked(half, tail_gm, temp_c, current_a, low_hz, high_hz):
+def _checked(half, tail_gm, temp_c, current_a, low_hz, high_hz, factors):
     if half is None:
         raise NoiseError("no half circuit")
+    if not isinstance(factors, Factors):
+        raise NoiseError(f"noise factors are {factors!r}")
+    for field in ("pair_gamma", "tail_gamma", "pair_flicker", "tail_flicker", "fit_kelvin"):
+        _number(f"factors.{field}", getattr(factors, field))
     for field in ("gm", "rl", "rdeg", "cdeg", "cout"):
         _number(f"half.{field}", getattr(half, field, None))
     for field in ("gmb", "gds", "g_tail", "c_source"):
@@ -93,19 +104,19 @@ def _solve(half, frequency_hz):
     return transfers
 
 
-def spectra(half, tail_gm, temp_c, frequency_hz, current_a):
+def spectra(half, tail_gm, temp_c, frequency_hz, current_a, factors):
     """Input-referred noise density of each group, V^2/Hz, at each frequency."""
     frequency_hz = np.asarray(frequency_hz, dtype=float)
-    kelvin = _checked(half, tail_gm, temp_c, current_a, frequency_hz[0], frequency_hz[-1])
+    kelvin = _checked(half, tail_gm, temp_c, current_a, frequency_hz[0], frequency_hz[-1], factors)
     thermal = 4 * BOLTZMANN * kelvin
     # flicker follows the kT factor in front of the unified model; its mobility change is left out
-    flicker_scale = kelvin / FIT_KELVIN / frequency_hz ** FLICKER_EXPONENT
+    flicker_scale = kelvin / factors.fit_kelvin / frequency_hz ** FLICKER_EXPONENT
     densities = {
-        "pair": thermal * PAIR_GAMMA * half.gm,
-        "pair_flicker": PAIR_FLICKER_A * current_a * flicker_scale,
+        "pair": thermal * factors.pair_gamma * half.gm,
+        "pair_flicker": factors.pair_flicker * current_a * flicker_scale,
         "loads": thermal / half.rl,
-        "tails": thermal * TAIL_GAMMA * tail_gm,
-        "tails_flicker": TAIL_FLICKER_A * current_a * flicker_scale,
+        "tails": thermal * factors.tail_gamma * tail_gm,
+        "tails_flicker": factors.tail_flicker * current_a * flicker_scale,
         "rd": thermal / half.rdeg,
     }
     transfers = _solve(half, frequency_hz)
@@ -120,17 +131,18 @@ def spectra(half, tail_gm, temp_c, frequency_hz, current_a):
     return found
 
 
-def contributions(half, tail_gm, temp_c, low_hz=1e6, high_hz=1e9, *, current_a):
+def contributions(half, tail_gm, temp_c, low_hz=1e6, high_hz=1e9, *, current_a, factors):
     """Input-referred noise power of each group from low_hz to high_hz, V^2."""
-    _checked(half, tail_gm, temp_c, current_a, low_hz, high_hz)
+    _checked(half, tail_gm, temp_c, current_a, low_hz, high_hz, factors)
     frequency = frequency_grid(low_hz, high_hz)
-    found = spectra(half, tail_gm, temp_c, frequency, current_a)
+    found = spectra(half, tail_gm, temp_c, frequency, current_a, factors)
     return {group: float(np.trapezoid(density, frequency)) for group, density in found.items()}
 
 
-def input_noise_vrms(half, tail_gm, temp_c, low_hz=1e6, high_hz=1e9, *, current_a):
+def input_noise_vrms(half, tail_gm, temp_c, low_hz=1e6, high_hz=1e9, *, current_a, factors):
     """Input-referred rms noise of the CTLE, V; current_a is one side's drain current."""
-    total = math.sqrt(sum(contributions(half, tail_gm, temp_c, low_hz, high_hz, current_a=current_a).values()))
+    total = math.sqrt(sum(contributions(half, tail_gm, temp_c, low_hz, high_hz, current_a=current_a,
+                                        factors=factors).values()))
     if not math.isfinite(total):
         raise NoiseError(f"the integrated noise is {total}")
     return total

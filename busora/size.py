@@ -1,48 +1,139 @@
 import copy
 import json
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
-from busora import devices, kit, measure, model
+from busora import ROOT, crossings, devices, kit, layout, measure, model, noise, tables
 
 BUDGET = {
     "top_margin_db": 0.5,
     "top_margin_tt_db": 1.0,
     "bottom_margin_db": 0.5,
+    "step_margin_db": 0.03,
     "tail_margin_v": 0.15,
     "offset_v": 3.5e-3,
-    "output_pole_hz": 3.5e9,
+    "output_pole_ratio": 3.5,
     "md_off_ratio": 10.0,
+    "noise_v": 235e-6,
     "wiring_f": 5e-15,
-    "tail_current_a": 1e-3,
 }
-MIM_SPACING_UM = 1.3
-LOAD_WIDTHS = (1.41, 2.85, 5.73)
-LOAD_UNIT_OHM = 1200.0
-RES_HIGH_PO_SHEET = 325.0
+STEP_MIN_DB = 0.05
+DB = (1.0, "dB", 2)
 HEAD_OHM_UM = 345.8312
-TAIL_UNIT_WIDTHS = (120, 160, 200, 240, 280, 320)
-RDEG_LENGTHS = np.round(np.arange(0.5, 4.01, 0.1), 2)
-CDEG_SIDES = np.round(np.arange(5.0, 30.01, 0.5), 2)
 TOP_VCTL = 0.0
 ROUNDS = 3
+SEED = 20261223
+GENERATIONS = 60
+POPULATION = 20
+REFINE_STEPS = (0.1, 0.03, 0.01, 0.003)
+REFINE_PASSES = 8
+GRID_UM = 0.01
+LEAST_FINGER_UM = 0.42
+CODES = measure.CODES
 
-BASE_POINT = {
+# the core's free sizes, as (name, low, high, kind); an index picks from a list of legal values
+RESISTOR_WIDTHS = tables.RESISTOR_WIDTHS
+VARIABLES = (
+    ("pair_finger", 1.0, 12.0, "size"),
+    ("pair_nf", 2, 8, "count"),
+    ("pair_l", 0, len(tables.PAIR_LENGTHS) - 1, "index"),
+    ("load_w", 0, len(RESISTOR_WIDTHS) - 1, "index"),
+    ("load_l", 1.0, 40.0, "size"),
+    ("tail_finger", 4.0, 26.0, "size"),
+    ("tail_finger_pairs", 1, 10, "count"),
+    ("tail_l", 0, len(tables.TAIL_LENGTHS) - 1, "index"),
+    ("side_current", 0.4e-3, 1.4e-3, "current"),
+    ("rdeg_w", 0, len(RESISTOR_WIDTHS) - 1, "index"),
+    ("rdeg_l", 0.5, 12.0, "size"),
+    ("cdeg_side", 4.0, 40.0, "size"),
+    ("md_finger", 2.0, 12.0, "size"),
+    ("md_nf", 1, 4, "count"),
+    ("md_l", 0, len(tables.MD_LENGTHS) - 1, "index"),
+)
+
+# the repaired layout's point, sized by the grid before the minimisation
+GRID_POINT = {
     "pair": {"w": 20, "l": 0.18, "nf": 4, "dummies": 2, "dummy_w": 5},
-    "load": {"w": 5.73, "l": 19, "units_per_side": 2},
+    "load": {"w": 2.85, "l": 9.27, "units_per_side": 2},
     "tail": {"w": 200, "l": 1, "nf": 10, "units_per_side": 2},
     "bias": {"w": 8, "l": 1, "nf": 1},
-    "rdeg": {"w": 2.85, "l": 1.2},
-    "cdeg": {"w": 16, "l": 16},
+    "rdeg": {"w": 2.85, "l": 1.5},
+    "cdeg": {"w": 14, "l": 14},
     "md": {"w": 12, "l": 0.15, "nf": 2},
 }
 
 
 class SizingError(RuntimeError):
     pass
+
+
+def snap(value):
+    return round(round(value / GRID_UM) * GRID_UM, 2)
+
+
+def decode(x, target):
+    """The design point for one vector of free sizes, snapped to the grid and to legal finger counts."""
+    values = {name: value for (name, *_), value in zip(VARIABLES, x)}
+    pair_nf, md_nf = int(round(values["pair_nf"])), int(round(values["md_nf"]))
+    # an even tail finger count puts a source strip at both ends of every unit
+    tail_nf = 2 * int(round(values["tail_finger_pairs"]))
+    tail_l = tables.TAIL_LENGTHS[int(round(values["tail_l"]))]
+    tail_w = snap(max(values["tail_finger"], LEAST_FINGER_UM)) * tail_nf
+    # the bias diode sets the side current through the mirror ratio, at the tails' length
+    side_w = 2 * tail_w
+    bias_w = snap(side_w * target.ibias_a / values["side_current"])
+    pair_finger = snap(values["pair_finger"])
+    return {
+        "pair": {"w": round(pair_finger * pair_nf, 2), "l": tables.PAIR_LENGTHS[int(round(values["pair_l"]))],
+                 "nf": pair_nf, "dummies": 2, "dummy_w": pair_finger},
+        "load": {"w": RESISTOR_WIDTHS[int(round(values["load_w"]))], "l": snap(values["load_l"]), "units_per_side": 2},
+        "tail": {"w": round(tail_w, 2), "l": tail_l, "nf": tail_nf, "units_per_side": 2},
+        "bias": {"w": bias_w, "l": tail_l, "nf": 1},
+        "rdeg": {"w": RESISTOR_WIDTHS[int(round(values["rdeg_w"]))], "l": snap(values["rdeg_l"])},
+        "cdeg": {"w": snap(values["cdeg_side"]), "l": snap(values["cdeg_side"])},
+        "md": {"w": round(snap(values["md_finger"]) * md_nf, 2), "l": tables.MD_LENGTHS[int(round(values["md_l"]))],
+               "nf": md_nf},
+    }
+
+
+def encode(point, target):
+    """The vector of free sizes for a design point; the inverse of decode on legal points."""
+    tail_side_w = point["tail"]["w"] * point["tail"]["units_per_side"]
+    values = {
+        "pair_finger": point["pair"]["w"] / point["pair"]["nf"],
+        "pair_nf": point["pair"]["nf"],
+        "pair_l": tables.PAIR_LENGTHS.index(point["pair"]["l"]),
+        "load_w": RESISTOR_WIDTHS.index(point["load"]["w"]),
+        "load_l": point["load"]["l"],
+        "tail_finger": point["tail"]["w"] / point["tail"]["nf"],
+        "tail_finger_pairs": point["tail"]["nf"] / 2,
+        "tail_l": tables.TAIL_LENGTHS.index(point["tail"]["l"]),
+        "side_current": tail_side_w * target.ibias_a / point["bias"]["w"],
+        "rdeg_w": RESISTOR_WIDTHS.index(point["rdeg"]["w"]),
+        "rdeg_l": point["rdeg"]["l"],
+        "cdeg_side": point["cdeg"]["w"],
+        "md_finger": point["md"]["w"] / point["md"]["nf"],
+        "md_nf": point["md"]["nf"],
+        "md_l": tables.MD_LENGTHS.index(point["md"]["l"]),
+    }
+    return np.array([values[name] for name, *_ in VARIABLES], dtype=float)
+
+
+def bench_levels(path=ROOT / "benches" / "ac.sp"):
+    """The boost levels of codes 1 to 15, as the ac bench steps them; code 0 is vdd."""
+    match = re.search(r"^\s*foreach\s+level\s+(.+)$", Path(path).read_text(), re.MULTILINE)
+    if not match:
+        raise SizingError(f"{path}: no foreach level line")
+    levels = [float(field) for field in match.group(1).split()]
+    if len(levels) != CODES - 1:
+        raise SizingError(f"{path}: {len(levels)} levels, expected {CODES - 1}")
+    return levels
 
 
 def poly_parasitic_f(w_um, l_um, item):
@@ -63,11 +154,6 @@ def half_circuit(point, bias, item):
                              g_tail=bias.tail_gds, c_source=source_cap)
 
 
-def resistor_ohm(w_um, l_um, rsh, head_ohm_um=HEAD_OHM_UM):
-    # the kit's body is 0.247 um longer than drawn, and its head width is 0.156 um wider
-    return rsh * (l_um + 0.247) / w_um + head_ohm_um / (w_um + 0.1558)
-
-
 def offset(point, bias, item):
     half = half_circuit(point, bias, item)
     pair = point["pair"]
@@ -83,11 +169,11 @@ def offset(point, bias, item):
 
 
 def operating_points(point, work):
+    """Top and bottom operating points of the whole core from ngspice, one run each."""
     jobs = []
     for item in kit.corners():
         for vctl in (item.vdd, TOP_VCTL):
             jobs.append((item, vctl, Path(work) / f"op_{item.name}_{'bottom' if vctl else 'top'}"))
-    # one thread per ngspice run, as many runs as jobs
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         results = list(pool.map(lambda job: devices.bias(point, *job), jobs))
     found = {}
@@ -96,26 +182,94 @@ def operating_points(point, work):
     return found
 
 
-def rdeg_ohm(point, l_um, biases, item):
-    """RD at a new length, scaled from the probe at the point's own length."""
-    w = point["rdeg"]["w"]
-    old = biases[(item.name, "top")].rdeg / 2
-    head = HEAD_OHM_UM / (w + 0.1558)
-    # take the body's sheet resistance from the probed half, then stretch the body
-    rsh = (old - head) * w / (point["rdeg"]["l"] + 0.247)
-    return 2 * resistor_ohm(w, l_um, rsh)
+def table_bias(point, table, item, levels):
+    """Operating points of the core from the device tables: one Bias for each code."""
+    pair, tail, md = point["pair"], point["tail"], point["md"]
+    pair_w = pair["w"] * 2
+    tail_w = tail["w"] * tail["units_per_side"]
+    vcm, vdd = item.params["vcm_in"], item.vdd
+    rl = table.resistor_ohm(point["load"]["w"], point["load"]["l"]) / point["load"]["units_per_side"]
+
+    # the bias diode's gate level
+    def diode(vgs):
+        return point["bias"]["w"] * table.tail_value(tail["l"], "id", vgs, vgs) - item.params["ibias"]
+
+    try:
+        gate = optimize.brentq(diode, tables.TAIL_VGS[0], tables.TAIL_VDS[1], xtol=1e-6)
+    except ValueError:
+        raise SizingError(f"{item.name}: the bias diode finds no gate level for its current") from None
+
+    def tail_current(source):
+        return tail_w * table.tail_value(tail["l"], "id", gate, source)
+
+    def pair_current(source):
+        output = vdd - tail_current(source) * rl
+        return pair_w * table.pair_value(pair["l"], "id", vcm - source, -source, output - source)
+
+    try:
+        source = optimize.brentq(lambda value: pair_current(value) - tail_current(value), 0.005, vcm - 0.05, xtol=1e-6)
+    except ValueError:
+        raise SizingError(f"{item.name}: the pair and tails find no common source level") from None
+    current = tail_current(source)
+    output = vdd - current * rl
+    at = (pair["l"], vcm - source, -source, output - source)
+
+    def pair_value(quantity):
+        return pair_w * table.pair_value(at[0], quantity, *at[1:])
+
+    def tail_value(quantity):
+        return tail_w * table.tail_value(tail["l"], quantity, gate, source)
+
+    common = dict(
+        corner=item.name, current_a=current, gm=pair_value("gm"), gmb=pair_value("gmbs"), gds=pair_value("gds"),
+        pair_vth=table.pair_value(at[0], "vth", *at[1:]), pair_vgd=vcm - output,
+        pair_drain_cap=pair_value("capbd") + pair_value("cgdo"), pair_source_cap=pair_value("capbs"),
+        tail_gds=tail_value("gds"), tail_gm=tail_value("gm"), tail_vds=source,
+        tail_vdsat=table.tail_value(tail["l"], "vdsat", gate, source), tail_drain_cap=tail_value("capbd"),
+        source_v=source, output_v=output, rl=rl,
+        rdeg=2 * table.resistor_ohm(point["rdeg"]["w"], point["rdeg"]["l"]),
+    )
+    found = []
+    for vctl in [vdd, *levels]:
+        md_gds = md["w"] * table.md_value(md["l"], "gds", vctl - source, -source)
+        found.append(devices.Bias(vctl=vctl, md_gds=max(md_gds, 1e-15),
+                                  md_junction_cap=md["w"] * table.md_value(md["l"], "capbd", vctl - source, -source),
+                                  **common))
+    return found
 
 
-def predict(point, biases):
+def corners(target=None):
+    """The corners of the specification, under the target's load, input, reference current and frequency."""
+    items = kit.corners()
+    if target is None:
+        return items
+    params = {"cload": target.load_f, "vcm_in": target.input_common_mode_v, "rs_in": target.source_ohm,
+              "ibias": target.ibias_a}
+    return [kit.Corner(item.name, item.process, item.vdd, item.temp, item.res, item.cap, dict(item.params, **params))
+            for item in items]
+
+
+def table_biases(point, device_tables, levels, target=None):
+    found = {}
+    for item in corners(target):
+        codes = table_bias(point, device_tables[item.name], item, levels)
+        found[(item.name, "bottom")], found[(item.name, "top")] = codes[0], codes[-1]
+        found[(item.name, "codes")] = codes
+        found[(item.name, "noise")] = device_tables[item.name].noise_factors(point["pair"]["l"], point["tail"]["l"])
+    return found
+
+
+def predict(point, biases, target=None):
+    nyquist = target.nyquist_hz if target else measure.HIGH_HZ
     table = {}
-    for item in kit.corners():
+    for item in corners(target):
         entry = {}
         for code_name, code in (("bottom", 0), ("top", 15)):
             bias = biases[(item.name, code_name)]
             half = half_circuit(point, bias, item)
             entry[code_name] = {
                 "code": code,
-                "peaking_db": half.peaking_db(),
+                "peaking_db": half.peaking_db(high_hz=nyquist),
                 "dc_gain_db": 20 * math.log10(half.dc_gain),
                 "zero_hz": half.zero_hz,
                 "pole_hz": half.pole_hz,
@@ -125,6 +279,13 @@ def predict(point, biases):
                 "offset_mv": offset(point, bias, item).total_v * 1e3,
             }
         top_bias = biases[(item.name, "top")]
+        if (item.name, "noise") in biases:
+            entry["noise_uvrms"] = noise.input_noise_vrms(
+                half_circuit(point, top_bias, item), top_bias.tail_gm, item.temp, current_a=top_bias.current_a,
+                factors=biases[(item.name, "noise")]) * 1e6
+        if (item.name, "codes") in biases:
+            entry["codes_peaking_db"] = [half_circuit(point, bias, item).peaking_db(high_hz=nyquist)
+                                         for bias in biases[(item.name, "codes")]]
         entry["tail_margin_v"] = top_bias.tail_margin_v
         entry["source_v"] = top_bias.source_v
         entry["output_v"] = top_bias.output_v
@@ -135,159 +296,275 @@ def predict(point, biases):
     return table
 
 
-def violations(point, predictions, target, top_offset_db=None):
-    """Every budget the point misses, as readable lines; top_offset_db corrects the model per corner."""
-    top_offset_db = top_offset_db or {}
+@dataclass(frozen=True)
+class Constraint:
+    """One budget at one corner; slack is the share by which it is held, negative when missed."""
+
+    name: str
+    slack: float
+    message: str
+    figure: str = ""
+
+
+def _shown(value, limit, shown, word):
+    factor, unit, digits = shown
+    return f"{value * factor:.{digits}f} {unit}, {word} {limit * factor:.{digits}f} {unit}"
+
+
+def _floor(name, value, floor, scale, message, shown):
+    return Constraint(name, (value - floor) / scale, message, _shown(value, floor, shown, "at least"))
+
+
+def _ceiling(name, value, ceiling, scale, message, shown):
+    return Constraint(name, (ceiling - value) / scale, message, _shown(value, ceiling, shown, "at most"))
+
+
+def constraints(predictions, target, corrections=None):
+    """Every budget of the point, held or not; corrections add ngspice's offsets to the top, bottom and steps."""
+    corrections = corrections or {}
     found = []
     for name, entry in predictions.items():
-        top_floor = target.peaking_top_min_db + BUDGET["top_margin_db"]
-        if name == "tt":
-            top_floor = target.peaking_top_min_db + BUDGET["top_margin_tt_db"]
-        top = entry["top"]["peaking_db"] + top_offset_db.get(name, 0.0)
-        if top < top_floor:
-            found.append(f"{name}: top-code peaking {top:.2f} dB under {top_floor:.2f} dB")
+        shift = corrections.get(name, NO_CORRECTION)
+        top_floor = target.peaking_top_min_db + BUDGET["top_margin_tt_db" if name == "tt" else "top_margin_db"]
+        top = entry["top"]["peaking_db"] + shift["top"]
+        found.append(_floor(f"{name}: top-code peaking", top, top_floor, 1.0,
+                            f"{name}: top-code peaking {top:.2f} dB under {top_floor:.2f} dB", DB))
         bottom_ceiling = target.peaking_bottom_max_db - BUDGET["bottom_margin_db"]
-        if entry["bottom"]["peaking_db"] > bottom_ceiling:
-            found.append(f"{name}: bottom-code peaking {entry['bottom']['peaking_db']:.2f} dB over {bottom_ceiling:.2f} dB")
-        if entry["tail_margin_v"] < BUDGET["tail_margin_v"]:
-            found.append(f"{name}: tail Vds only {entry['tail_margin_v'] * 1e3:.0f} mV above Vdsat, under {BUDGET['tail_margin_v'] * 1e3:.0f} mV")
-        if entry["top"]["md_ohm"] < BUDGET["md_off_ratio"] * entry["top"]["rdeg_ohm"]:
-            found.append(f"{name}: MD at the code-15 level is {entry['top']['md_ohm']:.3g} ohm, under {BUDGET['md_off_ratio']:g} RD")
-        if name == "ss_hot" and entry["top"]["output_pole_hz"] < BUDGET["output_pole_hz"]:
-            found.append(f"{name}: output pole {entry['top']['output_pole_hz'] / 1e9:.2f} GHz under {BUDGET['output_pole_hz'] / 1e9:.1f} GHz")
-        if entry["current_a"] > target.current_budget_a:
-            found.append(f"{name}: supply current {entry['current_a'] * 1e3:.2f} mA over {target.current_budget_a * 1e3:.1f} mA")
+        bottom = entry["bottom"]["peaking_db"] + shift["bottom"]
+        found.append(_ceiling(f"{name}: bottom-code peaking", bottom, bottom_ceiling, 1.0,
+                              f"{name}: bottom-code peaking {bottom:.2f} dB over {bottom_ceiling:.2f} dB", DB))
+        if "codes_peaking_db" in entry:
+            steps = np.diff(entry["codes_peaking_db"]) + np.array(shift["steps"])
+            step_floor = STEP_MIN_DB + BUDGET["step_margin_db"]
+            smallest = float(np.min(steps))
+            code = int(np.argmin(steps))
+            found.append(_floor(f"{name}: peaking step", smallest, step_floor, 0.1,
+                                f"{name}: smallest peaking step {smallest:.3f} dB (code {code} to {code + 1}) "
+                                f"under {step_floor:.2f} dB", (1.0, "dB", 3)))
+        margin = entry["tail_margin_v"]
+        found.append(_floor(f"{name}: tail margin", margin, BUDGET["tail_margin_v"], 0.1,
+                            f"{name}: tail Vds only {margin * 1e3:.0f} mV above Vdsat, "
+                            f"under {BUDGET['tail_margin_v'] * 1e3:.0f} mV", (1e3, "mV", 0)))
+        md_ratio = entry["top"]["md_ohm"] / entry["top"]["rdeg_ohm"]
+        found.append(_floor(f"{name}: MD off", math.log10(md_ratio), math.log10(BUDGET["md_off_ratio"]), 1.0,
+                            f"{name}: MD at the code-15 level is {entry['top']['md_ohm']:.3g} ohm, "
+                            f"under {BUDGET['md_off_ratio']:g} RD", (1.0, "decades of RD", 1)))
+        if name == "ss_hot":
+            pole, floor = entry["top"]["output_pole_hz"], BUDGET["output_pole_ratio"] * target.nyquist_hz
+            found.append(_floor(f"{name}: output pole", pole, floor, floor,
+                                f"{name}: output pole {pole / 1e9:.2f} GHz under {floor / 1e9:.2f} GHz",
+                                (1e-9, "GHz", 2)))
+        current = entry["current_a"]
+        found.append(_ceiling(f"{name}: supply current", current, target.current_budget_a, target.current_budget_a,
+                              f"{name}: supply current {current * 1e3:.2f} mA over {target.current_budget_a * 1e3:.1f} mA",
+                              (1e3, "mA", 2)))
+        if "noise_uvrms" in entry:
+            value, ceiling = entry["noise_uvrms"], BUDGET["noise_v"] * 1e6
+            found.append(_ceiling(f"{name}: noise", value, ceiling, ceiling,
+                                  f"{name}: input noise {value:.0f} uVrms over {ceiling:.0f} uVrms",
+                                  (1.0, "uVrms", 0)))
     for code_name in ("bottom", "top"):
-        value = predictions["tt"][code_name]["offset_mv"]
-        if value > BUDGET["offset_v"] * 1e3:
-            found.append(f"tt: offset sigma at the {code_name} code {value:.2f} mV over {BUDGET['offset_v'] * 1e3:.1f} mV")
+        value, ceiling = predictions["tt"][code_name]["offset_mv"], BUDGET["offset_v"] * 1e3
+        found.append(_ceiling(f"tt: offset at the {code_name} code", value, ceiling, ceiling,
+                              f"tt: offset sigma at the {code_name} code {value:.2f} mV over {ceiling:.1f} mV",
+                              (1.0, "mV", 2)))
     return found
 
 
-def with_degeneration(point, rdeg_l, cdeg_side):
-    changed = copy.deepcopy(point)
-    changed["rdeg"]["l"] = float(rdeg_l)
-    changed["cdeg"]["w"] = changed["cdeg"]["l"] = float(cdeg_side)
-    return changed
+def violations(predictions, target, corrections=None):
+    """Every budget the point misses, as readable lines."""
+    return [entry.message for entry in constraints(predictions, target, corrections) if entry.slack < 0]
 
 
-def degeneration_area_um2(point):
-    side = point["cdeg"]["w"] + MIM_SPACING_UM
-    return 2 * side * side + 2 * point["rdeg"]["w"] * (point["rdeg"]["l"] + 2.08)
+def currents(predictions):
+    """Largest branch currents over the corners, as the layout rates its wiring."""
+    return layout.branch_currents({"predictions": predictions})
 
 
-def choose_degeneration(point, biases, target, top_offset_db=None):
-    """Smallest RD-CD network whose modelled figures hold every budget."""
-    best = None
-    for rdeg_l in RDEG_LENGTHS:
-        scaled = {}
-        for key, bias in biases.items():
-            item = kit.corner(key[0])
-            scaled[key] = _replace(bias, rdeg=rdeg_ohm(point, rdeg_l, biases, item))
-        for side in CDEG_SIDES:
-            candidate = with_degeneration(point, rdeg_l, side)
-            if best is not None and degeneration_area_um2(candidate) >= best[0]:
+class Problem:
+    """The area of the drawn cell, with every budget as a constraint, for scipy."""
+
+    def __init__(self, target, device_tables, levels, corrections=None):
+        self.target, self.tables, self.levels = target, device_tables, levels
+        self.corrections = corrections or {}
+        self.evaluations = 0
+
+    def evaluate(self, x):
+        """Area in um2 and the budgets of one vector; an undrawable or unsolvable point has no area."""
+        point = decode(x, self.target)
+        try:
+            predictions = predict(point, table_biases(point, self.tables, self.levels, self.target), self.target)
+        except (SizingError, ValueError, ZeroDivisionError) as error:
+            return point, None, None, [Constraint("operating point", -1.0, str(error))]
+        found = constraints(predictions, self.target, self.corrections)
+        try:
+            area = layout.area_um2(point, currents(predictions))
+        except ValueError as error:
+            return point, predictions, None, found + [Constraint("layout", -1.0, f"the layout cannot draw it: {error}")]
+        return point, predictions, area, found
+
+    def cost(self, x):
+        self.evaluations += 1
+        _, predictions, area, found = self.evaluate(x)
+        shortfall = sum(-entry.slack for entry in found if entry.slack < 0)
+        # a point the model cannot solve costs most, then one the layout cannot draw, then one that misses a budget
+        if predictions is None:
+            return 1e9
+        if area is None:
+            return 1e8 * (1 + shortfall)
+        if shortfall > 0:
+            return 1e6 * (1 + shortfall)
+        return area
+
+
+def minimise(problem, start):
+    bounds = [(low, high) for _, low, high, _ in VARIABLES]
+    integrality = [kind in ("count", "index") for *_, kind in VARIABLES]
+    result = optimize.differential_evolution(
+        problem.cost, bounds, integrality=integrality, x0=start, seed=SEED, maxiter=GENERATIONS,
+        popsize=POPULATION, tol=0, polish=False, updating="immediate", workers=1)
+    return result.x
+
+
+def refine(problem, x):
+    """Compass search from the optimiser's point: each free size in turn moves while the cost falls, in shrinking steps."""
+    x = np.array(x, dtype=float)
+    best = problem.cost(x)
+    for fraction in REFINE_STEPS:
+        for _ in range(REFINE_PASSES):
+            moved = False
+            for index, (_, low, high, kind) in enumerate(VARIABLES):
+                step = 1.0 if kind in ("count", "index") else fraction * (high - low)
+                for sign in (-1.0, 1.0):
+                    trial = x.copy()
+                    trial[index] = min(max(x[index] + sign * step, low), high)
+                    cost = problem.cost(trial)
+                    if cost < best:
+                        x, best, moved = trial, cost, True
+                        break
+            if not moved:
                 break
-            predictions = predict(candidate, scaled)
-            if not violations(candidate, predictions, target, top_offset_db):
-                best = (degeneration_area_um2(candidate), candidate)
-                break
-    if best is None:
-        raise SizingError("no RD and CD in the search range hold every budget")
-    return best[1]
+    return x
 
 
-def _replace(bias, **changes):
-    values = dict(bias.__dict__)
-    values.update(changes)
-    return devices.Bias(**values)
+def binding(found, count=3):
+    """The budgets nearest their limits, missed ones first."""
+    return [entry for entry in sorted(found, key=lambda entry: entry.slack)][:count]
 
 
-def choose_tail(point, target, work):
-    for width in TAIL_UNIT_WIDTHS:
-        candidate = copy.deepcopy(point)
-        candidate["tail"]["w"] = width
-        candidate["tail"]["nf"] = max(1, round(width / 20))
-        side_width = width * candidate["tail"]["units_per_side"]
-        ratio = target.ibias_a / BUDGET["tail_current_a"]
-        candidate["bias"]["w"] = round(side_width * ratio * candidate["bias"]["l"] / candidate["tail"]["l"], 3)
-        biases = operating_points(candidate, Path(work) / f"tail_{width}")
-        margin = min(entry.tail_margin_v for entry in biases.values())
-        if margin >= BUDGET["tail_margin_v"]:
-            return candidate, biases
-    raise SizingError(f"no tail width up to {TAIL_UNIT_WIDTHS[-1]} um holds {BUDGET['tail_margin_v']} V above Vdsat")
+def verify(point, target, folder):
+    """Peaking at every code from the ac bench on the schematic, one ngspice run a corner."""
+    folder = Path(folder)
+    netlist_path = folder / "ctle.spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist_path.write_text(render(point))
+    items = corners(target)
+
+    def run(item):
+        run_folder = devices.run_deck(crossings.bench_deck("ac", item, netlist_path), folder / f"ac_{item.name}", "ac.sp",
+                                      crossings.BENCH_FILES["ac"])
+        responses = measure.read_ac(run_folder)
+        return [measure.gain_db_at(frequency, response, target.nyquist_hz)
+                - measure.gain_db_at(frequency, response, measure.LOW_HZ) for frequency, response in responses]
+
+    with ThreadPoolExecutor(max_workers=len(items)) as pool:
+        peaking = list(pool.map(run, items))
+    return {item.name: values for item, values in zip(items, peaking)}, len(items)
 
 
-def load_length(width):
-    body = LOAD_UNIT_OHM - HEAD_OHM_UM / (width + 0.1558)
-    return round(body * width / RES_HIGH_PO_SHEET - 0.247, 2)
+def render(point):
+    from busora import netlist
+
+    return netlist.render(point)
 
 
-def verify(point, work):
-    """Top and bottom peaking from ngspice at every corner."""
-    jobs = []
-    for item in kit.corners():
-        for code_name, vctl in (("bottom", item.vdd), ("top", TOP_VCTL)):
-            jobs.append((item, code_name, vctl))
+def size(target, work, start=None):
+    work = Path(work)
+    check_range(target)
+    levels = bench_levels()
+    device_tables, runs = tables.build(work / "tables")
+    start_x = encode(start or GRID_POINT, target)
+    corrections, evaluations, history = {}, 0, []
+    for round_index in range(ROUNDS):
+        problem = Problem(target, device_tables, levels, corrections)
+        x = refine(problem, minimise(problem, start_x))
+        evaluations += problem.evaluations
+        point, predictions, area, found = problem.evaluate(x)
+        missed = [entry for entry in found if entry.slack < 0]
+        if missed or area is None:
+            worst = binding(found, 1)[0]
+            raise SizingError(f"no point within the size bounds holds every budget; the binding one is "
+                              f"{worst.name} ({worst.message})")
+        simulated, count = verify(point, target, work / f"round_{round_index}")
+        runs += count
+        checked = constraints(merge_simulated(predictions, simulated), target)
+        history.append({"round": round_index + 1, "area_um2": area, "misses": [entry.message for entry in checked
+                                                                                 if entry.slack < 0]})
+        if not history[-1]["misses"]:
+            break
+        # correct the model by what ngspice showed, keeping the most cautious offset of every round
+        for name, values in simulated.items():
+            corrections[name] = cautious(corrections.get(name, NO_CORRECTION),
+                                         offsets(values, predictions[name]["codes_peaking_db"]))
+        start_x = x
+    else:
+        raise SizingError(f"the point still misses after {ROUNDS} rounds: {'; '.join(history[-1]['misses'])}")
+    return {
+        "devices": point,
+        "predictions": predictions,
+        "verification": {name: {"bottom": {"peaking_db": values[0]}, "top": {"peaking_db": values[-1]},
+                                "codes_peaking_db": values} for name, values in simulated.items()},
+        "rounds": round_index + 1,
+        "model_corrections_db": corrections,
+        "area_um2": area,
+        "binding": [{"name": entry.name, "slack": float(entry.slack), "figure": entry.figure} for entry in binding(found)],
+        "cost": {"ngspice_runs": runs, "evaluations": evaluations, "generations": GENERATIONS,
+                 "population": POPULATION, "seed": SEED},
+        "history": history,
+    }
 
-    def run(job):
-        item, code_name, vctl = job
-        frequency, response = devices.response(point, item, vctl, Path(work) / f"ac_{item.name}_{code_name}")
-        return measure.gain_db_at(frequency, response, 1e9) - measure.gain_db_at(frequency, response, 1e6)
 
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        values = list(pool.map(run, jobs))
-    table = {}
-    for (item, code_name, _), value in zip(jobs, values):
-        table.setdefault(item.name, {})[code_name] = {"peaking_db": value}
-    return table
+NO_CORRECTION = {"top": 0.0, "bottom": 0.0, "steps": [0.0] * (CODES - 1)}
+
+
+def offsets(simulated, modelled):
+    """ngspice's peaking less the model's at the top and bottom codes and on each step."""
+    return {"top": simulated[-1] - modelled[-1], "bottom": simulated[0] - modelled[0],
+            "steps": list(np.diff(simulated) - np.diff(modelled))}
+
+
+def cautious(old, new):
+    """The offsets that hold both rounds: the lower for the floors, the higher for the bottom ceiling."""
+    return {"top": min(old["top"], new["top"]), "bottom": max(old["bottom"], new["bottom"]),
+            "steps": [min(first, second) for first, second in zip(old["steps"], new["steps"])]}
 
 
 def merge_simulated(predictions, simulated):
     merged = copy.deepcopy(predictions)
-    for name, codes in simulated.items():
-        for code_name, figures in codes.items():
-            merged[name][code_name]["peaking_db"] = figures["peaking_db"]
+    for name, values in simulated.items():
+        merged[name]["bottom"]["peaking_db"] = values[0]
+        merged[name]["top"]["peaking_db"] = values[-1]
+        merged[name]["codes_peaking_db"] = list(values)
     return merged
 
 
-def size(target, work, point=None):
-    work = Path(work)
-    point, biases = choose_tail(copy.deepcopy(point or BASE_POINT), target, work)
-    # narrowest load first: it costs least area and output capacitance, but matches worst
-    for width in LOAD_WIDTHS:
-        candidate = copy.deepcopy(point)
-        candidate["load"].update(w=width, l=load_length(width))
-        candidate_biases = operating_points(candidate, work / f"load_{width}")
-        try:
-            choose_degeneration(candidate, candidate_biases, target)
-        except SizingError:
-            continue
-        point, biases = candidate, candidate_biases
-        break
-    else:
-        raise SizingError(f"no load width of {LOAD_WIDTHS} holds every budget")
-    top_offset_db = {}
-    for round_index in range(ROUNDS):
-        point = choose_degeneration(point, biases, target, top_offset_db)
-        biases = operating_points(point, work / f"round_{round_index}")
-        predictions = predict(point, biases)
-        simulated = verify(point, work / f"round_{round_index}")
-        misses = violations(point, merge_simulated(predictions, simulated), target)
-        if not misses:
-            break
-        # correct the model's top-code peaking by what ngspice showed at this point and choose again
-        for name in predictions:
-            top_offset_db[name] = simulated[name]["top"]["peaking_db"] - predictions[name]["top"]["peaking_db"]
-    else:
-        raise SizingError(f"the point still misses after {ROUNDS} rounds: {'; '.join(misses)}")
-    return {
-        "devices": point,
-        "predictions": predictions,
-        "verification": simulated,
-        "rounds": round_index + 1,
-        "model_corrections_db": top_offset_db,
-    }
+def check_range(target):
+    """Refuses a target outside the range the sizing was built for."""
+    for key, low, high, unit, scale in RANGE:
+        value = getattr(target, key)
+        if not low <= value <= high:
+            raise SizingError(f"{key} = {value * scale:g} {unit} lies outside the sized range "
+                              f"{low * scale:g} to {high * scale:g} {unit}")
+
+
+RANGE = (
+    ("nyquist_hz", 0.5e9, 1.5e9, "GHz", 1e-9),
+    ("peaking_top_min_db", 3.0, 9.0, "dB", 1.0),
+    ("peaking_bottom_max_db", 0.5, 3.0, "dB", 1.0),
+    ("current_budget_a", 1.5e-3, 4e-3, "mA", 1e3),
+    ("load_f", 10e-15, 60e-15, "fF", 1e15),
+    ("ibias_a", 10e-6, 40e-6, "uA", 1e6),
+)
 
 
 def write(result, path):

@@ -159,6 +159,40 @@ def test_a_tail_too_tall_for_its_taps_is_refused():
         layout.draw(point, CURRENTS)
 
 
+@pytest.mark.parametrize("side, fits", [(38.3, True), (38.4, False)])
+def test_capacitor_halves_keep_clear_of_the_upper_risers(side, fits):
+    # 20 um tail fingers put the drain tracks 10.6 um off the channel, with three rows of via2 on each
+    point = copy.deepcopy(POINTS["sized_point"])
+    point["cdeg"].update(w=side, l=side)
+    if fits:
+        layout.Plan(point, CURRENTS)
+    else:
+        with pytest.raises(ValueError, match="reach the upper tail row's risers"):
+            layout.Plan(point, CURRENTS)
+
+
+@pytest.mark.parametrize("width, fits", [(20.0, True), (20.01, False)])
+def test_a_bias_diode_wider_than_a_tail_finger_is_refused(width, fits):
+    point = copy.deepcopy(POINTS["sized_point"])
+    point["bias"]["w"] = width
+    if fits:
+        layout.Plan(point, CURRENTS)
+    else:
+        with pytest.raises(ValueError, match="wider than a tail finger"):
+            layout.Plan(point, CURRENTS)
+
+
+@pytest.mark.parametrize("unit_a, fits", [(0.4995e-3, True), (0.5025e-3, False)])
+def test_a_load_current_past_what_its_heads_carry_is_refused(unit_a, fits):
+    # the 0.95 um metal2 piece of a head rates 0.7509 mA at 125 C, so two thirds of it is 0.5006 mA
+    currents = {"side_a": 2 * unit_a, "bias_a": 20e-6}
+    if fits:
+        layout.Plan(POINTS["sized_point"], currents)
+    else:
+        with pytest.raises(ValueError, match="more than its heads are drawn to carry"):
+            layout.Plan(POINTS["sized_point"], currents)
+
+
 def test_build_fails_without_magic(tmp_path, monkeypatch):
     monkeypatch.setattr(shutil, "which", lambda name: None)
     with pytest.raises(RuntimeError, match="magic"):

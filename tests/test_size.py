@@ -1,4 +1,5 @@
 import copy
+import dataclasses
 import importlib.util
 import json
 import shutil
@@ -33,19 +34,19 @@ def old_plan_point():
 def test_the_old_20_by_0p3_point_is_rejected_at_ss_hot(tmp_path):
     point = old_plan_point()
     predictions = size.predict(point, size.operating_points(point, tmp_path))
-    misses = size.violations(point, predictions, TARGET)
+    misses = size.violations(predictions, TARGET)
     assert any(line.startswith("ss_hot: tail Vds only") for line in misses), misses
     assert predictions["ss_hot"]["tail_margin_v"] < size.BUDGET["tail_margin_v"]
 
 
 def test_the_sized_point_holds_every_budget(biases):
-    assert size.violations(POINT, size.predict(POINT, biases), TARGET) == []
+    assert size.violations(size.predict(POINT, biases), TARGET) == []
 
 
 def test_a_tail_margin_just_under_budget_is_reported(biases):
     predictions = size.predict(POINT, biases)
     predictions["ff_cold"]["tail_margin_v"] = size.BUDGET["tail_margin_v"] - 1e-4
-    assert size.violations(POINT, predictions, TARGET) == [
+    assert size.violations(predictions, TARGET) == [
         "ff_cold: tail Vds only 150 mV above Vdsat, under 150 mV"]
 
 
@@ -55,14 +56,14 @@ def test_md_at_the_code_15_level_is_far_above_rd_at_every_corner(biases, tmp_pat
         assert bias.md_ohm > size.BUDGET["md_off_ratio"] * bias.rdeg, item.name
         # the predicted code-15 boost uses MD's operating point; with MD removed it moves by under 0.1 %
         with_md = size.half_circuit(POINT, bias, item)
-        without_md = size.half_circuit(POINT, size._replace(bias, md_gds=1e-30), item)
+        without_md = size.half_circuit(POINT, dataclasses.replace(bias, md_gds=1e-30), item)
         assert with_md.boost == pytest.approx(without_md.boost, rel=1e-3)
 
 
 def test_a_conducting_md_at_code_15_is_reported(biases):
     predictions = size.predict(POINT, biases)
     predictions["ss_hot"]["top"]["md_ohm"] = 9.9 * predictions["ss_hot"]["top"]["rdeg_ohm"]
-    assert any("MD at the code-15 level" in line for line in size.violations(POINT, predictions, TARGET))
+    assert any("MD at the code-15 level" in line for line in size.violations(predictions, TARGET))
 
 
 @pytest.fixture(scope="module")

@@ -1,0 +1,210 @@
+import copy
+import dataclasses
+import json
+
+import numpy as np
+import pytest
+
+from busora import ROOT, devices, kit, layout, measure, size, spec, tables
+
+TARGET = spec.load(ROOT / "specs" / "ctle_2g.toml")
+SECOND = spec.load(ROOT / "specs" / "ctle_1g5.toml")
+POINT = json.loads((ROOT / "tests" / "cases" / "sized_point.json").read_text())
+LEVELS = size.bench_levels()
+
+
+@pytest.fixture(scope="module")
+def device_tables(tmp_path_factory):
+    return tables.build(tmp_path_factory.mktemp("tables"))[0]
+
+
+@pytest.fixture(scope="module")
+def predictions(device_tables):
+    return size.predict(POINT, size.table_biases(POINT, device_tables, LEVELS, TARGET), TARGET)
+
+
+def names_missed(predictions, corrections=None):
+    return {entry.name for entry in size.constraints(predictions, TARGET, corrections) if entry.slack < 0}
+
+
+# the free sizes
+
+def test_the_grid_point_survives_encoding():
+    assert size.decode(size.encode(size.GRID_POINT, TARGET), TARGET) == size.GRID_POINT
+
+
+def test_decoded_sizes_are_snapped_and_legal():
+    x = size.encode(size.GRID_POINT, TARGET)
+    names = [name for name, *_ in size.VARIABLES]
+    x[names.index("pair_finger")] = 3.14159
+    x[names.index("tail_finger_pairs")] = 3.4
+    x[names.index("cdeg_side")] = 12.3456
+    point = size.decode(x, TARGET)
+    assert point["pair"]["w"] == pytest.approx(3.14 * 4) and point["pair"]["dummy_w"] == 3.14
+    assert point["tail"]["nf"] == 6
+    assert point["cdeg"]["w"] == point["cdeg"]["l"] == 12.35
+    assert point["tail"]["w"] == pytest.approx(120)
+    # the mirror sets 1 mA a side from 20 uA
+    assert point["bias"]["w"] == pytest.approx(2 * 120 * 20e-6 / 1e-3)
+
+
+# each budget just inside and just past its limit
+
+def shifted(predictions, path, value):
+    changed = copy.deepcopy(predictions)
+    entry = changed
+    for key in path[:-1]:
+        entry = entry[key]
+    entry[path[-1]] = value
+    return changed
+
+
+CASES = [
+    ("tt: top-code peaking", ("tt", "top", "peaking_db"), 7.0, +1e-3),
+    ("ss_hot: top-code peaking", ("ss_hot", "top", "peaking_db"), 6.5, +1e-3),
+    ("ff_cold: bottom-code peaking", ("ff_cold", "bottom", "peaking_db"), 1.5, -1e-3),
+    ("ss_hot: tail margin", ("ss_hot", "tail_margin_v"), 0.15, +1e-4),
+    ("ss_hot: output pole", ("ss_hot", "top", "output_pole_hz"), 3.5e9, +1e6),
+    ("tt: supply current", ("tt", "current_a"), 3e-3, -1e-6),
+    ("ss_hot: noise", ("ss_hot", "noise_uvrms"), 235.0, -0.01),
+    ("tt: offset at the top code", ("tt", "top", "offset_mv"), 3.5, -1e-3),
+    ("tt: offset at the bottom code", ("tt", "bottom", "offset_mv"), 3.5, -1e-3),
+]
+
+
+@pytest.mark.parametrize("name, path, limit, inside", CASES, ids=[case[0] for case in CASES])
+def test_each_budget_is_missed_just_past_its_limit(predictions, name, path, limit, inside):
+    assert name not in names_missed(shifted(predictions, path, limit + inside))
+    assert name in names_missed(shifted(predictions, path, limit - inside))
+
+
+def test_md_conducting_at_code_15_is_missed_just_under_ten_rd(predictions):
+    rdeg = predictions["tt"]["top"]["rdeg_ohm"]
+    assert "tt: MD off" not in names_missed(shifted(predictions, ("tt", "top", "md_ohm"), 10.01 * rdeg))
+    assert "tt: MD off" in names_missed(shifted(predictions, ("tt", "top", "md_ohm"), 9.99 * rdeg))
+
+
+@pytest.mark.parametrize("where", [2, 13])
+def test_the_smallest_step_is_found_wherever_it_lies(predictions, where):
+    peaking = list(np.arange(16) * 0.5)
+    for code in range(where + 1, 16):
+        peaking[code] -= 0.5 - 0.079
+    changed = shifted(predictions, ("tt", "codes_peaking_db"), peaking)
+    missed = [entry for entry in size.constraints(changed, TARGET) if entry.name == "tt: peaking step"]
+    assert missed[0].slack < 0 and f"code {where} to {where + 1}" in missed[0].message
+    peaking[where + 1] += 0.002
+    assert "tt: peaking step" not in names_missed(shifted(predictions, ("tt", "codes_peaking_db"), peaking))
+
+
+def test_corrections_move_the_top_code_peaking(predictions):
+    top = predictions["tt"]["top"]["peaking_db"]
+    shift = dict(size.NO_CORRECTION, top=7.0 - top - 1e-3)
+    assert "tt: top-code peaking" in names_missed(predictions, {"tt": shift})
+    shift["top"] += 2e-3
+    assert "tt: top-code peaking" not in names_missed(predictions, {"tt": shift})
+
+
+def test_offsets_are_taken_at_the_ends_and_on_each_step():
+    modelled = list(np.arange(16) * 0.5)
+    simulated = list(modelled)
+    simulated[0] += 0.1
+    simulated[15] -= 0.2
+    simulated[7] += 0.05
+    found = size.offsets(simulated, modelled)
+    assert found["top"] == pytest.approx(-0.2) and found["bottom"] == pytest.approx(0.1)
+    assert found["steps"][0] == pytest.approx(-0.1) and found["steps"][14] == pytest.approx(-0.2)
+    assert found["steps"][6] == pytest.approx(0.05) and found["steps"][7] == pytest.approx(-0.05)
+
+
+def test_the_cautious_correction_keeps_the_worse_offset_either_way():
+    first = {"top": -0.3, "bottom": 0.1, "steps": [0.02] * 14 + [-0.01]}
+    second = {"top": 0.2, "bottom": -0.1, "steps": [-0.03] * 14 + [0.01]}
+    for old, new in ((first, second), (second, first)):
+        merged = size.cautious(old, new)
+        assert merged["top"] == -0.3 and merged["bottom"] == 0.1
+        assert merged["steps"] == [-0.03] * 14 + [-0.01]
+
+
+def test_the_binding_budgets_come_in_order_of_slack_either_way():
+    first, second = size.Constraint("a", 0.3, "a"), size.Constraint("b", -0.2, "b")
+    assert [entry.name for entry in size.binding([first, second])] == ["b", "a"]
+    assert [entry.name for entry in size.binding([second, first])] == ["b", "a"]
+
+
+# the range of targets
+
+RANGE_CASES = [(key, low, high) for key, low, high, *_ in size.RANGE]
+
+
+@pytest.mark.parametrize("key, low, high", RANGE_CASES, ids=[case[0] for case in RANGE_CASES])
+def test_a_target_just_outside_the_range_is_refused(key, low, high):
+    for value in (low, high):
+        size.check_range(dataclasses.replace(TARGET, **{key: value}))
+    for value in (low * 0.99, high * 1.01):
+        with pytest.raises(size.SizingError, match=f"{key} = .* lies outside the sized range"):
+            size.check_range(dataclasses.replace(TARGET, **{key: value}))
+
+
+def test_a_top_peaking_of_20_db_is_refused_by_name():
+    with pytest.raises(size.SizingError, match="peaking_top_min_db = 20 dB"):
+        size.size(dataclasses.replace(TARGET, peaking_top_min_db=20.0), "unused")
+
+
+def test_the_bench_levels_are_read_from_the_ac_bench(tmp_path):
+    assert LEVELS[0] == 1.45 and LEVELS[-1] == 0.0 and len(LEVELS) == 15
+    garbled = tmp_path / "ac.sp"
+    garbled.write_text("* ac bench\nforeach level 1.4 1.3\n")
+    with pytest.raises(size.SizingError, match="2 levels"):
+        size.bench_levels(garbled)
+    garbled.write_text("* ac bench\n")
+    with pytest.raises(size.SizingError, match="no foreach"):
+        size.bench_levels(garbled)
+
+
+# the optimiser
+
+def test_a_target_the_optimiser_cannot_meet_names_its_binding_budget(tmp_path, monkeypatch):
+    monkeypatch.setattr(size, "GENERATIONS", 5)
+    monkeypatch.setattr(size, "REFINE_PASSES", 1)
+    # 9 dB at 1.5 GHz into 60 fF from 1.5 mA needs a load too small for the peaking
+    target = dataclasses.replace(TARGET, nyquist_hz=1.5e9, load_f=60e-15, peaking_top_min_db=9.0,
+                                 peaking_bottom_max_db=0.5, current_budget_a=1.5e-3)
+    with pytest.raises(size.SizingError, match="the binding one is ss_hot: output pole"):
+        size.size(target, tmp_path)
+
+
+def test_the_optimiser_is_no_larger_than_the_grid_point_under_the_grid_budgets(device_tables, monkeypatch):
+    # the grid sizing held no step or noise budget
+    monkeypatch.setitem(size.BUDGET, "noise_v", 1.0)
+    monkeypatch.setattr(size, "STEP_MIN_DB", -10.0)
+    monkeypatch.setattr(size, "GENERATIONS", 10)
+    problem = size.Problem(TARGET, device_tables, LEVELS)
+    start = size.encode(size.GRID_POINT, TARGET)
+    grid_area = problem.cost(start)
+    assert grid_area < 1e6, "the grid point misses a grid budget"
+    found = size.refine(problem, size.minimise(problem, start))
+    assert problem.cost(found) <= grid_area
+
+
+@pytest.fixture(scope="module")
+def second(tmp_path_factory):
+    return size.size(SECOND, tmp_path_factory.mktemp("second"))
+
+
+def test_the_second_target_is_sized_within_300_ngspice_runs(second):
+    assert second["cost"]["ngspice_runs"] <= 300
+    assert second["cost"]["evaluations"] > 0
+
+
+def test_the_second_target_holds_its_peaking_in_ngspice(second, tmp_path):
+    for item in size.corners(SECOND):
+        for vctl, check in ((item.vdd, lambda value: value <= SECOND.peaking_bottom_max_db),
+                            (size.TOP_VCTL, lambda value: value >= SECOND.peaking_top_min_db)):
+            frequency, response = devices.response(second["devices"], item, vctl, tmp_path / f"{item.name}_{vctl:g}")
+            peaking = (measure.gain_db_at(frequency, response, SECOND.nyquist_hz)
+                       - measure.gain_db_at(frequency, response, measure.LOW_HZ))
+            assert check(peaking), (item.name, vctl, peaking)
+
+
+def test_the_second_target_draws(second):
+    assert layout.area_um2(second["devices"], layout.branch_currents(second)) == pytest.approx(second["area_um2"])

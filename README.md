@@ -13,7 +13,40 @@ Two commands do all set-up on a fresh machine. Each creates the virtual environm
 | `make rating` | checks every via and strap of the supply and signal paths against its current rating at 125 °C, on the drawn GDS |
 | `make balance` | extracts the layout with `signoff extract` and checks that inp/inn, outp/outn and sp/sn differ by at most 3 % in wiring capacitance |
 
-`make TARGET=specs/other.toml` sizes for another target. `make crossings` runs the ac and dc benches at the plan's crossings on the netlist of the last signoff run, outside CI. `make lock` copies the locked specification from `../shared/lock` and is never run by CI.
+`make TARGET=specs/other.toml` sizes for another target. `make redraw` renders the netlist and draws the layout again from the `sizing.json` already built, without sizing anew, and is the build step of the planted faults. `make crossings` runs the ac and dc benches at the plan's crossings on the netlist of the last signoff run, outside CI. `make lock` copies the locked specification from `../shared/lock` and is never run by CI.
+
+## Sizing
+
+`busora size` minimises the drawn area of the cell, as the layout generator would draw it, with scipy's differential evolution (fixed seed, 60 generations of 20 members a free size) followed by a compass search on the snapped sizes. The free sizes are the pair's finger width, finger count and length, the load's width and length, the tails' finger width, finger count and length, the side current (set through the bias diode's width), RD's width and length, CD's side and MD's finger width, finger count and length. Lengths and resistor widths are taken from the lists that the device tables hold, and every other size is snapped to 0.01 um.
+
+The operating points come from device tables that one ngspice run a corner measures at the start: nfet_01v8 swept in gate, bulk and drain voltage at each tabled length, drain noise of one device at each length, and res_high_po at each width and three lengths. Every candidate is held at all three corners to the budgets below, where the peaking rows use the ac bench's own boost levels for the 16 codes.
+
+| Budget | Value |
+|---|---|
+| top-code peaking | target plus 1.0 dB at tt, plus 0.5 dB at the other corners |
+| bottom-code peaking | target less 0.5 dB |
+| smallest peaking step | 0.05 dB plus 0.03 dB |
+| tail Vds above Vdsat | 150 mV |
+| MD at the code-15 level | above 10 RD |
+| output pole at ss_hot | 3.5 times the Nyquist frequency |
+| offset sigma at tt, codes 0 and 15 | 3.5 mV |
+| input-referred noise, 1 MHz to 1 GHz, code 15 | 235 uVrms |
+| supply current | the target's budget |
+
+The point is then checked with the ac bench on the schematic at every corner. Where ngspice misses a budget, the model's peaking is corrected code by code and the minimisation is run again, at most three times. `sizing.json` records the point, the predictions, the check, the binding budgets and the cost (ngspice runs and model evaluations).
+
+The sizing accepts targets in the range below and refuses any other with a message that names the key.
+
+| Key | Range |
+|---|---|
+| `target.nyquist_hz` | 0.5 to 1.5 GHz |
+| `target.peaking_top_min_db` | 3 to 9 dB |
+| `target.peaking_bottom_max_db` | 0.5 to 3 dB |
+| `target.current_budget_a` | 1.5 to 4 mA |
+| `load.load_f` | 10 to 60 fF |
+| `bias.ibias_a` | 10 to 40 uA |
+
+`specs/ctle_2g.toml` (1 GHz Nyquist, 30 fF) is the signed-off target, and `specs/ctle_1g5.toml` (1.5 GHz Nyquist, 50 fF) is sized and checked on the schematic by the tests.
 
 ## Tools
 
@@ -23,9 +56,9 @@ The flow needs ngspice, Magic, Netgen and KLayout on the PATH and the sky130A ki
 
 | Path | Contents |
 |---|---|
-| `busora/` | the package: target reader, kit corners, operating points, model, sizing, netlist, layout, the guard-ring, rating and balance checks, measurements, command line |
+| `busora/` | the package: target reader, kit corners, device tables, operating points, model, noise calculation, sizing, netlist, layout, the guard-ring, rating and balance checks, measurements, command line |
 | `templates/` | the Jinja2 template of the `ctle` netlist |
-| `benches/` | the ngspice decks that signoff runs (ac, dc, offset) |
+| `benches/` | the ngspice decks that signoff runs (ac, dc, offset, noise, thd) |
 | `specs/` | equalisation targets |
 | `signoff/` | `ctle.toml`, the locked `ctle.limits.toml` and the open list `pending` |
 | `tests/` | pytest; `cases/` holds inputs written here, `faults/` the planted faults |
