@@ -68,10 +68,9 @@ def deck(item):
         w, nf = REFERENCE[role]
         for length in lengths:
             lines.append(f"{_name(role, length)} {nodes} sky130_fd_pr__nfet_01v8 w={w:g} l={length:g} nf={nf}")
-    noisy = [(role, length) for role, lengths in (("pair", PAIR_LENGTHS), ("tail", TAIL_LENGTHS)) for length in lengths]
     for role, (vgs, vbs, vds) in NOISE_BIAS.items():
         lines += [f"vgn{role} gn{role} 0 dc {vgs:g} ac 1", f"vbn{role} bn{role} 0 {vbs:g}"]
-    for role, length in noisy:
+    for role, length in NOISY:
         w, nf = REFERENCE[role]
         tag = _name(role, length)[1:]
         # the drain is held by a zero-impedance source, and h turns its current into the output voltage
@@ -97,7 +96,7 @@ def deck(item):
                                          for length in lengths for quantity in quantities))
 
     # noise runs first, while every vector is still saved
-    for role, length in noisy:
+    for role, length in NOISY:
         tag = _name(role, length)[1:]
         lines.append(f"noise v(on{tag}) vgn{role} {NOISE_SWEEP}")
         lines.append("setplot previous")
@@ -110,7 +109,7 @@ def deck(item):
         lines.append(f"let resistors[{index}] = -i(vr{index})")
     lines.append("write resistors.raw resistors")
     noise_vectors = []
-    for role, length in noisy:
+    for role, length in NOISY:
         tag = _name(role, length)[1:]
         for quantity in ("gm", "id"):
             lines.append(f"let n{tag}_{quantity} = @m.xn{tag}.{NFET}[{quantity}]")

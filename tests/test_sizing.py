@@ -5,7 +5,7 @@ import json
 import numpy as np
 import pytest
 
-from busora import ROOT, devices, kit, layout, measure, size, spec, tables
+from busora import ROOT, devices, layout, measure, size, spec, tables
 
 TARGET = spec.load(ROOT / "specs" / "ctle_2g.toml")
 SECOND = spec.load(ROOT / "specs" / "ctle_1g5.toml")
