@@ -341,7 +341,7 @@ def constraints(predictions, target, corrections=None):
             found.append(_floor(f"{name}: peaking step", smallest, step_floor, 0.1,
                                 f"{name}: smallest peaking step {smallest:.3f} dB (code {code} to {code + 1}) "
                                 f"under {step_floor:.2f} dB", (1.0, "dB", 3)))
-        margin = entry["tail_margin_v"]
+        margin = entry["tail_margin_v"] + shift["tail_margin"]
         found.append(_floor(f"{name}: tail margin", margin, BUDGET["tail_margin_v"], 0.1,
                             f"{name}: tail Vds only {margin * 1e3:.0f} mV above Vdsat, "
                             f"under {BUDGET['tail_margin_v'] * 1e3:.0f} mV", (1e3, "mV", 0)))
@@ -354,7 +354,7 @@ def constraints(predictions, target, corrections=None):
             found.append(_floor(f"{name}: output pole", pole, floor, floor,
                                 f"{name}: output pole {pole / 1e9:.2f} GHz under {floor / 1e9:.2f} GHz",
                                 (1e-9, "GHz", 2)))
-        current = entry["current_a"]
+        current = entry["current_a"] + shift["current"]
         found.append(_ceiling(f"{name}: supply current", current, target.current_budget_a, target.current_budget_a,
                               f"{name}: supply current {current * 1e3:.2f} mA over {target.current_budget_a * 1e3:.1f} mA",
                               (1e3, "mA", 2)))
@@ -453,7 +453,7 @@ def binding(found, count=3):
 
 
 def verify(point, target, folder):
-    """Peaking at every code from the ac bench on the schematic, one ngspice run a corner."""
+    """The ac bench on the schematic and the core's operating point at code 15, one ngspice run each a corner."""
     folder = Path(folder)
     netlist_path = folder / "ctle.spice"
     folder.mkdir(parents=True, exist_ok=True)
@@ -464,12 +464,15 @@ def verify(point, target, folder):
         run_folder = devices.run_deck(crossings.bench_deck("ac", item, netlist_path), folder / f"ac_{item.name}", "ac.sp",
                                       crossings.BENCH_FILES["ac"])
         responses = measure.read_ac(run_folder)
-        return [measure.gain_db_at(frequency, response, target.nyquist_hz)
-                - measure.gain_db_at(frequency, response, measure.LOW_HZ) for frequency, response in responses]
+        peaking = [measure.gain_db_at(frequency, response, target.nyquist_hz)
+                   - measure.gain_db_at(frequency, response, measure.LOW_HZ) for frequency, response in responses]
+        bias = devices.bias(point, item, TOP_VCTL, folder / f"op_{item.name}")
+        return {"codes_peaking_db": peaking, "tail_margin_v": bias.tail_margin_v,
+                "current_a": 2 * bias.current_a + item.params["ibias"]}
 
     with ThreadPoolExecutor(max_workers=len(items)) as pool:
-        peaking = list(pool.map(run, items))
-    return {item.name: values for item, values in zip(items, peaking)}, len(items)
+        found = list(pool.map(run, items))
+    return {item.name: figures for item, figures in zip(items, found)}, 2 * len(items)
 
 
 def render(point):
@@ -503,17 +506,17 @@ def size(target, work, start=None):
         if not history[-1]["misses"]:
             break
         # correct the model by what ngspice showed, keeping the most cautious offset of every round
-        for name, values in simulated.items():
-            corrections[name] = cautious(corrections.get(name, NO_CORRECTION),
-                                         offsets(values, predictions[name]["codes_peaking_db"]))
+        for name, figures in simulated.items():
+            corrections[name] = cautious(corrections.get(name, NO_CORRECTION), offsets(figures, predictions[name]))
         start_x = x
     else:
         raise SizingError(f"the point still misses after {ROUNDS} rounds: {'; '.join(history[-1]['misses'])}")
     return {
         "devices": point,
         "predictions": predictions,
-        "verification": {name: {"bottom": {"peaking_db": values[0]}, "top": {"peaking_db": values[-1]},
-                                "codes_peaking_db": values} for name, values in simulated.items()},
+        "verification": {name: dict(figures, bottom={"peaking_db": figures["codes_peaking_db"][0]},
+                                    top={"peaking_db": figures["codes_peaking_db"][-1]})
+                         for name, figures in simulated.items()},
         "rounds": round_index + 1,
         "model_corrections_db": corrections,
         "area_um2": area,
@@ -524,27 +527,35 @@ def size(target, work, start=None):
     }
 
 
-NO_CORRECTION = {"top": 0.0, "bottom": 0.0, "steps": [0.0] * (CODES - 1)}
+NO_CORRECTION = {"top": 0.0, "bottom": 0.0, "steps": [0.0] * (CODES - 1), "tail_margin": 0.0, "current": 0.0}
 
 
 def offsets(simulated, modelled):
-    """ngspice's peaking less the model's at the top and bottom codes and on each step."""
-    return {"top": simulated[-1] - modelled[-1], "bottom": simulated[0] - modelled[0],
-            "steps": list(np.diff(simulated) - np.diff(modelled))}
+    """ngspice's figures less the model's: peaking at the top and bottom codes and on each step, tail margin, current."""
+    found, expected = simulated["codes_peaking_db"], modelled["codes_peaking_db"]
+    return {"top": found[-1] - expected[-1], "bottom": found[0] - expected[0],
+            "steps": list(np.diff(found) - np.diff(expected)),
+            "tail_margin": simulated["tail_margin_v"] - modelled["tail_margin_v"],
+            "current": simulated["current_a"] - modelled["current_a"]}
 
 
 def cautious(old, new):
-    """The offsets that hold both rounds: the lower for the floors, the higher for the bottom ceiling."""
+    """The offsets that hold both rounds: the lower for the floors, the higher for the ceilings."""
     return {"top": min(old["top"], new["top"]), "bottom": max(old["bottom"], new["bottom"]),
-            "steps": [min(first, second) for first, second in zip(old["steps"], new["steps"])]}
+            "steps": [min(first, second) for first, second in zip(old["steps"], new["steps"])],
+            "tail_margin": min(old["tail_margin"], new["tail_margin"]),
+            "current": max(old["current"], new["current"])}
 
 
 def merge_simulated(predictions, simulated):
     merged = copy.deepcopy(predictions)
-    for name, values in simulated.items():
+    for name, figures in simulated.items():
+        values = figures["codes_peaking_db"]
         merged[name]["bottom"]["peaking_db"] = values[0]
         merged[name]["top"]["peaking_db"] = values[-1]
         merged[name]["codes_peaking_db"] = list(values)
+        merged[name]["tail_margin_v"] = figures["tail_margin_v"]
+        merged[name]["current_a"] = figures["current_a"]
     return merged
 
 

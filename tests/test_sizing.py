@@ -104,25 +104,35 @@ def test_corrections_move_the_top_code_peaking(predictions):
     assert "tt: top-code peaking" not in names_missed(predictions, {"tt": shift})
 
 
-def test_offsets_are_taken_at_the_ends_and_on_each_step():
-    modelled = list(np.arange(16) * 0.5)
-    simulated = list(modelled)
-    simulated[0] += 0.1
-    simulated[15] -= 0.2
-    simulated[7] += 0.05
+def test_offsets_are_taken_at_the_ends_on_each_step_and_at_the_tails():
+    modelled = {"codes_peaking_db": list(np.arange(16) * 0.5), "tail_margin_v": 0.2, "current_a": 2e-3}
+    simulated = {"codes_peaking_db": list(modelled["codes_peaking_db"]), "tail_margin_v": 0.18, "current_a": 2.1e-3}
+    simulated["codes_peaking_db"][0] += 0.1
+    simulated["codes_peaking_db"][15] -= 0.2
+    simulated["codes_peaking_db"][7] += 0.05
     found = size.offsets(simulated, modelled)
     assert found["top"] == pytest.approx(-0.2) and found["bottom"] == pytest.approx(0.1)
     assert found["steps"][0] == pytest.approx(-0.1) and found["steps"][14] == pytest.approx(-0.2)
     assert found["steps"][6] == pytest.approx(0.05) and found["steps"][7] == pytest.approx(-0.05)
+    assert found["tail_margin"] == pytest.approx(-0.02) and found["current"] == pytest.approx(0.1e-3)
 
 
 def test_the_cautious_correction_keeps_the_worse_offset_either_way():
-    first = {"top": -0.3, "bottom": 0.1, "steps": [0.02] * 14 + [-0.01]}
-    second = {"top": 0.2, "bottom": -0.1, "steps": [-0.03] * 14 + [0.01]}
+    first = {"top": -0.3, "bottom": 0.1, "steps": [0.02] * 14 + [-0.01], "tail_margin": -0.02, "current": 1e-4}
+    second = {"top": 0.2, "bottom": -0.1, "steps": [-0.03] * 14 + [0.01], "tail_margin": 0.01, "current": -1e-4}
     for old, new in ((first, second), (second, first)):
         merged = size.cautious(old, new)
         assert merged["top"] == -0.3 and merged["bottom"] == 0.1
         assert merged["steps"] == [-0.03] * 14 + [-0.01]
+        assert merged["tail_margin"] == -0.02 and merged["current"] == 1e-4
+
+
+def test_a_tail_margin_correction_moves_the_budget(predictions):
+    margin = predictions["ss_hot"]["tail_margin_v"]
+    shift = dict(size.NO_CORRECTION, tail_margin=0.15 - margin - 1e-4)
+    assert "ss_hot: tail margin" in names_missed(predictions, {"ss_hot": shift})
+    shift["tail_margin"] += 2e-4
+    assert "ss_hot: tail margin" not in names_missed(predictions, {"ss_hot": shift})
 
 
 def test_the_binding_budgets_come_in_order_of_slack_either_way():

@@ -133,3 +133,12 @@ def test_a_garbled_table_fails(tmp_path):
     traces[tables._vector("pair", 0.15, "id")] = np.array([1, 2, math.nan, 4, 5, 6])
     with pytest.raises(tables.TableError):
         tables._grid(traces, "pair", tables.PAIR_LENGTHS, tables.PAIR_QUANTITIES, [0, 1, 2], [0, 1], tmp_path)
+
+
+@pytest.mark.xfail(strict=True, reason="busora:miss:table_bias_diode_bin in signoff/pending")
+def test_table_current_agrees_with_ngspice_for_a_narrow_bias_diode(device_tables, tmp_path):
+    # a 3.68 um diode carries 6.6 % less current per micron than the 20 um tail reference of the tables
+    point = json.loads((ROOT / "tests" / "cases" / "minimised_point.json").read_text())
+    table = size.table_biases(point, device_tables, LEVELS)[("tt", "top")]
+    core = devices.bias(point, kit.corner("tt"), size.TOP_VCTL, tmp_path / "op")
+    assert table.current_a == pytest.approx(core.current_a, rel=0.03)

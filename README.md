@@ -33,7 +33,7 @@ The operating points come from device tables that one ngspice run a corner measu
 | input-referred noise, 1 MHz to 1 GHz, code 15 | 235 uVrms |
 | supply current | the target's budget |
 
-The point is then checked with the ac bench on the schematic at every corner. Where ngspice misses a budget, the model's peaking is corrected code by code and the minimisation is run again, at most three times. `sizing.json` records the point, the predictions, the check, the binding budgets and the cost (ngspice runs and model evaluations).
+The point is then checked in ngspice on the schematic at every corner, with the ac bench for the peaking of all 16 codes and with an operating point of the whole core for the tail margin and the supply current. Where ngspice misses a budget, the model is corrected by ngspice's offsets (peaking at the end codes and on each step, tail margin, current), keeping the most cautious offset of every round, and the minimisation is run again, at most three times. `sizing.json` records the point, the predictions, the check, the binding budgets and the cost (ngspice runs and model evaluations).
 
 The sizing accepts targets in the range below and refuses any other with a message that names the key.
 
