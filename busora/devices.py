@@ -119,9 +119,13 @@ def run_deck(deck_text, folder, deck_name, expected):
 
 def simulate(deck_text, folder, deck_name):
     """Runs one deck; returns the traces it wrote to probes.raw."""
+    return read_traces(run_deck(deck_text, folder, deck_name, ["probes.raw"]) / "probes.raw")
+
+
+def read_traces(raw):
+    """Every trace of one ngspice raw file by its lower-case name, with a real frequency scale."""
     from spicelib import RawRead
 
-    raw = run_deck(deck_text, folder, deck_name, ["probes.raw"]) / "probes.raw"
     data = RawRead(raw, verbose=False)
     traces = {}
     for name in data.get_trace_names():

@@ -190,7 +190,7 @@ def table_bias(point, table, item, levels):
     vcm, vdd = item.params["vcm_in"], item.vdd
     rl = table.resistor_ohm(point["load"]["w"], point["load"]["l"]) / point["load"]["units_per_side"]
 
-    # the bias diode's gate level
+    # the diode's drain sits at its gate, so the tail table's drain range bounds the search
     def diode(vgs):
         return point["bias"]["w"] * table.tail_value(tail["l"], "id", vgs, vgs) - item.params["ibias"]
 
@@ -239,7 +239,7 @@ def table_bias(point, table, item, levels):
 
 
 def corners(target=None):
-    """The corners of the specification, under the target's load, input, reference current and frequency."""
+    """The corners of the specification, under the target's load, input and reference current."""
     items = kit.corners()
     if target is None:
         return items

@@ -137,17 +137,7 @@ RAW_FILES = ["resistors.raw", "noise_op.raw", *[f"noise_{_name(role, length)[1:]
 
 
 def _read_raw(path):
-    from spicelib import RawRead
-
-    data = RawRead(path, verbose=False)
-    traces = {}
-    for name in data.get_trace_names():
-        key = name.lower()
-        # spicelib wraps some vector names in v() or i()
-        if key[:2] in ("v(", "i(") and key.endswith(")"):
-            key = key[2:-1]
-        traces[key] = np.real(np.asarray(data.get_trace(name).get_wave(0)))
-    return traces
+    return {name: np.real(values) for name, values in devices.read_traces(path).items()}
 
 
 def _grid(traces, role, lengths, quantities, inner, outer, path):
