@@ -449,7 +449,7 @@ def refine(problem, x):
 
 def binding(found, count=3):
     """The budgets nearest their limits, missed ones first."""
-    return [entry for entry in sorted(found, key=lambda entry: entry.slack)][:count]
+    return sorted(found, key=lambda entry: entry.slack)[:count]
 
 
 def verify(point, target, folder):
