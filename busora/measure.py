@@ -180,10 +180,18 @@ def main(argv=None):
     return 0
 
 
+def thd_figures(folder):
+    # busora.thd builds on this module's reader, so it is imported when the bench runs
+    from busora import thd
+
+    return thd.thd_figures(folder)
+
+
 BENCHES = {
     "ac": lambda folder: ac_figures(read_ac(folder)),
     "dc": lambda folder: dc_figures(read_dc(folder)),
     "offset": offset_figures,
+    "thd": thd_figures,
 }
 
 if __name__ == "__main__":

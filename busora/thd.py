@@ -1,6 +1,4 @@
 import math
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -65,23 +63,3 @@ def thd_figures(folder):
             raise MeasureError(f"{path}: {error}") from None
     figures["thd_max_db"] = max(figures.values())
     return figures
-
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        print("usage: python -m busora.thd", file=sys.stderr)
-        return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = thd_figures(folder)
-    except MeasureError as error:
-        print(f"busora.thd: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from busora import ROOT, crossings, devices, kit, netlist, thd
+from busora import ROOT, crossings, devices, kit, measure, netlist, thd
 
 POINT = json.loads((ROOT / "tests" / "cases" / "sized_point.json").read_text())
 STEP_S = 10e-12
@@ -40,7 +40,7 @@ def write_codes(folder, code0_db, code15_db):
 
 def run_main(monkeypatch, capsys, folder):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    code = thd.main([])
+    code = measure.main(["thd"])
     output = capsys.readouterr()
     figures = dict(re.findall(r"^(\w+) = (\S+)$", output.out, re.M))
     return code, {name: float(value) for name, value in figures.items()}, output.err
