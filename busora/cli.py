@@ -45,6 +45,24 @@ def command_layout(arguments):
     return 0
 
 
+def command_predict(arguments):
+    from busora import kit, predict, wiring
+
+    point = json.loads(Path(arguments.sizing).read_text())["devices"]
+    extracted = wiring.read(arguments.netlist) if arguments.netlist else wiring.Wiring()
+    items = [kit.corner(name) for name in arguments.corner] if arguments.corner else kit.corners()
+    out = Path(arguments.out)
+    found = {}
+    for item in items:
+        found[item.name] = predict.predict_corner(point, item, out / "work" / item.name, extracted)
+        print(predict.prediction_table(found[item.name]))
+        print()
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "predictions.json").write_text(json.dumps(found, indent=1) + "\n")
+    print(f"wrote {out / 'predictions.json'}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="busora")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -57,8 +75,14 @@ def main(argv=None):
     drawing = commands.add_parser("layout", help="write and run the Magic script for the core")
     drawing.add_argument("sizing")
     drawing.add_argument("--out", default=str(ROOT / "build" / "ctle"))
+    predicting = commands.add_parser("predict", help="predict the gain, zero, poles and peaking of every code")
+    predicting.add_argument("sizing")
+    predicting.add_argument("--corner", action="append", help="a corner of the specification; every corner if left out")
+    predicting.add_argument("--netlist", help="an extracted netlist whose wiring enters the real prediction")
+    predicting.add_argument("--out", default=str(ROOT / "build" / "ctle" / "predict"))
     arguments = parser.parse_args(argv)
-    handlers = {"size": command_size, "netlist": command_netlist, "layout": command_layout}
+    handlers = {"size": command_size, "netlist": command_netlist, "layout": command_layout,
+                "predict": command_predict}
     try:
         return handlers[arguments.command](arguments)
     except Exception as error:

@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy
@@ -9,6 +9,7 @@ from busora import kit, measure, netlist
 NFET = "msky130_fd_pr__nfet_01v8"
 QUANTITIES = ("gm", "gmbs", "gds", "vdsat", "vth", "vds", "vgs", "id", "capbd", "capbs", "cgdo", "cgso")
 PROBE_CURRENT_A = 10e-6
+MD_PROBE_V = 1e-3
 
 
 class SimulationError(RuntimeError):
@@ -61,39 +62,59 @@ def _units(point):
     return pair, tail
 
 
-def _testbench(title, point, item, vctl, mismatch=False):
+def _testbench(title, point, item, vctl, mismatch=False, netlist_text=None, cell="ctle"):
     """The lines every Busora deck shares: models, the core, its supply, reference and boost level."""
     return [
         title,
         kit.model_header(item, mismatch),
-        netlist.render(point),
+        netlist.render(point) if netlist_text is None else netlist_text,
         f"vsupply vdd 0 {item.vdd:g}",
         f"iref vdd ibias {item.params['ibias']:g}",
         f"vcode vctl 0 {vctl:g}",
-        "xdut vdd 0 inp inn outp outn ibias vctl ctle",
+        f"xdut vdd 0 inp inn outp outn ibias vctl {cell}",
     ]
 
 
-def op_deck(point, item, vctl):
+def _probes(point):
     pair, tail = _units(point)
     probes = ["v(outp)", "v(xdut.sn)", "v(rprobe)"]
     for name in pair + tail + ["xmd"]:
         probes += [f"{_device(name)}[{quantity}]" for quantity in QUANTITIES]
+    return probes
+
+
+def op_deck(point, item, vctl, levels=None, netlist_text=None, cell="ctle"):
+    """One operating point at vctl, or one for each boost level into probes0.raw, probes1.raw and on."""
+    probes = _probes(point)
     params = item.params
-    rdeg = point["rdeg"]
-    lines = _testbench(f"* busora operating point, {item.name}, vctl {vctl:g} V", point, item, vctl) + [
+    rdeg, md = point["rdeg"], point["md"]
+    title = f"* busora operating point, {item.name}, " + (f"vctl {vctl:g} V" if levels is None else
+                                                          f"{len(levels)} boost levels")
+    lines = _testbench(title, point, item, vctl if levels is None else levels[0], netlist_text=netlist_text,
+                       cell=cell) + [
         f"vinp inp 0 {params['vcm_in']:g}",
         f"vinn inn 0 {params['vcm_in']:g}",
         f"iprobe 0 rprobe {PROBE_CURRENT_A:g}",
         f"xrprobe rprobe 0 0 sky130_fd_pr__res_high_po w={rdeg['w']} l={rdeg['l']}",
-        # device capacitances are only filled in when asked for after the op, so copy them into vectors
-        ".control",
-        "op",
-        *[f"let probe{index} = {probe}" for index, probe in enumerate(probes)],
-        "write probes.raw " + " ".join(f"probe{index}" for index in range(len(probes))),
-        ".endc",
-        ".end",
     ]
+    if levels is not None:
+        # a replica of MD with its source at the core's source level and 1 mV across it
+        lines += ["bmdsource mdsource 0 v = v(xdut.sn)",
+                  f"bmddrain mddrive 0 v = v(xdut.sn) + {MD_PROBE_V:g}",
+                  "vmdsense mddrive mddrain 0",
+                  f"xmdprobe mddrain vctl mdsource 0 sky130_fd_pr__nfet_01v8 w={md['w']} l={md['l']} nf={md['nf']}"]
+        probes = probes + ["i(vmdsense)"]
+    lines += [
+        ".control",
+    ]
+    # device capacitances are only filled in when asked for after the op, so copy them into vectors
+    for index, level in enumerate([vctl] if levels is None else levels):
+        if index:
+            lines.append(f"alter vcode dc = {level:g}")
+        lines += ["op", *[f"let probe{number} = {probe}" for number, probe in enumerate(probes)],
+                  f"write {'probes' if levels is None else f'probes{index}'}.raw "
+                  + " ".join(f"probe{number}" for number in range(len(probes)))]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", probes
 
 
@@ -139,15 +160,18 @@ def read_traces(raw):
     return traces
 
 
-def run_op(deck, folder):
-    deck_text, probes = deck
-    traces = simulate(deck_text, folder, "op.sp")
+def _values(traces, probes, folder):
     values = {}
     for index, probe in enumerate(probes):
         if f"probe{index}" not in traces:
             raise SimulationError(f"{folder}: {probe} was not written")
         values[probe.lower()] = float(numpy.real(traces[f"probe{index}"])[0])
     return values
+
+
+def run_op(deck, folder):
+    deck_text, probes = deck
+    return _values(simulate(deck_text, folder, "op.sp"), probes, folder)
 
 
 def _get(values, key):
@@ -161,7 +185,29 @@ def _get(values, key):
 
 
 def bias(point, item, vctl, folder):
-    values = run_op(op_deck(point, item, vctl), folder)
+    return _bias(run_op(op_deck(point, item, vctl), folder), point, item, vctl)
+
+
+def biases(point, item, levels, folder, netlist_text=None, cell="ctle"):
+    """Operating points at every boost level from one ngspice run, of the core or of a twin netlist with its ports.
+
+    MD's conductance here is its channel's from source to drain terminal, measured on a replica.
+    """
+    deck_text, probes = op_deck(point, item, levels[0], levels, netlist_text, cell)
+    expected = [f"probes{index}.raw" for index in range(len(levels))]
+    folder = run_deck(deck_text, folder, "op.sp", expected)
+    found = []
+    for name, level in zip(expected, levels):
+        values = _values(read_traces(folder / name), probes, folder)
+        # the operating point's gds leaves out MD's source and drain resistance, so the replica's is taken
+        current = _get(values, "i(vmdsense)")
+        if current <= 0:
+            raise SimulationError(f"{folder}: the MD replica carries {current:.3g} A at vctl {level:g} V")
+        found.append(replace(_bias(values, point, item, level), md_gds=current / MD_PROBE_V))
+    return found
+
+
+def _bias(values, point, item, vctl):
     pair, tail = _units(point)
 
     def total(names, quantity):

@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from numpy.polynomial import polynomial as P
 
 NFET_VTH_MISMATCH_V_UM = 3.356e-3
 RES_BODY_MISMATCH_UM = 2.06e-2
@@ -21,10 +22,29 @@ class HalfCircuit:
     gds: float = 0.0
     g_tail: float = 0.0
     c_source: float = 0.0
+    # wire in series with cdeg, both sides together
+    cdeg_series_ohm: float = 0.0
+
+    @property
+    def source_conductance(self):
+        # rdeg between the sources is rdeg/2 from each source to the centre tap
+        return 2 / self.rdeg + self.g_tail
+
+    @property
+    def source_cap(self):
+        return 2 * self.cdeg + self.c_source
+
+    @property
+    def loop_gain(self):
+        """gm Rdeg/2, with the body effect, the pair's gds and the tails' output conductance."""
+        return (self.gm + self.gmb + self.gds) / self.source_conductance
 
     def source_impedance(self, s):
         # rdeg and cdeg between the sources appear as rdeg/2 and 2 cdeg in the half circuit
-        return 1 / (2 / self.rdeg + self.g_tail + s * (2 * self.cdeg + self.c_source))
+        if not self.cdeg_series_ohm:
+            return 1 / (self.source_conductance + s * self.source_cap)
+        branch = s * 2 * self.cdeg / (1 + s * self.cdeg * self.cdeg_series_ohm)
+        return 1 / (self.source_conductance + s * self.c_source + branch)
 
     def response(self, frequency_hz):
         s = 2j * math.pi * np.asarray(frequency_hz, dtype=float)
@@ -39,12 +59,8 @@ class HalfCircuit:
         return float(self.gain_db(high_hz) - self.gain_db(low_hz))
 
     @property
-    def source_conductance(self):
-        return 2 / self.rdeg + self.g_tail
-
-    @property
     def boost(self):
-        return 1 + (self.gm + self.gmb + self.gds) / self.source_conductance
+        return 1 + self.loop_gain
 
     @property
     def dc_gain(self):
@@ -52,7 +68,9 @@ class HalfCircuit:
 
     @property
     def zero_hz(self):
-        return self.source_conductance / (2 * math.pi * (2 * self.cdeg + self.c_source))
+        if not self.cdeg_series_ohm:
+            return self.source_conductance / (2 * math.pi * self.source_cap)
+        return float(min(-P.polyroots(self._polynomials()[0]).real)) / (2 * math.pi)
 
     @property
     def pole_hz(self):
@@ -61,6 +79,27 @@ class HalfCircuit:
     @property
     def output_pole_hz(self):
         return 1 / (2 * math.pi * self.rl * self.cout)
+
+    def _polynomials(self):
+        """The source admittance and the response's denominator as polynomials in s, lowest power first."""
+        tau = self.cdeg * self.cdeg_series_ohm
+        admittance = P.polytrim(P.polyadd(P.polymul([self.source_conductance, self.c_source], [1, tau]),
+                                          [0, 2 * self.cdeg]))
+        divisor = P.polytrim([1, tau])
+        output = [1, self.rl * self.cout]
+        # (1 + s RL Cout) Ys + gm' (1 + s RL Cout) + gds RL Ys, all over the admittance's divisor
+        denominator = P.polyadd(P.polyadd(P.polymul(output, admittance),
+                                          P.polymul(output, divisor) * (self.gm + self.gmb + self.gds)),
+                                admittance * self.gds * self.rl)
+        return admittance, denominator
+
+    @property
+    def poles_hz(self):
+        """The two lowest poles of the response, in rising order, without taking them as far apart."""
+        roots = P.polyroots(self._polynomials()[1])
+        if np.any(np.abs(roots.imag) > 1e-9 * np.abs(roots)):
+            raise ValueError("the half circuit has complex poles")
+        return tuple(sorted(float(-root.real) / (2 * math.pi) for root in roots)[:2])
 
 
 def parallel(*resistances):

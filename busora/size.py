@@ -142,16 +142,24 @@ def poly_parasitic_f(w_um, l_um, item):
     return 0.5 * w_um * (l_um + 2.08) * 1.06e-4 * 1e-12 * scale
 
 
-def half_circuit(point, bias, item):
+def half_circuit(point, bias, item, wiring=None):
+    """The half circuit at one operating point; without an extracted wiring, the output carries the budget's allowance."""
     cdeg = 2 * kit.mim_capacitance(point["cdeg"]["w"], point["cdeg"]["l"], item)
     load = point["load"]
-    output_cap = (item.params["cload"] + bias.pair_drain_cap + BUDGET["wiring_f"]
+    output_cap = (item.params["cload"] + bias.pair_drain_cap
+                  + (BUDGET["wiring_f"] if wiring is None else wiring.output_f)
                   + load["units_per_side"] * poly_parasitic_f(load["w"], load["l"], item))
     source_cap = (bias.tail_drain_cap + bias.pair_source_cap + bias.md_junction_cap
                   + poly_parasitic_f(point["rdeg"]["w"], point["rdeg"]["l"], item))
+    rdeg, md, cdeg_series = bias.rdeg, bias.md_ohm, 0.0
+    if wiring is not None:
+        source_cap += wiring.source_f
+        rdeg += wiring.rdeg_series_ohm
+        md += wiring.md_series_ohm
+        cdeg_series = wiring.cdeg_series_ohm
     return model.HalfCircuit(gm=bias.gm, gmb=bias.gmb, gds=bias.gds, rl=bias.rl,
-                             rdeg=model.parallel(bias.rdeg, bias.md_ohm), cdeg=cdeg, cout=output_cap,
-                             g_tail=bias.tail_gds, c_source=source_cap)
+                             rdeg=model.parallel(rdeg, md), cdeg=cdeg, cout=output_cap,
+                             g_tail=bias.tail_gds, c_source=source_cap, cdeg_series_ohm=cdeg_series)
 
 
 def offset(point, bias, item):

@@ -35,8 +35,8 @@ The plan had one review, by three reviewers, before design work began. This tabl
    * - 5
      - The half-circuit fault (gm·Rdeg in place of gm·Rdeg/2) moves the 1 GHz peaking by only 0.5 to 1.4 dB but the DC gain by 4.9 dB.
      - high
-     - The prediction rows compare DC gain and first pole as well as peaking and zero.
-     - ``test_model.py`` checks the model against a hand calculation at one point and shows that the fault moves the DC gain by 4.1 dB there. The prediction report and the planted fault come later (``busora:fault:half_circuit_rdeg``).
+     - The prediction rows compare DC gain and first pole as well as peaking and zero. The predict bench fits a DC gain, a zero and two poles to every code's extracted and twin responses and prints the largest error of each figure over the codes.
+     - The ``half_circuit_rdeg`` fault of ``signoff/ctle.toml``, which must fail ``spec:prediction_gain_real``. With the patch the predict bench at tt on the extracted netlist of the build of commit ef9cb78 gave a real gain error of 4.51 dB and a real peaking error of 2.72 dB, against 0.24 dB and 0.49 dB without it (``doc/reports/predictions.md``). ``test_predict.py::test_a_dc_gain_1p6_db_off_gives_1p6_db`` and the cases just past each limit; ``test_predict.py::test_the_half_circuit_matches_the_hand_figures`` holds gm·Rdeg/2 at one point.
    * - 6
      - The offset budget underestimated mismatch by about 1.8 times. It treated per-device coefficients as pair figures and left out length scaling and the resistor head term.
      - high

@@ -48,6 +48,12 @@ The sizing accepts targets in the range below and refuses any other with a messa
 
 `specs/ctle_2g.toml` (1 GHz Nyquist, 30 fF) is the signed-off target, and `specs/ctle_1g5.toml` (1.5 GHz Nyquist, 50 fF) is sized and checked on the schematic by the tests.
 
+## Predictions
+
+`busora predict build/ctle/sizing.json` prints, for every corner and each of the 16 codes, the DC gain, zero, first pole, output pole and 1 GHz peaking that the half circuit predicts, first with RL, RD and CD at their drawn nominal values and no parasitic capacitance, then with the kit's devices at the corner, and the shift of the zero between the two. It writes the same figures to `build/ctle/predict/predictions.json`. `--corner NAME` picks corners, and `--netlist` names an extracted netlist whose wiring resistance and capacitance enter the real prediction. The device figures come from two ngspice operating-point runs a corner, one of the core and one of its ideal-R-and-C twin `benches/ctle_ideal.spice.j2`.
+
+The predict bench of `signoff/ctle.toml` runs the same prediction at the corner of the signoff run, with the wiring of the netlist under test, and compares it with ngspice `.ac` runs of that netlist and of the twin. The top code is fitted with a DC gain, one zero and two poles up to 2 GHz, and every other code is fitted against the top code's response up to 20 GHz. The bench prints the largest error of the gain, zero, first pole and peaking over the codes, for the ideal and the real prediction, and writes every code's figures to `predict.json` in its run folder. `python3 -m busora.predict --report predict.json` turns that file into the tables of `doc/reports/predictions.md`.
+
 ## Tools
 
 The flow needs ngspice, Magic, Netgen and KLayout on the PATH and the sky130A kit under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off command, which runs DRC, LVS, extraction and the benches on the extracted netlist at every corner. Its last line gives the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is still listed in `signoff/pending`.
@@ -56,9 +62,9 @@ The flow needs ngspice, Magic, Netgen and KLayout on the PATH and the sky130A ki
 
 | Path | Contents |
 |---|---|
-| `busora/` | the package: target reader, kit corners, device tables, operating points, model, noise calculation, sizing, netlist, layout, the guard-ring, rating and balance checks, measurements, command line |
+| `busora/` | the package: target reader, kit corners, device tables, operating points, model, noise calculation, sizing, netlist, layout, the guard-ring, rating and balance checks, measurements, predictions, pole-zero fit, wiring reader, command line |
 | `templates/` | the Jinja2 template of the `ctle` netlist |
-| `benches/` | the ngspice decks that signoff runs (ac, dc, offset, noise, thd) |
+| `benches/` | the ngspice decks that signoff runs (ac, dc, offset, noise, thd) and the ideal-R-and-C twin of the predict bench |
 | `specs/` | equalisation targets |
 | `signoff/` | `ctle.toml`, the locked `ctle.limits.toml` and the open list `pending` |
 | `tests/` | pytest; `cases/` holds inputs written here, `faults/` the planted faults |
