@@ -104,7 +104,10 @@ def simulated(responses):
     sit among the output's poles.
     """
     frequency, top = responses[-1]
-    reference = fit.fit(frequency, top)
+    try:
+        reference = fit.fit(frequency, top)
+    except fit.FitError as error:
+        raise PredictError(f"code {len(responses) - 1}: {error}") from None
     found = []
     for code, (frequency_here, response) in enumerate(responses):
         try:
@@ -212,21 +215,6 @@ def bench(sizing_path, environ):
     return result
 
 
-def comparison_table(result):
-    lines = []
-    for kind in KINDS:
-        lines.append(f"{result['corner']} {kind}: predicted against ngspice "
-                     f"({'the ideal-R-and-C twin' if kind == 'ideal' else 'the netlist under test'})")
-        lines.append("code  gain dB pred fit  zero MHz pred fit  pole MHz pred fit  peak dB pred sim  misfit dB")
-        for entry in result["prediction"]["codes"]:
-            predicted, found = entry[kind], entry[f"{kind}_simulated"]
-            lines.append(f"{entry['code']:>4}  {predicted['dc_gain_db']:6.2f} {found['dc_gain_db']:6.2f}  "
-                         f"{predicted['zero_hz'] / 1e6:7.1f} {found['zero_hz'] / 1e6:7.1f}  "
-                         f"{predicted['pole_hz'] / 1e6:7.1f} {found['pole_hz'] / 1e6:7.1f}  "
-                         f"{predicted['peaking_db']:6.2f} {found['peaking_db']:6.2f}  {found['misfit_db']:6.3f}")
-    return "\n".join(lines)
-
-
 def report_tables(result):
     """Markdown tables of one bench run, predicted beside fitted for every code, and the zero shift."""
     lines = []
@@ -276,11 +264,10 @@ def main(argv=None):
         print(f"busora.predict: {error}", file=sys.stderr)
         return 1
     # the tables go to stderr, since signoff reads every name and number on stdout as a figure
-    print(comparison_table(result), file=sys.stderr)
+    print(report_tables(result), file=sys.stderr)
     for kind in KINDS:
-        for name, (value, code) in result["worst"][kind].items():
+        for name, (value, _) in result["worst"][kind].items():
             print(f"{kind}_{name} = {value:.6g}")
-            print(f"{kind} {name.replace('_', ' ')} largest at code {code}", file=sys.stderr)
     return 0
 
 

@@ -53,6 +53,31 @@ def test_an_error_that_is_not_finite_fails():
         predict.worst([])
 
 
+def synthetic_codes():
+    from busora import fit
+
+    frequency = 1e5 * 10 ** (np.arange(348) / 40)
+    shared = 1 / (1 + 1j * frequency / 5e9)
+    codes = [fit.PoleZero(1.9 - 0.07 * code, 2.4e9 / (1 + code), 2.9e9 / (1 + 0.5 * code), 1e12).response(frequency)
+             * shared for code in range(16)]
+    return [(frequency, response) for response in codes]
+
+
+def test_every_code_is_fitted_and_a_garbled_code_fails():
+    found = predict.simulated(synthetic_codes())
+    assert len(found) == 16
+    assert found[3]["zero_hz"] == pytest.approx(2.4e9 / 4, rel=0.01)
+    assert found[3]["pole_hz"] == pytest.approx(2.9e9 / 2.5, rel=0.01)
+    garbled = synthetic_codes()
+    garbled[6] = (garbled[6][0], -garbled[6][1])
+    with pytest.raises(predict.PredictError, match="code 6: .*inverted"):
+        predict.simulated(garbled)
+    garbled = synthetic_codes()
+    garbled[15] = (garbled[15][0][:30], garbled[15][1][:30])
+    with pytest.raises(predict.PredictError, match="code 15"):
+        predict.simulated(garbled)
+
+
 def test_the_half_circuit_matches_the_hand_figures():
     # gm Rdeg/2 = 10 mS x 200 ohm = 2, so the DC gain is 10 mS x 500 ohm / 3
     half = model.HalfCircuit(gm=10e-3, rl=500, rdeg=400, cdeg=1e-12, cout=50e-15)
@@ -150,6 +175,24 @@ def test_the_bench_on_the_schematic_holds_every_prediction_row_at_tt(tmp_path, m
         assert 0 <= value < LIMITS[f"predict.{name}"], name
     result = json.loads((tmp_path / "run" / "predict.json").read_text())
     assert set(result["prediction"]["wiring"].values()) == {0.0}
+
+
+def test_the_report_of_a_run_gives_every_code_and_a_garbled_run_fails(tmp_path, monkeypatch, capsys):
+    from busora import netlist
+
+    sizing, environment = bench_environment(tmp_path, kit.corner("tt"), netlist.render(POINT))
+    for key, value in environment.items():
+        monkeypatch.setenv(key, value)
+    assert predict.main([str(sizing)]) == 0
+    run = tmp_path / "run" / "predict.json"
+    capsys.readouterr()
+    assert predict.main(["--report", str(run)]) == 0
+    text = capsys.readouterr().out
+    assert text.count("\n| 15 | 0.000 |") == 2 and "| zero error (%) |" in text
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(run.read_text()[:-200])
+    assert predict.main(["--report", str(garbled)]) == 1
+    assert predict.main(["--report", str(tmp_path / "none.json")]) == 1
 
 
 def test_the_bench_fails_without_the_netlist_under_test(tmp_path, monkeypatch, capsys):
