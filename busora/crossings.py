@@ -4,7 +4,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from busora import ROOT, devices, kit, measure
+from busora import decks, devices, kit, measure
 
 CROSSINGS = (
     kit.Corner("slow_cold", "ss", 1.62, -40),
@@ -14,24 +14,16 @@ CROSSINGS = (
     kit.Corner("skewed_sf", "sf", 1.8, 27),
     kit.Corner("skewed_fs", "fs", 1.8, 27),
 )
-BENCH_FILES = {"ac": [f"ac_code{code}.txt" for code in range(measure.CODES)], "dc": ["dc_op.txt"]}
+BENCHES = ("ac", "dc")
 
 
 def with_params(item, params):
     return kit.Corner(item.name, item.process, item.vdd, item.temp, item.res, item.cap, dict(params))
 
 
-def bench_deck(bench, item, netlist):
-    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
-    # the bench's own title line is replaced by one that names the crossing
-    body = "\n".join(lines[1:])
-    params = "\n".join(f".param {name}={value:g}" for name, value in {"vdd": item.vdd, **item.params}.items())
-    return (f"* busora {bench} bench at the crossing {item.name}\n" + kit.model_header(item)
-            + params + f"\n.include {Path(netlist).resolve()}\n" + body + "\n")
-
-
 def run(bench, item, netlist, folder):
-    folder = devices.run_deck(bench_deck(bench, item, netlist), folder, f"{bench}.sp", BENCH_FILES[bench])
+    deck = decks.bench_deck(bench, netlist, f"busora {bench} bench at the crossing {item.name}", item)
+    folder = devices.run_deck(deck, folder, f"{bench}.sp", decks.FILES[bench])
     return measure.BENCHES[bench](folder)
 
 
@@ -65,7 +57,7 @@ def main(argv=None):
     params = kit.corner("tt").params
     jobs = [(bench, with_params(item, params)) for item in CROSSINGS for bench in arguments.benches.split(",")]
     for bench, _ in jobs:
-        if bench not in BENCH_FILES:
+        if bench not in BENCHES:
             print(f"busora.crossings: no bench named {bench}", file=sys.stderr)
             return 1
 

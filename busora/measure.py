@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from busora import thd
+
 CODES = 16
 LOW_HZ = 1e6
 HIGH_HZ = 1e9
@@ -180,11 +182,25 @@ def main(argv=None):
     return 0
 
 
-def thd_figures(folder):
-    # busora.thd builds on this module's reader, so it is imported when the bench runs
-    from busora import thd
+def read_waveform(path):
+    data = read_columns(path, 2)
+    try:
+        return thd.whole_periods(data[:, 0], data[:, 1])
+    except thd.ThdError as error:
+        raise MeasureError(f"{path}: {error}") from None
 
-    return thd.thd_figures(folder)
+
+def thd_figures(folder):
+    figures = {}
+    for code in thd.CODES:
+        path = Path(folder) / f"thd_code{code}.txt"
+        value, periods = read_waveform(path)
+        try:
+            figures[f"thd_code{code}_db"] = thd.thd_db(thd.harmonic_amplitudes(value, periods))
+        except thd.ThdError as error:
+            raise MeasureError(f"{path}: {error}") from None
+    figures["thd_max_db"] = max(figures.values())
+    return figures
 
 
 BENCHES = {

@@ -10,13 +10,12 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from busora import ROOT, devices, fit, kit, measure, model, netlist, size, wiring
+from busora import ROOT, decks, devices, fit, kit, measure, model, netlist, size, wiring
 
 KINDS = ("ideal", "real")
 ERRORS = ("peak_error_db", "zero_error_pct", "gain_error_db", "pole_error_pct")
 TWIN_TEMPLATE = "ctle_ideal.spice.j2"
 TWIN_CELL = "ctle_ideal"
-AC_FILES = [f"ac_code{code}.txt" for code in range(measure.CODES)]
 
 
 class PredictError(RuntimeError):
@@ -146,18 +145,6 @@ def worst(per_code):
     return found
 
 
-def bench_deck(header, netlist_path, cell, corner):
-    lines = (ROOT / "benches" / "ac.sp").read_text().splitlines()
-    body = "\n".join(lines[1:])
-    if cell != "ctle":
-        instance = "xdut vdd 0 inp inn outp outn ibias vctl ctle"
-        if instance not in body:
-            raise PredictError("benches/ac.sp has no instance line for the core")
-        body = body.replace(instance, instance[:-len("ctle")] + cell)
-    return (f"* busora predict bench, {cell} at {corner}\n.include {Path(header).resolve()}\n"
-            f".include {Path(netlist_path).resolve()}\n{body}\n")
-
-
 def bench_corner(environ):
     """The corner of the run, with its supply, temperature and parameters as signoff sets them."""
     try:
@@ -184,11 +171,17 @@ def bench(sizing_path, environ):
     point = json.loads(Path(sizing_path).read_text())["devices"]
     twin_path = folder / "ctle_ideal.spice"
     twin_path.write_text(twin_netlist(point, Path(sizing_path).name))
-    decks = {"real": bench_deck(environ["SIGNOFF_HEADER"], environ["SIGNOFF_NETLIST"], "ctle", item.name),
-             "ideal": bench_deck(environ["SIGNOFF_HEADER"], twin_path, TWIN_CELL, item.name)}
+    header = environ["SIGNOFF_HEADER"]
+    try:
+        ac_decks = {"real": decks.bench_deck("ac", environ["SIGNOFF_NETLIST"], f"busora predict bench, ctle at {item.name}",
+                                             header=header),
+                    "ideal": decks.bench_deck("ac", twin_path, f"busora predict bench, {TWIN_CELL} at {item.name}",
+                                              header=header, cell=TWIN_CELL)}
+    except decks.DeckError as error:
+        raise PredictError(str(error)) from None
 
     def run(kind):
-        return measure.read_ac(devices.run_deck(decks[kind], folder / f"ac_{kind}", "ac.sp", AC_FILES))
+        return measure.read_ac(devices.run_deck(ac_decks[kind], folder / f"ac_{kind}", "ac.sp", decks.FILES["ac"]))
 
     try:
         extracted = wiring.read(environ["SIGNOFF_NETLIST"])

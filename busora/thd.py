@@ -1,9 +1,6 @@
 import math
-from pathlib import Path
 
 import numpy as np
-
-from busora.measure import MeasureError, read_columns
 
 FUNDAMENTAL_HZ = 100e6
 HARMONICS = 5
@@ -11,16 +8,19 @@ MIN_POINTS_PER_PERIOD = 100
 CODES = (0, 15)
 
 
-def read_waveform(path):
-    data = read_columns(path, 2)
-    time, value = data[:, 0], data[:, 1]
+class ThdError(ValueError):
+    pass
+
+
+def whole_periods(time, value):
+    """The record cut to a whole number of periods of the fundamental, and that number."""
     period = 1 / FUNDAMENTAL_HZ
     if len(time) < 2:
-        raise MeasureError(f"{path}: fewer than two points")
+        raise ThdError("fewer than two points")
     steps = np.diff(time)
     step = (time[-1] - time[0]) / (len(time) - 1)
     if step <= 0 or np.any(np.abs(steps - step) > 1e-3 * step):
-        raise MeasureError(f"{path}: the time step is not uniform, so the record was not resampled")
+        raise ThdError(f"the time step is not uniform, so the record was not resampled")
 
     # linearize writes both ends of the span, so its last point repeats the phase of the first
     for kept in (len(time), len(time) - 1):
@@ -28,10 +28,10 @@ def read_waveform(path):
         if abs(periods - round(periods)) * period <= 0.1 * step:
             break
     else:
-        raise MeasureError(f"{path}: {(time[-1] - time[0]) / period:.6g} periods of {FUNDAMENTAL_HZ:g} Hz, not a whole number")
+        raise ThdError(f"{(time[-1] - time[0]) / period:.6g} periods of {FUNDAMENTAL_HZ:g} Hz, not a whole number")
     periods = round(periods)
     if periods < 1 or kept < MIN_POINTS_PER_PERIOD * periods:
-        raise MeasureError(f"{path}: {kept} points over {periods} periods, fewer than {MIN_POINTS_PER_PERIOD} a period")
+        raise ThdError(f"{kept} points over {periods} periods, fewer than {MIN_POINTS_PER_PERIOD} a period")
     return value[:kept], periods
 
 
@@ -48,18 +48,5 @@ def harmonic_amplitudes(value, periods):
 def thd_db(amplitudes):
     fundamental = amplitudes[0]
     if not fundamental > 0:
-        raise MeasureError("the output holds no fundamental")
+        raise ThdError("the output holds no fundamental")
     return 20 * math.log10(math.sqrt(np.sum(amplitudes[1:] ** 2)) / fundamental)
-
-
-def thd_figures(folder):
-    figures = {}
-    for code in CODES:
-        path = Path(folder) / f"thd_code{code}.txt"
-        value, periods = read_waveform(path)
-        try:
-            figures[f"thd_code{code}_db"] = thd_db(harmonic_amplitudes(value, periods))
-        except MeasureError as error:
-            raise MeasureError(f"{path}: {error}") from None
-    figures["thd_max_db"] = max(figures.values())
-    return figures

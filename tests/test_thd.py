@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from busora import ROOT, crossings, devices, kit, measure, netlist, thd
+from busora import ROOT, decks, devices, kit, measure, netlist, thd
 
 POINT = json.loads((ROOT / "tests" / "cases" / "sized_point.json").read_text())
 STEP_S = 10e-12
@@ -53,7 +53,7 @@ def test_a_known_distortion_is_recovered(tmp_path, endpoint):
     harmonics_db = [-50, -46, -62, -71]
     path = tmp_path / "thd_code0.txt"
     write_waveform(path, *distorted(harmonics_db, endpoint=endpoint))
-    value, periods = thd.read_waveform(path)
+    value, periods = measure.read_waveform(path)
     assert periods == 5
     amplitudes = thd.harmonic_amplitudes(value, periods)
     assert 20 * np.log10(amplitudes[1:] / amplitudes[0]) == pytest.approx(harmonics_db, abs=0.1)
@@ -162,7 +162,7 @@ def test_a_dead_output_fails(tmp_path, monkeypatch, capsys):
 def test_the_bench_at_tt_agrees_with_ngspice_fourier(tmp_path):
     schematic = tmp_path / "ctle.spice"
     schematic.write_text(netlist.render(POINT))
-    deck = crossings.bench_deck("thd", kit.corner("tt"), schematic)
+    deck = decks.bench_deck("thd", schematic, "busora thd bench at tt", kit.corner("tt"))
 
     # fourier reads the last period of the same resampled record; nfreqs 6 limits its THD to harmonics 2 to 5
     for code in thd.CODES:
@@ -175,6 +175,6 @@ def test_the_bench_at_tt_agrees_with_ngspice_fourier(tmp_path):
     log = (folder / "thd.log").read_text()
     percent = [float(value) for value in re.findall(r"No\. Harmonics: 6, THD: (\S+) %", log)]
     assert len(percent) == len(thd.CODES)
-    figures = thd.thd_figures(folder)
+    figures = measure.thd_figures(folder)
     for code, value in zip(thd.CODES, percent):
         assert figures[f"thd_code{code}_db"] == pytest.approx(20 * math.log10(value / 100), abs=1)
