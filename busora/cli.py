@@ -20,11 +20,14 @@ def command_size(arguments):
         simulated = result["verification"][name]
         print(f"{name}: peaking top {top['peaking_db']:.2f} dB (ngspice {simulated['top']['peaking_db']:.2f}), "
               f"bottom {bottom['peaking_db']:.2f} dB (ngspice {simulated['bottom']['peaking_db']:.2f}), "
-              f"tail margin {entry['tail_margin_v'] * 1e3:.0f} mV, noise {entry.get('noise_uvrms', float('nan')):.0f} uVrms, "
-              f"offset sigma {top['offset_mv']:.2f} mV at code 15")
+              f"tail margin {entry['tail_margin_v'] * 1e3:.0f} mV, noise {entry.get('noise_uvrms', float('nan')):.0f} uVrms "
+              f"(ngspice {simulated['noise_uvrms']:.0f}), offset sigma {top['offset_mv']:.2f} mV at code 15")
     cost = result["cost"]
-    print(f"area {result['area_um2']:.0f} um2 after {cost['evaluations']} evaluations and {cost['ngspice_runs']} ngspice runs, "
-          f"{result['rounds']} rounds")
+    print(f"area {result['area_um2']:.0f} um2 after {cost['evaluations']} evaluations and {cost['ngspice_runs']} ngspice runs "
+          f"({cost['mismatch_runs']} of them mismatch samples), {result['rounds']} rounds")
+    offset = result["verification"]["tt"]
+    print(f"tt: offset sigma {offset['offset_top_mv']:.2f} mV at code 15 over {offset['offset_samples']} samples, "
+          f"{offset['offset_top_upper_mv']:.2f} mV at the upper end of its {100 * size.OFFSET_CONFIDENCE:.0f} % interval")
     for entry in result["binding"]:
         print(f"binding: {entry['name']}, {entry['figure']}")
     return 0

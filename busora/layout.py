@@ -111,16 +111,22 @@ def most_cuts(layer, length):
     return int((length - VIAS[layer]["base"]) / VIAS[layer]["pitch"] + 1e-9) + 1
 
 
+CURRENT_SOURCES = (("verification", "the ngspice check"), ("predictions", "the model"))
+
+
 def branch_currents(sizing):
-    """Largest branch currents over the corners, from the predictions of sizing.json."""
+    """Largest branch currents over the corners, from the sizing's ngspice check or its model, whichever is larger."""
     sides, bias = [], 0.0
-    for name, entry in sizing["predictions"].items():
-        ibias = kit.corner(name).params["ibias"]
-        sides.append((entry["current_a"] - ibias) / 2)
-        bias = max(bias, ibias)
+    for key, source in CURRENT_SOURCES:
+        for name, entry in sizing.get(key, {}).items():
+            ibias = kit.corner(name).params["ibias"]
+            sides.append(((entry["current_a"] - ibias) / 2, f"{source} at {name}"))
+            bias = max(bias, ibias)
     if not sides:
-        raise ValueError("sizing.json has no predictions to take the branch currents from")
-    return {"side_a": max(sides), "bias_a": bias}
+        raise ValueError("sizing.json has no currents to rate the wiring for")
+    # the first of equal currents is kept, so a measured current wins a tie with the model
+    side, source = max(sides, key=lambda entry: entry[0])
+    return {"side_a": side, "bias_a": bias, "from": source}
 
 
 class Nfet:

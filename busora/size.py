@@ -1,15 +1,17 @@
 import copy
 import json
 import math
+import os
 import re
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy import optimize
+from scipy import optimize, stats
 
-from busora import ROOT, crossings, devices, kit, layout, measure, model, noise, tables
+from busora import ROOT, decks, devices, kit, layout, measure, model, noise, tables
 
 BUDGET = {
     "top_margin_db": 0.5,
@@ -34,6 +36,11 @@ POPULATION = 20
 REFINE_STEPS = (0.1, 0.03, 0.01, 0.003)
 REFINE_PASSES = 8
 GRID_UM = 0.01
+# the check round's mismatch run at tt, code 15, on seeds apart from signoff's
+OFFSET_SAMPLES = 200
+OFFSET_FIRST_SEED = 1001
+OFFSET_CONFIDENCE = 0.95
+PROGRESS_GENERATIONS = 10
 LEAST_FINGER_UM = 0.42
 CODES = measure.CODES
 
@@ -367,12 +374,13 @@ def constraints(predictions, target, corrections=None):
                               f"{name}: supply current {current * 1e3:.2f} mA over {target.current_budget_a * 1e3:.1f} mA",
                               (1e3, "mA", 2)))
         if "noise_uvrms" in entry:
-            value, ceiling = entry["noise_uvrms"], BUDGET["noise_v"] * 1e6
+            value, ceiling = entry["noise_uvrms"] * shift["noise"], BUDGET["noise_v"] * 1e6
             found.append(_ceiling(f"{name}: noise", value, ceiling, ceiling,
                                   f"{name}: input noise {value:.0f} uVrms over {ceiling:.0f} uVrms",
                                   (1.0, "uVrms", 0)))
+    offset_factor = {"top": corrections.get("tt", NO_CORRECTION)["offset_top"], "bottom": 1.0}
     for code_name in ("bottom", "top"):
-        value, ceiling = predictions["tt"][code_name]["offset_mv"], BUDGET["offset_v"] * 1e3
+        value, ceiling = predictions["tt"][code_name]["offset_mv"] * offset_factor[code_name], BUDGET["offset_v"] * 1e3
         found.append(_ceiling(f"tt: offset at the {code_name} code", value, ceiling, ceiling,
                               f"tt: offset sigma at the {code_name} code {value:.2f} mV over {ceiling:.1f} mV",
                               (1.0, "mV", 2)))
@@ -384,9 +392,12 @@ def violations(predictions, target, corrections=None):
     return [entry.message for entry in constraints(predictions, target, corrections) if entry.slack < 0]
 
 
-def currents(predictions):
-    """Largest branch currents over the corners, as the layout rates its wiring."""
-    return layout.branch_currents({"predictions": predictions})
+def currents(predictions, corrections=None):
+    """Largest branch currents over the corners, as the layout rates its wiring, with the model's current corrected."""
+    corrections = corrections or {}
+    corrected = {name: {"current_a": entry["current_a"] + corrections.get(name, NO_CORRECTION)["current"]}
+                 for name, entry in predictions.items()}
+    return layout.branch_currents({"predictions": corrected})
 
 
 class Problem:
@@ -406,7 +417,7 @@ class Problem:
             return point, None, None, [Constraint("operating point", -1.0, str(error))]
         found = constraints(predictions, self.target, self.corrections)
         try:
-            area = layout.area_um2(point, currents(predictions))
+            area = layout.area_um2(point, currents(predictions, self.corrections))
         except ValueError as error:
             return point, predictions, None, found + [Constraint("layout", -1.0, f"the layout cannot draw it: {error}")]
         return point, predictions, area, found
@@ -425,12 +436,26 @@ class Problem:
         return area
 
 
-def minimise(problem, start):
+def progress(line):
+    print(f"busora size: {line}", file=sys.stderr, flush=True)
+
+
+def minimise(problem, start, label=""):
     bounds = [(low, high) for _, low, high, _ in VARIABLES]
     integrality = [kind in ("count", "index") for *_, kind in VARIABLES]
+    generation = 0
+
+    def report(intermediate_result):
+        nonlocal generation
+        generation += 1
+        if generation % PROGRESS_GENERATIONS == 0:
+            cost = intermediate_result.fun
+            best = f"best area {cost:.0f} um2" if cost < 1e6 else "no point holds every budget yet"
+            progress(f"{label}generation {generation} of {GENERATIONS}, {problem.evaluations} evaluations, {best}")
+
     result = optimize.differential_evolution(
         problem.cost, bounds, integrality=integrality, x0=start, seed=SEED, maxiter=GENERATIONS,
-        popsize=POPULATION, tol=0, polish=False, updating="immediate", workers=1)
+        popsize=POPULATION, tol=0, polish=False, updating="immediate", workers=1, callback=report)
     return result.x
 
 
@@ -460,8 +485,46 @@ def binding(found, count=3):
     return sorted(found, key=lambda entry: entry.slack)[:count]
 
 
+def simulated_noise_vrms(netlist_path, item, folder):
+    """Input-referred noise of code 15 from the noise bench, in V rms."""
+    deck = decks.bench_deck("noise", netlist_path, f"busora noise check at {item.name}", item)
+    traces = devices.simulate(deck, folder, "noise.sp")
+    if "vn_in_uvrms" not in traces:
+        raise SizingError(f"{folder}: the noise bench wrote no vn_in_uvrms")
+    value = float(np.real(traces["vn_in_uvrms"])[0]) * 1e-6
+    if not math.isfinite(value) or value <= 0:
+        raise SizingError(f"{folder}: the noise bench gave {value!r} V rms")
+    return value
+
+
+def sigma_upper(values, confidence=OFFSET_CONFIDENCE):
+    """Sample sigma and the upper end of its two-sided confidence interval, from the chi-square law."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < 2 or not np.all(np.isfinite(values)):
+        raise SizingError(f"a sigma needs two or more finite samples, got {values.tolist()!r}")
+    sigma = float(np.std(values, ddof=1))
+    freedom = len(values) - 1
+    return sigma, sigma * math.sqrt(freedom / stats.chi2.ppf((1 - confidence) / 2, freedom))
+
+
+def workers():
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def sampled_offset(point, item, folder, samples=OFFSET_SAMPLES):
+    """Offset of code 15 over mismatch samples at one corner: the sigma and the upper end of its interval, in V."""
+    seeds = range(OFFSET_FIRST_SEED, OFFSET_FIRST_SEED + samples)
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        values = list(pool.map(lambda seed: devices.offset_sample(point, item, TOP_VCTL, seed, Path(folder) / f"seed_{seed}"),
+                               seeds))
+    sigma, upper = sigma_upper(values)
+    return {"offset_top_mv": sigma * 1e3, "offset_top_upper_mv": upper * 1e3, "offset_samples": samples,
+            "offset_seeds": [seeds[0], seeds[-1]]}
+
+
 def verify(point, target, folder):
-    """The ac bench on the schematic and the core's operating point at code 15, one ngspice run each a corner."""
+    """The ac and noise benches and the core's operating point at code 15 on the schematic, one ngspice run each
+    a corner, and the offset of code 15 over mismatch samples at tt."""
     folder = Path(folder)
     netlist_path = folder / "ctle.spice"
     folder.mkdir(parents=True, exist_ok=True)
@@ -469,18 +532,22 @@ def verify(point, target, folder):
     items = corners(target)
 
     def run(item):
-        run_folder = devices.run_deck(crossings.bench_deck("ac", item, netlist_path), folder / f"ac_{item.name}", "ac.sp",
-                                      crossings.BENCH_FILES["ac"])
+        deck = decks.bench_deck("ac", netlist_path, f"busora ac check at {item.name}", item)
+        run_folder = devices.run_deck(deck, folder / f"ac_{item.name}", "ac.sp", decks.FILES["ac"])
         responses = measure.read_ac(run_folder)
         peaking = [measure.gain_db_at(frequency, response, target.nyquist_hz)
                    - measure.gain_db_at(frequency, response, measure.LOW_HZ) for frequency, response in responses]
         bias = devices.bias(point, item, TOP_VCTL, folder / f"op_{item.name}")
+        noise_v = simulated_noise_vrms(netlist_path, item, folder / f"noise_{item.name}")
         return {"codes_peaking_db": peaking, "tail_margin_v": bias.tail_margin_v,
-                "current_a": 2 * bias.current_a + item.params["ibias"]}
+                "current_a": 2 * bias.current_a + item.params["ibias"], "noise_uvrms": noise_v * 1e6}
 
     with ThreadPoolExecutor(max_workers=len(items)) as pool:
         found = list(pool.map(run, items))
-    return {item.name: figures for item, figures in zip(items, found)}, 2 * len(items)
+    simulated = {item.name: figures for item, figures in zip(items, found)}
+    tt = next(item for item in items if item.name == "tt")
+    simulated["tt"].update(sampled_offset(point, tt, folder / "offset"))
+    return simulated, 3 * len(items), OFFSET_SAMPLES
 
 
 def render(point):
@@ -493,12 +560,14 @@ def size(target, work, start=None):
     work = Path(work)
     check_range(target)
     levels = bench_levels()
+    progress("measuring the device tables")
     device_tables, runs = tables.build(work / "tables")
     start_x = encode(start or GRID_POINT, target)
-    corrections, evaluations, history = {}, 0, []
+    corrections, evaluations, sampled, history = {}, 0, 0, []
     for round_index in range(ROUNDS):
+        label = f"round {round_index + 1}: "
         problem = Problem(target, device_tables, levels, corrections)
-        x = refine(problem, minimise(problem, start_x))
+        x = refine(problem, minimise(problem, start_x, label))
         evaluations += problem.evaluations
         point, predictions, area, found = problem.evaluate(x)
         missed = [entry for entry in found if entry.slack < 0]
@@ -506,12 +575,23 @@ def size(target, work, start=None):
             worst = binding(found, 1)[0]
             raise SizingError(f"no point within the size bounds holds every budget; the binding one is "
                               f"{worst.name} ({worst.message})")
-        simulated, count = verify(point, target, work / f"round_{round_index}")
-        runs += count
+        progress(f"{label}{area:.0f} um2 after {problem.evaluations} evaluations, checking it in ngspice")
+        simulated, count, samples = verify(point, target, work / f"round_{round_index}")
+        runs += count + samples
+        sampled += samples
         checked = constraints(merge_simulated(predictions, simulated), target)
-        history.append({"round": round_index + 1, "area_um2": area, "misses": [entry.message for entry in checked
-                                                                                 if entry.slack < 0]})
-        if not history[-1]["misses"]:
+        misses = [entry.message for entry in checked if entry.slack < 0]
+        drawn = {"predictions": predictions, "verification": simulated}
+        try:
+            area = layout.area_um2(point, layout.branch_currents(drawn))
+        except ValueError as error:
+            misses.append(f"the layout cannot draw it at the measured current: {error}")
+        history.append({"round": round_index + 1, "area_um2": area, "misses": misses,
+                        "noise_uvrms": {name: figures["noise_uvrms"] for name, figures in simulated.items()},
+                        "offset_top_mv": simulated["tt"]["offset_top_mv"],
+                        "offset_top_upper_mv": simulated["tt"]["offset_top_upper_mv"]})
+        progress(f"{label}" + ("; ".join(misses) if misses else "ngspice holds every budget"))
+        if not misses:
             break
         # correct the model by what ngspice showed, keeping the most cautious offset of every round
         for name, figures in simulated.items():
@@ -526,25 +606,30 @@ def size(target, work, start=None):
                                     top={"peaking_db": figures["codes_peaking_db"][-1]})
                          for name, figures in simulated.items()},
         "rounds": round_index + 1,
-        "model_corrections_db": corrections,
+        "model_corrections": corrections,
         "area_um2": area,
         "binding": [{"name": entry.name, "slack": float(entry.slack), "figure": entry.figure} for entry in binding(found)],
-        "cost": {"ngspice_runs": runs, "evaluations": evaluations, "generations": GENERATIONS,
-                 "population": POPULATION, "seed": SEED},
+        "cost": {"ngspice_runs": runs, "mismatch_runs": sampled, "evaluations": evaluations,
+                 "generations": GENERATIONS, "population": POPULATION, "seed": SEED},
         "history": history,
     }
 
 
-NO_CORRECTION = {"top": 0.0, "bottom": 0.0, "steps": [0.0] * (CODES - 1), "tail_margin": 0.0, "current": 0.0}
+NO_CORRECTION = {"top": 0.0, "bottom": 0.0, "steps": [0.0] * (CODES - 1), "tail_margin": 0.0, "current": 0.0,
+                 "noise": 1.0, "offset_top": 1.0}
 
 
 def offsets(simulated, modelled):
-    """ngspice's figures less the model's: peaking at the top and bottom codes and on each step, tail margin, current."""
+    """ngspice's figures less the model's (peaking at the top and bottom codes and on each step, tail margin, current),
+    and ngspice's over the model's (noise, and code 15's offset at the upper end of its interval where it was sampled)."""
     found, expected = simulated["codes_peaking_db"], modelled["codes_peaking_db"]
     return {"top": found[-1] - expected[-1], "bottom": found[0] - expected[0],
             "steps": list(np.diff(found) - np.diff(expected)),
             "tail_margin": simulated["tail_margin_v"] - modelled["tail_margin_v"],
-            "current": simulated["current_a"] - modelled["current_a"]}
+            "current": simulated["current_a"] - modelled["current_a"],
+            "noise": simulated["noise_uvrms"] / modelled["noise_uvrms"],
+            "offset_top": (simulated["offset_top_upper_mv"] / modelled["top"]["offset_mv"]
+                           if "offset_top_upper_mv" in simulated else 1.0)}
 
 
 def cautious(old, new):
@@ -552,7 +637,8 @@ def cautious(old, new):
     return {"top": min(old["top"], new["top"]), "bottom": max(old["bottom"], new["bottom"]),
             "steps": [min(first, second) for first, second in zip(old["steps"], new["steps"])],
             "tail_margin": min(old["tail_margin"], new["tail_margin"]),
-            "current": max(old["current"], new["current"])}
+            "current": max(old["current"], new["current"]),
+            "noise": max(old["noise"], new["noise"]), "offset_top": max(old["offset_top"], new["offset_top"])}
 
 
 def merge_simulated(predictions, simulated):
@@ -564,6 +650,9 @@ def merge_simulated(predictions, simulated):
         merged[name]["codes_peaking_db"] = list(values)
         merged[name]["tail_margin_v"] = figures["tail_margin_v"]
         merged[name]["current_a"] = figures["current_a"]
+        merged[name]["noise_uvrms"] = figures["noise_uvrms"]
+        if "offset_top_upper_mv" in figures:
+            merged[name]["top"]["offset_mv"] = figures["offset_top_upper_mv"]
     return merged
 
 

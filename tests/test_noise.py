@@ -33,14 +33,6 @@ def total_v2(half=None, tail_gm=12e-3, temp_c=27, **keywords):
 
 # against ngspice
 
-def bench_deck(point, item):
-    title, body = (ROOT / "benches" / "noise.sp").read_text().split("\n", 1)
-    for name, value in dict(item.params, vdd=item.vdd).items():
-        body = body.replace(f"{{{name}}}", f"{value:g}")
-    body = body.replace(".endc", "write probes.raw vn_in_uvrms\n.endc")
-    return "\n".join([title, kit.model_header(item), netlist.render(point), body])
-
-
 def test_hand_calculation_tracks_ngspice_at_tt(tmp_path):
     point = json.loads((CASES / "sized_point.json").read_text())
     item = kit.corner("tt")
@@ -48,8 +40,9 @@ def test_hand_calculation_tracks_ngspice_at_tt(tmp_path):
     half = size.half_circuit(point, bias, item)
     factors = tables.Tables(tables.measure(item, tmp_path / "tables")).noise_factors(point["pair"]["l"], point["tail"]["l"])
     hand = noise.input_noise_vrms(half, bias.tail_gm, item.temp, current_a=bias.current_a, factors=factors)
-    traces = devices.simulate(bench_deck(point, item), tmp_path / "noise", "noise.sp")
-    simulated = float(np.real(traces["vn_in_uvrms"])[0]) * 1e-6
+    schematic = tmp_path / "ctle.spice"
+    schematic.write_text(netlist.render(point))
+    simulated = size.simulated_noise_vrms(schematic, item, tmp_path / "noise")
     # a factor of 2 in power is 41 % in rms
     assert hand == pytest.approx(simulated, rel=0.08, abs=0)
 

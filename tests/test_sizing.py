@@ -105,8 +105,10 @@ def test_corrections_move_the_top_code_peaking(predictions):
 
 
 def test_offsets_are_taken_at_the_ends_on_each_step_and_at_the_tails():
-    modelled = {"codes_peaking_db": list(np.arange(16) * 0.5), "tail_margin_v": 0.2, "current_a": 2e-3}
-    simulated = {"codes_peaking_db": list(modelled["codes_peaking_db"]), "tail_margin_v": 0.18, "current_a": 2.1e-3}
+    modelled = {"codes_peaking_db": list(np.arange(16) * 0.5), "tail_margin_v": 0.2, "current_a": 2e-3,
+                "noise_uvrms": 200.0, "top": {"offset_mv": 3.5}}
+    simulated = {"codes_peaking_db": list(modelled["codes_peaking_db"]), "tail_margin_v": 0.18, "current_a": 2.1e-3,
+                 "noise_uvrms": 220.0, "offset_top_upper_mv": 4.2}
     simulated["codes_peaking_db"][0] += 0.1
     simulated["codes_peaking_db"][15] -= 0.2
     simulated["codes_peaking_db"][7] += 0.05
@@ -115,16 +117,23 @@ def test_offsets_are_taken_at_the_ends_on_each_step_and_at_the_tails():
     assert found["steps"][0] == pytest.approx(-0.1) and found["steps"][14] == pytest.approx(-0.2)
     assert found["steps"][6] == pytest.approx(0.05) and found["steps"][7] == pytest.approx(-0.05)
     assert found["tail_margin"] == pytest.approx(-0.02) and found["current"] == pytest.approx(0.1e-3)
+    assert found["noise"] == pytest.approx(1.1) and found["offset_top"] == pytest.approx(1.2)
+    # a corner without mismatch samples leaves the offset model as it is
+    del simulated["offset_top_upper_mv"]
+    assert size.offsets(simulated, modelled)["offset_top"] == 1.0
 
 
 def test_the_cautious_correction_keeps_the_worse_offset_either_way():
-    first = {"top": -0.3, "bottom": 0.1, "steps": [0.02] * 14 + [-0.01], "tail_margin": -0.02, "current": 1e-4}
-    second = {"top": 0.2, "bottom": -0.1, "steps": [-0.03] * 14 + [0.01], "tail_margin": 0.01, "current": -1e-4}
+    first = {"top": -0.3, "bottom": 0.1, "steps": [0.02] * 14 + [-0.01], "tail_margin": -0.02, "current": 1e-4,
+             "noise": 1.08, "offset_top": 0.9}
+    second = {"top": 0.2, "bottom": -0.1, "steps": [-0.03] * 14 + [0.01], "tail_margin": 0.01, "current": -1e-4,
+              "noise": 0.95, "offset_top": 1.25}
     for old, new in ((first, second), (second, first)):
         merged = size.cautious(old, new)
         assert merged["top"] == -0.3 and merged["bottom"] == 0.1
         assert merged["steps"] == [-0.03] * 14 + [-0.01]
         assert merged["tail_margin"] == -0.02 and merged["current"] == 1e-4
+        assert merged["noise"] == 1.08 and merged["offset_top"] == 1.25
 
 
 def test_a_tail_margin_correction_moves_the_budget(predictions):
@@ -133,6 +142,83 @@ def test_a_tail_margin_correction_moves_the_budget(predictions):
     assert "ss_hot: tail margin" in names_missed(predictions, {"ss_hot": shift})
     shift["tail_margin"] += 2e-4
     assert "ss_hot: tail margin" not in names_missed(predictions, {"ss_hot": shift})
+
+
+def test_a_noise_correction_scales_the_noise_model(predictions):
+    noise = predictions["ss_hot"]["noise_uvrms"]
+    shift = dict(size.NO_CORRECTION, noise=235.0 / noise * 1.001)
+    assert "ss_hot: noise" in names_missed(predictions, {"ss_hot": shift})
+    shift["noise"] = 235.0 / noise * 0.999
+    assert "ss_hot: noise" not in names_missed(predictions, {"ss_hot": shift})
+
+
+def test_an_offset_correction_scales_the_top_code_alone(predictions):
+    top = predictions["tt"]["top"]["offset_mv"]
+    shift = dict(size.NO_CORRECTION, offset_top=3.5 / top * 1.001)
+    missed = names_missed(predictions, {"tt": shift})
+    assert "tt: offset at the top code" in missed and "tt: offset at the bottom code" not in missed
+    shift["offset_top"] = 3.5 / top * 0.999
+    assert "tt: offset at the top code" not in names_missed(predictions, {"tt": shift})
+
+
+def test_the_check_holds_the_sampled_offset_at_the_upper_end_of_its_interval(predictions):
+    simulated = {name: {"codes_peaking_db": entry["codes_peaking_db"], "tail_margin_v": entry["tail_margin_v"],
+                        "current_a": entry["current_a"], "noise_uvrms": entry["noise_uvrms"]}
+                 for name, entry in predictions.items()}
+    simulated["tt"].update(offset_top_mv=3.0, offset_top_upper_mv=3.501)
+    missed = {entry.name for entry in size.constraints(size.merge_simulated(predictions, simulated), TARGET)
+              if entry.slack < 0}
+    assert "tt: offset at the top code" in missed
+    simulated["tt"]["offset_top_upper_mv"] = 3.499
+    missed = {entry.name for entry in size.constraints(size.merge_simulated(predictions, simulated), TARGET)
+              if entry.slack < 0}
+    assert "tt: offset at the top code" not in missed
+
+
+def test_the_upper_end_of_a_sigma_follows_the_chi_square_law():
+    # 40 samples of sigma 1: chi-square 2.5 % point of 39 degrees of freedom is 23.654, sqrt(39 / 23.654) = 1.2840
+    values = np.tile([-1.0, 1.0], 20) * np.sqrt(39 / 40)
+    sigma, upper = size.sigma_upper(values)
+    assert sigma == pytest.approx(1.0) and upper == pytest.approx(1.2840, abs=2e-4)
+    # 200 samples: sqrt(199 / 161.826) = 1.1089
+    sigma, upper = size.sigma_upper(np.tile([-1.0, 1.0], 100) * np.sqrt(199 / 200))
+    assert upper == pytest.approx(1.1089, abs=2e-4)
+
+
+@pytest.mark.parametrize("values", [[], [1e-3], [1e-3, float("nan"), 2e-3], [[1e-3, 2e-3], [3e-3, 4e-3]]])
+def test_a_sigma_of_too_few_or_garbled_samples_fails(values):
+    with pytest.raises(size.SizingError):
+        size.sigma_upper(values)
+
+
+def test_the_layout_is_rated_for_the_measured_current_where_it_exceeds_the_model():
+    model = {"tt": {"current_a": 1.70e-3}, "ss_hot": {"current_a": 1.704e-3}}
+    measured = {"tt": {"current_a": 1.819e-3}, "ff_cold": {"current_a": 1.835e-3}}
+    currents = layout.branch_currents({"predictions": model, "verification": measured})
+    assert currents["side_a"] == pytest.approx((1.835e-3 - 20e-6) / 2)
+    assert currents["from"] == "the ngspice check at ff_cold"
+    # and the model where it is the larger
+    currents = layout.branch_currents({"predictions": measured, "verification": model})
+    assert currents["side_a"] == pytest.approx((1.835e-3 - 20e-6) / 2)
+    assert currents["from"] == "the model at ff_cold"
+    point = json.loads((ROOT / "tests" / "cases" / "minimised_point.json").read_text())
+    plain = layout.draw(point, layout.branch_currents({"predictions": model}))
+    rated = layout.draw(point, layout.branch_currents({"predictions": model, "verification": measured}))
+    widest = {}
+    for name, script in (("plain", plain), ("rated", rated)):
+        vdd = [entry for entry in script.rated if entry["path"] == "vdd" and entry["layer"] == "metal3"]
+        widest[name] = max(min(entry["box"][2] - entry["box"][0], entry["box"][3] - entry["box"][1]) for entry in vdd)
+        assert max(entry["current_a"] for entry in vdd) == pytest.approx(
+            2 * layout.branch_currents({"predictions": model} if name == "plain" else
+                                       {"predictions": model, "verification": measured})["side_a"])
+    assert widest["rated"] > widest["plain"]
+
+
+def test_the_sizing_draws_its_point_at_the_corrected_current(predictions):
+    shift = dict(size.NO_CORRECTION, current=0.2e-3)
+    expected = (predictions["ss_hot"]["current_a"] + 0.2e-3 - 20e-6) / 2
+    assert size.currents(predictions, {"ss_hot": shift})["side_a"] == pytest.approx(expected)
+    assert size.currents(predictions)["side_a"] < expected - 0.05e-3
 
 
 def test_the_binding_budgets_come_in_order_of_slack_either_way():
@@ -183,17 +269,41 @@ def test_a_target_the_optimiser_cannot_meet_names_its_binding_budget(tmp_path, m
         size.size(target, tmp_path)
 
 
-def test_the_optimiser_is_no_larger_than_the_grid_point_under_the_grid_budgets(device_tables, monkeypatch):
+@pytest.fixture
+def grid_problem(device_tables, monkeypatch):
     # the grid sizing held no step or noise budget
     monkeypatch.setitem(size.BUDGET, "noise_v", 1.0)
     monkeypatch.setattr(size, "STEP_MIN_DB", -10.0)
-    monkeypatch.setattr(size, "GENERATIONS", 10)
     problem = size.Problem(TARGET, device_tables, LEVELS)
     start = size.encode(size.GRID_POINT, TARGET)
-    grid_area = problem.cost(start)
-    assert grid_area < 1e6, "the grid point misses a grid budget"
-    found = size.refine(problem, size.minimise(problem, start))
-    assert problem.cost(found) <= grid_area
+    # a point the optimiser must beat: the signed-off point of the full budgets, smaller than the grid point
+    named = size.encode(json.loads((ROOT / "tests" / "cases" / "signed_off_point.json").read_text()), TARGET)
+    return monkeypatch, problem, start, named
+
+
+def beats(problem, found, named):
+    return problem.cost(found) < problem.cost(named)
+
+
+def test_the_named_point_lies_under_the_grid_budgets_and_below_the_start(grid_problem):
+    _, problem, start, named = grid_problem
+    assert problem.cost(named) < problem.cost(start) < 1e6
+
+
+def test_the_optimiser_from_the_grid_point_beats_the_named_point(grid_problem):
+    patch, problem, start, named = grid_problem
+    patch.setattr(size, "GENERATIONS", 10)
+    assert beats(problem, size.refine(problem, size.minimise(problem, start)), named)
+
+
+def test_an_optimiser_that_never_leaves_its_start_fails(grid_problem):
+    _, problem, start, named = grid_problem
+    assert not beats(problem, start, named)
+
+
+def test_an_optimiser_that_stops_at_the_named_point_fails(grid_problem):
+    _, problem, _, named = grid_problem
+    assert not beats(problem, named, named)
 
 
 @pytest.fixture(scope="module")
@@ -201,8 +311,9 @@ def second(tmp_path_factory):
     return size.size(SECOND, tmp_path_factory.mktemp("second"))
 
 
-def test_the_second_target_is_sized_within_300_ngspice_runs(second):
-    assert second["cost"]["ngspice_runs"] <= 300
+def test_the_second_target_is_sized_within_300_ngspice_runs_and_its_mismatch_samples(second):
+    assert second["cost"]["ngspice_runs"] - second["cost"]["mismatch_runs"] <= 300
+    assert second["cost"]["mismatch_runs"] == second["rounds"] * size.OFFSET_SAMPLES
     assert second["cost"]["evaluations"] > 0
 
 

@@ -10,7 +10,7 @@ Two commands do all set-up on a fresh machine. Each creates the virtual environm
 |---|---|
 | `make` | sizes the core for `specs/ctle_2g.toml`, writes its netlist and layout under `build/ctle/`, runs Busora's own layout checks and then `signoff run signoff/ctle.toml` |
 | `make test` | runs the tests |
-| `make rating` | checks every via and strap of the supply and signal paths against its current rating at 125 °C, on the drawn GDS |
+| `make rating` | checks every via and strap of the supply and signal paths on the drawn GDS against the technology LEF's current rating, derated to 125 °C, for the largest branch current of the sizing's ngspice check or model |
 | `make balance` | extracts the layout with `signoff extract` and checks that inp/inn, outp/outn and sp/sn differ by at most 3 % in wiring capacitance |
 
 `make TARGET=specs/other.toml` sizes for another target. `make redraw` renders the netlist and draws the layout again from the `sizing.json` already built, without sizing anew, and is the build step of the planted faults. `make crossings` runs the ac and dc benches at the plan's crossings on the netlist of the last signoff run, outside CI. `make lock` copies the locked specification from `../shared/lock` and is never run by CI.
@@ -33,7 +33,7 @@ The operating points come from device tables that one ngspice run a corner measu
 | input-referred noise, 1 MHz to 1 GHz, code 15 | 235 uVrms |
 | supply current | the target's budget |
 
-The point is then checked in ngspice on the schematic at every corner, with the ac bench for the peaking of all 16 codes and with an operating point of the whole core for the tail margin and the supply current. Where ngspice misses a budget, the model is corrected by ngspice's offsets (peaking at the end codes and on each step, tail margin, current), keeping the most cautious offset of every round, and the minimisation is run again, at most three times. `sizing.json` records the point, the predictions, the check, the binding budgets and the cost (ngspice runs and model evaluations).
+The point is then checked in ngspice on the schematic. At every corner the ac bench gives the peaking of all 16 codes, the noise bench the input-referred noise of code 15, and an operating point of the whole core the tail margin and the supply current. At tt, 200 mismatch samples of the offset deck (seeds 1001 to 1200) give the offset sigma of code 15, and the offset budget is held by the upper end of its 95 % confidence interval (1.109 times the sample sigma for 200 samples). Where ngspice misses a budget, the model is corrected and the minimisation is run again, at most three times. Peaking at the end codes and on each step, tail margin and current are corrected by ngspice's offsets, and noise and the code-15 offset by ngspice's ratio to the model. The most cautious correction of every round is kept. The layout is drawn for the largest branch current of the check or the model at any corner, and the area is taken at that current. `sizing.json` records the point, the predictions, the check, the corrections, the binding budgets and the cost (ngspice runs, of which mismatch samples, and model evaluations). `busora size` prints its progress on stderr: the tables, every tenth generation of the minimisation and each check round.
 
 The sizing accepts targets in the range below and refuses any other with a message that names the key.
 
