@@ -39,7 +39,7 @@ guardring: $(BUILD)/ctle.gds
 	python3 -m busora.guardring $(BUILD)/ctle.gds $(BUILD)/layout.json
 
 rating: $(BUILD)/ctle.gds
-	python3 -m busora.rating $(BUILD)/ctle.gds $(BUILD)/layout.json
+	python3 -m busora.rating $(BUILD)/ctle.gds $(BUILD)/layout.json --sizing $(BUILD)/sizing.json
 
 # signoff extract writes build/extracted/ctle.spice in seconds, without the rest of a run
 balance: $(BUILD)/ctle.gds
