@@ -121,8 +121,11 @@ class Rated:
     def amount(self):
         carried = f"{milliamps(self.check_a)} mA"
         if self.is_via:
-            return f"{self.cuts} cuts carry {carried}"
+            return f"{self.cuts} cut carries {carried}" if self.cuts == 1 else f"{self.cuts} cuts carry {carried}"
         return f"{self.width:.3f} um carries {carried}"
+
+    def owner(self):
+        return "their" if self.is_via and self.cuts != 1 else "its"
 
     def summary(self):
         if self.rating_a <= 0:
@@ -374,23 +377,20 @@ def _record_problems(records):
     problems = []
     owners = {}
     for record in records:
-        if record.is_via:
-            if _over(record):
-                problems.append(f"{record.name}: {record.amount()}, more than two thirds of their "
-                                f"{milliamps(record.rating_a)} mA at 125 C ({100 * record.share:.1f} %)")
-            if record.cuts < record.listed_cuts:
-                problems.append(f"{record.name}: {record.cuts} cuts drawn, {record.listed_cuts} listed in layout.json")
-            for index in record.claimed:
-                owner = owners.setdefault((record.layer, index), record)
-                if owner is not record:
-                    problems.append(f"{record.name}: counts cuts that {owner.name} counts as well")
-                    break
-        else:
+        if _over(record):
+            problems.append(f"{record.name}: {record.amount()}, more than two thirds of {record.owner()} "
+                            f"{milliamps(record.rating_a)} mA at 125 C ({100 * record.share:.1f} %)")
+        if not record.is_via:
             if not record.covered:
                 problems.append(f"{record.name}: box not wholly covered by {record.layer}")
-            if _over(record):
-                problems.append(f"{record.name}: {record.amount()}, more than two thirds of its "
-                                f"{milliamps(record.rating_a)} mA at 125 C ({100 * record.share:.1f} %)")
+            continue
+        if record.cuts < record.listed_cuts:
+            problems.append(f"{record.name}: {record.cuts} cuts drawn, {record.listed_cuts} listed in layout.json")
+        for index in record.claimed:
+            owner = owners.setdefault((record.layer, index), record)
+            if owner is not record:
+                problems.append(f"{record.name}: counts cuts that {owner.name} counts as well")
+                break
     return problems
 
 
