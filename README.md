@@ -10,7 +10,7 @@ Two commands do all set-up on a fresh machine. Each creates the virtual environm
 |---|---|
 | `make` | sizes the core for `specs/ctle_2g.toml`, writes its netlist and layout under `build/ctle/`, runs Busora's own layout checks and then `signoff run signoff/ctle.toml` |
 | `make test` | runs the tests |
-| `make rating` | checks every via and strap of the supply and signal paths against its current rating at 125 °C, on the drawn GDS |
+| `make rating` | checks every via and strap of the supply and signal paths against the technology LEF's current rating at 125 °C, on the drawn GDS, for the largest branch current of `sizing.json` |
 | `make balance` | extracts the layout with `signoff extract` and checks that inp/inn, outp/outn and sp/sn differ by at most 3 % in wiring capacitance |
 
 `make TARGET=specs/other.toml` sizes for another target. `make redraw` renders the netlist and draws the layout again from the `sizing.json` already built, without sizing anew, and is the build step of the planted faults. `make crossings` runs the ac and dc benches at the plan's crossings on the netlist of the last signoff run, outside CI. `make lock` copies the locked specification from `../shared/lock` and is never run by CI.
@@ -53,6 +53,25 @@ The sizing accepts targets in the range below and refuses any other with a messa
 `busora predict build/ctle/sizing.json` prints, for every corner and each of the 16 codes, the DC gain, zero, first pole, output pole and 1 GHz peaking that the half circuit predicts, first with RL, RD and CD at their drawn nominal values and no parasitic capacitance, then with the kit's devices at the corner, and the shift of the zero between the two. It writes the same figures to `build/ctle/predict/predictions.json`. `--corner NAME` picks corners, and `--netlist` names an extracted netlist whose wiring resistance and capacitance enter the real prediction. The device figures come from two ngspice operating-point runs a corner, one of the core and one of its ideal-R-and-C twin `benches/ctle_ideal.spice.j2`.
 
 The predict bench of `signoff/ctle.toml` runs the same prediction at the corner of the signoff run, with the wiring of the netlist under test, and compares it with ngspice `.ac` runs of that netlist and of the twin. The top code is fitted with a DC gain, one zero and two poles up to 2 GHz, and every other code is fitted against the top code's response up to 20 GHz. The bench prints the largest error of the gain, zero, first pole and peaking over the codes, for the ideal and the real prediction, and writes every code's figures to `predict.json` in its run folder. `python3 -m busora.predict --report predict.json` turns that file into the tables of `doc/reports/predictions.md`.
+
+## Current rating
+
+`make rating` runs `python3 -m busora.rating build/ctle/ctle.gds build/ctle/layout.json --sizing build/ctle/sizing.json`. The check counts the cuts of every rated via array and measures the width of every rated strap in the drawn GDS, and it takes nothing from the layout generator but the list of rated records in `layout.json`.
+
+The per-cut and per-um `DCCURRENTDENSITY AVERAGE` ratings of via, via2, via3 and met1 to met4, and the junction temperature at which they hold, are read from the kit's `sky130_fd_sc_hd__nom.tlef` (`--lef` names another file). They are derated to 125 °C with Black's equation (n = 2, Ea = 0.9 eV), which gives 0.2825 of the 90 °C figures, and no via or strap may carry more than two thirds of its derated rating.
+
+The side current is the largest over the corners of (current_a − ibias)/2, from both the ngspice check and the table model in `sizing.json`, with ibias from the corner's parameters. The path currents follow from it.
+
+| Path | Current | Layers held to it |
+|---|---|---|
+| vss | 2 side + bias | via1, metal2 |
+| vss | 2 side | metal1 (the tail source strips) |
+| tail | 2 side | via1, via2, metal2 |
+| source, drain | 2 side | via1, via2, metal2, metal3 |
+| load | 2 side | via1, via2, metal2 |
+| vdd | 2 side | via1, via2, metal2, metal3 |
+
+The records of a path on one layer must add up to its current within 1 %, and each record is rated for its part of the path current in the proportion that `layout.json` gives it. The metal1 strips of the tail, source and drain paths are recorded as segments on each side of the via1 array that drains them. A segment must end on exactly one via1 array of its path and carry at least the share of that array's current that its length is of the whole strip, and it is rated for that share. Any missing input, layer, rating line or temperature makes the check exit with status 2.
 
 ## Tools
 
