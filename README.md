@@ -54,6 +54,25 @@ The sizing accepts targets in the range below and refuses any other with a messa
 
 The predict bench of `signoff/ctle.toml` runs the same prediction at the corner of the signoff run, with the wiring of the netlist under test, and compares it with ngspice `.ac` runs of that netlist and of the twin. The top code is fitted with a DC gain, one zero and two poles up to 2 GHz, and every other code is fitted against the top code's response up to 20 GHz. The bench prints the largest error of the gain, zero, first pole and peaking over the codes, for the ideal and the real prediction, and writes every code's figures to `predict.json` in its run folder. `python3 -m busora.predict --report predict.json` turns that file into the tables of `doc/reports/predictions.md`.
 
+## Current rating
+
+`make rating` runs `python3 -m busora.rating build/ctle/ctle.gds build/ctle/layout.json --sizing build/ctle/sizing.json`. The check counts the cuts of every rated via array and measures the width of every rated strap in the drawn GDS, and it takes nothing from the layout generator but the list of rated records in `layout.json`.
+
+The per-cut and per-um `DCCURRENTDENSITY AVERAGE` ratings of via, via2, via3 and met1 to met4, and the junction temperature at which they hold, are read from the kit's `sky130_fd_sc_hd__nom.tlef` (`--lef` names another file). They are derated to 125 °C with Black's equation (n = 2, Ea = 0.9 eV), which gives 0.2825 of the 90 °C figures, and no via or strap may carry more than two thirds of its derated rating.
+
+The side current is the largest over the corners of (current_a − ibias)/2, from both the ngspice check and the table model in `sizing.json`, with ibias from the corner's parameters. The path currents follow from it.
+
+| Path | Current | Layers held to it |
+|---|---|---|
+| vss | 2 side + bias | via1, metal2 |
+| vss | 2 side | metal1 (the tail source strips) |
+| tail | 2 side | via1, via2, metal2 |
+| source, drain | 2 side | via1, via2, metal2, metal3 |
+| load | 2 side | via1, via2, metal2 |
+| vdd | 2 side | via1, via2, metal2, metal3 |
+
+The records of a path on one layer must add up to its current within 1 %, and each record is rated for its part of the path current in the proportion that `layout.json` gives it. The metal1 strips of the tail, source and drain paths are recorded as segments on each side of the via1 array that drains them. A segment must end on exactly one via1 array of its path and carry at least the share of that array's current that its length is of the whole strip, and it is rated for that share. Any missing input, layer, rating line or temperature makes the check exit with status 2.
+
 ## Tools
 
 The flow needs ngspice, Magic, Netgen and KLayout on the PATH and the sky130A kit under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off command, which runs DRC, LVS, extraction and the benches on the extracted netlist at every corner. Its last line gives the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is still listed in `signoff/pending`.
