@@ -35,14 +35,16 @@ redraw:
 	python3 -m busora.cli netlist $(BUILD)/sizing.json $(BUILD)/ctle.spice
 	python3 -m busora.cli layout $(BUILD)/sizing.json --out $(BUILD)
 
-guardring: $(BUILD)/ctle.gds
+# the checks judge the cell as drawn and never rebuild it, so a fault patch to the generator is judged after
+# make redraw without sizing again; a missing GDS fails the check
+guardring:
 	python3 -m busora.guardring $(BUILD)/ctle.gds $(BUILD)/layout.json
 
-rating: $(BUILD)/ctle.gds
+rating:
 	python3 -m busora.rating $(BUILD)/ctle.gds $(BUILD)/layout.json --sizing $(BUILD)/sizing.json
 
 # signoff extract writes build/extracted/ctle.spice in seconds, without the rest of a run
-balance: $(BUILD)/ctle.gds
+balance:
 	signoff extract signoff/ctle.toml
 	python3 -m busora.balance build/extracted/ctle.spice
 
