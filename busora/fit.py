@@ -110,6 +110,13 @@ def _misfit(ratio, low_hz, high_hz):
     return misfit_db, misfit_degrees
 
 
+def _worst(x, f, h):
+    """The larger of the worst magnitude and the worst phase error, each as a share of its limit."""
+    ratio = _model(x, f) / h
+    return max(float(np.max(np.abs(20 * np.log10(np.abs(ratio))))) / MISFIT_DB,
+               float(np.max(np.abs(np.degrees(np.angle(ratio))))) / MISFIT_DEGREES)
+
+
 def fit(frequency_hz, response, low_hz=LOW_HZ, high_hz=HIGH_HZ):
     """Fits a DC gain, one zero and two real poles to a sampled complex response between low_hz and high_hz."""
     f, h = _band(frequency_hz, response, low_hz, high_hz)
@@ -119,9 +126,16 @@ def fit(frequency_hz, response, low_hz=LOW_HZ, high_hz=HIGH_HZ):
                                         max_nfev=2000)
         if best is None or result.cost < best.cost:
             best = result
-    gain, zero, first, second = np.exp(best.x)
+    x = best.x
+    # The misfit limit judges the worst point, where least squares lets the many flat low-frequency points
+    # outvote the few near the top of the band, so the fit goes on to the parameters whose worst point is least.
+    closest = optimize.minimize(_worst, x, args=(f, h), method="Nelder-Mead",
+                                options={"xatol": 1e-9, "fatol": 1e-9, "maxiter": 20000, "maxfev": 20000})
+    if closest.fun < _worst(x, f, h):
+        x = closest.x
+    gain, zero, first, second = np.exp(x)
     first, second = sorted((first, second))
-    misfit_db, misfit_degrees = _misfit(_model(best.x, f) / h, low_hz, high_hz)
+    misfit_db, misfit_degrees = _misfit(_model(x, f) / h, low_hz, high_hz)
     return PoleZero(float(gain), float(zero), float(first), float(second), misfit_db, misfit_degrees)
 
 

@@ -3,6 +3,7 @@ import tomllib
 
 import numpy as np
 import pytest
+from scipy import optimize
 
 from busora import ROOT, fit, predict
 
@@ -65,6 +66,33 @@ def test_a_response_that_one_zero_and_two_poles_cannot_follow_fails():
     # a third pole inside the band
     with pytest.raises(fit.FitError, match="miss the response"):
         fit.fit(SWEEP_HZ, response(1.8, 250e6, 700e6, 6e9) / (1 + 1j * SWEEP_HZ / 900e6))
+
+
+def rippled(depth_db):
+    # a ripple of depth_db that alternates from one point to the next, which no zero and two poles can follow
+    sign = np.where(np.arange(SWEEP_HZ.size) % 2 == 0, 1.0, -1.0)
+    return response(1.8, 250e6, 700e6, 6e9) * 10 ** (sign * depth_db / 20)
+
+
+def test_a_ripple_just_under_the_misfit_limit_fits_at_its_worst_point():
+    found = fit.fit(SWEEP_HZ, rippled(0.98 * fit.MISFIT_DB))
+    assert found.misfit_db == pytest.approx(0.98 * fit.MISFIT_DB, abs=0.005)
+    assert found.zero_hz == pytest.approx(250e6, rel=0.01) and found.pole_hz == pytest.approx(700e6, rel=0.01)
+
+
+def test_a_ripple_just_over_the_misfit_limit_fails():
+    with pytest.raises(fit.FitError, match="miss the response"):
+        fit.fit(SWEEP_HZ, rippled(1.02 * fit.MISFIT_DB))
+
+
+def test_the_fit_takes_the_least_worst_point_where_least_squares_leaves_the_top_of_the_band_behind():
+    # a third pole at 8 GHz bends the top of the band, which the many flat points below 100 MHz outvote
+    values = response(1.2, 180e6, 600e6, 2.5e9) / (1 + 1j * SWEEP_HZ / 8e9)
+    f, h = fit._band(SWEEP_HZ, values, fit.LOW_HZ, fit.HIGH_HZ)
+    squares = min((optimize.least_squares(fit._residual, start, args=(f, h), method="lm") for start in fit._starts(f, h)),
+                  key=lambda result: result.cost)
+    found = fit.fit(SWEEP_HZ, values)
+    assert max(found.misfit_db / fit.MISFIT_DB, found.misfit_degrees / fit.MISFIT_DEGREES) < fit._worst(squares.x, f, h)
 
 
 @pytest.mark.parametrize("garble, message", [
