@@ -22,6 +22,7 @@ BUDGET = {
     "offset_v": 3.5e-3,
     "output_pole_ratio": 3.5,
     "md_off_ratio": 10.0,
+    "bottom_zero_ratio": 0.4,
     "noise_v": 235e-6,
     "wiring_f": 5e-15,
 }
@@ -360,6 +361,12 @@ def constraints(predictions, target, corrections=None):
         found.append(_floor(f"{name}: tail margin", margin, BUDGET["tail_margin_v"], 0.1,
                             f"{name}: tail Vds only {margin * 1e3:.0f} mV above Vdsat, "
                             f"under {BUDGET['tail_margin_v'] * 1e3:.0f} mV", (1e3, "mV", 0)))
+        # Above about half the output pole the bottom code's doublet meets the pair's gate-source capacitance and
+        # the output's further poles, which the half circuit leaves out, so its zero and first pole stop being predictable.
+        zero, ceiling = entry["bottom"]["zero_hz"], BUDGET["bottom_zero_ratio"] * entry["bottom"]["output_pole_hz"]
+        found.append(_ceiling(f"{name}: bottom-code zero", zero, ceiling, ceiling,
+                              f"{name}: bottom-code zero {zero / 1e9:.2f} GHz over {ceiling / 1e9:.2f} GHz, "
+                              f"{BUDGET['bottom_zero_ratio']:g} of the output pole", (1e-9, "GHz", 2)))
         md_ratio = entry["top"]["md_ohm"] / entry["top"]["rdeg_ohm"]
         found.append(_floor(f"{name}: MD off", math.log10(md_ratio), math.log10(BUDGET["md_off_ratio"]), 1.0,
                             f"{name}: MD at the code-15 level is {entry['top']['md_ohm']:.3g} ohm, "

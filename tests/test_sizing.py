@@ -84,6 +84,17 @@ def test_md_conducting_at_code_15_is_missed_just_under_ten_rd(predictions):
     assert "tt: MD off" in names_missed(shifted(predictions, ("tt", "top", "md_ohm"), 9.99 * rdeg))
 
 
+@pytest.mark.parametrize("corner", ["tt", "ff_cold"])
+def test_a_bottom_code_zero_just_over_its_share_of_the_output_pole_is_missed(predictions, corner):
+    name = f"{corner}: bottom-code zero"
+    ceiling = size.BUDGET["bottom_zero_ratio"] * predictions[corner]["bottom"]["output_pole_hz"]
+    assert name not in names_missed(shifted(predictions, (corner, "bottom", "zero_hz"), ceiling * 0.999))
+    assert name in names_missed(shifted(predictions, (corner, "bottom", "zero_hz"), ceiling * 1.001))
+    # the output pole moves the ceiling
+    lowered = shifted(predictions, (corner, "bottom", "output_pole_hz"), predictions[corner]["bottom"]["zero_hz"] * 2)
+    assert name in names_missed(lowered)
+
+
 @pytest.mark.parametrize("where", [2, 13])
 def test_the_smallest_step_is_found_wherever_it_lies(predictions, where):
     peaking = list(np.arange(16) * 0.5)
