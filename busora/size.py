@@ -151,14 +151,15 @@ def half_circuit(point, bias, item, wiring=None):
                   + load["units_per_side"] * poly_parasitic_f(load["w"], load["l"], item))
     source_cap = (bias.tail_drain_cap + bias.pair_source_cap + bias.md_junction_cap
                   + poly_parasitic_f(point["rdeg"]["w"], point["rdeg"]["l"], item))
-    rdeg, md, cdeg_series = bias.rdeg, bias.md_ohm, 0.0
+    rdeg, md, trunk, cdeg_series = bias.rdeg, bias.md_ohm, 0.0, 0.0
     if wiring is not None:
         source_cap += wiring.source_f
         rdeg += wiring.rdeg_series_ohm
         md += wiring.md_series_ohm
+        trunk = wiring.trunk_ohm
         cdeg_series = wiring.cdeg_series_ohm
     return model.HalfCircuit(gm=bias.gm, gmb=bias.gmb, gds=bias.gds, rl=bias.rl,
-                             rdeg=model.parallel(rdeg, md), cdeg=cdeg, cout=output_cap,
+                             rdeg=model.parallel(rdeg, md) + trunk, cdeg=cdeg, cout=output_cap,
                              g_tail=bias.tail_gds, c_source=source_cap, cdeg_series_ohm=cdeg_series)
 
 

@@ -18,6 +18,7 @@ class Wiring:
 
     output_f: float = 0.0
     source_f: float = 0.0
+    trunk_ohm: float = 0.0
     rdeg_series_ohm: float = 0.0
     md_series_ohm: float = 0.0
     cdeg_series_ohm: float = 0.0
@@ -111,6 +112,39 @@ def resistance(resistors, first, second):
     return float(voltage[index["a"]])
 
 
+def tied(resistors, groups):
+    """The wire resistors with the nodes of each group joined into one node, named after the group's first."""
+    names = {node: sorted(group)[0] for group in groups for node in group}
+    return [(names.get(one, one), names.get(two, two), value) for one, two, value in resistors]
+
+
+def star(source_to_rdeg, source_to_md, rdeg_to_md):
+    """The trunk and the RD and MD arms of the star equal to three terminals' pairwise resistances."""
+    arms = ((source_to_rdeg + source_to_md - rdeg_to_md) / 2, (source_to_rdeg + rdeg_to_md - source_to_md) / 2,
+            (source_to_md + rdeg_to_md - source_to_rdeg) / 2)
+    # no network of positive resistors gives a negative arm, so one past round-off means the pins were misread
+    if min(arms) < -1e-9 * (source_to_rdeg + source_to_md + rdeg_to_md):
+        raise WiringError(f"the star of {source_to_rdeg:g}, {source_to_md:g} and {rdeg_to_md:g} ohm "
+                          f"has a negative arm")
+    return tuple(max(arm, 0.0) for arm in arms)
+
+
+def split(resistors, sources, ends, md):
+    """Trunk, RD arm and MD arm of one side, with the pins of each terminal tied together."""
+    groups = [set(sources), set(ends), set(md)]
+
+    # terminals that share a pin are one node, as on a schematic; two passes join a chain of three
+    for _ in range(2):
+        for first in groups:
+            for second in groups:
+                if first & second:
+                    first |= second
+    joined = tied(resistors, groups)
+    source, end, arm = (sorted(group)[0] for group in groups)
+    return star(resistance(joined, [source], [end]), resistance(joined, [source], [arm]),
+                resistance(joined, [end], [arm]))
+
+
 def _pins(devices, test, nets):
     """Nodes of the devices that pass test which lie on one of nets."""
     return {node for device in devices if test(device) for node in device.nodes
@@ -149,7 +183,7 @@ def read(path, cell="ctle"):
     tap = taps.pop()
     series_rdeg = resistance(resistors, *[[node for node in device.nodes[:2] if balance._net(node) == tap]
                                           for device in rdeg])
-    series_md = series_cdeg = 0.0
+    trunk = series_md = series_cdeg = 0.0
     for gate, net in PAIR_GATES.items():
         sources = _pins(devices, lambda device, gate=gate: _is_nfet(device, {gate}), {net})
         md = _pins(devices, lambda device: _is_nfet(device, {"vctl"}), {net})
@@ -157,8 +191,11 @@ def read(path, cell="ctle"):
         plates = _pins(devices, lambda device: device.model.startswith("sky130_fd_pr__cap_mim"), {net})
         if not sources or not md or not ends or not plates:
             raise WiringError(f"{path}: the net {net} lacks a pair source, MD, RD or CD")
-        series_rdeg += resistance(resistors, sources, ends)
-        series_md += resistance(resistors, sources, md)
+        common, rdeg_arm, md_arm = split(resistors, sources, ends, md)
+        trunk += common
+        series_rdeg += rdeg_arm
+        series_md += md_arm
         series_cdeg += resistance(resistors, sources, plates)
     return Wiring(output_f=(sides["outp"] + sides["outn"]) / 2, source_f=(sides["sp"] + sides["sn"]) / 2,
-                  rdeg_series_ohm=series_rdeg, md_series_ohm=series_md, cdeg_series_ohm=series_cdeg)
+                  trunk_ohm=trunk, rdeg_series_ohm=series_rdeg, md_series_ohm=series_md,
+                  cdeg_series_ohm=series_cdeg)
