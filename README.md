@@ -52,6 +52,8 @@ The sizing accepts targets in the range below and refuses any other with a messa
 
 `busora predict build/ctle/sizing.json` prints, for every corner and each of the 16 codes, the DC gain, zero, first pole, output pole and 1 GHz peaking that the half circuit predicts, first with RL, RD and CD at their drawn nominal values and no parasitic capacitance, then with the kit's devices at the corner, and the shift of the zero between the two. It writes the same figures to `build/ctle/predict/predictions.json`. `--corner NAME` picks corners, and `--netlist` names an extracted netlist whose wiring resistance and capacitance enter the real prediction. The device figures come from two ngspice operating-point runs a corner, one of the core and one of its ideal-R-and-C twin `benches/ctle_ideal.spice.j2`.
 
+`busora/wiring.py` reads that wiring for each side. The wires between the pair's source pins, RD's end and MD's pins are reduced to their exact star, with the pins of each terminal tied together. The star's trunk is placed in series with RD ∥ MD, and its arms in series with RD (with the centre-tap strap) and with MD, so the trunk is counted once. CD takes the whole resistance from the pair's source pins to its plates. A star with an arm more negative than 1e-9 of the sum of its three pairwise resistances fails the reading, because no network of positive resistors gives one.
+
 The predict bench of `signoff/ctle.toml` runs the same prediction at the corner of the signoff run, with the wiring of the netlist under test, and compares it with ngspice `.ac` runs of that netlist and of the twin. The top code is fitted with a DC gain, one zero and two poles up to 2 GHz, and every other code is fitted against the top code's response up to 20 GHz. The bench prints the largest error of the gain, zero, first pole and peaking over the codes, for the ideal and the real prediction, and writes every code's figures to `predict.json` in its run folder. `python3 -m busora.predict --report predict.json` turns that file into the tables of `doc/reports/predictions.md`.
 
 ## Tools

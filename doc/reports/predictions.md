@@ -15,14 +15,14 @@ These effects had to enter the real prediction before it followed the extracted 
 | Effect | Size at tt | Handling |
 |---|---|---|
 | MD's source and drain resistance, which the operating point's gds leaves out | 61.3 ohm against 54.0 ohm from gds, for MD alone at full gate drive with its source at 0.4 V | MD's channel resistance is measured on a replica with 1 mV across it, in the operating-point run |
-| wiring resistance in series with the degeneration | 47.1 ohm with RD (21.0 ohm of it in the centre-tap strap), 35.2 ohm with MD and 13.7 ohm with CD, both sides together | read from the netlist under test by `busora/wiring.py`, between the pair's source pins and the pins of RD, MD and CD |
+| wiring resistance in series with the degeneration | a trunk of 15.5 ohm from the pair's sources to where the paths to RD and MD part, then 31.7 ohm to RD (21.0 ohm of it in the centre-tap strap) and 19.8 ohm to MD, and 13.7 ohm from the sources to CD, both sides together | read from the netlist under test by `busora/wiring.py`, which reduces the wires between the pair's source pins, RD and MD to their star and puts the trunk in series with RD ∥ MD |
 | wiring capacitance | 218 fF on each source, 18.6 fF on each output, with a capacitor to the other side counted twice | read from the netlist under test |
 
 Without the wiring resistance the real DC gain was 1.23 dB off and the real zero 70 % off at code 0 (same runs), and without the resistance in series with CD the real peaking was 0.67 dB off at tt. The wiring resistance also narrows the equaliser's range, since it adds to MD's 61 ohm at code 0, but no row fails on it.
 
 ## Results
 
-The figures below come from `signoff sim signoff/ctle.toml predict` at each corner on the extracted netlist of the build of commit ef9cb78 (the layout is not changed by the prediction work), run on this machine with the sources of the commit that adds this report. The locked limits are 1.5 dB and 25 %, and the project's goal is 0.5 dB on peaking and 10 % on the zero.
+The figures below come from `signoff sim signoff/ctle.toml predict` at each corner on the extracted netlist of the build of commit ef9cb78 (the layout is not changed by the prediction work), run on this machine with the sources of the commit that adds this report. Those sources counted the trunk in both branches, as 47.1 ohm with RD and 35.2 ohm with MD. The locked limits are 1.5 dB and 25 %, and the project's goal is 0.5 dB on peaking and 10 % on the zero.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -35,7 +35,7 @@ The figures below come from `signoff sim signoff/ctle.toml predict` at each corn
 | `real_gain_error_db` | 0.24 | 0.20 | 0.44 | 1.5 |
 | `real_pole_error_pct` | 9.4 | 8.6 | 9.4 | 25 |
 
-Every row holds at every corner. The goal is met at tt by the real prediction (0.49 dB, 8.6 %) and missed in three places. The ideal zero is 12 % off at tt and 24 % at ff_cold, both at code 0, where MD is fully on and the zero lies at 2.7 GHz (tt) and 4.7 GHz (ff_cold). The ideal zero at ff_cold code 0 is 1 % inside its limit. At ff_cold the real peaking is 0.67 dB and the real zero 11.0 % off. On the schematic, `signoff sim signoff/ctle.toml predict --corner tt --schematic` gives a real peaking error of 0.06 dB (gain 0.11 dB, zero 7.9 %, pole 7.7 %), so the rest of the real error comes from the extracted wiring, which the half circuit lumps into one capacitance a node and one series resistance a branch.
+Every row holds at every corner. The goal is met at tt by the real prediction (0.49 dB, 8.6 %) and missed in three places. The ideal zero is 12 % off at tt and 24 % at ff_cold, both at code 0, where MD is fully on and the zero lies at 2.7 GHz (tt) and 4.7 GHz (ff_cold). The ideal zero at ff_cold code 0 is 1 % inside its limit. At ff_cold the real peaking is 0.67 dB and the real zero 11.0 % off. On the schematic, `signoff sim signoff/ctle.toml predict --corner tt --schematic` gives a real peaking error of 0.06 dB (gain 0.11 dB, zero 7.9 %, pole 7.7 %), so the rest of the real error comes from the extracted wiring, which the half circuit lumps into one capacitance a node, the trunk and one series resistance a branch.
 
 With the half_circuit_rdeg patch (gm·Rdeg in place of gm·Rdeg/2) the same bench at tt gives a real gain error of 4.51 dB and a real peaking error of 2.72 dB, while the zero error stays at 8.6 %.
 
