@@ -268,5 +268,7 @@ def test_branch_currents_take_the_largest_side_over_the_corners():
     assert layout.branch_currents({"predictions": predictions})["side_a"] == pytest.approx(1.0e-3)
     predictions["tt"]["current_a"] = 2.06e-3
     assert layout.branch_currents({"predictions": predictions})["side_a"] == pytest.approx(1.02e-3)
-    with pytest.raises(ValueError, match="no predictions"):
+    with pytest.raises(ValueError, match="no currents"):
         layout.branch_currents({"predictions": {}})
+    with pytest.raises(ValueError, match="no currents"):
+        layout.branch_currents({"predictions": {}, "verification": {}})
