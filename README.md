@@ -29,7 +29,8 @@ The operating points come from device tables that one ngspice run a corner measu
 | tail Vds above Vdsat | 150 mV |
 | MD at the code-15 level | above 10 RD |
 | output pole at ss_hot | 3.5 times the Nyquist frequency |
-| offset sigma at tt, codes 0 and 15 | 3.5 mV |
+| bottom-code zero | 0.4 of the output pole |
+| offset sigma at tt, codes 0 and 15 | 3.5 mV; code 15 held at the upper end of the mismatch run's interval |
 | input-referred noise, 1 MHz to 1 GHz, code 15 | 235 uVrms |
 | supply current | the target's budget |
 
@@ -54,7 +55,7 @@ The sizing accepts targets in the range below and refuses any other with a messa
 
 `busora/wiring.py` reads that wiring for each side. The wires between the pair's source pins, RD's end and MD's pins are reduced to their exact star, with the pins of each terminal tied together. The star's trunk is placed in series with RD ∥ MD, and its arms in series with RD (with the centre-tap strap) and with MD, so the trunk is counted once. CD takes the whole resistance from the pair's source pins to its plates. A star with an arm more negative than 1e-9 of the sum of its three pairwise resistances fails the reading, because no network of positive resistors gives one.
 
-The predict bench of `signoff/ctle.toml` runs the same prediction at the corner of the signoff run, with the wiring of the netlist under test, and compares it with ngspice `.ac` runs of that netlist and of the twin. The top code is fitted with a DC gain, one zero and two poles up to 2 GHz, and every other code is fitted against the top code's response up to 20 GHz. The bench prints the largest error of the gain, zero, first pole and peaking over the codes, for the ideal and the real prediction, and writes every code's figures to `predict.json` in its run folder. `python3 -m busora.predict --report predict.json` turns that file into the tables of `doc/reports/predictions.md`.
+The predict bench of `signoff/ctle.toml` runs the same prediction at the corner of the signoff run, with the wiring of the netlist under test, and compares it with ngspice `.ac` runs of that netlist and of the twin. The top code is fitted with a DC gain, one zero and two poles up to 2 GHz, by least squares and then by the parameters whose worst point is least, because the fit must follow the response within 0.5 dB and 5 degrees at every point. Every other code is fitted against the top code's response up to 20 GHz. The bench prints the largest error of the gain, zero, first pole and peaking over the codes, for the ideal and the real prediction, and writes every code's figures to `predict.json` in its run folder. `python3 -m busora.predict --report predict.json` turns that file into the tables of `doc/reports/predictions.md`.
 
 ## Current rating
 
