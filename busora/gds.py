@@ -1,5 +1,22 @@
+import json
+
+
 class GdsError(Exception):
     pass
+
+
+def read_object(path, what, error=GdsError):
+    """A JSON file that must hold one object."""
+    try:
+        with open(path) as stream:
+            data = json.load(stream)
+    except OSError as problem:
+        raise error(f"{path}: cannot read {what} ({problem.strerror})") from None
+    except (UnicodeDecodeError, json.JSONDecodeError) as problem:
+        raise error(f"{path}: {what} is not valid JSON ({problem})") from None
+    if not isinstance(data, dict):
+        raise error(f"{path}: {what} is not a JSON object")
+    return data
 
 
 def klayout_db():

@@ -1,10 +1,9 @@
 import argparse
-import json
 import math
 import sys
 import traceback
 
-from busora.gds import GdsError, flat, klayout_db, read_cell
+from busora.gds import GdsError, flat, klayout_db, read_cell, read_object
 
 TAP = (65, 44)
 LICON = (66, 44)
@@ -18,14 +17,8 @@ class GuardRingError(GdsError):
 
 
 def _pair_box(path):
-    try:
-        with open(path) as stream:
-            data = json.load(stream)
-    except OSError as error:
-        raise GuardRingError(f"{path}: cannot read ({error.strerror})") from None
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise GuardRingError(f"{path}: not valid JSON ({error})") from None
-    if not isinstance(data, dict) or "pair_box_um" not in data:
+    data = read_object(path, "layout.json", GuardRingError)
+    if "pair_box_um" not in data:
         raise GuardRingError(f"{path}: missing key pair_box_um")
     box = data["pair_box_um"]
     if (not isinstance(box, list) or len(box) != 4

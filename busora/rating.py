@@ -1,5 +1,4 @@
 import argparse
-import json
 import math
 import re
 import sys
@@ -8,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from busora import kit
-from busora.gds import GdsError, flat, klayout_db, read_cell
+from busora.gds import GdsError, flat, klayout_db, read_cell, read_object
 
 GDS_LAYERS = {
     "via1": (68, 44),
@@ -186,22 +185,9 @@ def _current(value, where):
     return float(value)
 
 
-def _json(path, what):
-    try:
-        with open(path) as stream:
-            data = json.load(stream)
-    except OSError as error:
-        raise RatingError(f"{path}: cannot read {what} ({error.strerror})") from None
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise RatingError(f"{path}: {what} is not valid JSON ({error})") from None
-    if not isinstance(data, dict):
-        raise RatingError(f"{path}: {what} is not a JSON object")
-    return data
-
-
 def branch_current(sizing_path):
     """The largest side current over the corners, measured or predicted."""
-    data = _json(sizing_path, "sizing.json")
+    data = read_object(sizing_path, "sizing.json", RatingError)
     found, biases = [], []
     for key, source in SOURCES.items():
         entries = data.get(key)
@@ -256,7 +242,7 @@ def _record(entry, where):
 
 
 def _document(path):
-    data = _json(path, "layout.json")
+    data = read_object(path, "layout.json", RatingError)
     for key in ("cell", "rated"):
         if key not in data:
             raise RatingError(f"{path}: missing key {key}")
