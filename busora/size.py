@@ -519,8 +519,9 @@ def workers():
     return max(1, len(os.sched_getaffinity(0)))
 
 
-def sampled_offset(point, item, folder, samples=OFFSET_SAMPLES):
+def sampled_offset(point, item, folder, samples=None):
     """Offset of code 15 over mismatch samples at one corner: the sigma and the upper end of its interval, in V."""
+    samples = samples or OFFSET_SAMPLES
     seeds = range(OFFSET_FIRST_SEED, OFFSET_FIRST_SEED + samples)
     with ThreadPoolExecutor(max_workers=workers()) as pool:
         values = list(pool.map(lambda seed: devices.offset_sample(point, item, TOP_VCTL, seed, Path(folder) / f"seed_{seed}"),
@@ -555,7 +556,7 @@ def verify(point, target, folder):
     simulated = {item.name: figures for item, figures in zip(items, found)}
     tt = next(item for item in items if item.name == "tt")
     simulated["tt"].update(sampled_offset(point, tt, folder / "offset"))
-    return simulated, 3 * len(items), OFFSET_SAMPLES
+    return simulated, 3 * len(items), simulated["tt"]["offset_samples"]
 
 
 def render(point):
@@ -603,7 +604,8 @@ def size(target, work, start=None):
             break
         # correct the model by what ngspice showed, keeping the most cautious offset of every round
         for name, figures in simulated.items():
-            corrections[name] = cautious(corrections.get(name, NO_CORRECTION), offsets(figures, predictions[name]))
+            corrections[name] = overshoot(cautious(corrections.get(name, NO_CORRECTION),
+                                                   offsets(figures, predictions[name])), figures, target, name)
         start_x = x
     else:
         raise SizingError(f"the point still misses after {ROUNDS} rounds: {'; '.join(history[-1]['misses'])}")
@@ -647,6 +649,28 @@ def cautious(old, new):
             "tail_margin": min(old["tail_margin"], new["tail_margin"]),
             "current": max(old["current"], new["current"]),
             "noise": max(old["noise"], new["noise"]), "offset_top": max(old["offset_top"], new["offset_top"])}
+
+
+def overshoot(correction, simulated, target, name):
+    """The correction moved on by what ngspice missed each budget by.
+
+    The optimiser puts the corrected model exactly on a budget, where the model's own error at the new point
+    may differ from every earlier one by a little, so a missed budget is held by its shortfall beyond the offset.
+    """
+    found = copy.deepcopy(correction)
+    top_floor = target.peaking_top_min_db + BUDGET["top_margin_tt_db" if name == "tt" else "top_margin_db"]
+    bottom_ceiling = target.peaking_bottom_max_db - BUDGET["bottom_margin_db"]
+    peaking = simulated["codes_peaking_db"]
+    step_floor = STEP_MIN_DB + BUDGET["step_margin_db"]
+    found["top"] -= max(0.0, top_floor - peaking[-1])
+    found["bottom"] += max(0.0, peaking[0] - bottom_ceiling)
+    found["steps"] = [value - max(0.0, step_floor - step) for value, step in zip(found["steps"], np.diff(peaking))]
+    found["tail_margin"] -= max(0.0, BUDGET["tail_margin_v"] - simulated["tail_margin_v"])
+    found["current"] += max(0.0, simulated["current_a"] - target.current_budget_a)
+    found["noise"] *= max(1.0, simulated["noise_uvrms"] / (BUDGET["noise_v"] * 1e6))
+    if "offset_top_upper_mv" in simulated:
+        found["offset_top"] *= max(1.0, simulated["offset_top_upper_mv"] / (BUDGET["offset_v"] * 1e3))
+    return found
 
 
 def merge_simulated(predictions, simulated):

@@ -147,6 +147,38 @@ def test_the_cautious_correction_keeps_the_worse_offset_either_way():
         assert merged["noise"] == 1.08 and merged["offset_top"] == 1.25
 
 
+def held_figures():
+    return {"codes_peaking_db": list(np.arange(16) * 0.5), "tail_margin_v": 0.2, "current_a": 2e-3,
+            "noise_uvrms": 200.0, "offset_top_upper_mv": 3.0}
+
+
+def test_a_held_check_leaves_the_correction_as_it_is():
+    correction = dict(size.NO_CORRECTION, tail_margin=-0.019, noise=1.02)
+    assert size.overshoot(correction, held_figures(), TARGET, "ss_hot") == correction
+
+
+def test_a_missed_budget_moves_its_correction_on_by_the_shortfall():
+    correction = dict(size.NO_CORRECTION, tail_margin=-0.021, top=-0.1, noise=1.02, offset_top=1.2)
+    simulated = held_figures()
+    simulated["tail_margin_v"] = 0.148
+    simulated["codes_peaking_db"][15] = 6.99
+    simulated["codes_peaking_db"][9] = 4.11
+    simulated["noise_uvrms"] = 240.0
+    simulated["offset_top_upper_mv"] = 3.6
+    found = size.overshoot(correction, simulated, TARGET, "tt")
+    assert found["tail_margin"] == pytest.approx(-0.023)
+    # tt's top floor is 6 + 1 dB
+    assert found["top"] == pytest.approx(-0.11)
+    # step 8 to 9 is 0.11 dB and step 9 to 10 0.89 dB, both held; step 14 to 15 is -0.01 dB, 0.09 dB short
+    assert found["steps"][8] == 0.0 and found["steps"][9] == 0.0
+    assert found["steps"][14] == pytest.approx(-0.09)
+    assert found["noise"] == pytest.approx(1.02 * 240 / 235)
+    assert found["offset_top"] == pytest.approx(1.2 * 3.6 / 3.5)
+    assert found["bottom"] == 0.0 and found["current"] == 0.0
+    # the input is left as it was
+    assert correction["tail_margin"] == -0.021
+
+
 def test_a_tail_margin_correction_moves_the_budget(predictions):
     margin = predictions["ss_hot"]["tail_margin_v"]
     shift = dict(size.NO_CORRECTION, tail_margin=0.15 - margin - 1e-4)
@@ -319,12 +351,15 @@ def test_an_optimiser_that_stops_at_the_named_point_fails(grid_problem):
 
 @pytest.fixture(scope="module")
 def second(tmp_path_factory):
-    return size.size(SECOND, tmp_path_factory.mktemp("second"))
+    # 40 mismatch samples a round keep the suite's time; the signed-off target's build runs the full 200
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(size, "OFFSET_SAMPLES", 40)
+        return size.size(SECOND, tmp_path_factory.mktemp("second"))
 
 
 def test_the_second_target_is_sized_within_300_ngspice_runs_and_its_mismatch_samples(second):
     assert second["cost"]["ngspice_runs"] - second["cost"]["mismatch_runs"] <= 300
-    assert second["cost"]["mismatch_runs"] == second["rounds"] * size.OFFSET_SAMPLES
+    assert second["cost"]["mismatch_runs"] == second["rounds"] * 40
     assert second["cost"]["evaluations"] > 0
 
 
