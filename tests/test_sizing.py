@@ -314,8 +314,9 @@ def test_a_target_the_optimiser_cannot_meet_names_its_binding_budget(tmp_path, m
 
 @pytest.fixture
 def grid_problem(device_tables, monkeypatch):
-    # the grid sizing held no step or noise budget
+    # the grid sizing held no step, noise or bottom-code zero budget
     monkeypatch.setitem(size.BUDGET, "noise_v", 1.0)
+    monkeypatch.setitem(size.BUDGET, "bottom_zero_ratio", 1e3)
     monkeypatch.setattr(size, "STEP_MIN_DB", -10.0)
     problem = size.Problem(TARGET, device_tables, LEVELS)
     start = size.encode(size.GRID_POINT, TARGET)
