@@ -61,7 +61,8 @@ def read_corner_figures(spec_folder, rows, corners):
             if not folder.is_dir():
                 continue
             values = []
-            for log in ("run.log", "post.log"):
+            # a deck bench prints to run.log or post.log, a command bench to command.log
+            for log in ("run.log", "post.log", "command.log"):
                 path = folder / log
                 if not path.is_file():
                     continue

@@ -70,6 +70,16 @@ def test_corner_runs_of_sampled_rows_are_read_from_the_bench_logs(run, capsys):
     assert "| peaking_top | at least 6 dB | 8.9 | 9.1 | 8.5 |  |" in table
 
 
+def test_a_command_bench_is_read_from_its_command_log(run, capsys):
+    _, limits, spec = run
+    for corner in ("tt", "ss_hot"):
+        (spec / "ac" / corner / "post.log").unlink()
+        (spec / "ac" / corner / "command.log").write_text(f"peak_top_db = {7.5 if corner == 'tt' else 7.7}\n")
+    values = write_values(spec, ["peaking_top,tt sample 1,8.5,dB,layout"])
+    assert report.main([str(values), str(limits)]) == 0
+    assert "| peaking_top | at least 6 dB | 7.5 | 7.7 | 8.5 |  |" in capsys.readouterr().out
+
+
 def test_a_corner_log_without_the_figure_fails(run, capsys):
     _, limits, spec = run
     (spec / "ac" / "ss_hot" / "post.log").write_text("bw_min_ghz = 5\n")

@@ -14,30 +14,32 @@ These effects had to enter the real prediction before it followed the extracted 
 
 | Effect | Size at tt | Handling |
 |---|---|---|
-| MD's source and drain resistance, which the operating point's gds leaves out | 61.3 ohm against 54.0 ohm from gds, for MD alone at full gate drive with its source at 0.4 V | MD's channel resistance is measured on a replica with 1 mV across it, in the operating-point run |
-| wiring resistance in series with the degeneration | a trunk of 15.5 ohm from the pair's sources to where the paths to RD and MD part, then 31.7 ohm to RD (21.0 ohm of it in the centre-tap strap) and 19.8 ohm to MD, and 13.7 ohm from the sources to CD, both sides together | read from the netlist under test by `busora/wiring.py`, which reduces the wires between the pair's source pins, RD and MD to their star and puts the trunk in series with RD ∥ MD |
-| wiring capacitance | 218 fF on each source, 18.6 fF on each output, with a capacitor to the other side counted twice | read from the netlist under test |
+| MD's source and drain resistance, which the operating point's gds leaves out | 61.3 ohm against 54.0 ohm from gds, for the 17.37/0.15 MD of commit ef9cb78 alone at full gate drive with its source at 0.4 V | MD's channel resistance is measured on a replica with 1 mV across it, in the operating-point run |
+| wiring resistance in series with the degeneration | a trunk of 13.4 ohm from the pair's sources to where the paths to RD and MD part, then 31.6 ohm to RD (with the centre-tap strap) and 16.1 ohm to MD, and 11.5 ohm from the sources to CD, both sides together (resized core, tt run above) | read from the netlist under test by `busora/wiring.py`, which reduces the wires between the pair's source pins, RD and MD to their star and puts the trunk once in series with RD ∥ MD |
+| wiring capacitance | 250 fF on each source, 21.4 fF on each output, with a capacitor to the other side counted twice (resized core) | read from the netlist under test |
 
-Without the wiring resistance the real DC gain was 1.23 dB off and the real zero 70 % off at code 0 (same runs), and without the resistance in series with CD the real peaking was 0.67 dB off at tt. The wiring resistance also narrows the equaliser's range, since it adds to MD's 61 ohm at code 0, but no row fails on it.
+On the build of commit ef9cb78, without the wiring resistance the real DC gain was 1.23 dB off and the real zero 70 % off at code 0, and without the resistance in series with CD the real peaking was 0.67 dB off at tt. The wiring resistance also narrows the equaliser's range, since it adds to MD's 42.6 ohm at code 0 (resized core, tt), but no row fails on it.
 
 ## Results
 
-The figures below come from `signoff sim signoff/ctle.toml predict` at each corner on the extracted netlist of the build of commit ef9cb78 (the layout is not changed by the prediction work), run on this machine with the sources of the commit that adds this report. Those sources counted the trunk in both branches, as 47.1 ohm with RD and 35.2 ohm with MD. The locked limits are 1.5 dB and 25 %, and the project's goal is 0.5 dB on peaking and 10 % on the zero.
+The figures below come from `signoff run signoff/ctle.toml` on the extracted netlist of the resized core, built from the sources of commit f7f90ca on this machine. The predict bench's code is the same at commit 190a59a. The locked limits are 1.5 dB and 25 %, and the project's goal is 0.5 dB on peaking and 10 % on the zero.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| `ideal_peak_error_db` | 0.01 | 0.01 | 0.02 | 1.5 |
-| `ideal_zero_error_pct` | 12.0 | 7.6 | 24.0 | 25 |
-| `ideal_gain_error_db` | 0.12 | 0.10 | 0.15 | 1.5 |
-| `ideal_pole_error_pct` | 10.8 | 6.4 | 22.7 | 25 |
-| `real_peak_error_db` | 0.49 | 0.39 | 0.67 | 1.5 |
-| `real_zero_error_pct` | 8.6 | 7.1 | 11.0 | 25 |
-| `real_gain_error_db` | 0.24 | 0.20 | 0.44 | 1.5 |
-| `real_pole_error_pct` | 9.4 | 8.6 | 9.4 | 25 |
+| `ideal_peak_error_db` | 0.03 | 0.04 | 0.03 | 1.5 |
+| `ideal_zero_error_pct` | 13.2 | 9.1 | 24.8 | 25 |
+| `ideal_gain_error_db` | 0.11 | 0.07 | 0.13 | 1.5 |
+| `ideal_pole_error_pct` | 12.8 | 8.9 | 24.5 | 25 |
+| `real_peak_error_db` | 0.34 | 0.34 | 0.38 | 1.5 |
+| `real_zero_error_pct` | 9.9 | 11.1 | 10.0 | 25 |
+| `real_gain_error_db` | 0.38 | 0.39 | 0.42 | 1.5 |
+| `real_pole_error_pct` | 12.0 | 13.0 | 12.3 | 25 |
 
-Every row holds at every corner. The goal is met at tt by the real prediction (0.49 dB, 8.6 %) and missed in three places. The ideal zero is 12 % off at tt and 24 % at ff_cold, both at code 0, where MD is fully on and the zero lies at 2.7 GHz (tt) and 4.7 GHz (ff_cold). The ideal zero at ff_cold code 0 is 1 % inside its limit. At ff_cold the real peaking is 0.67 dB and the real zero 11.0 % off. On the schematic, `signoff sim signoff/ctle.toml predict --corner tt --schematic` gives a real peaking error of 0.06 dB (gain 0.11 dB, zero 7.9 %, pole 7.7 %), so the rest of the real error comes from the extracted wiring, which the half circuit lumps into one capacitance a node, the trunk and one series resistance a branch.
+Every row holds at every corner. The real peaking error meets the goal at every corner (at most 0.38 dB, at ff_cold), and the real zero error meets it at tt and ff_cold (9.9 % and 10.0 %) and misses it at ss_hot (11.1 %). The ideal zero is 24.8 % off at ff_cold code 0, 0.2 % inside its limit, where MD is fully on and the bottom code's doublet lies near the output pole. The sizing's budget on the bottom-code zero (at most 0.4 of the output pole) keeps it there. Without that budget the same flow sized a core whose ideal zero was 37 % off at tt and 89 % off at ff_cold (`signoff sim signoff/ctle.toml predict` on the build of commit 998dc45).
 
-With the half_circuit_rdeg patch (gm·Rdeg in place of gm·Rdeg/2) the same bench at tt gives a real gain error of 4.51 dB and a real peaking error of 2.72 dB, while the zero error stays at 8.6 %.
+Counting the trunk of the source wiring once moved the real figures of the build of commit 5089395 by these amounts (`signoff sim signoff/ctle.toml predict` at each corner, before and after the change): the real peaking error from 0.49, 0.39 and 0.67 dB to 0.61, 0.49 and 0.78 dB (tt, ss_hot, ff_cold), the real zero error from 8.6 % to 11.2 % at tt, and the real gain error at code 0 at tt from 0.24 dB to 0.13 dB. The double count had partly offset the part of the trunk that CD's branch shares, which the half circuit still places inside CD's branch. A variant that also took that shared part out of CD's branch cut the real peaking error by 0.2 dB but moved the code-0 real zero error to 42 % (tt) and 64 % (ff_cold) on the build of commit 998dc45, so it was not taken.
+
+With the half_circuit_rdeg patch (gm·Rdeg in place of gm·Rdeg/2) the bench at tt gave a real gain error of 4.51 dB and a real peaking error of 2.72 dB on the build of commit ef9cb78. The fault is run again by every signoff run.
 
 ## Codes at tt
 
@@ -47,75 +49,75 @@ Each cell gives the predicted figure, then the fitted (zero, poles, gain) or sim
 
 | code | vctl (V) | DC gain (dB) | zero (MHz) | first pole (MHz) | 1 GHz peaking (dB) |
 |---|---|---|---|---|---|
-| 0 | 1.800 | 4.46 / 4.34 | 2695 / 2406 | 3206 / 2895 | 0.15 / 0.13 |
-| 1 | 1.450 | 3.81 / 3.70 | 1813 / 1706 | 2325 / 2211 | 0.41 / 0.40 |
-| 2 | 1.350 | 3.40 / 3.30 | 1488 / 1423 | 2000 / 1933 | 0.64 / 0.64 |
-| 3 | 1.300 | 3.12 / 3.02 | 1319 / 1271 | 1832 / 1782 | 0.83 / 0.83 |
-| 4 | 1.275 | 2.96 / 2.86 | 1235 / 1195 | 1748 / 1706 | 0.95 / 0.95 |
-| 5 | 1.250 | 2.78 / 2.68 | 1154 / 1119 | 1667 / 1632 | 1.09 / 1.09 |
-| 6 | 1.225 | 2.59 / 2.49 | 1076 / 1047 | 1590 / 1559 | 1.24 / 1.25 |
-| 7 | 1.200 | 2.39 / 2.30 | 1005 / 979 | 1518 / 1492 | 1.41 / 1.42 |
-| 8 | 1.175 | 2.19 / 2.10 | 941 / 918 | 1454 / 1431 | 1.59 / 1.60 |
-| 9 | 1.150 | 2.00 / 1.91 | 886 / 866 | 1399 / 1378 | 1.77 / 1.78 |
-| 10 | 1.125 | 1.83 / 1.75 | 841 / 823 | 1354 / 1335 | 1.93 / 1.94 |
-| 11 | 1.100 | 1.69 / 1.61 | 806 / 789 | 1319 / 1301 | 2.07 / 2.08 |
-| 12 | 1.070 | 1.56 / 1.48 | 776 / 760 | 1289 / 1272 | 2.20 / 2.21 |
-| 13 | 1.040 | 1.47 / 1.39 | 756 / 741 | 1270 / 1252 | 2.29 / 2.30 |
-| 14 | 1.000 | 1.40 / 1.32 | 741 / 726 | 1254 / 1238 | 2.36 / 2.37 |
-| 15 | 0.000 | 1.34 / 1.26 | 729 / 715 | 1242 / 1227 | 2.42 / 2.43 |
+| 0 | 1.800 | 0.14 / 0.03 | 2845 / 2514 | 3271 / 2899 | 0.11 / 0.11 |
+| 1 | 1.450 | -0.55 / -0.65 | 1740 / 1626 | 2167 / 2030 | 0.40 / 0.40 |
+| 2 | 1.350 | -1.05 / -1.14 | 1338 / 1272 | 1764 / 1681 | 0.71 / 0.73 |
+| 3 | 1.300 | -1.43 / -1.51 | 1133 / 1085 | 1559 / 1495 | 1.00 / 1.03 |
+| 4 | 1.275 | -1.65 / -1.73 | 1033 / 992 | 1459 / 1403 | 1.20 / 1.22 |
+| 5 | 1.250 | -1.91 / -1.99 | 937 / 903 | 1363 / 1314 | 1.43 / 1.46 |
+| 6 | 1.225 | -2.19 / -2.26 | 847 / 818 | 1274 / 1230 | 1.70 / 1.73 |
+| 7 | 1.200 | -2.49 / -2.56 | 767 / 742 | 1193 / 1153 | 2.00 / 2.03 |
+| 8 | 1.175 | -2.80 / -2.86 | 697 / 675 | 1124 / 1087 | 2.32 / 2.35 |
+| 9 | 1.150 | -3.09 / -3.15 | 640 / 620 | 1066 / 1031 | 2.62 / 2.66 |
+| 10 | 1.125 | -3.35 / -3.41 | 595 / 576 | 1021 / 987 | 2.90 / 2.94 |
+| 11 | 1.100 | -3.56 / -3.62 | 561 / 543 | 988 / 955 | 3.14 / 3.17 |
+| 12 | 1.070 | -3.76 / -3.82 | 533 / 516 | 960 / 927 | 3.35 / 3.39 |
+| 13 | 1.040 | -3.89 / -3.95 | 515 / 499 | 942 / 910 | 3.50 / 3.53 |
+| 14 | 1.000 | -3.99 / -4.05 | 502 / 486 | 929 / 897 | 3.61 / 3.64 |
+| 15 | 0.000 | -4.07 / -4.13 | 493 / 478 | 919 / 889 | 3.70 / 3.72 |
 
 | largest error | value | code |
 |---|---|---|
-| peak error (dB) | 0.01 | 0 |
-| zero error (%) | 12.00 | 0 |
-| gain error (dB) | 0.12 | 0 |
-| pole error (%) | 10.77 | 0 |
+| peak error (dB) | 0.03 | 8 |
+| zero error (%) | 13.19 | 0 |
+| gain error (dB) | 0.11 | 0 |
+| pole error (%) | 12.84 | 0 |
 
 ### Real devices, against the netlist under test
 
 | code | vctl (V) | DC gain (dB) | zero (MHz) | first pole (MHz) | 1 GHz peaking (dB) |
 |---|---|---|---|---|---|
-| 0 | 1.800 | 5.36 / 5.12 | 1151 / 1226 | 1479 / 1632 | 0.74 / 0.53 |
-| 1 | 1.450 | 4.54 / 4.33 | 861 / 916 | 1214 / 1334 | 1.39 / 1.16 |
-| 2 | 1.350 | 3.91 / 3.77 | 713 / 763 | 1080 / 1186 | 1.96 / 1.70 |
-| 3 | 1.300 | 3.43 / 3.35 | 624 / 672 | 999 / 1097 | 2.44 / 2.14 |
-| 4 | 1.275 | 3.12 / 3.08 | 577 / 623 | 956 / 1049 | 2.75 / 2.42 |
-| 5 | 1.250 | 2.76 / 2.76 | 527 / 572 | 911 / 999 | 3.12 / 2.76 |
-| 6 | 1.225 | 2.34 / 2.39 | 478 / 520 | 866 / 948 | 3.56 / 3.16 |
-| 7 | 1.200 | 1.86 / 1.97 | 429 / 469 | 822 / 897 | 4.07 / 3.63 |
-| 8 | 1.175 | 1.33 / 1.49 | 383 / 419 | 781 / 848 | 4.63 / 4.16 |
-| 9 | 1.150 | 0.77 / 0.97 | 342 / 373 | 744 / 802 | 5.23 / 4.75 |
-| 10 | 1.125 | 0.21 / 0.42 | 308 / 333 | 712 / 761 | 5.83 / 5.35 |
-| 11 | 1.100 | -0.30 / -0.11 | 280 / 299 | 687 / 727 | 6.38 / 5.93 |
-| 12 | 1.070 | -0.82 / -0.68 | 255 / 268 | 664 / 696 | 6.94 / 6.55 |
-| 13 | 1.040 | -1.21 / -1.11 | 238 / 247 | 649 / 674 | 7.35 / 7.03 |
-| 14 | 1.000 | -1.54 / -1.49 | 225 / 231 | 637 / 658 | 7.70 / 7.44 |
-| 15 | 0.000 | -1.83 / -1.80 | 215 / 219 | 628 / 646 | 8.00 / 7.77 |
+| 0 | 1.800 | 0.90 / 0.97 | 1189 / 1286 | 1467 / 1646 | 0.64 / 0.43 |
+| 1 | 1.450 | 0.12 / 0.24 | 865 / 949 | 1167 / 1323 | 1.26 / 1.02 |
+| 2 | 1.350 | -0.52 / -0.36 | 696 / 768 | 1010 / 1148 | 1.86 / 1.61 |
+| 3 | 1.300 | -1.05 / -0.85 | 593 / 657 | 915 / 1039 | 2.40 / 2.12 |
+| 4 | 1.275 | -1.40 / -1.17 | 538 / 597 | 864 / 979 | 2.76 / 2.47 |
+| 5 | 1.250 | -1.82 / -1.56 | 483 / 535 | 812 / 918 | 3.20 / 2.90 |
+| 6 | 1.225 | -2.32 / -2.02 | 427 / 474 | 761 / 856 | 3.73 / 3.41 |
+| 7 | 1.200 | -2.89 / -2.56 | 374 / 414 | 712 / 796 | 4.34 / 4.02 |
+| 8 | 1.175 | -3.53 / -3.17 | 326 / 359 | 667 / 741 | 5.03 / 4.69 |
+| 9 | 1.150 | -4.20 / -3.82 | 284 / 311 | 629 / 691 | 5.75 / 5.42 |
+| 10 | 1.125 | -4.86 / -4.48 | 250 / 272 | 597 / 650 | 6.46 / 6.14 |
+| 11 | 1.100 | -5.46 / -5.09 | 224 / 240 | 573 / 618 | 7.10 / 6.81 |
+| 12 | 1.070 | -6.06 / -5.72 | 202 / 214 | 553 / 590 | 7.73 / 7.49 |
+| 13 | 1.040 | -6.49 / -6.19 | 187 / 196 | 539 / 572 | 8.19 / 7.99 |
+| 14 | 1.000 | -6.84 / -6.58 | 177 / 183 | 529 / 558 | 8.56 / 8.41 |
+| 15 | 0.000 | -7.11 / -6.90 | 169 / 173 | 522 / 548 | 8.84 / 8.74 |
 
 | largest error | value | code |
 |---|---|---|
-| peak error (dB) | 0.49 | 9 |
-| zero error (%) | 8.57 | 8 |
-| gain error (dB) | 0.24 | 0 |
-| pole error (%) | 9.38 | 0 |
+| peak error (dB) | 0.34 | 8 |
+| zero error (%) | 9.88 | 5 |
+| gain error (dB) | 0.38 | 10 |
+| pole error (%) | 12.02 | 2 |
 
 ### Zero shift, real against ideal
 
 | code | ideal zero (MHz) | real zero (MHz) | shift (%) |
 |---|---|---|---|
-| 0 | 2695 | 1151 | -57.3 |
-| 1 | 1813 | 861 | -52.5 |
-| 2 | 1488 | 713 | -52.1 |
-| 3 | 1319 | 624 | -52.7 |
-| 4 | 1235 | 577 | -53.3 |
-| 5 | 1154 | 527 | -54.3 |
-| 6 | 1076 | 478 | -55.6 |
-| 7 | 1005 | 429 | -57.3 |
-| 8 | 941 | 383 | -59.2 |
-| 9 | 886 | 342 | -61.3 |
-| 10 | 841 | 308 | -63.4 |
-| 11 | 806 | 280 | -65.3 |
-| 12 | 776 | 255 | -67.2 |
-| 13 | 756 | 238 | -68.5 |
-| 14 | 741 | 225 | -69.6 |
-| 15 | 729 | 215 | -70.6 |
+| 0 | 2845 | 1189 | -58.2 |
+| 1 | 1740 | 865 | -50.3 |
+| 2 | 1338 | 696 | -48.0 |
+| 3 | 1133 | 593 | -47.6 |
+| 4 | 1033 | 538 | -47.8 |
+| 5 | 937 | 483 | -48.5 |
+| 6 | 847 | 427 | -49.6 |
+| 7 | 767 | 374 | -51.2 |
+| 8 | 697 | 326 | -53.3 |
+| 9 | 640 | 284 | -55.6 |
+| 10 | 595 | 250 | -57.9 |
+| 11 | 561 | 224 | -60.0 |
+| 12 | 533 | 202 | -62.1 |
+| 13 | 515 | 187 | -63.6 |
+| 14 | 502 | 177 | -64.8 |
+| 15 | 493 | 169 | -65.7 |
