@@ -15,8 +15,8 @@ The plan had one review, by three reviewers, before design work began. This tabl
    * - 1
      - The source node cannot reach 0.55 V and the first point's tails were in triode. A 20/0.3 pair at 1 mA leaves the source node near 0.15 V at ss_hot, so the tails lose their current and the top code drops from 10.4 dB to 3.3 dB.
      - high
-     - The input common mode is 1.3 V. The sizing takes the source node, tail Vds and Vdsat from ngspice operating points at every corner and holds the tail 0.15 V above Vdsat. The tail output conductance and capacitance enter the half circuit.
-     - ``test_size.py::test_the_old_20_by_0p3_point_is_rejected_at_ss_hot`` (tail 57 mV above Vdsat at ss_hot). The dc bench prints ``vsource_min_v`` at every corner (0.358 V at ss_hot after RC extraction) and, run by ``make crossings``, at slow_cold (0.328 V).
+     - The input common mode is 1.3 V. The sizing takes the source node, tail Vds and Vdsat from the device tables at every corner and holds the tail 0.15 V above Vdsat. Each round checks the tail margin with an operating point of the whole core in ngspice and corrects the model by it. The tail output conductance and capacitance enter the half circuit.
+     - ``test_size.py::test_the_old_20_by_0p3_point_is_rejected_at_ss_hot`` (tail 57 mV above Vdsat at ss_hot, from ngspice operating points). On the resized core of commit f7f90ca the check round put the ss_hot tail margin at 157 mV (``doc/reports/sizing.md``). The dc bench prints ``vsource_min_v`` at every corner (0.368 V at ss_hot after RC extraction, signoff run of that build) and, run by ``make crossings``, at slow_cold (0.327 V, ``doc/reports/crossings.md``).
    * - 2
      - At Vgs = Vth, MD still conducts (1.0 to 2.1 kohm), which cuts the top-code boost from 4.75 to 2.81.
      - high
@@ -26,7 +26,7 @@ The plan had one review, by three reviewers, before design work began. This tabl
      - Equal DAC voltage steps cannot hold the bottom code at ss_hot and the 0.05 dB step at ff_cold. The ff_cold steps near code 0 shrink to 0.010 to 0.044 dB.
      - high
      - Codes are defined by MD's resistance relative to RD, with a servoed replica at code 0, a cut-off replica at code 15 and graded levels between. The bench's stand-in levels are graded in the same sense at tt.
-     - Not built. The model test of the smallest ff_cold step comes with the DAC (``busora:dac:*``). The ac bench ran at every crossing (``doc/reports/crossings.md``). With the stand-in levels the RC-extracted netlist's smallest step is 0.073 dB at ff_cold and 0.045 dB at the slow_cold crossing (``busora:crossings:slow_cold``).
+     - Not built. The model test of the smallest ff_cold step comes with the DAC (``busora:dac:*``). With the stand-in levels the sizing holds a 0.08 dB step at the three corners in ngspice. On the resized core of commit f7f90ca the RC-extracted netlist's smallest step is 0.129 dB at ff_cold (signoff run) and 0.093 dB at the slow_cold crossing (``make crossings``, ``doc/reports/crossings.md``).
    * - 4
      - Only the string DAC keeps the tracked ends. The R-2R ladder current moves its replica by about 1.5 LSB, a current-steering span follows res_high_po, and the DAC's own sweep does not see either.
      - medium
@@ -93,7 +93,7 @@ The first block's layout was read against the kit's current ratings and traced n
    * - L1
      - The tail sources reached vss through one via1 cut at each end of a met2 strap and then through the guard ring's met1. The only vss pin was a thin met1 line on one side.
      - The source strips of both tail rows meet on one met2 strap in the channel between the rows, rated for the whole supply current. It carries a vss pin at each end. Each ring hangs on vss at a single point, so no supply current runs through a ring.
-     - ``test_rating.py`` (every path at both case points) and ``make rating`` in CI. The sized point's vss strap carries 66.6 % of its rating at 125 °C.
+     - ``test_rating.py`` (every path at both case points) and ``make rating`` in CI. On the resized core of commit f7f90ca the vss strap carries 66.5 % of its rating at 125 °C.
    * - L2
      - Single cuts carried the 1 mA branches (a via2 at 2.1 times its rating, a load head via1 at 1.7 times).
      - Every via and strap on the vss, tail, source, drain, load and vdd paths is sized from the branch currents in ``sizing.json`` (the largest over the corners) and the technology LEF's per-cut and per-um ratings. The pair's source and drain strips are widened from the generator's 0.23 um to 0.32 um, and the tail source strips, which take their whole current to the channel, to 0.4 um. Each strip is rated for the share of its current on each side of the via array that drains it. The ratings are taken at 125 °C with Black's equation (n = 2, Ea = 0.9 eV), which gives 0.2825 of the 90 °C figures, and each path must carry at most two thirds of its rating.
@@ -110,3 +110,68 @@ The first block's layout was read against the kit's current ratings and traced n
      - The devices filled 52 % of a 3612 um² box, and the single row of tail units set the width.
      - The MIM halves sit over the lower tail row, with their bottom plates on that row's drain tracks. The tails fold into two rows of two units, 35.5 um wide where the single row was 57 um. ``busora.layout.area_um2`` gives the box that the generator will draw without running Magic.
      - ``test_layout.py::test_the_sized_point_fits_in_3000_um2`` and ``test_the_area_function_matches_the_drawn_cell`` (within 2 % of the GDS at both case points).
+
+Cases from the third review
+---------------------------
+
+The landed work was run again from a clean clone and its code read. Each case below failed as stated on the build of commit 5089395, and each was mended in the change that this table belongs to.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The layout was rated for the table model's branch current (0.842 mA a side), while the sizing's ngspice check measured about 0.91 mA. At that current the vss strap carried 71.7 % and the load and vdd via1 arrays 69.3 % of their rating at 125 °C, over the two-thirds limit.
+     - high
+     - ``layout.branch_currents`` takes the largest side current of the ngspice check and the model over the corners and records which one in ``layout.json``. The sizing takes its area at that current, and a point that the layout cannot draw at the measured current is a miss of the check round.
+     - ``test_sizing.py::test_the_layout_is_rated_for_the_measured_current_where_it_exceeds_the_model`` (both orders, and a wider vdd strap). On the resized core ``make rating`` takes 0.771 mA a side from the ngspice check at ss_hot, against 0.759 mA from the model, and the vss strap is the worst path at 66.5 %.
+   * - R2
+     - The rating check imported its ratings, derating and limit from the generator it checks. With ``MARGIN = 1.0`` or a 90 °C derating in the generator, ``make rating`` still passed.
+     - high
+     - ``busora.rating`` reads the per-cut and per-um ratings and their junction temperature from the kit's technology LEF, derates them to 125 °C itself and holds its own two-thirds limit. It imports nothing from ``busora.layout``.
+     - The faults ``rating_margin_dropped`` and ``rating_derating_dropped`` of ``signoff/ctle.toml``, whose command is ``make rating``. ``test_rating.py`` holds the LEF reading, a missing or broken LEF and a generator with other constants.
+   * - R3
+     - The current totals guarded four paths on via1 only. A ``layout.json`` with every load and vdd record cut to a quarter passed.
+     - medium
+     - Every path is held on every layer that carries its whole current, to the current that the check derives from ``sizing.json``, within 1 %. The metal1 strips must end on a via1 array of their path and carry their length share of its current.
+     - ``test_rating.py``: one path's records on one layer cut to a quarter fail, for each of the six paths and every layer.
+   * - R4
+     - The predict bench counted the shared source wiring in both parallel branches, (442 + 47.1) ∥ (61.3 + 35.2) = 80.6 ohm at code 0 where the T network gives about 85.3 ohm.
+     - medium
+     - The wires from the pair's sources to RD and MD are reduced to their exact star per side, and the trunk is placed once in series with RD ∥ MD. CD keeps the whole path to its plates.
+     - ``test_wiring.py`` with the hand-worked case ``extracted_trunk.spice``. On the build of commit 5089395 the trunk was 15.5 ohm and the arms 31.7 ohm (RD) and 19.8 ohm (MD), and the code-0 combined degeneration at tt rose from 80.6 ohm to 84.7 ohm. The real gain error at code 0 at tt fell from 0.24 dB to 0.13 dB, but the largest real errors rose (peaking 0.49 to 0.61 dB at tt), because CD's branch shares most of the trunk and still takes it inside its branch (``doc/reports/predictions.md``). That part stays as it is.
+   * - R5
+     - ``test_the_optimiser_is_no_larger_than_the_grid_point`` could not fail, because differential evolution keeps its start in the population and the compass search accepts only lower costs.
+     - low
+     - The optimiser must beat a named point, the signed-off point of commit 5089395, from the larger grid point.
+     - ``test_sizing.py::test_the_optimiser_from_the_grid_point_beats_the_named_point``, with an optimiser that never leaves its start and one that stops at the named point, both of which fail.
+   * - R6
+     - After extraction the noise was 8.9 % (tt), 5.5 % (ss_hot) and 12 % (ff_cold) above the model, against 6 % of room to the 250 uVrms stretch limit.
+     - medium, stretch only
+     - The check round runs the noise bench on the schematic at every corner and scales the noise model by ngspice's ratio. The gap that extraction adds is given in ``doc/reports/sizing.md``.
+     - ``test_sizing.py::test_a_noise_correction_scales_the_noise_model``. On the resized core the model and the schematic agree within 0.7 % at every corner, and extraction adds 7.3 % (tt), 6.0 % (ss_hot) and 7.8 % (ff_cold). The ss_hot figure is 248.9 uVrms against the 250 uVrms stretch row. The ibias line's wiring resistance is part of the extracted gap.
+   * - R7
+     - The offset model read 3.50 mV at code 15 where 200 samples of the extracted netlist gave 4.31 mV, so the budget hid a thin margin to the 5 mV row.
+     - high
+     - The check round runs 200 mismatch samples of code 15 at tt on the schematic, scales the offset model by ngspice's ratio and holds the 3.5 mV budget at the upper end of the sigma's 95 % interval (1.109 times the sample sigma).
+     - ``test_sizing.py`` (the chi-square factor against hand figures for 40 and 200 samples, a sampled offset just past the budget, garbled samples). On the resized core the check's 200 samples give 2.76 mV (interval 2.51 to 3.06 mV) and signoff's 40 samples 2.59 mV after extraction, against 3.91 mV on the point of commit 5089395.
+   * - R8
+     - Rows 1 and 3 above and ``doc/reports/sizing.md`` gave the grid point's figures and claimed more than the tests hold.
+     - low
+     - The rows and the report give the resized core's figures with the runs that made them, and say what each test holds.
+     - This table and ``doc/reports/sizing.md``.
+   * - R9
+     - Three modules built bench decks from ``benches/ac.sp`` with different headers, ``busora.measure`` and ``busora.thd`` imported each other, and ``busora size`` printed nothing for minutes.
+     - low
+     - ``busora.decks`` builds every bench deck for the sizing, the crossings and the predict bench. ``busora.thd`` holds the DFT alone. ``busora size`` prints the tables, every tenth generation and each check round on stderr.
+     - ``test_thd.py``, ``test_noise.py`` and ``test_crossings.py`` run their benches through ``busora.decks``.
+   * - R10
+     - Found while mending R7. The resized core's extracted ss_hot response at code 15 missed the top-code fit by 0.54 dB under least squares, and its ideal code-0 zero was 37 % (tt) and 89 % (ff_cold) off, because MD had grown until the bottom code's doublet sat near or above the output pole.
+     - high
+     - The top-code fit goes on to the parameters whose worst point is least (at most 0.24 dB on the same response). The sizing holds the bottom code's zero at most 0.4 of the output pole at every corner, where the old point's 0.5 at ff_cold had given 24 %.
+     - ``test_fit.py`` (a ripple just under and just over the misfit limit), ``test_sizing.py::test_a_bottom_code_zero_just_over_its_share_of_the_output_pole_is_missed``. On the resized core the ideal zero error is 24.8 % at ff_cold code 0 (signoff run of commit f7f90ca's build), 0.2 % inside its row.

@@ -1,52 +1,63 @@
-# Minimised sizing
+# Sizing
 
-`busora size specs/ctle_2g.toml` now chooses the core by minimising the cell's drawn area, as `busora.layout` would draw it, under every budget of the sizing at tt, ss_hot and ff_cold. The figures below come from one build of the sources of commit 36dc730 on this machine (`make build`, then `make guardring rating balance` and `signoff run signoff/ctle.toml` on six cores). That run ended with lock, drc, lvs, pex, lef and the five faults passing, spec open only on the rows of `signoff/pending`, and rebuilt failing until the new LEF was committed. The sizing has a fixed seed and fixed counts, so `.ci/run` is expected to build the same point, and the closing CI run was compared with these figures. The grid-sized point that it replaces is the one of the layout repairs, judged in the CI run of commit 3f4dc17 (`doc/reports/first_block.md`).
+`busora size specs/ctle_2g.toml` chooses the core by minimising the cell's drawn area, as `busora.layout` would draw it, under every budget of the sizing at tt, ss_hot and ff_cold. Each round's point is checked in ngspice on the schematic: the ac bench, the noise bench and an operating point of the core at every corner, and 200 mismatch samples of code 15 at tt. The figures below come from one build of the sources of commit f7f90ca on this machine (`busora size`, `busora layout`, then `make guardring rating balance` and `signoff run signoff/ctle.toml`). That run ended with lock, rebuilt, lef, lvs, pex and drc passing and spec open only on the rows of `signoff/pending`. The sizing has a fixed seed and fixed counts, so `.ci/run` builds the same point. The minimised point that it replaces is the one of commit 5089395, 2302 um².
 
 ## Design point
 
-| Device | Grid point | Minimised point |
+| Device | Minimised point of commit 5089395 | Resized point |
 |---|---|---|
-| input pair, per unit (two units a side) | 20/0.18 um, 4 fingers | 17.85/0.25 um, 5 fingers |
-| pair dummies | 5/0.18 um | 3.57/0.25 um, one finger of the pair's width |
-| loads, per unit (two units a side) | res_high_po 2.85 x 9.27 um | res_high_po 2.85 x 4.64 um |
-| tails, per unit (two units a side) | 200/1 um, 10 fingers | 101.9/0.5 um, 10 fingers |
-| bias diode | 8/1 um | 4.57/0.5 um |
-| tail current a side (mirror ratio) | 1.0 mA (50:1) | 0.89 mA (44.6:1) |
-| RD, per half | res_high_po 2.85 x 1.5 um | res_high_po 2.85 x 0.7 um |
-| CD, per half | MIM 14 x 14 um | MIM 18.65 x 18.65 um |
-| MD | 12/0.15 um, 2 fingers | 17.37/0.15 um, 3 fingers |
+| input pair, per unit (two units a side) | 17.85/0.25 um, 5 fingers | 17.79/0.25 um, 3 fingers |
+| pair dummies | 3.57/0.25 um | 5.93/0.25 um |
+| loads, per unit (two units a side) | res_high_po 2.85 x 4.64 um | res_high_po 5.73 x 5.77 um |
+| tails, per unit (two units a side) | 101.9/0.5 um, 10 fingers | 136.1/1.5 um, 10 fingers |
+| bias diode | 4.57/0.5 um | 6.96/1.5 um |
+| tail current a side (mirror ratio) | 0.89 mA (44.6:1) | 0.78 mA (39.1:1) |
+| RD, per half | res_high_po 2.85 x 0.7 um | res_high_po 2.85 x 0.9 um |
+| CD, per half | MIM 18.65 x 18.65 um | MIM 19.93 x 19.93 um |
+| MD | 17.37/0.15 um, 3 fingers | 24.15/0.15 um, 3 fingers |
 
-## Area
+The resized core is 3086 um² (47.85 x 64.50 um), 34 % larger than the point it replaces. The offset budget, now held by 200 mismatch samples, lengthens the tails from 0.5 um to 1.5 um. The new bottom-code zero budget keeps the code-0 doublet under 0.4 of the output pole, which the optimiser meets with wide, short loads (two 5.73 x 5.77 um units a side, about 190 ohm) that raise the output pole. The gain falls with them (code 15 at 1 GHz from 5.96 dB to 1.73 dB at tt), and the output common mode rises.
 
-| Figure | Grid point | Minimised point |
+## Budgets and the check round
+
+| Budget | Figure at the optimum (model, corrected) | Limit |
 |---|---|---|
-| area function of the generator, before Magic | 2760 um² | 2302 um² |
-| drawn cell, `ctle.area_um2` from signoff | 2760 um² (36.35 x 75.93 um) | 2302 um² (43.45 x 52.98 um) |
-| wiring capacitance after extraction, `ctle.wiring_fF` | 315.2 fF | 275.4 fF |
+| tail Vds above Vdsat at ss_hot | 150 mV | at least 150 mV |
+| smallest peaking step at ff_cold (code 14 to 15) | 0.080 dB | at least 0.080 dB |
+| input-referred noise at ss_hot | 235 uVrms | at most 235 uVrms |
 
-The minimised cell is 458 um² (16.6 %) smaller than the repaired layout at the grid sizes. The area function and the drawn cell agree to the grid step, as the layout tests hold. The cell is wider and much shorter. The tails are half as long and half as wide, so the tail rows shrink most, and the larger MIM halves still fit over the lower row.
+These are the three budgets nearest their limits, as `sizing.json` records them. The offset budget is held by the mismatch run: at tt, 200 samples (seeds 1001 to 1200) gave a code-15 sigma of 2.76 mV on the schematic, with a 95 % interval of 2.51 mV to 3.06 mV, under the 3.5 mV budget. The offset model gives 2.58 mV at the same point, 6.5 % under the sample sigma. The sizing's correction factor on the code-15 offset model ended at 1.35, the largest ratio of the interval's upper end to the model over the rounds (round 2's).
 
-## Binding budgets
+The rounds, with the ngspice check's misses:
 
-The three budgets nearest their limits at the optimum, as `sizing.json` records them:
+| Round | Area | Missed in ngspice | Code-15 offset sigma, upper end of interval |
+|---|---|---|---|
+| 1 | 2801 um² | ff_cold step 0.070 dB (code 14 to 15); tt offset 3.84 mV | 3.47 mV, 3.84 mV |
+| 2 | 3528 um² | ss_hot tail margin 148 mV | 2.75 mV, 3.05 mV |
+| 3 | 3086 um² | nothing | 2.76 mV, 3.06 mV |
 
-| Budget | Figure at the optimum | Limit |
-|---|---|---|
-| offset sigma at tt, code 15 | 3.50 mV | at most 3.50 mV |
-| smallest peaking step at ff_cold (code 14 to 15, corrected by ngspice) | 0.080 dB | at least 0.080 dB |
-| input-referred noise at ss_hot | 234 uVrms | at most 235 uVrms |
-
-## Cost
+A missed budget moves its correction on by the shortfall, because the optimiser puts the corrected model exactly on the budget. Without that rule the same flow missed the ss_hot tail margin by 2 mV in rounds 2 and 4 and stopped after four rounds.
 
 | Item | Count |
 |---|---|
 | ngspice runs for the device tables (one a corner) | 3 |
-| ngspice runs of the check, each round (ac bench and operating point at each corner) | 6 |
-| rounds | 2 |
-| ngspice runs in all, target to checked netlist | 15 |
-| model evaluations (differential evolution and compass search, both rounds) | 37715 |
+| ngspice runs of the check, each round (ac bench, noise bench and operating point at each corner) | 9 |
+| mismatch samples of the check, each round | 200 |
+| rounds | 3 |
+| ngspice runs in all, target to checked netlist | 630, of them 600 mismatch samples |
+| model evaluations (differential evolution and compass search, all rounds) | 55829 |
 
-The first round reached 2129 um², but ngspice put its tail margin at ss_hot at 135 mV, under the 150 mV budget. The tables' figure there was 154 mV. The second round kept that offset, and the checked point has a margin of 190 mV at ss_hot in ngspice.
+## Noise
+
+The noise model agrees with the noise bench on the schematic within 0.7 % at every corner, so the schematic check corrects it by little. Extraction adds the rest.
+
+| Corner | Model | Schematic, ngspice | Extracted, signoff | Extracted over model |
+|---|---|---|---|---|
+| tt | 199.9 uVrms | 199.4 uVrms | 214.5 uVrms | 7.3 % |
+| ss_hot | 234.8 uVrms | 233.1 uVrms | 248.9 uVrms | 6.0 % |
+| ff_cold | 175.1 uVrms | 175.7 uVrms | 188.8 uVrms | 7.8 % |
+
+The sizing does not see the extracted gap. It is left in, and the ss_hot figure is 1.1 uVrms under the 250 uVrms stretch row. Part of it is the wiring resistance of the ibias line, which an earlier breakdown put at about 9 % of the noise power. The rest was not broken down on this build.
 
 ## Figures after extraction
 
@@ -54,33 +65,42 @@ Generated by `python -m busora.report build/signoff/ctle/spec/values.csv signoff
 
 | Row | Limit | tt | ss_hot | ff_cold | samples | layout |
 |---|---|---|---|---|---|---|
-| peaking_top | at least 6 dB | 7.766 | 7.805 | 7.399 | 7.625 |  |
-| peaking_bottom | at most 2 dB | 0.5255 | 1.104 | 0.1947 | 0.5325 |  |
-| peaking_step | at least 0.05 dB | 0.2849 | 0.2457 | 0.1679 | 0.2598 |  |
-| peaking_top_corners | at least 6 dB | 7.766 | 7.805 | 7.399 |  |  |
-| peaking_bottom_corners | at most 2 dB | 0.5255 | 1.104 | 0.1947 |  |  |
-| peaking_step_corners | at least 0.05 dB | 0.2849 | 0.2457 | 0.1679 |  |  |
-| bandwidth | at least 1.5 GHz | 6.456 | 5.548 | 7.456 |  |  |
-| supply_current | at most 3 mA | 1.784 | 1.756 | 1.802 |  |  |
-| offset_top | at most 5 mV |  |  |  | 3.912 |  |
-| offset_bottom | at most 5 mV |  |  |  | 2.537 |  |
-| area | at most 10000 um2 |  |  |  |  | 2302 |
-| noise (stretch) | at most 250 uVrms | 217 | 247.2 | 193.5 |  |  |
-| distortion (stretch) | at most -40 dB | -52.68 | -55.56 | -48.79 |  |  |
-| output_common_mode_low (stretch) | at least 1 V | 1.497 | 1.266 | 1.722 |  |  |
-| output_common_mode_high (stretch) | at most 1.4 V | 1.497 | 1.266 | 1.722 |  |  |
-| gain_top (stretch) | at least 0 dB | 5.961 | 6.114 | 5.488 |  |  |
+| peaking_top | at least 6 dB | 8.743 | 8.759 | 8.391 | 8.552 |  |
+| peaking_bottom | at most 2 dB | 0.4268 | 0.9678 | 0.1286 | 0.4352 |  |
+| peaking_step | at least 0.05 dB | 0.3366 | 0.2826 | 0.1291 | 0.2817 |  |
+| peaking_top_corners | at least 6 dB | 8.743 | 8.759 | 8.391 |  |  |
+| peaking_bottom_corners | at most 2 dB | 0.4268 | 0.9678 | 0.1286 |  |  |
+| peaking_step_corners | at least 0.05 dB | 0.3366 | 0.2826 | 0.1291 |  |  |
+| bandwidth | at least 1.5 GHz | 6.828 | 6.171 | 7.486 |  |  |
+| supply_current | at most 3 mA | 1.565 | 1.571 | 1.553 |  |  |
+| offset_top | at most 5 mV |  |  |  | 2.594 |  |
+| offset_bottom | at most 5 mV |  |  |  | 2.016 |  |
+| area | at most 10000 um2 |  |  |  |  | 3086 |
+| prediction_peaking_ideal | at most 1.5 dB | 0.03175 | 0.03535 | 0.03186 |  |  |
+| prediction_zero_ideal | at most 25 % | 13.19 | 9.078 | 24.77 |  |  |
+| prediction_gain_ideal | at most 1.5 dB | 0.1052 | 0.07382 | 0.1304 |  |  |
+| prediction_pole_ideal | at most 25 % | 12.84 | 8.869 | 24.52 |  |  |
+| prediction_peaking_real | at most 1.5 dB | 0.3384 | 0.3389 | 0.3826 |  |  |
+| prediction_zero_real | at most 25 % | 9.885 | 11.1 | 9.964 |  |  |
+| prediction_gain_real | at most 1.5 dB | 0.383 | 0.3909 | 0.4194 |  |  |
+| prediction_pole_real | at most 25 % | 12.02 | 12.98 | 12.33 |  |  |
+| noise (stretch) | at most 250 uVrms | 214.5 | 248.9 | 188.8 |  |  |
+| distortion (stretch) | at most -40 dB | -48.64 | -52.44 | -44.42 |  |  |
+| output_common_mode_low (stretch) | at least 1 V | 1.642 | 1.431 | 1.848 |  |  |
+| output_common_mode_high (stretch) | at most 1.4 V | 1.642 | 1.431 | 1.848 |  |  |
+| gain_top (stretch) | at least 0 dB | 1.725 | 1.914 | 1.195 |  |  |
 
-Every row that the grid point met is still met. Against the grid point, the worst top-code peaking falls from 8.27 dB to 7.40 dB (ff_cold), the worst bottom-code peaking from 1.14 dB to 1.10 dB (ss_hot), the smallest step rises from 0.073 dB to 0.168 dB (ff_cold), the lowest bandwidth rises from 3.91 GHz to 5.55 GHz and the offset sigma falls from 4.04 mV to 3.91 mV at code 15. The noise and distortion stretch rows, which had no bench before, are met. The extracted noise at ss_hot (247.2 uVrms) is 5.5 % above the model's 234.3 uVrms. The output common mode is higher than before (1.722 V at ff_cold, 1.497 V at tt), because the loads drop less with the lower current, and the output_common_mode_high stretch row stays missed.
+Every row that the point of commit 5089395 met is still met. Against that point, the worst top-code peaking rises from 7.40 dB to 8.39 dB (ff_cold), the worst bottom-code peaking falls from 1.10 dB to 0.97 dB (ss_hot), the smallest step falls from 0.168 dB to 0.129 dB (ff_cold), the lowest bandwidth rises from 5.55 GHz to 6.17 GHz, and the offset sigma falls from 3.91 mV to 2.59 mV at code 15. The supply current falls from 1.80 mA to 1.57 mA. Three stretch figures move the wrong way: the gain at 1 GHz of code 15 falls to 1.20 dB (ff_cold), the output common mode rises to 1.848 V (ff_cold), and the noise at ss_hot rises to 248.9 uVrms.
 
 ## Layout checks
 
 | Check | Result |
 |---|---|
 | guard ring | closed ring of tap and li around the input pair |
-| current rating | worst path at 66.5 % of its rating at 125 °C (the vss strap), limit 66.7 % |
-| balance | inp/inn 0.68 %, outp/outn 0.66 %, sp/sn 0.65 % apart in wiring capacitance, limit 3 % |
+| current rating | branch current 0.771 mA a side, from the ngspice check at ss_hot (the model gives 0.759 mA); worst path at 66.5 % of its rating at 125 °C (the vss strap), limit 66.7 % |
+| balance | inp/inn 0.65 %, outp/outn 1.86 %, sp/sn 0.62 % apart in wiring capacitance, limit 3 % |
+| area | the area function gives 3086.09 um² and signoff's `ctle.area_um2` 3086.1 um²; `test_layout.py` holds the two within 2 % at two case points |
 
 ## Second target
 
-`specs/ctle_1g5.toml` asks for the same boost range at a 1.5 GHz Nyquist frequency into 50 fF. `busora size specs/ctle_1g5.toml` (sources of commit 36dc730, run once outside CI) reached 2516 um² in 3 rounds and 21 ngspice runs. Its schematic peaking at 1.5 GHz in ngspice is 7.30 dB (tt), 7.36 dB (ss_hot) and 6.85 dB (ff_cold) at code 15, and 0.17 dB, 0.67 dB and -0.02 dB at code 0. `tests/test_sizing.py` sizes this target and checks these peaking rows again with ngspice at the three corners. It was not drawn through signoff.
+`specs/ctle_1g5.toml` asks for the same boost range at a 1.5 GHz Nyquist frequency into 50 fF. `tests/test_sizing.py` sizes it with 40 mismatch samples a round and checks its peaking rows with ngspice at the three corners. It was not sized outside the tests in this change and was not drawn through signoff.
