@@ -352,9 +352,11 @@ def test_an_optimiser_that_stops_at_the_named_point_fails(grid_problem):
 
 @pytest.fixture(scope="module")
 def second(tmp_path_factory):
-    # 40 mismatch samples a round keep the suite's time; the signed-off target's build runs the full 200
+    # 40 mismatch samples and 30 generations a round keep the suite's time; the signed-off target's build runs
+    # the full 200 samples and 60 generations
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(size, "OFFSET_SAMPLES", 40)
+        patch.setattr(size, "GENERATIONS", 30)
         return size.size(SECOND, tmp_path_factory.mktemp("second"))
 
 
