@@ -1,0 +1,250 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+from busora import dac, devices, kit
+
+CELL = "dac_string"
+WIDTH_UM = 0.35
+LEAST_L_UM = 0.5
+PIECE_MAX_UM = 8.0
+GRID_UM = 0.01
+CURRENTS_A = (5e-6, 7.5e-6, 10e-6)
+# the pfet source needs this much of vdd above the top tap to stay in saturation at ss_hot
+HEADROOM_V = 0.2
+PFET_UM_PER_A = 0.4e6
+PFET_L_UM = 1.0
+LOGIC = {"nw": 0.42, "pw": 0.84, "tw": 0.42, "l": 0.15}
+CALIBRATION_L_UM = 2.0
+CALIBRATION_BOTTOM_UM = 20.0
+TAPS = dac.CODES - 2
+ROUNDS = 3
+
+
+def snap(value):
+    return round(round(value / GRID_UM) * GRID_UM, 2)
+
+
+def pieces_of(length):
+    count = max(1, math.ceil(length / PIECE_MAX_UM - 1e-9))
+    return [snap(length / count)] * count
+
+
+def mirror(current_a, bias):
+    """The nfet mirror at the core's bias diode's length and current density, and the pfet mirror above it."""
+    nfet_w = bias["w"] * current_a / 20e-6
+    nfet_nf = max(1, math.ceil(nfet_w / 8.0))
+    pfet_w = current_a * PFET_UM_PER_A
+    pfet_nf = max(1, math.ceil(pfet_w / 8.0))
+    return {"nw": snap(nfet_w), "nl": bias["l"], "nnf": nfet_nf, "pw": snap(pfet_w), "pl": PFET_L_UM, "pnf": pfet_nf}
+
+
+def sizes(current_a, segments_l, bias):
+    if len(segments_l) != TAPS:
+        raise dac.DacError(f"the string takes {TAPS} segments, got {len(segments_l)}")
+    return {"current_a": current_a, "w": WIDTH_UM, "segments_l": [snap(value) for value in segments_l],
+            "mirror": mirror(current_a, bias), "logic": dict(LOGIC)}
+
+
+def tree():
+    """Transmission gates of the tap-select tree: leaf 0 is vdd, leaves 1 to 14 the taps, leaf 15 vss."""
+    nodes = ["vdd"] + [f"tap{index}" for index in range(1, TAPS + 1)] + ["vss"]
+    gates = []
+    for bit in range(4):
+        outputs = []
+        for index in range(len(nodes) // 2):
+            output = "vout" if len(nodes) == 2 else f"n{bit + 1}_{index}"
+            for side, chosen in ((0, nodes[2 * index]), (1, nodes[2 * index + 1])):
+                on_low = side == 0
+                gates.append({"name": f"{bit}_{index}{'ab'[side]}", "input": chosen, "output": output,
+                              "nfet_gate": f"code{bit}_b" if on_low else f"code{bit}",
+                              "pfet_gate": f"code{bit}" if on_low else f"code{bit}_b"})
+            outputs.append(output)
+        nodes = outputs
+    return gates
+
+
+def pieces(segments_l):
+    found = []
+    for index, length in enumerate(segments_l, 1):
+        high = f"tap{index}"
+        low = f"tap{index + 1}" if index < TAPS else "bottom"
+        parts = pieces_of(length)
+        for part, part_l in enumerate(parts):
+            top = high if part == 0 else f"s{index}_{part}"
+            bottom = low if part == len(parts) - 1 else f"s{index}_{part + 1}"
+            found.append({"name": f"{index}{'abcdefghijklmnop'[part]}", "high": top, "low": bottom, "l": part_l})
+    return found
+
+
+def context(point):
+    return {"pieces": pieces(point["segments_l"]), "gates": tree(), "logic": point["logic"],
+            "mirror": point["mirror"], "string": {"w": point["w"]}}
+
+
+def netlist(point, source="dac.json"):
+    return dac.render(CELL, context(point), source)
+
+
+def area_um2(point):
+    """The string's pieces in one row, the tree and inverters in rows of nfets and pfets, the mirrors in one row."""
+    logic = point["logic"]
+    resistors = dac.row([dac.resistor_box(point["w"], piece["l"]) for piece in pieces(point["segments_l"])],
+                        gap=dac.RESISTOR_GAP)
+    switches = len(tree())
+    nfets = [dac.nfet_box(logic["tw"], logic["l"])] * switches + [dac.nfet_box(logic["nw"], logic["l"])] * 4
+    pfets = [dac.nfet_box(logic["tw"], logic["l"])] * switches + [dac.nfet_box(logic["pw"], logic["l"])] * 4
+    mirrors = point["mirror"]
+    references = [dac.row([dac.nfet_box(mirrors["nw"], mirrors["nl"], mirrors["nnf"])] * 2),
+                  dac.row([dac.nfet_box(mirrors["pw"], mirrors["pl"], mirrors["pnf"])] * 2, well=True)]
+    best = None
+    for count in (1, 2, 3, 4):
+        area = dac.stack_area([resistors, *dac.logic_rows(nfets, pfets, count), *references])
+        best = area if best is None else min(best, area)
+    return best
+
+
+# sizing
+
+class Resistance:
+    """res_high_po of the string's width at tt: each piece is c0 + slope * l ohms."""
+
+    def __init__(self, c0, slope):
+        if slope <= 0 or c0 <= 0:
+            raise dac.DacError(f"res_high_po at w = {WIDTH_UM} reads {c0:.4g} + {slope:.4g} l ohm")
+        self.c0, self.slope = c0, slope
+
+    def segment(self, length):
+        parts = pieces_of(length)
+        return len(parts) * self.c0 + self.slope * sum(parts)
+
+    def length(self, ohm):
+        """The segment length that gives ohm at tt, split into pieces as needed."""
+        count = 1
+        while True:
+            length = (ohm - count * self.c0) / self.slope
+            if length < LEAST_L_UM * count:
+                return None
+            if length <= PIECE_MAX_UM * count:
+                return length
+            count += 1
+
+    def least(self):
+        return self.c0 + self.slope * LEAST_L_UM
+
+
+def measure_resistance(folder, counter):
+    item = kit.corner("tt")
+    lengths = (1.0, 11.0)
+    lines = [f"* busora res_high_po at w = {WIDTH_UM} um, tt", *dac._header(item)]
+    for index, length in enumerate(lengths):
+        lines += [f"vr{index} r{index} 0 1", f"xr{index} r{index} 0 0 sky130_fd_pr__res_high_po w={WIDTH_UM} l={length}"]
+    lines += [".control", "set num_threads=1", "op", "let g0 = -i(vr0)", "let g1 = -i(vr1)",
+              "echo $&g0 $&g1 > resistance.txt", ".endc", ".end"]
+    run_folder = devices.run_deck("\n".join(lines) + "\n", folder, "resistance.sp", ["resistance.txt"])
+    dac.count_runs(counter)
+    data = dac.measure.read_columns(run_folder / "resistance.txt", 2)
+    ohms = 1 / data[0]
+    slope = (ohms[1] - ohms[0]) / (lengths[1] - lengths[0])
+    return Resistance(ohms[0] - slope * lengths[0], slope)
+
+
+def below(point, resistance):
+    """Resistance at tt under each tap, tap 1 first."""
+    segments = [resistance.segment(length) for length in point["segments_l"]]
+    return np.cumsum(segments[::-1])[::-1]
+
+
+def fit(levels, x):
+    """The string's levels at one condition as a + k x in the tt resistance under each tap."""
+    slope, offset = np.polyfit(x, levels, 1)
+    if slope <= 0:
+        raise dac.DacError("the string's levels do not rise with the resistance under the taps")
+    return offset, slope
+
+
+def grade(maps, models, step_db, least_ohm, x_grid):
+    """The tt resistance under taps 14 up to 1 that gives every step at least step_db on the maps, taking the lowest
+    level that does at each code; None where some condition cannot reach it."""
+    previous = {name: float(curve(0.0)) for name, curve in maps.items()}
+    found = []
+    for _ in range(TAPS):
+        allowed = np.ones_like(x_grid, dtype=bool)
+        if found:
+            allowed &= x_grid >= found[-1] + least_ohm
+        else:
+            allowed &= x_grid >= least_ohm
+        for name, curve in maps.items():
+            offset, slope = models[name]
+            allowed &= previous[name] - curve(offset + slope * x_grid) >= step_db
+        index = np.nonzero(allowed)[0]
+        if index.size == 0:
+            return None
+        found.append(float(x_grid[index[0]]))
+        previous = {name: float(curve(models[name][0] + models[name][1] * found[-1])) for name, curve in maps.items()}
+    for name, curve in maps.items():
+        offset, slope = models[name]
+        top = offset + slope * found[-1]
+        if previous[name] - float(curve(curve.vdd)) < step_db or top > curve.vdd - HEADROOM_V:
+            return None
+    return found
+
+
+def best_grade(maps, models, least_ohm, x_grid, aim=dac.STEP_AIM_DB):
+    """The largest step that the grading reaches, up to twice the aim, with its tap resistances."""
+    low, high, found = 0.0, 2 * aim, None
+    for _ in range(24):
+        middle = (low + high) / 2
+        trial = grade(maps, models, middle, least_ohm, x_grid)
+        if trial is None:
+            high = middle
+        else:
+            low, found = middle, trial
+    return low, found
+
+
+def segments_from(x):
+    """Segment resistances, tap 1 to 2 first and the bottom segment last, from the resistance under each tap."""
+    under = list(x[::-1])
+    return [under[index] - under[index + 1] for index in range(TAPS - 1)] + [under[-1]]
+
+
+def size(maps, core_devices, core_path, work, counter):
+    work = Path(work)
+    resistance = measure_resistance(work / "resistance", counter)
+    bias = core_devices["bias"]
+    candidates = []
+    for current in CURRENTS_A:
+        label = f"string at {current * 1e6:g} uA"
+        point = sizes(current, [CALIBRATION_L_UM] * (TAPS - 1) + [CALIBRATION_BOTTOM_UM], bias)
+        reached, candidate = 0.0, None
+        for attempt in range(ROUNDS):
+            text = netlist(point)
+            folder = work / f"i{current * 1e6:g}u" / f"round{attempt}"
+            path = folder / f"{CELL}.spice"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
+            x = below(point, resistance)
+            models = {}
+            for item in dac.conditions():
+                levels = dac.sweep(item, core_path, path, CELL, folder / item.name, counter, with_ac=False)["vout"]
+                models[item.name] = fit(levels[1:-1], x)
+            span = max((maps[name].vdd - models[name][0]) / models[name][1] for name in maps)
+            reached, x_new = best_grade(maps, models, resistance.least(), np.linspace(0, span, 4000))
+            if x_new is None:
+                break
+            lengths = [resistance.length(ohm) for ohm in segments_from(x_new)]
+            if any(length is None for length in lengths):
+                break
+            point = sizes(current, lengths, bias)
+            candidate = point
+        dac.progress(f"{label}: the graded taps reach {reached:.3f} dB on the maps")
+        if candidate is not None:
+            candidates.append((reached >= dac.STEP_AIM_DB, area_um2(candidate), reached, candidate))
+    if not candidates:
+        raise dac.DacError("no string current gives a graded string")
+    candidates.sort(key=lambda entry: (not entry[0], entry[1]))
+    return candidates[0][3], {"map_step_db": candidates[0][2],
+                              "tried": [{"current_a": entry[3]["current_a"], "area_um2": entry[1],
+                                         "map_step_db": entry[2]} for entry in candidates]}
