@@ -2,11 +2,13 @@ PYTHON ?= python3
 VENV := .venv
 TARGET ?= specs/ctle_2g.toml
 BUILD := build/ctle
+DAC := build/dac
+CORE_SOURCES := $(filter-out busora/dac%.py busora/study.py,$(wildcard busora/*.py))
 
 # the tree's own busora is run with python -m from here, so a patched copy of the project runs its own code
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup size layout build redraw guardring rating balance signoff crossings test lock clean
+.PHONY: all setup size layout dac build redraw dac-redraw guardring rating balance signoff crossings test lock clean
 
 all: setup signoff
 
@@ -18,7 +20,7 @@ $(VENV)/.installed: pyproject.toml
 
 setup: $(VENV)/.installed
 
-$(BUILD)/sizing.json: $(TARGET) busora/*.py templates/ctle.spice.j2 benches/ac.sp
+$(BUILD)/sizing.json: $(TARGET) $(CORE_SOURCES) templates/ctle.spice.j2 benches/ac.sp
 	python3 -m busora.cli size $(TARGET) --out $(BUILD)
 
 size: $(BUILD)/sizing.json
@@ -28,7 +30,13 @@ $(BUILD)/ctle.gds: $(BUILD)/sizing.json busora/layout.py
 
 layout: $(BUILD)/ctle.gds
 
-build: size layout
+# the boost DAC study sizes its three versions on the sized core's schematic and writes their netlists
+$(DAC)/dac.json: $(BUILD)/sizing.json busora/dac*.py busora/study.py templates/dac_*.spice.j2
+	python3 -m busora.study size $(BUILD)/sizing.json --out $(DAC)
+
+dac: $(DAC)/dac.json
+
+build: size layout dac
 
 # the netlist and the layout again from the sizing already built, as the planted faults need
 redraw:
@@ -37,6 +45,9 @@ redraw:
 
 # the checks judge the cell as drawn and never rebuild it, so a fault patch to the generator is judged after
 # make redraw without sizing again; a missing GDS fails the check
+dac-redraw:
+	python3 -m busora.study netlists $(DAC)/dac.json --out $(DAC)
+
 guardring:
 	python3 -m busora.guardring $(BUILD)/ctle.gds $(BUILD)/layout.json
 

@@ -1,6 +1,7 @@
 import json
 import math
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -22,7 +23,7 @@ BUDGET = {
     "settle_s": 1e-6,
 }
 # the sizing aims above the step budget, as the grading is read off a map of ideal gate levels
-STEP_AIM_DB = 0.15
+STEP_AIM_DB = 0.125
 SAMPLES = 40
 FIRST_SEED = 2001
 MAP_STEP_V = 0.01
@@ -54,8 +55,12 @@ def render(cell, context, source="dac.json"):
     return environment.get_template(f"{cell}.spice.j2").render(context, source=source)
 
 
+COUNTING = threading.Lock()
+
+
 def count_runs(counter, runs=1):
-    counter["ngspice_runs"] = counter.get("ngspice_runs", 0) + runs
+    with COUNTING:
+        counter["ngspice_runs"] = counter.get("ngspice_runs", 0) + runs
 
 
 # benches of the study

@@ -1,4 +1,5 @@
 import math
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -10,16 +11,17 @@ WIDTH_UM = 0.35
 LEAST_L_UM = 0.5
 PIECE_MAX_UM = 8.0
 GRID_UM = 0.01
-CURRENTS_A = (5e-6, 7.5e-6, 10e-6)
-# the pfet source needs this much of vdd above the top tap to stay in saturation at ss_hot
-HEADROOM_V = 0.2
-PFET_UM_PER_A = 0.4e6
-PFET_L_UM = 1.0
+CURRENTS_A = (12e-6, 15e-6, 18e-6)
+# the string's span below vdd at tt, for the first guess at its resistance
+SPAN_V = 1.06
 LOGIC = {"nw": 0.42, "pw": 0.84, "tw": 0.42, "l": 0.15}
-CALIBRATION_L_UM = 2.0
-CALIBRATION_BOTTOM_UM = 20.0
 TAPS = dac.CODES - 2
+SEGMENTS = TAPS + 1
 ROUNDS = 3
+# each interior step at least this share of the mean step vdd / 15, and the code-0 step at the corners at least
+# this share of its tt value, so the monotonic rows and the study's steps alone hold with room for mismatch
+LSB_AIM = 0.13
+ALONE_AIM = 0.6
 
 
 def snap(value):
@@ -31,20 +33,15 @@ def pieces_of(length):
     return [snap(length / count)] * count
 
 
-def mirror(current_a, bias):
-    """The nfet mirror at the core's bias diode's length and current density, and the pfet mirror above it."""
-    nfet_w = bias["w"] * current_a / 20e-6
-    nfet_nf = max(1, math.ceil(nfet_w / 8.0))
-    pfet_w = current_a * PFET_UM_PER_A
-    pfet_nf = max(1, math.ceil(pfet_w / 8.0))
-    return {"nw": snap(nfet_w), "nl": bias["l"], "nnf": nfet_nf, "pw": snap(pfet_w), "pl": PFET_L_UM, "pnf": pfet_nf}
-
-
-def sizes(current_a, segments_l, bias):
-    if len(segments_l) != TAPS:
-        raise dac.DacError(f"the string takes {TAPS} segments, got {len(segments_l)}")
+def sizes(segments_l, bias, current_a):
+    """The string's pieces, vdd to tap 1 first, and its bottom diode at the bias diode's length and current density."""
+    if len(segments_l) != SEGMENTS:
+        raise dac.DacError(f"the string takes {SEGMENTS} segments, got {len(segments_l)}")
+    width = max(bias["w"] * current_a / 20e-6, 0.42)
+    nf = max(1, math.ceil(width / 8.0))
     return {"current_a": current_a, "w": WIDTH_UM, "segments_l": [snap(value) for value in segments_l],
-            "mirror": mirror(current_a, bias), "logic": dict(LOGIC)}
+            "bottom": {"w": snap(width), "l": bias["l"], "nf": nf},
+            "logic": dict(LOGIC)}
 
 
 def tree():
@@ -66,21 +63,22 @@ def tree():
 
 
 def pieces(segments_l):
+    nodes = ["vdd"] + [f"tap{index}" for index in range(1, TAPS + 1)] + ["bottom"]
     found = []
-    for index, length in enumerate(segments_l, 1):
-        high = f"tap{index}"
-        low = f"tap{index + 1}" if index < TAPS else "bottom"
+    for index, length in enumerate(segments_l):
+        high, low = nodes[index], nodes[index + 1]
         parts = pieces_of(length)
         for part, part_l in enumerate(parts):
             top = high if part == 0 else f"s{index}_{part}"
             bottom = low if part == len(parts) - 1 else f"s{index}_{part + 1}"
-            found.append({"name": f"{index}{'abcdefghijklmnop'[part]}", "high": top, "low": bottom, "l": part_l})
+            found.append({"name": f"{index}{'abcdefghijklmnopqrstuvwxyz'[part]}", "high": top, "low": bottom,
+                          "l": part_l})
     return found
 
 
 def context(point):
     return {"pieces": pieces(point["segments_l"]), "gates": tree(), "logic": point["logic"],
-            "mirror": point["mirror"], "string": {"w": point["w"]}}
+            "bottom": point["bottom"], "string": {"w": point["w"]}}
 
 
 def netlist(point, source="dac.json"):
@@ -88,21 +86,22 @@ def netlist(point, source="dac.json"):
 
 
 def area_um2(point):
-    """The string's pieces in one row, the tree and inverters in rows of nfets and pfets, the mirrors in one row."""
+    """The string's pieces in rows, longest together, the tree and inverters in rows of nfets and pfets, the bottom
+    diode beside them; the least of a few row counts."""
     logic = point["logic"]
-    resistors = dac.row([dac.resistor_box(point["w"], piece["l"]) for piece in pieces(point["segments_l"])],
-                        gap=dac.RESISTOR_GAP)
+    boxes = sorted((dac.resistor_box(point["w"], piece["l"]) for piece in pieces(point["segments_l"])),
+                   key=lambda box: box[1], reverse=True)
     switches = len(tree())
     nfets = [dac.nfet_box(logic["tw"], logic["l"])] * switches + [dac.nfet_box(logic["nw"], logic["l"])] * 4
     pfets = [dac.nfet_box(logic["tw"], logic["l"])] * switches + [dac.nfet_box(logic["pw"], logic["l"])] * 4
-    mirrors = point["mirror"]
-    references = [dac.row([dac.nfet_box(mirrors["nw"], mirrors["nl"], mirrors["nnf"])] * 2),
-                  dac.row([dac.nfet_box(mirrors["pw"], mirrors["pl"], mirrors["pnf"])] * 2, well=True)]
-    best = None
-    for count in (1, 2, 3, 4):
-        area = dac.stack_area([resistors, *dac.logic_rows(nfets, pfets, count), *references])
-        best = area if best is None else min(best, area)
-    return best
+    bottom = point["bottom"]
+    references = [dac.row([dac.nfet_box(bottom["w"], bottom["l"], bottom["nf"])])]
+    found = []
+    for resistor_rows in (1, 2, 3):
+        resistors = [dac.row(part, gap=dac.RESISTOR_GAP) for part in dac.split(boxes, resistor_rows)]
+        for logic_rows in (1, 2, 3, 4):
+            found.append(dac.stack_area([*resistors, *dac.logic_rows(nfets, pfets, logic_rows), *references]))
+    return min(found)
 
 
 # sizing
@@ -152,8 +151,12 @@ def measure_resistance(folder, counter):
 
 def below(point, resistance):
     """Resistance at tt under each tap, tap 1 first."""
-    segments = [resistance.segment(length) for length in point["segments_l"]]
+    segments = [resistance.segment(length) for length in point["segments_l"][1:]]
     return np.cumsum(segments[::-1])[::-1]
+
+
+def total(point, resistance):
+    return sum(resistance.segment(length) for length in point["segments_l"])
 
 
 def fit(levels, x):
@@ -165,28 +168,31 @@ def fit(levels, x):
 
 
 def grade(maps, models, step_db, least_ohm, x_grid):
-    """The tt resistance under taps 14 up to 1 that gives every step at least step_db on the maps, taking the lowest
-    level that does at each code; None where some condition cannot reach it."""
+    """The tt resistance under taps 14 up to 1 that gives every step at least step_db on the maps and every interior
+    step at least LSB_AIM of the mean step, taking the lowest level that does at each code; None where some
+    condition cannot reach it."""
     previous = {name: float(curve(0.0)) for name, curve in maps.items()}
+    floors = {name: LSB_AIM * curve.vdd / (dac.CODES - 1) for name, curve in maps.items()}
     found = []
     for _ in range(TAPS):
-        allowed = np.ones_like(x_grid, dtype=bool)
-        if found:
-            allowed &= x_grid >= found[-1] + least_ohm
-        else:
-            allowed &= x_grid >= least_ohm
+        allowed = x_grid >= (found[-1] + least_ohm if found else least_ohm)
         for name, curve in maps.items():
             offset, slope = models[name]
             allowed &= previous[name] - curve(offset + slope * x_grid) >= step_db
+            if found:
+                allowed &= slope * (x_grid - found[-1]) >= floors[name]
         index = np.nonzero(allowed)[0]
         if index.size == 0:
             return None
         found.append(float(x_grid[index[0]]))
         previous = {name: float(curve(models[name][0] + models[name][1] * found[-1])) for name, curve in maps.items()}
+    top_tt = maps["tt"].vdd - (models["tt"][0] + models["tt"][1] * found[-1])
     for name, curve in maps.items():
         offset, slope = models[name]
         top = offset + slope * found[-1]
-        if previous[name] - float(curve(curve.vdd)) < step_db or top > curve.vdd - HEADROOM_V:
+        if previous[name] - float(curve(curve.vdd)) < step_db:
+            return None
+        if name in dac.SPEC_CORNERS and curve.vdd - top < ALONE_AIM * top_tt:
             return None
     return found
 
@@ -204,46 +210,50 @@ def best_grade(maps, models, least_ohm, x_grid, aim=dac.STEP_AIM_DB):
     return low, found
 
 
-def segments_from(x):
-    """Segment resistances, tap 1 to 2 first and the bottom segment last, from the resistance under each tap."""
+def segments_from(x, whole):
+    """Segment resistances, vdd to tap 1 first and the bottom segment last, from the resistance under each tap
+    and the whole string's."""
     under = list(x[::-1])
-    return [under[index] - under[index + 1] for index in range(TAPS - 1)] + [under[-1]]
+    return [whole - under[0]] + [under[index] - under[index + 1] for index in range(TAPS - 1)] + [under[-1]]
 
 
 def size(maps, core_devices, core_path, work, counter):
+    """The string resistance, bottom diode and graded taps of least area whose grading reaches the step aim."""
     work = Path(work)
     resistance = measure_resistance(work / "resistance", counter)
     bias = core_devices["bias"]
     candidates = []
     for current in CURRENTS_A:
-        label = f"string at {current * 1e6:g} uA"
-        point = sizes(current, [CALIBRATION_L_UM] * (TAPS - 1) + [CALIBRATION_BOTTOM_UM], bias)
+        whole = SPAN_V / current
+        first = resistance.length(whole / SEGMENTS)
+        point = sizes([first] * SEGMENTS, bias, current)
         reached, candidate = 0.0, None
         for attempt in range(ROUNDS):
-            text = netlist(point)
             folder = work / f"i{current * 1e6:g}u" / f"round{attempt}"
             path = folder / f"{CELL}.spice"
             path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(text)
+            path.write_text(netlist(point))
             x = below(point, resistance)
-            models = {}
-            for item in dac.conditions():
-                levels = dac.sweep(item, core_path, path, CELL, folder / item.name, counter, with_ac=False)["vout"]
-                models[item.name] = fit(levels[1:-1], x)
-            span = max((maps[name].vdd - models[name][0]) / models[name][1] for name in maps)
-            reached, x_new = best_grade(maps, models, resistance.least(), np.linspace(0, span, 4000))
-            if x_new is None:
+            items = dac.conditions()
+            with ThreadPoolExecutor(max_workers=dac.workers()) as pool:
+                swept = list(pool.map(lambda item: dac.sweep(item, core_path, path, CELL, folder / item.name, counter,
+                                                             with_ac=False), items))
+            models = {item.name: fit(result["vout"][1:-1], x) for item, result in zip(items, swept)}
+            whole = total(point, resistance)
+            reached, graded = best_grade(maps, models, resistance.least(),
+                                         np.linspace(0, whole - resistance.least(), 4000))
+            if graded is None:
                 break
-            lengths = [resistance.length(ohm) for ohm in segments_from(x_new)]
+            lengths = [resistance.length(ohm) for ohm in segments_from(graded, whole)]
             if any(length is None for length in lengths):
                 break
-            point = sizes(current, lengths, bias)
+            point = sizes(lengths, bias, current)
             candidate = point
-        dac.progress(f"{label}: the graded taps reach {reached:.3f} dB on the maps")
+        dac.progress(f"string at {current * 1e6:g} uA: the graded taps reach {reached:.3f} dB on the maps")
         if candidate is not None:
             candidates.append((reached >= dac.STEP_AIM_DB, area_um2(candidate), reached, candidate))
     if not candidates:
-        raise dac.DacError("no string current gives a graded string")
+        raise dac.DacError("no string resistance gives a graded string")
     candidates.sort(key=lambda entry: (not entry[0], entry[1]))
     return candidates[0][3], {"map_step_db": candidates[0][2],
                               "tried": [{"current_a": entry[3]["current_a"], "area_um2": entry[1],

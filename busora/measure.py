@@ -166,6 +166,34 @@ def offset_figures(folder):
     return figures
 
 
+# dac
+
+DAC_COLUMNS = ["code", "vout"]
+# MD conducts less as its gate falls, so the boost rises as the DAC output falls
+BOOST_DIRECTION = -1
+
+
+def read_dac(folder):
+    """The DAC output at each code, in code order, from a sweep in either direction."""
+    path = Path(folder) / "dac_sweep.txt"
+    data = read_columns(path, len(DAC_COLUMNS), header=DAC_COLUMNS)
+    order = np.argsort(data[:, 0], kind="stable")
+    if len(data) != CODES or not np.array_equal(data[order, 0], np.arange(CODES)):
+        raise MeasureError(f"{path}: expected one row for each code 0 to {CODES - 1}")
+    return data[order, 1]
+
+
+def step_min_lsb(levels, direction=BOOST_DIRECTION):
+    """Smallest step in the boost direction in units of the mean step; a step the wrong way is negative."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (CODES,) or not np.all(np.isfinite(levels)):
+        raise MeasureError(f"expected {CODES} finite levels, got {levels.tolist()!r}")
+    mean = abs(levels[-1] - levels[0]) / (CODES - 1)
+    if mean < 1e-6:
+        raise MeasureError(f"the sweep is flat: codes 0 and {CODES - 1} both give {levels[0]:.6g} V")
+    return float(np.min(direction * np.diff(levels)) / mean)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in BENCHES:
@@ -208,6 +236,7 @@ BENCHES = {
     "dc": lambda folder: dc_figures(read_dc(folder)),
     "offset": offset_figures,
     "thd": thd_figures,
+    "dac": lambda folder: {"step_min_lsb": step_min_lsb(read_dac(folder))},
 }
 
 if __name__ == "__main__":
