@@ -8,45 +8,47 @@ from busora import dac, dac_string
 
 CELL = "dac_r2r"
 BITS = 4
+SIDES = ("h", "l")
 WIDTH_UM = dac_string.WIDTH_UM
-UNIT_PIECE_UM = 8.0
-UNIT_PIECES = 12
-CURRENT_A = 5e-6
-TAIL_A = 16e-6
+UNIT_PIECES = 4
+UNIT_PIECE_UM = 6.5
+DIVIDER_BOTTOM_UM = 80.0
+REFERENCE_A = 5e-6
+SOURCE_A = {"h": 35e-6, "l": 15e-6}
+TAIL_A = 4e-6
 LOGIC = {"nw": 0.42, "pw": 0.84, "ew": 1.0, "l": 0.15}
-SWITCH = {"nw": 1.0, "pw": 2.0, "l": 0.15}
-OTA = {"iw": 10.0, "il": 0.5, "inf": 2, "pw": 16.0, "pl": 0.25, "pnf": 2}
-# the followers' pfet outputs need this much of vdd above vh
-HEADROOM_V = 0.25
-PFET_WIDTH_FACTOR = 4
-# the vl follower's input pair leaves its range with the lower tap this close to the bias replica
-OFFSET_LEAST_V = 0.1
+SWITCH = {"nw": 3.0, "pw": 16.0, "l": 0.15}
+OTA = {"iw": 16.0, "inf": 2, "pw": 4.0, "pl": 1.0, "pnf": 1}
+SINK = {"w": 8.0, "l": 0.5, "nf": 1}
+CAP = {"w": 5.0, "l": 5.0}
+PFET_L_UM = 1.0
+PFET_UM_PER_A = 0.8e6
+# vh's current source needs this much of vdd above vh to stay near saturation
+HEADROOM_V = 0.18
 STEP_FLOOR = 0.15
-START_OFFSET_V = 0.29
-START_SPAN_V = 0.38
+START_GAINS = (1.81, 1.385)
 ROUNDS = 3
 GRID = 121
 
 
-def tail(bias):
-    width = bias["w"] * TAIL_A / 20e-6
-    return {"tw": dac_string.snap(width), "tl": bias["l"], "tnf": max(1, math.ceil(width / 8.0))}
+def bias_sizes(bias):
+    nfet_w = bias["w"] * REFERENCE_A / 20e-6
+    diode_w = REFERENCE_A * PFET_UM_PER_A
+    source_w = {side: dac_string.snap(diode_w * current / REFERENCE_A) for side, current in SOURCE_A.items()}
+    tail_w = bias["w"] * TAIL_A / 20e-6
+    return {"nw": dac_string.snap(nfet_w), "nl": bias["l"], "nnf": max(1, math.ceil(nfet_w / 8.0)),
+            "pw": dac_string.snap(diode_w), "pl": PFET_L_UM, "pnf": max(1, math.ceil(diode_w / 8.0)),
+            "sw": source_w, "snf": {side: max(1, math.ceil(width / 8.0)) for side, width in source_w.items()},
+            "tw": dac_string.snap(tail_w), "tl": bias["l"], "tnf": max(1, math.ceil(tail_w / 8.0))}
 
 
-def mirror(current_a, bias):
-    """The string's pfet source is drawn four times as wide as the string version's, to keep it saturated with the
-    top of the window close to vdd at 1.62 V."""
-    found = dac_string.mirror(current_a, bias)
-    width = dac_string.snap(found["pw"] * PFET_WIDTH_FACTOR)
-    return {**found, "pw": width, "pnf": max(1, math.ceil(width / 8.0))}
-
-
-def sizes(offset_l, span_l, bias, unit_l=UNIT_PIECE_UM, unit_pieces=UNIT_PIECES, current_a=CURRENT_A):
-    return {"current_a": current_a, "w": WIDTH_UM, "offset_l": dac_string.snap(offset_l),
-            "span_l": dac_string.snap(span_l),
+def sizes(top_h_l, top_l_l, bias, bottom_l=DIVIDER_BOTTOM_UM, unit_l=UNIT_PIECE_UM, unit_pieces=UNIT_PIECES):
+    """top_h_l and top_l_l are the lengths above each divider's feedback tap, bottom_l the length below it."""
+    return {"w": WIDTH_UM, "top_l": {"h": dac_string.snap(top_h_l), "l": dac_string.snap(top_l_l)},
+            "bottom_l": dac_string.snap(bottom_l),
             "ladder": {"w": WIDTH_UM, "l": dac_string.snap(unit_l), "pieces": unit_pieces},
-            "mirror": mirror(current_a, bias), "ota": {**OTA, **tail(bias)},
-            "switch": dict(SWITCH), "logic": dict(LOGIC)}
+            "bias": bias_sizes(bias), "ota": {**OTA, "il": bias["l"]}, "sink": dict(SINK),
+            "cap": dict(CAP), "switch": dict(SWITCH), "logic": dict(LOGIC)}
 
 
 def chain(prefix, high, low, parts):
@@ -58,9 +60,12 @@ def chain(prefix, high, low, parts):
     return found
 
 
-def string(point):
-    return (chain("span", "ref_h", "ref_l", dac_string.pieces_of(point["span_l"]))
-            + chain("offset", "ref_l", "bottom", dac_string.pieces_of(point["offset_l"])))
+def dividers(point):
+    found = []
+    for side in SIDES:
+        found += chain(f"top{side}", f"v{side}", f"fb{side}", dac_string.pieces_of(point["top_l"][side]))
+        found += chain(f"bottom{side}", f"fb{side}", "vss", dac_string.pieces_of(point["bottom_l"]))
+    return found
 
 
 def sections():
@@ -121,9 +126,9 @@ def decoder(point):
 
 
 def context(point):
-    return {"string": string(point), "ladder": ladder(point), "decoder": decoder(point),
-            "resistor": {"w": point["w"], "lw": point["ladder"]["w"]}, "mirror": point["mirror"],
-            "ota": point["ota"], "switch": point["switch"], "logic": point["logic"]}
+    return {"dividers": dividers(point), "ladder": ladder(point), "decoder": decoder(point),
+            "resistor": {"w": point["w"], "lw": point["ladder"]["w"]}, "bias": point["bias"], "ota": point["ota"],
+            "sink": point["sink"], "cap": point["cap"], "switch": point["switch"], "logic": point["logic"]}
 
 
 def netlist(point, source="dac.json"):
@@ -131,11 +136,13 @@ def netlist(point, source="dac.json"):
 
 
 def area_um2(point):
-    """Ladder and string pieces in rows of resistors, the switches, decoder and inverters in rows of nfets and pfets,
-    and the mirrors and followers in one nfet row and one pfet row."""
-    logic, switch, ota, mirrors = point["logic"], point["switch"], point["ota"], point["mirror"]
+    """Ladder and divider pieces in rows of resistors, the switches, decoder and inverters in rows of nfets and
+    pfets, and the references in one nfet row and one pfet row."""
+    logic, switch, ota, bias = point["logic"], point["switch"], point["ota"], point["bias"]
+    sink, cap = point["sink"], point["cap"]
     resistors = ([dac.resistor_box(point["ladder"]["w"], piece["l"]) for piece in ladder(point)]
-                 + [dac.resistor_box(point["w"], piece["l"]) for piece in string(point)])
+                 + [dac.resistor_box(point["w"], piece["l"]) for piece in dividers(point)])
+    resistors.sort(key=lambda box: box[1], reverse=True)
     nfets, pfets = [], []
     for device in decoder(point):
         box = dac.nfet_box(device["w"], logic["l"])
@@ -145,11 +152,15 @@ def area_um2(point):
     switches = 2 * BITS + 2
     nfets += [dac.nfet_box(switch["nw"], switch["l"])] * switches
     pfets += [dac.nfet_box(switch["pw"], switch["l"])] * switches
-    analog_n = ([dac.nfet_box(mirrors["nw"], mirrors["nl"], mirrors["nnf"])] * 2
-                + [dac.nfet_box(ota["tw"], ota["tl"], ota["tnf"])] * 2
-                + [dac.nfet_box(ota["iw"], ota["il"], ota["inf"])] * 4)
-    analog_p = ([dac.nfet_box(mirrors["pw"], mirrors["pl"], mirrors["pnf"])] * 2
-                + [dac.nfet_box(ota["pw"], ota["pl"], ota["pnf"])] * 4)
+    sides = len(SIDES)
+    analog_n = ([dac.nfet_box(bias["nw"], bias["nl"], bias["nnf"])]
+                + [dac.nfet_box(bias["tw"], bias["tl"], bias["tnf"])] * sides
+                + [dac.nfet_box(ota["iw"], ota["il"], ota["inf"])] * 2 * sides
+                + [dac.nfet_box(sink["w"], sink["l"], sink["nf"])] * sides
+                + [dac.nfet_box(cap["w"], cap["l"])] * sides)
+    analog_p = ([dac.nfet_box(bias["pw"], bias["pl"], bias["pnf"])]
+                + [dac.nfet_box(bias["sw"][side], bias["pl"], bias["snf"][side]) for side in SIDES]
+                + [dac.nfet_box(ota["pw"], ota["pl"], ota["pnf"])] * 2 * sides)
     references = [dac.row(analog_n), dac.row(analog_p, well=True)]
     best = None
     for resistor_rows in range(1, 9):
@@ -162,15 +173,17 @@ def area_um2(point):
 
 # sizing
 
-def string_ohm(point, resistance):
-    return resistance.segment(point["offset_l"]), resistance.segment(point["span_l"])
+def gains(point, resistance):
+    """vh and vl over the ibias node, from the dividers' tt resistances."""
+    bottom = resistance.segment(point["bottom_l"])
+    return tuple(1 + resistance.segment(point["top_l"][side]) / bottom for side in SIDES)
 
 
 class Window:
-    """The ladder's levels at one condition: vl + d n for the ladder code n = 15 - code, with the residual of the fit
-    and the volts per tt ohm of the string below the lower tap."""
+    """The ladder's levels at one condition: vl + d n for the ladder code n = 15 - code, with the residual of the
+    fit. vl scales with the lower divider's gain and d with the difference of the two gains."""
 
-    def __init__(self, levels, offset_ohm, span_ohm):
+    def __init__(self, levels, gain_h, gain_l):
         levels = np.asarray(levels, float)
         codes = np.arange(1, dac.CODES - 1)
         ladder_codes = dac.CODES - 1 - codes
@@ -179,23 +192,23 @@ class Window:
             raise dac.DacError("the ladder's levels do not fall as the code rises")
         self.low, self.slope = low, slope
         self.residual = levels[codes] - (low + slope * ladder_codes)
-        self.volts_per_ohm = slope * dac.CODES / span_ohm
-        self.offset_ohm, self.span_ohm = offset_ohm, span_ohm
+        self.gain_h, self.gain_l = gain_h, gain_l
         self.top, self.bottom = levels[0], levels[-1]
 
-    def levels(self, offset_ohm, span_ohm):
-        ratio = span_ohm / self.span_ohm
+    def levels(self, gain_h, gain_l):
+        ratio = (gain_h - gain_l) / (self.gain_h - self.gain_l)
         codes = np.arange(1, dac.CODES - 1)
-        low = self.low + self.volts_per_ohm * (offset_ohm - self.offset_ohm)
-        inner = low + self.slope * ratio * (dac.CODES - 1 - codes) + self.residual * ratio
-        return np.concatenate([[self.top], inner, [self.bottom]]), low + self.slope * ratio * dac.CODES
+        low = self.low * gain_l / self.gain_l
+        slope = self.slope * ratio
+        inner = low + slope * (dac.CODES - 1 - codes) + self.residual * ratio
+        return np.concatenate([[self.top], inner, [self.bottom]]), low + slope * dac.CODES
 
 
-def judge(maps, windows, offset_ohm, span_ohm):
+def judge(maps, windows, gain_h, gain_l):
     """Smallest in-circuit step on the maps, or None where a volt step falls under the floor or vh loses headroom."""
     worst = math.inf
     for name, window in windows.items():
-        levels, high = window.levels(offset_ohm, span_ohm)
+        levels, high = window.levels(gain_h, gain_l)
         curve = maps[name]
         if high > curve.vdd - HEADROOM_V:
             return None
@@ -207,24 +220,22 @@ def judge(maps, windows, offset_ohm, span_ohm):
     return worst
 
 
-def search(maps, windows, least_ohm):
-    tt = windows["tt"]
-    offset_high = 0.6 / tt.volts_per_ohm
-    span_low, span_high = 0.2 * tt.span_ohm / (tt.slope * dac.CODES), 0.6 * tt.span_ohm / (tt.slope * dac.CODES)
-    least_ohm = max(least_ohm, OFFSET_LEAST_V / tt.volts_per_ohm)
+def search(maps, windows):
+    """Grid search of the two gains, then a finer grid around the best."""
+    low_range, span_range = (1.1, 1.8), (0.15, 0.8)
     best = (-math.inf, None)
     for _ in range(2):
-        for offset in np.linspace(least_ohm, offset_high, GRID):
-            for span in np.linspace(span_low, span_high, GRID // 2):
-                found = judge(maps, windows, offset, span)
+        for gain_l in np.linspace(*low_range, GRID):
+            for span in np.linspace(*span_range, GRID // 2):
+                found = judge(maps, windows, gain_l + span, gain_l)
                 if found is not None and found > best[0]:
-                    best = (found, (float(offset), float(span)))
+                    best = (found, (float(gain_l + span), float(gain_l)))
         if best[1] is None:
             return best
-        offset, span = best[1]
-        reach_offset, reach_span = offset_high / GRID * 4, (span_high - span_low) / GRID * 8
-        offset_high, span_low, span_high = offset + reach_offset, span - reach_span, span + reach_span
-        least_ohm = max(least_ohm, offset - reach_offset)
+        gain_h, gain_l = best[1]
+        reach_low, reach_span = 4 * (low_range[1] - low_range[0]) / GRID, 4 * (span_range[1] - span_range[0]) / GRID
+        low_range = (gain_l - reach_low, gain_l + reach_low)
+        span_range = (gain_h - gain_l - reach_span, gain_h - gain_l + reach_span)
     return best
 
 
@@ -239,28 +250,32 @@ def sweeps(point, folder, core_path, counter):
     return {item.name: result for item, result in zip(items, found)}
 
 
+def tops(gain_h, gain_l, resistance, bottom_l=DIVIDER_BOTTOM_UM):
+    bottom = resistance.segment(bottom_l)
+    lengths = [resistance.length((gain - 1) * bottom) for gain in (gain_h, gain_l)]
+    if any(length is None for length in lengths):
+        raise dac.DacError(f"the dividers cannot make gains {gain_h:.3f} and {gain_l:.3f}")
+    return lengths
+
+
 def size(maps, core_devices, core_path, work, counter):
     work = Path(work)
     resistance = dac_string.measure_resistance(work / "resistance", counter)
     bias = core_devices["bias"]
-    offset_ohm, span_ohm = START_OFFSET_V / CURRENT_A, START_SPAN_V / CURRENT_A
-    point = sizes(resistance.length(offset_ohm), resistance.length(span_ohm), bias)
+    point = sizes(*tops(*START_GAINS, resistance), bias)
     history = []
     for attempt in range(ROUNDS):
         results = sweeps(point, work / f"round{attempt}", core_path, counter)
-        offset_ohm, span_ohm = string_ohm(point, resistance)
-        windows = {name: Window(result["vout"], offset_ohm, span_ohm) for name, result in results.items()}
+        gain_h, gain_l = gains(point, resistance)
+        windows = {name: Window(result["vout"], gain_h, gain_l) for name, result in results.items()}
         current = max(float(np.max(result["idac_a"])) for result in results.values())
-        reached, chosen = search(maps, windows, resistance.least())
-        history.append({"offset_l": point["offset_l"], "span_l": point["span_l"], "current_max_a": current,
+        reached, chosen = search(maps, windows)
+        history.append({"top_l": dict(point["top_l"]), "gains": [gain_h, gain_l], "current_max_a": current,
                         "map_step_db": reached,
                         "vl_v": {name: float(window.low) for name, window in windows.items()},
                         "step_v": {name: float(window.slope) for name, window in windows.items()}})
         dac.progress(f"r2r round {attempt}: {reached:.3f} dB on the maps at {current * 1e6:.1f} uA")
         if chosen is None:
-            raise dac.DacError("no window of the ladder holds the volt-step floor and vh's headroom")
-        lengths = [resistance.length(ohm) for ohm in chosen]
-        if any(length is None for length in lengths):
-            raise dac.DacError(f"the string cannot make {chosen[0]:.0f} and {chosen[1]:.0f} ohm")
-        point = sizes(*lengths, bias)
+            raise dac.DacError("no pair of gains holds the volt-step floor and vh's headroom")
+        point = sizes(*tops(*chosen, resistance), bias)
     return point, {"map_step_db": history[-1]["map_step_db"], "rounds": history}

@@ -13,24 +13,25 @@ xinvp{{ bit }} code{{ bit }}_b code{{ bit }} vdd vdd sky130_fd_pr__pfet_01v8 w={
 {% for device in decoder -%}
 x{{ device.name }} {{ device.drain }} {{ device.gate }} {{ device.source }} {{ device.body }} sky130_fd_pr__{{ device.kind }}_01v8 w={{ device.w }} l={{ logic.l }} nf=1
 {% endfor %}
-* reference current, mirrored from the core's bias diode into a pfet mirror
-xmref pref ibias vss vss sky130_fd_pr__nfet_01v8 w={{ mirror.nw }} l={{ mirror.nl }} nf={{ mirror.nnf }}
-xmpd pref pref vdd vdd sky130_fd_pr__pfet_01v8 w={{ mirror.pw }} l={{ mirror.pl }} nf={{ mirror.pnf }}
-xmps ref_h pref vdd vdd sky130_fd_pr__pfet_01v8 w={{ mirror.pw }} l={{ mirror.pl }} nf={{ mirror.pnf }}
+* reference current, mirrored from the core's bias diode into a pfet diode
+xmref pref ibias vss vss sky130_fd_pr__nfet_01v8 w={{ bias.nw }} l={{ bias.nl }} nf={{ bias.nnf }}
+xmpd pref pref vdd vdd sky130_fd_pr__pfet_01v8 w={{ bias.pw }} l={{ bias.pl }} nf={{ bias.pnf }}
 
-* window string, ref_h at the top; the bottom rests on a replica of the bias diode
-{% for piece in string -%}
-xr{{ piece.name }} {{ piece.high }} {{ piece.low }} vss sky130_fd_pr__res_high_po w={{ resistor.w }} l={{ piece.l }}
-{% endfor -%}
-xmbottom bottom bottom vss vss sky130_fd_pr__nfet_01v8 w={{ mirror.nw }} l={{ mirror.nl }} nf={{ mirror.nnf }}
-
-* followers for vh and vl
+* vh and vl, each the ibias node times its divider's gain: an ota with its inputs at the ibias node drives an
+* nfet sink against a pfet source, with a miller capacitor from the level to the sink's gate
 {% for side in ("h", "l") -%}
-xo{{ side }}tail t{{ side }} ibias vss vss sky130_fd_pr__nfet_01v8 w={{ ota.tw }} l={{ ota.tl }} nf={{ ota.tnf }}
-xo{{ side }}inp d{{ side }} ref_{{ side }} t{{ side }} vss sky130_fd_pr__nfet_01v8 w={{ ota.iw }} l={{ ota.il }} nf={{ ota.inf }}
-xo{{ side }}inn v{{ side }} v{{ side }} t{{ side }} vss sky130_fd_pr__nfet_01v8 w={{ ota.iw }} l={{ ota.il }} nf={{ ota.inf }}
-xo{{ side }}pd d{{ side }} d{{ side }} vdd vdd sky130_fd_pr__pfet_01v8 w={{ ota.pw }} l={{ ota.pl }} nf={{ ota.pnf }}
-xo{{ side }}po v{{ side }} d{{ side }} vdd vdd sky130_fd_pr__pfet_01v8 w={{ ota.pw }} l={{ ota.pl }} nf={{ ota.pnf }}
+xo{{ side }}tail t{{ side }} ibias vss vss sky130_fd_pr__nfet_01v8 w={{ bias.tw }} l={{ bias.tl }} nf={{ bias.tnf }}
+xo{{ side }}ina a{{ side }} fb{{ side }} t{{ side }} vss sky130_fd_pr__nfet_01v8 w={{ ota.iw }} l={{ ota.il }} nf={{ ota.inf }}
+xo{{ side }}inb o{{ side }} ibias t{{ side }} vss sky130_fd_pr__nfet_01v8 w={{ ota.iw }} l={{ ota.il }} nf={{ ota.inf }}
+xo{{ side }}pa a{{ side }} a{{ side }} vdd vdd sky130_fd_pr__pfet_01v8 w={{ ota.pw }} l={{ ota.pl }} nf={{ ota.pnf }}
+xo{{ side }}pb o{{ side }} a{{ side }} vdd vdd sky130_fd_pr__pfet_01v8 w={{ ota.pw }} l={{ ota.pl }} nf={{ ota.pnf }}
+xo{{ side }}src v{{ side }} pref vdd vdd sky130_fd_pr__pfet_01v8 w={{ bias.sw[side] }} l={{ bias.pl }} nf={{ bias.snf[side] }}
+xo{{ side }}sink v{{ side }} o{{ side }} vss vss sky130_fd_pr__nfet_01v8 w={{ sink.w }} l={{ sink.l }} nf={{ sink.nf }}
+xo{{ side }}cap o{{ side }} v{{ side }} o{{ side }} vss sky130_fd_pr__nfet_01v8 w={{ cap.w }} l={{ cap.l }} nf=1
+{% endfor %}
+* dividers, each from its level to the feedback tap and on to vss
+{% for piece in dividers -%}
+xr{{ piece.name }} {{ piece.high }} {{ piece.low }} vss sky130_fd_pr__res_high_po w={{ resistor.w }} l={{ piece.l }}
 {% endfor %}
 * leg switches, each leg to vh while its code bit is low
 {% for bit in range(4) -%}

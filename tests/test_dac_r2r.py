@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from busora import dac, dac_r2r
+from busora import dac, dac_r2r, dac_string
 
 BIAS = {"w": 6.96, "l": 1.5, "nf": 1}
 
@@ -135,4 +135,39 @@ def test_area_grows_with_resistors(point):
     base = dac_r2r.area_um2(point)
     longer = dict(point, ladder=dict(point["ladder"], l=point["ladder"]["l"] + 4))
     assert dac_r2r.area_um2(longer) > base
-    assert dac_r2r.area_um2(dict(point, span_l=point["span_l"] + 40)) > base
+    assert dac_r2r.area_um2(dict(point, bottom_l=point["bottom_l"] + 400)) > base
+
+
+def test_each_level_has_its_own_regulator(point):
+    found = {entry["name"]: entry for entry in devices(dac_r2r.netlist(point))}
+    for side in dac_r2r.SIDES:
+        assert found[f"xo{side}ina"]["nodes"][1] == f"fb{side}"
+        assert found[f"xo{side}inb"]["nodes"][1] == "ibias"
+        assert found[f"xo{side}sink"]["nodes"][:2] == [f"v{side}", f"o{side}"]
+        assert found[f"xo{side}src"]["nodes"][0] == f"v{side}"
+        resistors = [entry for entry in found.values() if entry["model"].endswith("res_high_po")
+                     and entry["name"].startswith(f"xrtop{side}") or entry["name"].startswith(f"xrbottom{side}")]
+        assert any(f"v{side}" in entry["nodes"][:2] for entry in resistors)
+        assert any("vss" in entry["nodes"][:2] for entry in resistors)
+
+
+def test_gains_follow_the_dividers():
+    resistance = dac_string.Resistance(963.0, 995.0)
+    top_h, top_l = dac_r2r.tops(1.8, 1.4, resistance)
+    gain_h, gain_l = dac_r2r.gains(dac_r2r.sizes(top_h, top_l, BIAS), resistance)
+    assert gain_h == pytest.approx(1.8, abs=0.002)
+    assert gain_l == pytest.approx(1.4, abs=0.002)
+
+
+def test_window_scales_with_the_gains():
+    vb, gain_h, gain_l = 0.74, 1.8, 1.4
+    low, step = vb * gain_l, vb * (gain_h - gain_l) / 16
+    levels = [1.8] + [low + step * (15 - code) for code in range(1, 15)] + [0.0]
+    window = dac_r2r.Window(levels, gain_h, gain_l)
+    same, high = window.levels(gain_h, gain_l)
+    assert same == pytest.approx(levels, abs=1e-9)
+    assert high == pytest.approx(vb * gain_h)
+    moved, high = window.levels(1.9, 1.45)
+    assert moved[14] == pytest.approx(vb * (1.45 + 0.45 / 16))
+    assert high == pytest.approx(vb * 1.9)
+    assert moved[0] == levels[0] and moved[-1] == levels[-1]
