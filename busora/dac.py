@@ -1,4 +1,3 @@
-import json
 import math
 import sys
 import threading
@@ -8,7 +7,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from busora import ROOT, crossings, decks, devices, kit, layout, measure, netlist
+from busora import ROOT, crossings, devices, kit, layout, measure
 
 CODES = measure.CODES
 CELLS = {"string": "dac_string", "r2r": "dac_r2r", "current": "dac_current"}
@@ -29,6 +28,8 @@ FIRST_SEED = 2001
 MAP_STEP_V = 0.01
 SETTLE_EDGE_S = 10e-9
 SETTLE_STEP_S = 0.1e-9
+# the end codes are the budget's; the middle step also exercises a version's reference loops
+TRANSITIONS = ((0, 15), (15, 0), (7, 8), (8, 7))
 
 
 class DacError(RuntimeError):
@@ -87,7 +88,7 @@ def _alter_code(code, vdd):
     return [f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0:g}" for bit in range(4)]
 
 
-def _header(item, mismatch=False, seed=None):
+def header(item, mismatch=False, seed=None):
     params = {"vdd": item.vdd, **item.params}
     lines = [kit.model_header(item, mismatch).rstrip()]
     lines += [f".param {name}={value:g}" for name, value in params.items()]
@@ -99,7 +100,7 @@ def _header(item, mismatch=False, seed=None):
 def sweep_deck(item, core_path, dac_path, cell, with_ac=True, mismatch=False, seed=None):
     """The DAC driving MD's gate in the core: its output, its supply current and the peaking at every code."""
     lines = [f"* busora {cell} in circuit, {item.name}" + (f", seed {seed}" if seed else "")]
-    lines += _header(item, mismatch, seed)
+    lines += header(item, mismatch, seed)
     lines += [f".include {Path(core_path).resolve()}", f".include {Path(dac_path).resolve()}"]
     lines += CORE_LINES + _code_sources()
     lines += [f"xdac c0 c1 c2 c3 vdda 0 ibias vctl {cell}"]
@@ -136,7 +137,7 @@ def sweep(item, core_path, dac_path, cell, folder, counter, with_ac=True, mismat
 
 def map_deck(item, core_path):
     """MD's gate held by an ideal level, stepped from 0 V to vdd, with the peaking at each level."""
-    lines = [f"* busora peaking map, {item.name}"] + _header(item)
+    lines = [f"* busora peaking map, {item.name}"] + header(item)
     lines += [f".include {Path(core_path).resolve()}"]
     lines += CORE_LINES
     lines += ["vlevel vctl 0 dc 0", ".control", "set num_threads=1", "echo level lo hi > map.txt"]
@@ -187,7 +188,7 @@ def workers():
 
 def settle_deck(item, core_path, dac_path, cell, start_code, end_code):
     """A code change at SETTLE_EDGE_S with MD's gate as the load, run for the settling budget and a little more."""
-    lines = [f"* busora {cell} settling, {item.name}, code {start_code} to {end_code}"] + _header(item)
+    lines = [f"* busora {cell} settling, {item.name}, code {start_code} to {end_code}"] + header(item)
     lines += [f".include {Path(core_path).resolve()}", f".include {Path(dac_path).resolve()}"] + CORE_LINES
     edge, rise = SETTLE_EDGE_S, 100e-12
     for bit in range(4):
@@ -216,10 +217,12 @@ def settling_time(time, value, edge, final, tolerance):
 
 
 def settle(item, core_path, dac_path, cell, levels, folder, counter):
-    """Settling of a change from code 0 to 15 and back, against half a mean step of the given levels."""
-    tolerance = abs(levels[-1] - levels[0]) / (CODES - 1) / 2
+    """Settling of each change of TRANSITIONS, against half a mean step of the given levels."""
+    mean = abs(levels[-1] - levels[0]) / (CODES - 1)
     found = {}
-    for start, end in ((0, CODES - 1), (CODES - 1, 0)):
+    for start, end in TRANSITIONS:
+        # a step smaller than the mean is held to half of itself
+        tolerance = min(mean, abs(levels[end] - levels[start])) / 2
         run_folder = devices.run_deck(settle_deck(item, core_path, dac_path, cell, start, end),
                                       Path(folder) / f"code{start}_to_{end}", "settle.sp", ["settle.txt"])
         count_runs(counter)
@@ -266,10 +269,12 @@ def evaluate(cell, text, core_path, work, counter):
     with ThreadPoolExecutor(max_workers=workers()) as pool:
         sampled = list(pool.map(lambda seed: sweep(tt, core_path, dac_path, cell, work / "samples" / f"seed_{seed}",
                                                    counter, with_ac=False, mismatch=True, seed=seed), seeds))
-    alone = {}
+    alone, lsb = {}, {}
     for name in SPEC_CORNERS:
         alone[name] = float(np.min(alone_steps(in_circuit[name]["levels_v"]) / nominal))
+        lsb[name] = measure.step_min_lsb(in_circuit[name]["levels_v"])
     sample_shares = [float(np.min(alone_steps(result["vout"]) / nominal)) for result in sampled]
+    sample_lsb = [measure.step_min_lsb(result["vout"]) for result in sampled]
     ss_hot = kit.corner("ss_hot")
     settling = settle(ss_hot, core_path, dac_path, cell, in_circuit["ss_hot"]["levels_v"], work / "settle", counter)
     current = max(entry["idac_max_a"] for entry in in_circuit.values())
@@ -283,6 +288,7 @@ def evaluate(cell, text, core_path, work, counter):
         "alone_share_min": min(min(alone.values()), min(sample_shares)),
         "alone_share_corners": alone, "alone_share_samples_min": min(sample_shares),
         "alone_seeds": [seeds[0], seeds[-1]],
+        "step_min_lsb_corners": lsb, "step_min_lsb_samples_min": min(sample_lsb),
         "current_max_a": current,
         "settle_s": settling,
         "nominal_steps_v": [float(value) for value in nominal],
@@ -360,3 +366,66 @@ def logic_rows(nfets, pfets, rows):
     for nrow, prow in zip(split(nfets, rows), split(pfets, rows)):
         found += [row(nrow), row(prow, well=True)]
     return found
+
+
+# res_high_po pieces at tt
+
+LEAST_L_UM = 0.5
+PIECE_MAX_UM = 8.0
+GRID_UM = 0.01
+
+
+def snap(value):
+    return round(round(value / GRID_UM) * GRID_UM, 2)
+
+
+def pieces_of(length):
+    """A resistor of this length as equal pieces of at most PIECE_MAX_UM in series."""
+    count = max(1, math.ceil(length / PIECE_MAX_UM - 1e-9))
+    return [snap(length / count)] * count
+
+
+class Resistance:
+    """res_high_po of one width at tt: each piece is c0 + slope * l ohms."""
+
+    def __init__(self, width, c0, slope):
+        if slope <= 0 or c0 <= 0:
+            raise DacError(f"res_high_po at w = {width} reads {c0:.4g} + {slope:.4g} l ohm")
+        self.width, self.c0, self.slope = width, c0, slope
+
+    def segment(self, length):
+        parts = pieces_of(length)
+        return len(parts) * self.c0 + self.slope * sum(parts)
+
+    def length(self, ohm):
+        """The segment length that gives ohm at tt, split into pieces as needed; None below one least piece."""
+        count = 1
+        while True:
+            length = (ohm - count * self.c0) / self.slope
+            if length < LEAST_L_UM * count:
+                return None
+            if length <= PIECE_MAX_UM * count:
+                return length
+            count += 1
+
+    def least(self):
+        return self.c0 + self.slope * LEAST_L_UM
+
+
+def measure_resistance(width, folder, counter):
+    """res_high_po of the given width at tt, from two lengths in one operating point."""
+    item = kit.corner("tt")
+    lengths = (1.0, 11.0)
+    lines = [f"* busora res_high_po at w = {width} um, tt", *header(item)]
+    for index, length in enumerate(lengths):
+        lines += [f"vr{index} r{index} 0 1", f"xr{index} r{index} 0 0 sky130_fd_pr__res_high_po w={width} l={length}"]
+    lines += [".control", "set num_threads=1", "op", "let g0 = -i(vr0)", "let g1 = -i(vr1)",
+              "echo $&g0 $&g1 > resistance.txt", ".endc", ".end"]
+    run_folder = devices.run_deck("\n".join(lines) + "\n", folder, "resistance.sp", ["resistance.txt"])
+    count_runs(counter)
+    data = measure.read_columns(run_folder / "resistance.txt", 2)
+    if np.any(data[0] <= 0):
+        raise DacError(f"{run_folder}: res_high_po conducts {data[0].tolist()} A at 1 V")
+    ohms = 1 / data[0]
+    slope = (ohms[1] - ohms[0]) / (lengths[1] - lengths[0])
+    return Resistance(width, ohms[0] - slope * lengths[0], slope)

@@ -4,12 +4,12 @@ from pathlib import Path
 
 import numpy as np
 
-from busora import dac, dac_string
+from busora import dac
 
 CELL = "dac_r2r"
 BITS = 4
 SIDES = ("h", "l")
-WIDTH_UM = dac_string.WIDTH_UM
+WIDTH_UM = 0.35
 UNIT_PIECES = 4
 UNIT_PIECE_UM = 6.5
 DIVIDER_BOTTOM_UM = 80.0
@@ -34,19 +34,19 @@ GRID = 121
 def bias_sizes(bias):
     nfet_w = bias["w"] * REFERENCE_A / 20e-6
     diode_w = REFERENCE_A * PFET_UM_PER_A
-    source_w = {side: dac_string.snap(diode_w * current / REFERENCE_A) for side, current in SOURCE_A.items()}
+    source_w = {side: dac.snap(diode_w * current / REFERENCE_A) for side, current in SOURCE_A.items()}
     tail_w = bias["w"] * TAIL_A / 20e-6
-    return {"nw": dac_string.snap(nfet_w), "nl": bias["l"], "nnf": max(1, math.ceil(nfet_w / 8.0)),
-            "pw": dac_string.snap(diode_w), "pl": PFET_L_UM, "pnf": max(1, math.ceil(diode_w / 8.0)),
+    return {"nw": dac.snap(nfet_w), "nl": bias["l"], "nnf": max(1, math.ceil(nfet_w / 8.0)),
+            "pw": dac.snap(diode_w), "pl": PFET_L_UM, "pnf": max(1, math.ceil(diode_w / 8.0)),
             "sw": source_w, "snf": {side: max(1, math.ceil(width / 8.0)) for side, width in source_w.items()},
-            "tw": dac_string.snap(tail_w), "tl": bias["l"], "tnf": max(1, math.ceil(tail_w / 8.0))}
+            "tw": dac.snap(tail_w), "tl": bias["l"], "tnf": max(1, math.ceil(tail_w / 8.0))}
 
 
 def sizes(top_h_l, top_l_l, bias, bottom_l=DIVIDER_BOTTOM_UM, unit_l=UNIT_PIECE_UM, unit_pieces=UNIT_PIECES):
     """top_h_l and top_l_l are the lengths above each divider's feedback tap, bottom_l the length below it."""
-    return {"w": WIDTH_UM, "top_l": {"h": dac_string.snap(top_h_l), "l": dac_string.snap(top_l_l)},
-            "bottom_l": dac_string.snap(bottom_l),
-            "ladder": {"w": WIDTH_UM, "l": dac_string.snap(unit_l), "pieces": unit_pieces},
+    return {"w": WIDTH_UM, "top_l": {"h": dac.snap(top_h_l), "l": dac.snap(top_l_l)},
+            "bottom_l": dac.snap(bottom_l),
+            "ladder": {"w": WIDTH_UM, "l": dac.snap(unit_l), "pieces": unit_pieces},
             "bias": bias_sizes(bias), "ota": {**OTA, "il": bias["l"]}, "sink": dict(SINK),
             "cap": dict(CAP), "switch": dict(SWITCH), "logic": dict(LOGIC)}
 
@@ -63,8 +63,8 @@ def chain(prefix, high, low, parts):
 def dividers(point):
     found = []
     for side in SIDES:
-        found += chain(f"top{side}", f"v{side}", f"fb{side}", dac_string.pieces_of(point["top_l"][side]))
-        found += chain(f"bottom{side}", f"fb{side}", "vss", dac_string.pieces_of(point["bottom_l"]))
+        found += chain(f"top{side}", f"v{side}", f"fb{side}", dac.pieces_of(point["top_l"][side]))
+        found += chain(f"bottom{side}", f"fb{side}", "vss", dac.pieces_of(point["bottom_l"]))
     return found
 
 
@@ -260,7 +260,7 @@ def tops(gain_h, gain_l, resistance, bottom_l=DIVIDER_BOTTOM_UM):
 
 def size(maps, core_devices, core_path, work, counter):
     work = Path(work)
-    resistance = dac_string.measure_resistance(work / "resistance", counter)
+    resistance = dac.measure_resistance(WIDTH_UM, work / "resistance", counter)
     bias = core_devices["bias"]
     point = sizes(*tops(*START_GAINS, resistance), bias)
     history = []

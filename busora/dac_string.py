@@ -4,13 +4,12 @@ from pathlib import Path
 
 import numpy as np
 
-from busora import dac, devices, kit
+from busora import dac, kit
 
 CELL = "dac_string"
-WIDTH_UM = 0.35
-LEAST_L_UM = 0.5
-PIECE_MAX_UM = 8.0
-GRID_UM = 0.01
+# the long end segments are narrow; the segments between taps set the steps and are wider to match better
+END_WIDTH_UM = 0.35
+STEP_WIDTH_UM = 0.69
 CURRENTS_A = (12e-6, 15e-6, 18e-6)
 # the string's span below vdd at tt, for the first guess at its resistance
 SPAN_V = 1.06
@@ -24,24 +23,18 @@ LSB_AIM = 0.13
 ALONE_AIM = 0.6
 
 
-def snap(value):
-    return round(round(value / GRID_UM) * GRID_UM, 2)
-
-
-def pieces_of(length):
-    count = max(1, math.ceil(length / PIECE_MAX_UM - 1e-9))
-    return [snap(length / count)] * count
-
-
 def sizes(segments_l, bias, current_a):
     """The string's pieces, vdd to tap 1 first, and its bottom diode at the bias diode's length and current density."""
     if len(segments_l) != SEGMENTS:
         raise dac.DacError(f"the string takes {SEGMENTS} segments, got {len(segments_l)}")
-    width = max(bias["w"] * current_a / 20e-6, 0.42)
+    width = max(bias["w"] * current_a / kit.corner("tt").params["ibias"], 0.42)
     nf = max(1, math.ceil(width / 8.0))
-    return {"current_a": current_a, "w": WIDTH_UM, "segments_l": [snap(value) for value in segments_l],
-            "bottom": {"w": snap(width), "l": bias["l"], "nf": nf},
-            "logic": dict(LOGIC)}
+    return {"current_a": current_a, "segments_w": widths(), "segments_l": [dac.snap(value) for value in segments_l],
+            "bottom": {"w": dac.snap(width), "l": bias["l"], "nf": nf}, "logic": dict(LOGIC)}
+
+
+def widths():
+    return [END_WIDTH_UM] + [STEP_WIDTH_UM] * (TAPS - 1) + [END_WIDTH_UM]
 
 
 def tree():
@@ -62,23 +55,23 @@ def tree():
     return gates
 
 
-def pieces(segments_l):
+def pieces(segments_l, segments_w):
     nodes = ["vdd"] + [f"tap{index}" for index in range(1, TAPS + 1)] + ["bottom"]
     found = []
-    for index, length in enumerate(segments_l):
+    for index, (length, width) in enumerate(zip(segments_l, segments_w)):
         high, low = nodes[index], nodes[index + 1]
-        parts = pieces_of(length)
+        parts = dac.pieces_of(length)
         for part, part_l in enumerate(parts):
             top = high if part == 0 else f"s{index}_{part}"
             bottom = low if part == len(parts) - 1 else f"s{index}_{part + 1}"
             found.append({"name": f"{index}{'abcdefghijklmnopqrstuvwxyz'[part]}", "high": top, "low": bottom,
-                          "l": part_l})
+                          "l": part_l, "w": width})
     return found
 
 
 def context(point):
-    return {"pieces": pieces(point["segments_l"]), "gates": tree(), "logic": point["logic"],
-            "bottom": point["bottom"], "string": {"w": point["w"]}}
+    return {"pieces": pieces(point["segments_l"], point["segments_w"]), "gates": tree(), "logic": point["logic"],
+            "bottom": point["bottom"]}
 
 
 def netlist(point, source="dac.json"):
@@ -89,7 +82,8 @@ def area_um2(point):
     """The string's pieces in rows, longest together, the tree and inverters in rows of nfets and pfets, the bottom
     diode beside them; the least of a few row counts."""
     logic = point["logic"]
-    boxes = sorted((dac.resistor_box(point["w"], piece["l"]) for piece in pieces(point["segments_l"])),
+    boxes = sorted((dac.resistor_box(piece["w"], piece["l"])
+                    for piece in pieces(point["segments_l"], point["segments_w"])),
                    key=lambda box: box[1], reverse=True)
     switches = len(tree())
     nfets = [dac.nfet_box(logic["tw"], logic["l"])] * switches + [dac.nfet_box(logic["nw"], logic["l"])] * 4
@@ -106,57 +100,13 @@ def area_um2(point):
 
 # sizing
 
-class Resistance:
-    """res_high_po of the string's width at tt: each piece is c0 + slope * l ohms."""
-
-    def __init__(self, c0, slope):
-        if slope <= 0 or c0 <= 0:
-            raise dac.DacError(f"res_high_po at w = {WIDTH_UM} reads {c0:.4g} + {slope:.4g} l ohm")
-        self.c0, self.slope = c0, slope
-
-    def segment(self, length):
-        parts = pieces_of(length)
-        return len(parts) * self.c0 + self.slope * sum(parts)
-
-    def length(self, ohm):
-        """The segment length that gives ohm at tt, split into pieces as needed."""
-        count = 1
-        while True:
-            length = (ohm - count * self.c0) / self.slope
-            if length < LEAST_L_UM * count:
-                return None
-            if length <= PIECE_MAX_UM * count:
-                return length
-            count += 1
-
-    def least(self):
-        return self.c0 + self.slope * LEAST_L_UM
+def segment_ohms(point, resistances):
+    return [resistances[width].segment(length) for length, width in zip(point["segments_l"], point["segments_w"])]
 
 
-def measure_resistance(folder, counter):
-    item = kit.corner("tt")
-    lengths = (1.0, 11.0)
-    lines = [f"* busora res_high_po at w = {WIDTH_UM} um, tt", *dac._header(item)]
-    for index, length in enumerate(lengths):
-        lines += [f"vr{index} r{index} 0 1", f"xr{index} r{index} 0 0 sky130_fd_pr__res_high_po w={WIDTH_UM} l={length}"]
-    lines += [".control", "set num_threads=1", "op", "let g0 = -i(vr0)", "let g1 = -i(vr1)",
-              "echo $&g0 $&g1 > resistance.txt", ".endc", ".end"]
-    run_folder = devices.run_deck("\n".join(lines) + "\n", folder, "resistance.sp", ["resistance.txt"])
-    dac.count_runs(counter)
-    data = dac.measure.read_columns(run_folder / "resistance.txt", 2)
-    ohms = 1 / data[0]
-    slope = (ohms[1] - ohms[0]) / (lengths[1] - lengths[0])
-    return Resistance(ohms[0] - slope * lengths[0], slope)
-
-
-def below(point, resistance):
+def below(point, resistances):
     """Resistance at tt under each tap, tap 1 first."""
-    segments = [resistance.segment(length) for length in point["segments_l"][1:]]
-    return np.cumsum(segments[::-1])[::-1]
-
-
-def total(point, resistance):
-    return sum(resistance.segment(length) for length in point["segments_l"])
+    return np.cumsum(segment_ohms(point, resistances)[1:][::-1])[::-1]
 
 
 def fit(levels, x):
@@ -167,7 +117,7 @@ def fit(levels, x):
     return offset, slope
 
 
-def grade(maps, models, step_db, least_ohm, x_grid):
+def grade(maps, models, step_db, least_ohm, x_grid, first_ohm=None):
     """The tt resistance under taps 14 up to 1 that gives every step at least step_db on the maps and every interior
     step at least LSB_AIM of the mean step, taking the lowest level that does at each code; None where some
     condition cannot reach it."""
@@ -175,7 +125,7 @@ def grade(maps, models, step_db, least_ohm, x_grid):
     floors = {name: LSB_AIM * curve.vdd / (dac.CODES - 1) for name, curve in maps.items()}
     found = []
     for _ in range(TAPS):
-        allowed = x_grid >= (found[-1] + least_ohm if found else least_ohm)
+        allowed = x_grid >= (found[-1] + least_ohm if found else first_ohm or least_ohm)
         for name, curve in maps.items():
             offset, slope = models[name]
             allowed &= previous[name] - curve(offset + slope * x_grid) >= step_db
@@ -197,12 +147,12 @@ def grade(maps, models, step_db, least_ohm, x_grid):
     return found
 
 
-def best_grade(maps, models, least_ohm, x_grid, aim=dac.STEP_AIM_DB):
+def best_grade(maps, models, least_ohm, x_grid, first_ohm=None, aim=dac.STEP_AIM_DB):
     """The largest step that the grading reaches, up to twice the aim, with its tap resistances."""
     low, high, found = 0.0, 2 * aim, None
     for _ in range(24):
         middle = (low + high) / 2
-        trial = grade(maps, models, middle, least_ohm, x_grid)
+        trial = grade(maps, models, middle, least_ohm, x_grid, first_ohm)
         if trial is None:
             high = middle
         else:
@@ -218,33 +168,37 @@ def segments_from(x, whole):
 
 
 def size(maps, core_devices, core_path, work, counter):
-    """The string resistance, bottom diode and graded taps of least area whose grading reaches the step aim."""
+    """The string resistance and graded taps of least area whose grading reaches the step aim."""
     work = Path(work)
-    resistance = measure_resistance(work / "resistance", counter)
+    resistances = {width: dac.measure_resistance(width, work / f"resistance_{width:g}", counter)
+                   for width in (END_WIDTH_UM, STEP_WIDTH_UM)}
+    ends, steps = resistances[END_WIDTH_UM], resistances[STEP_WIDTH_UM]
     bias = core_devices["bias"]
     candidates = []
     for current in CURRENTS_A:
         whole = SPAN_V / current
-        first = resistance.length(whole / SEGMENTS)
-        point = sizes([first] * SEGMENTS, bias, current)
+        share = whole / SEGMENTS
+        first = [ends.length(share)] + [steps.length(share)] * (TAPS - 1) + [ends.length(share)]
+        point = sizes(first, bias, current)
         reached, candidate = 0.0, None
         for attempt in range(ROUNDS):
             folder = work / f"i{current * 1e6:g}u" / f"round{attempt}"
             path = folder / f"{CELL}.spice"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(netlist(point))
-            x = below(point, resistance)
+            x = below(point, resistances)
             items = dac.conditions()
             with ThreadPoolExecutor(max_workers=dac.workers()) as pool:
                 swept = list(pool.map(lambda item: dac.sweep(item, core_path, path, CELL, folder / item.name, counter,
                                                              with_ac=False), items))
             models = {item.name: fit(result["vout"][1:-1], x) for item, result in zip(items, swept)}
-            whole = total(point, resistance)
-            reached, graded = best_grade(maps, models, resistance.least(),
-                                         np.linspace(0, whole - resistance.least(), 4000))
+            whole = sum(segment_ohms(point, resistances))
+            reached, graded = best_grade(maps, models, steps.least(), np.linspace(0, whole - ends.least(), 4000),
+                                         ends.least())
             if graded is None:
                 break
-            lengths = [resistance.length(ohm) for ohm in segments_from(graded, whole)]
+            ohms = segments_from(graded, whole)
+            lengths = ([ends.length(ohms[0])] + [steps.length(ohm) for ohm in ohms[1:-1]] + [ends.length(ohms[-1])])
             if any(length is None for length in lengths):
                 break
             point = sizes(lengths, bias, current)

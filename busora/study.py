@@ -73,6 +73,132 @@ def redraw(study_path, out):
             Path(out, f"{entry['cell']}.spice").write_text(module(version).netlist(entry["point"], "dac.json"))
 
 
+DESCRIPTIONS = {
+    "string": "A res_high_po string (0.35 um wide, graded lengths) hangs from vdd down to an nfet diode at the bias "
+              "diode's length and current density, so its taps move with vdd and with the threshold the way MD's gate "
+              "levels need. A binary tree of transmission gates, code0 at the leaves, selects vdd for code 0, taps 1 "
+              "to 14 and vss for code 15.",
+    "r2r": "Four R-2R sections of equal res_high_po units take the inverted code bits between two levels vh and vl. "
+           "Each level is the ibias node times a res_high_po divider's gain, held by an OTA that drives an nfet sink "
+           "against a mirrored pfet source, so the ladder's code-dependent current cannot move it. An end-code decoder "
+           "switches vdd onto the output at code 0 and vss at code 15.",
+    "current": "Weighted nfet units with their gates on the ibias node are switched by the inverted code bits into a "
+               "load that sets MD's gate. An end-code decoder switches vdd onto the output at code 0 and vss at code 15.",
+}
+
+
+def device_counts(text):
+    """nfets, pfets, res_high_po pieces and their total length in a rendered cell."""
+    counts = {"nfet": 0, "pfet": 0, "res": 0, "res_um": 0.0}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].startswith("x"):
+            continue
+        values = dict(field.split("=", 1) for field in fields if "=" in field)
+        if any("nfet_01v8" in field for field in fields):
+            counts["nfet"] += 1
+        elif any("pfet_01v8" in field for field in fields):
+            counts["pfet"] += 1
+        elif any("res_high_po" in field for field in fields):
+            counts["res"] += 1
+            counts["res_um"] += float(values["l"])
+    return counts
+
+
+def report(study, commit):
+    """doc/reports/dac.md from dac.json."""
+    versions = study["versions"]
+    order = [version for version in VERSIONS if version in versions]
+    lines = ["# Boost DAC study", ""]
+    chosen = study["choice"]
+    lines.append(
+        f"Busora sizes three 4-bit boost DAC versions against the same budgets on the sized core's schematic and picks "
+        f"the smallest that meets them all. The figures below come from one run of `python -m busora.study size "
+        f"build/ctle/sizing.json` on the build of commit {commit} ({study['ngspice_runs']} ngspice runs in all, "
+        f"one thread each). This page is written from that run's `build/dac/dac.json` by "
+        f"`python -m busora.study report build/dac/dac.json`.")
+    lines.append("")
+    if chosen:
+        lines.append(f"The {NAMES[chosen]} is chosen: it meets every budget with the least area, "
+                     f"{versions[chosen]['area_um2']:.0f} um².")
+    else:
+        lines.append("No version meets every budget, so none is chosen.")
+    lines += ["", "## Versions", ""]
+    for version in order:
+        lines += [f"**{NAMES[version]}** (`{dac.CELLS[version]}`). {DESCRIPTIONS[version]}", ""]
+    lines += ["| Figure | " + " | ".join(NAMES[version] for version in order) + " |",
+              "|---|" + "---|" * len(order)]
+
+    def cells(function):
+        found = []
+        for version in order:
+            entry = versions[version]
+            try:
+                found.append(function(entry) if entry.get("sized") else "not sized")
+            except KeyError:
+                found.append("not recorded")
+        return " | ".join(found)
+
+    def counts(entry):
+        found = device_counts(module_netlist(entry))
+        return (f"{found['nfet']} nfet, {found['pfet']} pfet, {found['res']} res_high_po pieces "
+                f"({found['res_um']:.0f} um)")
+
+    def settle(entry):
+        return ", ".join(f"{key.replace('_to_', ' to ')}: {value * 1e9:.1f} ns" for key, value in entry["figures"]["settle_s"].items())
+
+    rows = [
+        ("devices", counts),
+        ("area", lambda entry: f"{entry['area_um2']:.0f} um²"),
+        ("static current, most over codes and conditions", lambda entry: f"{entry['figures']['current_max_a'] * 1e6:.1f} uA"),
+        ("smallest in-circuit peaking step", lambda entry: f"{entry['figures']['step_min_db']:.3f} dB ({entry['figures']['step_min_at']})"),
+        ("the same on the peaking maps, at sizing", lambda entry: f"{entry['sizing']['map_step_db']:.3f} dB"),
+        ("highest bottom-code peaking", lambda entry: f"{entry['figures']['bottom_max_db']:.2f} dB ({entry['figures']['bottom_max_at']})"),
+        ("lowest top-code peaking", lambda entry: f"{entry['figures']['top_min_db']:.2f} dB ({entry['figures']['top_min_at']})"),
+        ("least step alone over its tt value, corners", lambda entry: ", ".join(
+            f"{name} {value:.2f}" for name, value in entry["figures"]["alone_share_corners"].items())),
+        ("the same, least of 40 samples", lambda entry: f"{entry['figures']['alone_share_samples_min']:.2f}"),
+        ("step_min_lsb, corners", lambda entry: ", ".join(
+            f"{name} {value:.3f}" for name, value in entry["figures"]["step_min_lsb_corners"].items())),
+        ("step_min_lsb, least of 40 samples", lambda entry: f"{entry['figures']['step_min_lsb_samples_min']:.3f}"),
+        ("settling at ss_hot", settle),
+        ("ngspice runs, sizing and check", lambda entry: f"{entry['ngspice_runs']['sizing']} and {entry['ngspice_runs']['check']}"),
+        ("budgets missed", lambda entry: "; ".join(entry["misses"]) or "none"),
+    ]
+    for name, function in rows:
+        lines.append(f"| {name} | {cells(function)} |")
+    lines += ["", "## Smallest in-circuit step at each condition", "",
+              "| Condition | " + " | ".join(NAMES[version] for version in order) + " |", "|---|" + "---|" * len(order)]
+    for condition in study["conditions"]:
+        lines.append(f"| {condition} | " + cells(lambda entry: "{:.3f} dB, code {} to {}".format(
+            entry["in_circuit"][condition]["step_min_db"], entry["in_circuit"][condition]["step_min_code"],
+            entry["in_circuit"][condition]["step_min_code"] + 1)) + " |")
+    budget = study["budget"]
+    lines += ["", "## Budgets and runs", "",
+              f"In circuit, each version drives MD's gate in the sized core's schematic at tt, ss_hot, ff_cold and the six "
+              f"crossings of the crossings report, and every one of the 15 steps of the 1 GHz peaking must be at least "
+              f"{budget['step_db']} dB, the bottom code at most {budget['bottom_db']} dB and the top code at least "
+              f"{budget['top_db']} dB. Alone, every output step in the boost direction must keep at least "
+              f"{budget['alone_share']} of its tt value at the three corners and in {study['samples']} mismatch samples "
+              f"at tt (seeds {study['first_seed']} to {study['first_seed'] + study['samples'] - 1}). The static current of "
+              f"the DAC and its references must stay at or under {budget['current_a'] * 1e3:g} mA at every code and "
+              f"condition, and the output must settle within half a mean step in {budget['settle_s'] * 1e6:g} us at "
+              f"ss_hot after a change from code 0 to 15 and back, with MD's gate as its load. The change from code 7 to 8 "
+              f"and back is timed as well, because it exercises a version's reference loops.",
+              "",
+              "Each version is graded on peaking maps, the core's 1 GHz peaking against an ideal level on MD's gate at each "
+              "condition, and the graded cell is then checked in full. The maps' smallest step and the in-circuit one are "
+              "two simulations of the same figure. The area is the floorplan of each version's device boxes, as Magic's "
+              "generators draw them, in rows at the core layout's spacing, with its references and decoder.",
+              ""]
+    return "\n".join(lines)
+
+
+def module_netlist(entry):
+    version = next(name for name, cell in dac.CELLS.items() if cell == entry["cell"])
+    return module(version).netlist(entry["point"], "dac.json")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m busora.study")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -83,6 +209,10 @@ def main(argv=None):
     drawing = commands.add_parser("netlists", help="render the cells from dac.json")
     drawing.add_argument("study")
     drawing.add_argument("--out", default="build/dac")
+    writing = commands.add_parser("report", help="write the study's report from dac.json")
+    writing.add_argument("study")
+    writing.add_argument("--commit", required=True)
+    writing.add_argument("--out", default="doc/reports/dac.md")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "size":
@@ -98,6 +228,9 @@ def main(argv=None):
                         f"({figures['step_min_at']}), {figures['current_max_a'] * 1e6:.1f} uA" if figures else version)
                 print(line + ("" if not entry["misses"] else f"; missed: {'; '.join(entry['misses'])}"))
             print(f"chosen: {result['choice'] or 'none meets every budget'} after {result['ngspice_runs']} ngspice runs")
+        elif arguments.command == "report":
+            text = report(json.loads(Path(arguments.study).read_text()), arguments.commit)
+            Path(arguments.out).write_text(text)
         else:
             redraw(arguments.study, arguments.out)
     except (dac.DacError, OSError, KeyError, json.JSONDecodeError) as error:

@@ -11,7 +11,7 @@ xinvp{{ bit }} code{{ bit }}_b code{{ bit }} vdd vdd sky130_fd_pr__pfet_01v8 w={
 {% endfor %}
 * string from vdd down to a diode at the bias diode's length, so its taps follow MD's threshold
 {% for piece in pieces -%}
-xr{{ piece.name }} {{ piece.high }} {{ piece.low }} vss sky130_fd_pr__res_high_po w={{ string.w }} l={{ piece.l }}
+xr{{ piece.name }} {{ piece.high }} {{ piece.low }} vss sky130_fd_pr__res_high_po w={{ piece.w }} l={{ piece.l }}
 {% endfor -%}
 xmbottom bottom bottom vss vss sky130_fd_pr__nfet_01v8 w={{ bottom.w }} l={{ bottom.l }} nf={{ bottom.nf }}
 

@@ -155,9 +155,9 @@ def reaches(start, end, edges):
 
 
 def test_long_segments_are_split_into_pieces_of_one_length():
-    assert dac_string.pieces_of(20.0) == [6.67, 6.67, 6.67]
-    assert dac_string.pieces_of(8.0) == [8.0]
-    names = [piece["name"] for piece in dac_string.pieces([20.0] + [1.0] * dac_string.TAPS)]
+    assert dac.pieces_of(20.0) == [6.67, 6.67, 6.67]
+    assert dac.pieces_of(8.0) == [8.0]
+    names = [piece["name"] for piece in dac_string.pieces([20.0] + [1.0] * dac_string.TAPS, dac_string.widths())]
     assert len(names) == len(set(names)) == 3 + dac_string.TAPS
 
 
@@ -191,7 +191,7 @@ def test_the_grading_holds_its_step_at_every_condition_in_either_order():
         assert dac_string.grade(ordered, models, reached * 1.05, 1000.0, grid) is None
 
 
-def hand_resistance(length_um, width_um=dac_string.WIDTH_UM):
+def hand_resistance(length_um, width_um):
     # the kit's res_high_po at tt and 27 C: heads of 345.8312 ohm um over (weff + 0.1558), body 325 ohm/sq
     weff = width_um - 0.001 - 0.0672 * max(0.69 - width_um, 0)
     body = 325.0 * (length_um + 0.247) / weff * (1 + 0.514e-3 * (27 - 30) + 0.122e-5 * 9)
@@ -208,8 +208,8 @@ def test_the_measured_step_matches_a_hand_calculation_of_the_taps(tmp_path):
     deck = f"* dac_string bench against a hand calculation\n{decks.corner_header(item)}.include {core}\n.include {cell}\n{body}"
     folder = devices.run_deck(deck, tmp_path / "run", "dac_string.sp", ["dac_sweep.txt"])
     simulated = measure.read_dac(folder)
-    segments = [sum(hand_resistance(piece) for piece in dac_string.pieces_of(length))
-                for length in STRING_POINT["segments_l"]]
+    segments = [sum(hand_resistance(piece, width) for piece in dac.pieces_of(length))
+                for length, width in zip(STRING_POINT["segments_l"], STRING_POINT["segments_w"])]
     whole = sum(segments)
     under = [whole - sum(segments[:index + 1]) for index in range(dac_string.TAPS)]
     # the bottom diode's level, from the simulated lowest tap

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from busora import dac, dac_r2r, dac_string
+from busora import dac, dac_r2r
 
 BIAS = {"w": 6.96, "l": 1.5, "nf": 1}
 
@@ -152,7 +152,7 @@ def test_each_level_has_its_own_regulator(point):
 
 
 def test_gains_follow_the_dividers():
-    resistance = dac_string.Resistance(963.0, 995.0)
+    resistance = dac.Resistance(0.35, 963.0, 995.0)
     top_h, top_l = dac_r2r.tops(1.8, 1.4, resistance)
     gain_h, gain_l = dac_r2r.gains(dac_r2r.sizes(top_h, top_l, BIAS), resistance)
     assert gain_h == pytest.approx(1.8, abs=0.002)

@@ -10,10 +10,11 @@ Two commands do all set-up on a fresh machine. Each creates the virtual environm
 |---|---|
 | `make` | sizes the core for `specs/ctle_2g.toml`, writes its netlist and layout under `build/ctle/`, runs Busora's own layout checks and then `signoff run signoff/ctle.toml` |
 | `make test` | runs the tests |
+| `make dac` | sizes the three boost DAC versions on the sized core, checks each against the study's budgets, picks the smallest that meets them and writes `build/dac/dac.json` and the cells' netlists |
 | `make rating` | checks every via and strap of the supply and signal paths on the drawn GDS against the technology LEF's current rating, derated to 125 °C, for the largest branch current of the sizing's ngspice check or model |
 | `make balance` | extracts the layout with `signoff extract` and checks that inp/inn, outp/outn and sp/sn differ by at most 3 % in wiring capacitance |
 
-`make TARGET=specs/other.toml` sizes for another target. `make redraw` renders the netlist and draws the layout again from the `sizing.json` already built, without sizing anew, and is the build step of the planted faults. `make crossings` runs the ac and dc benches at the plan's crossings on the netlist of the last signoff run, outside CI. `make lock` copies the locked specification from `../shared/lock` and is never run by CI.
+`make TARGET=specs/other.toml` sizes for another target. `make redraw` renders the netlist and draws the layout again from the `sizing.json` already built, without sizing anew, and `make dac-redraw` renders the DAC cells again from `dac.json`. Both are build steps of the planted faults. `make crossings` runs the ac and dc benches at the plan's crossings on the netlist of the last signoff run, outside CI. `make lock` copies the locked specification from `../shared/lock` and is never run by CI.
 
 ## Sizing
 
@@ -57,6 +58,21 @@ The sizing accepts targets in the range below and refuses any other with a messa
 
 The predict bench of `signoff/ctle.toml` runs the same prediction at the corner of the signoff run, with the wiring of the netlist under test, and compares it with ngspice `.ac` runs of that netlist and of the twin. The top code is fitted with a DC gain, one zero and two poles up to 2 GHz, by least squares and then by the parameters whose worst point is least, because the fit must follow the response within 0.5 dB and 5 degrees at every point. Every other code is fitted against the top code's response up to 20 GHz. The bench prints the largest error of the gain, zero, first pole and peaking over the codes, for the ideal and the real prediction, and writes every code's figures to `predict.json` in its run folder. `python3 -m busora.predict --report predict.json` turns that file into the tables of `doc/reports/predictions.md`.
 
+## Boost DAC
+
+The boost DAC sets MD's gate from a 4-bit code. Code 0 gives the least peaking, with MD's gate switched to vdd, and code 15 the most, with the gate switched to vss so that MD is off. Three versions are sized as cells of their own, each rendered from a Jinja2 template in `templates/` with the kit's nfet_01v8, pfet_01v8 and res_high_po only. Every version has the same ports.
+
+| Port | Direction | Function |
+|---|---|---|
+| `code0` to `code3` | input | boost code, 1.8 V CMOS levels, `code3` the most significant bit |
+| `vdd`, `vss` | supply | the core's supplies |
+| `ibias` | input | the core's bias-diode gate, from which a version may mirror its reference current; the string version leaves it unconnected |
+| `vout` | output | MD's gate (`vctl` of the core) |
+
+`python -m busora.study size build/ctle/sizing.json` (`make dac`) first maps the core's 1 GHz peaking against an ideal level on MD's gate at tt, ss_hot, ff_cold and the six crossings. Each version grades its levels on those maps and is then checked with the cell driving the core's schematic. In circuit, every one of the 15 peaking steps must be at least 0.1 dB at all nine conditions, the bottom code at most 1.5 dB and the top code at least 6.5 dB. Alone, every output step must keep at least half of its tt value at the three corners and in 40 mismatch samples (seeds 2001 to 2040). The static current of the DAC and its references must stay at or under 0.1 mA at every code and condition. After a change from code 0 to 15 and back at ss_hot, with MD's gate as the load, the output must settle within half a mean step in 1 us. The change from code 7 to 8 and back is timed as well. Each version's area is the floorplan of its device boxes, as Magic's generators draw them, in rows at the core layout's spacing. The smallest version that meets every budget is chosen. `python -m busora.study report build/dac/dac.json --commit HASH` writes `doc/reports/dac.md`, which compares the versions.
+
+The signoff benches `dac_string`, `dac_r2r` and `dac_current` sweep each cell over the 16 codes with the core as its load and print `step_min_lsb`, the smallest output step in the falling direction in units of the mean step |V15 − V0|/15 (`python -m busora.measure dac`). A step the wrong way is negative, and a flat, missing or garbled sweep fails.
+
 ## Current rating
 
 `make rating` runs `python3 -m busora.rating build/ctle/ctle.gds build/ctle/layout.json --sizing build/ctle/sizing.json`. The check counts the cuts of every rated via array and measures the width of every rated strap in the drawn GDS, and it takes nothing from the layout generator but the list of rated records in `layout.json`.
@@ -84,9 +100,9 @@ The flow needs ngspice, Magic, Netgen and KLayout on the PATH and the sky130A ki
 
 | Path | Contents |
 |---|---|
-| `busora/` | the package: target reader, kit corners, device tables, operating points, model, noise calculation, sizing, netlist, layout, the guard-ring, rating and balance checks, measurements, predictions, pole-zero fit, wiring reader, command line |
-| `templates/` | the Jinja2 template of the `ctle` netlist |
-| `benches/` | the ngspice decks that signoff runs (ac, dc, offset, noise, thd) and the ideal-R-and-C twin of the predict bench |
+| `busora/` | the package: target reader, kit corners, device tables, operating points, model, noise calculation, sizing, netlist, layout, the guard-ring, rating and balance checks, measurements, predictions, pole-zero fit, wiring reader, the DAC study and its three versions, command line |
+| `templates/` | the Jinja2 templates of the `ctle` netlist and the three DAC cells |
+| `benches/` | the ngspice decks that signoff runs (ac, dc, offset, noise, thd, and one sweep for each DAC version) and the ideal-R-and-C twin of the predict bench |
 | `specs/` | equalisation targets |
 | `signoff/` | `ctle.toml`, the locked `ctle.limits.toml` and the open list `pending` |
 | `tests/` | pytest; `cases/` holds inputs written here, `faults/` the planted faults |
