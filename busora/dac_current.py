@@ -4,38 +4,38 @@ from pathlib import Path
 
 import numpy as np
 
-from busora import dac, devices, measure
+from busora import dac, devices, kit, measure
 
 CELL = "dac_current"
 BITS = 4
-UNIT_W_UM = 0.42
 LOGIC = {"nw": 0.42, "pw": 0.84, "l": 0.15}
+# pfet units and the pfet diode they mirror share one size, so their ratio holds over process; the reference nfet
+# is a copy of the core's bias diode, since narrower nfets carry 0.7 to 1.06 of their share of its current.
+# a unit of 1.0/1.5 lets the mid-code step fall under 0.1 of vdd / 15 in the mismatch samples
+UNIT = {"w": 1.5, "l": 2.0}
+DIODE_COUNTS = (13, 16, 20)
+CHARACTERISATION_DIODES = 16
+UNIT_DRAIN_V = 1.2
 RES_W_UM = 0.35
 LEAST_L_UM = 0.5
 PIECE_MAX_UM = 8.0
 GRID_UM = 0.01
-LOAD_WIDTHS_UM = (1.0, 2.0)
-MIRROR_L_UM = 0.5
-# the mirror output must stay in saturation up to the top level at ss_hot, so its overdrive is kept near 0.1 V
-MIRROR_UM_PER_A = 0.9e6
-HEADROOM_V = 0.15
+LOAD_WIDTHS_UM = (2.0, 4.0, 8.0)
+# the units and their switches need this much below vdd at the top level to stay in saturation at ss_hot
+HEADROOM_V = 0.22
 CURRENT_AIM_A = 0.08e-3
-STEP_FLOOR_LSB = 0.15
-FIRST_COUNTS = (1, 2)
-OFFSETS = range(0, 31)
-OHMS = np.arange(1e3, 40e3 + 1, 0.5e3)
-SWEEP_CURRENTS_A = (0.1e-6, 60e-6, 0.1e-6)
+# each interior step at least this share of vdd / 15 at the three corners; res_high_po sets the span, so a wider
+# span gives the floor but pushes the ends of the span off the levels the maps want (0.15 leaves about 0.03 dB)
+STEP_FLOOR_LSB = 0.11
+OFFSETS = np.arange(0, 41)
+OHMS = np.arange(4e3, 30e3 + 1, 0.5e3)
+SWEEP_CURRENTS_A = (0.1e-6, 80e-6, 0.1e-6)
 CHARACTERISATION_LENGTHS_UM = (1.0, 11.0)
 ROUNDS = 2
 
 
 def snap(value):
     return round(round(value / GRID_UM) * GRID_UM, 2)
-
-
-def pieces_of(length):
-    count = max(1, math.ceil(length / PIECE_MAX_UM - 1e-9))
-    return [snap(length / count)] * count
 
 
 # netlist
@@ -70,10 +70,10 @@ def decoder():
 
 
 def groups(point):
-    found = [{"name": f"b{bit}", "count": count, "node": f"d{bit}", "gate": f"code{bit}_b"}
+    found = [{"name": f"b{bit}", "count": count, "node": f"d{bit}", "gate": f"code{bit}"}
              for bit, count in enumerate(point["counts"])]
     if point["offset"]:
-        found.append({"name": "offset", "count": point["offset"], "node": "doffset", "gate": "vdd"})
+        found.append({"name": "offset", "count": point["offset"], "node": "level", "gate": None})
     return found
 
 
@@ -88,7 +88,8 @@ def pieces(segments_l):
 
 def context(point):
     return {"decoder": decoder(), "groups": groups(point), "logic": point["logic"], "unit": point["unit"],
-            "mirror": point["mirror"], "load": point["load"], "pieces": pieces(point["load"]["segments_l"])}
+            "reference": point["reference"], "diode_count": point["diode_count"], "load": point["load"],
+            "pieces": pieces(point["load"]["segments_l"])}
 
 
 def netlist(point, source="dac.json"):
@@ -100,71 +101,81 @@ def units_on(point, code):
     return point["offset"] + sum(count for bit, count in enumerate(point["counts"]) if not code >> bit & 1)
 
 
-def mirror(current_a):
-    width = current_a * MIRROR_UM_PER_A
-    nf = max(1, math.ceil(width / 8.0))
-    return {"w": snap(width), "l": MIRROR_L_UM, "nf": nf}
-
-
-def make_point(counts, offset, load_w, segments_l, bias):
-    unit_current = bias["current_a"] * UNIT_W_UM / bias["w"]
+def make_point(counts, offset, load_w, segments_l, bias, diode_count=16):
+    unit_current = bias["current_a"] / diode_count
     point = {"counts": [int(count) for count in counts], "offset": int(offset),
-             "unit": {"w": UNIT_W_UM, "l": bias["l"], "current_a": unit_current},
-             "load": {"w": load_w, "l": bias["l"], "nf": 1, "rw": RES_W_UM,
+             "reference": {"w": bias["w"], "l": bias["l"], "current_a": bias["current_a"]},
+             "diode_count": int(diode_count),
+             "unit": {"w": UNIT["w"], "l": UNIT["l"], "current_a": unit_current},
+             "load": {"w": load_w, "l": bias["l"], "nf": max(1, math.ceil(load_w / 8.0 - 1e-9)), "rw": RES_W_UM,
                       "segments_l": [snap(length) for length in segments_l]},
              "logic": dict(LOGIC)}
-    point["mirror"] = mirror(unit_current * units_on(point, 0))
     return point
 
 
+def current_a(point):
+    """Static current at the code with every group on, from the nominal unit current."""
+    return point["reference"]["current_a"] + point["unit"]["current_a"] * units_on(point, 0)
+
+
 def area_um2(point):
-    """Units and their switches in rows, the pfet mirror, the load row and the decoder in rows of nfets and pfets."""
+    """The pfet units, their diode and switches in well rows, the reference and load row, and the decoder."""
     logic = point["logic"]
     unit = dac.nfet_box(point["unit"]["w"], point["unit"]["l"])
-    switch = dac.nfet_box(logic["nw"], logic["l"])
-    units = [unit] * (sum(point["counts"]) + point["offset"])
-    mirrors = point["mirror"]
+    units = [unit] * (sum(point["counts"]) + point["offset"] + point["diode_count"])
     load = point["load"]
+    reference = point["reference"]
     load_row = dac.row([dac.resistor_box(load["rw"], piece["l"]) for piece in pieces(load["segments_l"])]
-                       + [dac.nfet_box(load["w"], load["l"], load["nf"])], gap=dac.RESISTOR_GAP)
-    mirror_row = dac.row([dac.nfet_box(mirrors["w"], mirrors["l"], mirrors["nf"])] * 2, well=True)
+                       + [dac.nfet_box(load["w"], load["l"], load["nf"]), dac.nfet_box(reference["w"], reference["l"])],
+                       gap=dac.RESISTOR_GAP)
     found = decoder()
-    nfets = [switch] * (sum(1 for entry in found if entry["kind"] == "n") + BITS + 2 + len(groups(point)))
-    pfets = [dac.nfet_box(logic["pw"], logic["l"])] * (sum(1 for entry in found if entry["kind"] == "p") + BITS + 2)
+    nfets = [dac.nfet_box(logic["nw"], logic["l"])] * (sum(1 for entry in found if entry["kind"] == "n") + 2)
+    pfets = [dac.nfet_box(logic["pw"], logic["l"])] * (sum(1 for entry in found if entry["kind"] == "p") + 2 + BITS)
     best = None
-    for count in (1, 2, 3, 4):
-        unit_rows = [dac.row(part) for part in dac.split(units, count)]
+    for count in (1, 2, 3, 4, 5, 6):
+        unit_rows = [dac.row(part, well=True) for part in dac.split(units, count)]
         for logic_count in (1, 2, 3):
-            area = dac.stack_area([*unit_rows, mirror_row, load_row, *dac.logic_rows(nfets, pfets, logic_count)])
+            area = dac.stack_area([*unit_rows, load_row, *dac.logic_rows(nfets, pfets, logic_count)])
             best = area if best is None else min(best, area)
     return best
 
 
 # characterisation
 
+def header(item):
+    params = {"vdd": item.vdd, **item.params}
+    return [kit.model_header(item).rstrip(), *(f".param {name}={value:g}" for name, value in params.items())]
+
+
 def characterisation_deck(item, bias):
-    """The candidate load diodes against current, two res_high_po pieces and one mirrored unit, at one condition."""
-    lines = [f"* busora {CELL} load characterisation, {item.name}", *dac._header(item)]
+    """The reference, its pfet diode and one unit, the candidate load diodes against current and two res_high_po
+    pieces, at one condition."""
+    unit = f"sky130_fd_pr__pfet_01v8 w={UNIT['w']} l={UNIT['l']} nf=1"
+    lines = [f"* busora {CELL} characterisation, {item.name}", *header(item)]
     lines += ["vsense sense 0 0", "isweep 0 sense 1u", f"iref vdd ibias {bias['current_a']:g}", "vsupply vdd 0 {vdd}",
               f"xbias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w={bias['w']} l={bias['l']} nf=1",
-              "vunit unit 0 1.0", f"xunit unit ibias 0 0 sky130_fd_pr__nfet_01v8 w={UNIT_W_UM} l={bias['l']} nf=1"]
+              f"xreference pbias ibias 0 0 sky130_fd_pr__nfet_01v8 w={bias['w']} l={bias['l']} nf=1"]
+    lines += [f"xdiode{index} pbias pbias vdd vdd {unit}" for index in range(CHARACTERISATION_DIODES)]
+    lines += [f"vunit unit 0 {UNIT_DRAIN_V:g}", f"xunit unit pbias vdd vdd {unit}"]
     nodes = []
     for index, width in enumerate(LOAD_WIDTHS_UM):
+        nf = max(1, math.ceil(width / 8.0 - 1e-9))
         lines += [f"fload{index} 0 d{index} vsense 1",
-                  f"xload{index} d{index} d{index} 0 0 sky130_fd_pr__nfet_01v8 w={width} l={bias['l']} nf=1"]
+                  f"xload{index} d{index} d{index} 0 0 sky130_fd_pr__nfet_01v8 w={width} l={bias['l']} nf={nf}"]
         nodes.append(f"v(d{index})")
     for index, length in enumerate(CHARACTERISATION_LENGTHS_UM):
         lines += [f"vres{index} res{index} 0 1", f"xres{index} res{index} 0 0 sky130_fd_pr__res_high_po w={RES_W_UM} l={length}"]
     start, stop, step = SWEEP_CURRENTS_A
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",
-              "let unit_a = -i(vunit)", "let g0 = -i(vres0)", "let g1 = -i(vres1)",
+              "let unit_a = abs(i(vunit))", "let g0 = -i(vres0)", "let g1 = -i(vres1)",
               "echo $&unit_a $&g0 $&g1 > fixed.txt",
               f"dc isweep {start:g} {stop:g} {step:g}", f"wrdata loads.txt {' '.join(nodes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 class Condition:
-    """What the sizing knows of one condition: its map, the load diodes' levels, the unit current and the resistance."""
+    """What the sizing knows of one condition: its map, the load diodes' levels, the unit current at the
+    characterisation's diode count and the resistance."""
 
     def __init__(self, item, curve, currents, diodes, unit_a, ohm_c0, ohm_slope):
         self.item, self.map = item, curve
@@ -173,6 +184,9 @@ class Condition:
 
     def ohms(self, segments_l):
         return sum(self.ohm_c0 + self.ohm_slope * length for length in segments_l)
+
+    def unit_for(self, diode_count):
+        return self.unit_a * CHARACTERISATION_DIODES / diode_count
 
 
 def characterise(maps, bias, work, counter):
@@ -199,19 +213,18 @@ def characterise(maps, bias, work, counter):
 # grading on the maps
 
 def weight_sets():
-    """Graded group counts that keep every code step positive, the first group of one or two units."""
+    """Binary group counts and their near neighbours with a little grading, every code step positive."""
     found = []
-    for first in FIRST_COUNTS:
-        for second in range(first + 1, 4 * first + 1):
-            for third in range(first + second + 1, 2 * (first + second) + 3):
-                for fourth in range(first + second + third + 1, 2 * (first + second + third) + 3):
-                    found.append((first, second, third, fourth))
+    for second in (2, 3):
+        for third in (second + 2, second + 3):
+            for fourth in (1 + second + third + 1, 1 + second + third + 2):
+                found.append((1, second, third, fourth))
     return found
 
 
 def unit_table(counts, offset):
     bits = np.array([[code >> bit & 1 for bit in range(BITS)] for code in range(dac.CODES)])
-    return offset + (1 - bits) @ np.asarray(counts)
+    return np.asarray(offset)[..., None] + (1 - bits) @ np.asarray(counts)
 
 
 def segments_for(ohm, condition):
@@ -222,63 +235,68 @@ def segments_for(ohm, condition):
         if length < LEAST_L_UM * count:
             return None
         if length <= PIECE_MAX_UM * count:
-            return pieces_of(length)
+            return [snap(length / count)] * count
         count += 1
 
 
-def predicted_levels(conditions, counts, offset, load_w, ohms_tt, corrections=None):
-    """Levels at every condition for each tt resistance in ohms_tt, codes 0 to 15, from the characterisation."""
-    units = unit_table(counts, offset)
+def predicted_levels(conditions, counts, offsets, load_w, diode_count, ohms_tt, corrections=None):
+    """Levels at every condition, indexed [offset, tt resistance, code], from the characterisation."""
+    units = unit_table(counts, np.asarray(offsets))
     found = {}
     tt = conditions["tt"]
     for name, condition in conditions.items():
-        current = condition.unit_a * units
+        current = condition.unit_for(diode_count) * units
         diode = np.interp(current, condition.currents, condition.diodes[load_w])
-        scale = np.asarray(ohms_tt) * (condition.ohm_slope / tt.ohm_slope)
-        levels = diode[None, :] + scale[:, None] * current[None, :]
+        scale = np.asarray(ohms_tt, float) * (condition.ohm_slope / tt.ohm_slope)
+        levels = diode[:, None, :] + scale[None, :, None] * current[:, None, :]
         if corrections is not None:
-            levels = levels + corrections[name][None, :]
-        levels[:, 0], levels[:, -1] = condition.item.vdd, 0.0
+            levels = levels + corrections[name]
+        levels[..., 0], levels[..., -1] = condition.item.vdd, 0.0
         found[name] = levels
     return found
 
 
-def judge(conditions, levels, counts, offset):
-    """Smallest map step over every condition, the smallest interior volt step in mean steps at the three corners,
-    and whether the levels keep the mirror's headroom and the current budget."""
+def judge(conditions, levels, counts, offsets, diode_count):
+    """Smallest map step over every condition, the smallest interior volt step in shares of vdd / 15 at the three
+    corners, and whether the levels keep the units' headroom and the current budget."""
     worst = None
     floor = None
     allowed = None
     for name, condition in conditions.items():
-        steps = np.diff(condition.map(levels[name]), axis=1).min(axis=1)
+        steps = np.diff(condition.map(levels[name]), axis=-1).min(axis=-1)
         worst = steps if worst is None else np.minimum(worst, steps)
-        top = levels[name][:, 1:-1].max(axis=1) <= condition.item.vdd - HEADROOM_V
+        top = levels[name][..., 1:-1].max(axis=-1) <= condition.item.vdd - HEADROOM_V
         allowed = top if allowed is None else allowed & top
         if name in dac.SPEC_CORNERS:
-            share = (-np.diff(levels[name][:, 1:-1], axis=1)).min(axis=1) / (condition.item.vdd / (dac.CODES - 1))
+            share = (-np.diff(levels[name][..., 1:-1], axis=-1)).min(axis=-1) / (condition.item.vdd / (dac.CODES - 1))
             floor = share if floor is None else np.minimum(floor, share)
-    current = max(condition.unit_a for condition in conditions.values()) * unit_table(counts, offset).max() * 2
-    allowed &= floor >= STEP_FLOOR_LSB
-    allowed &= current <= CURRENT_AIM_A
+    unit = max(condition.unit_for(diode_count) for condition in conditions.values())
+    current = CHARACTERISATION_DIODES * max(condition.unit_a for condition in conditions.values())
+    current = current + unit * unit_table(counts, np.asarray(offsets)).max(axis=-1)
+    allowed = allowed & (floor >= STEP_FLOOR_LSB) & (current <= CURRENT_AIM_A)[..., None]
     return worst, floor, allowed
 
 
 def search(conditions, corrections=None, choices=None):
-    """The group counts, offset units, load diode and resistance with the largest smallest map step."""
+    """The group counts, offset units, diode count, load diode and resistance with the largest smallest map step.
+    Offsets and resistances are graded together as one array for each choice."""
     best = None
     if choices is None:
-        choices = [(counts, offset, width) for counts in weight_sets() for offset in OFFSETS for width in LOAD_WIDTHS_UM]
-    for counts, offset, width in choices:
-        levels = predicted_levels(conditions, counts, offset, width, OHMS, corrections)
-        worst, floor, allowed = judge(conditions, levels, counts, offset)
+        choices = [(counts, None, width, diode_count) for counts in weight_sets() for width in LOAD_WIDTHS_UM
+                   for diode_count in DIODE_COUNTS]
+    for counts, offset, width, diode_count in choices:
+        offsets = OFFSETS if offset is None else np.asarray([offset])
+        levels = predicted_levels(conditions, counts, offsets, width, diode_count, OHMS, corrections)
+        worst, floor, allowed = judge(conditions, levels, counts, offsets, diode_count)
         if not allowed.any():
             continue
-        index = int(np.argmax(np.where(allowed, worst, -np.inf)))
-        entry = (float(worst[index]), counts, offset, width, float(OHMS[index]), float(floor[index]))
+        row, column = np.unravel_index(int(np.argmax(np.where(allowed, worst, -np.inf))), worst.shape)
+        entry = (float(worst[row, column]), tuple(counts), int(offsets[row]), width, diode_count, float(OHMS[column]),
+                 float(floor[row, column]))
         if best is None or entry[0] > best[0]:
             best = entry
     if best is None:
-        raise dac.DacError("no graded weights keep the volt-step floor, the headroom and the current budget")
+        raise dac.DacError("no weights keep the volt-step floor, the headroom and the current budget")
     return best
 
 
@@ -286,9 +304,9 @@ def size(maps, core_devices, core_path, work, counter):
     work = Path(work)
     bias = dict(core_devices["bias"], current_a=20e-6)
     conditions = characterise(maps, bias, work / "characterisation", counter)
-    step_db, counts, offset, width, ohm, floor = search(conditions)
-    dac.progress(f"{CELL}: counts {counts} with {offset} offset units, load {width} um and {ohm / 1e3:.1f} kohm "
-                 f"reach {step_db:.3f} dB on the maps")
+    step_db, counts, offset, width, diode_count, ohm, floor = search(conditions)
+    dac.progress(f"{CELL}: counts {counts} with {offset} offset units of 1/{diode_count} of the reference, "
+                 f"load {width} um and {ohm / 1e3:.1f} kohm reach {step_db:.3f} dB on the maps")
     corrections = None
     history = []
     point = None
@@ -296,7 +314,7 @@ def size(maps, core_devices, core_path, work, counter):
         segments = segments_for(ohm, conditions["tt"])
         if segments is None:
             raise dac.DacError(f"{ohm:.0f} ohm is shorter than one res_high_po piece")
-        point = make_point(counts, offset, width, segments, bias)
+        point = make_point(counts, offset, width, segments, bias, diode_count)
         if attempt == ROUNDS:
             break
         folder = work / f"round{attempt}"
@@ -307,19 +325,21 @@ def size(maps, core_devices, core_path, work, counter):
         with ThreadPoolExecutor(max_workers=dac.workers()) as pool:
             swept = list(pool.map(lambda item: dac.sweep(item, core_path, path, CELL, folder / item.name, counter,
                                                          with_ac=False), items))
-        predicted = predicted_levels(conditions, counts, offset, width, [ohm], corrections)
+
+        # the sweep's level errors against the prediction carry over to every nearby choice
+        actual = conditions["tt"].ohms(segments)
+        predicted = predicted_levels(conditions, counts, [offset], width, diode_count, [actual], corrections)
         corrections = {} if corrections is None else corrections
         errors = {}
         for item, result in zip(items, swept):
-            error = np.asarray(result["vout"]) - predicted[item.name][0]
+            error = np.asarray(result["vout"]) - predicted[item.name][0, 0]
             error[0] = error[-1] = 0.0
             corrections[item.name] = corrections.get(item.name, 0.0) + error
             errors[item.name] = float(np.abs(error).max())
-        history.append({"counts": list(counts), "offset": offset, "load_w": width, "ohm": ohm, "map_step_db": step_db,
-                        "level_error_max_v": max(errors.values())})
+        history.append({"counts": list(counts), "offset": offset, "load_w": width, "diode_count": diode_count,
+                        "ohm": ohm, "map_step_db": step_db, "level_error_max_v": max(errors.values())})
         dac.progress(f"{CELL}: round {attempt}, levels off the prediction by up to {max(errors.values()) * 1e3:.1f} mV")
-        near = [(candidate, spare, width) for candidate in weight_sets() for spare in OFFSETS
-                if abs(spare - offset) <= 4 and sum(abs(a - b) for a, b in zip(candidate, counts)) <= 2]
-        step_db, counts, offset, width, ohm, floor = search(conditions, corrections, near)
+        near = [(counts, spare, width, diode_count) for spare in range(max(0, offset - 3), offset + 4)]
+        step_db, counts, offset, width, diode_count, ohm, floor = search(conditions, corrections, near)
         dac.progress(f"{CELL}: corrected grading reaches {step_db:.3f} dB on the maps")
     return point, {"map_step_db": step_db, "floor_lsb": floor, "rounds": history}
