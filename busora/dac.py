@@ -277,24 +277,27 @@ def evaluate(cell, text, core_path, work, counter):
     sample_lsb = [measure.step_min_lsb(result["vout"]) for result in sampled]
     ss_hot = kit.corner("ss_hot")
     settling = settle(ss_hot, core_path, dac_path, cell, in_circuit["ss_hot"]["levels_v"], work / "settle", counter)
-    current = max(entry["idac_max_a"] for entry in in_circuit.values())
-    step = min((entry["step_min_db"], name, entry["step_min_code"]) for name, entry in in_circuit.items())
-    bottom = max((entry["bottom_db"], name) for name, entry in in_circuit.items())
-    top = min((entry["top_db"], name) for name, entry in in_circuit.items())
     figures = {
-        "step_min_db": step[0], "step_min_at": f"{step[1]}, code {step[2]} to {step[2] + 1}",
-        "bottom_max_db": bottom[0], "bottom_max_at": bottom[1],
-        "top_min_db": top[0], "top_min_at": top[1],
+        **worst_in_circuit(in_circuit),
         "alone_share_min": min(min(alone.values()), min(sample_shares)),
         "alone_share_corners": alone, "alone_share_samples_min": min(sample_shares),
         "alone_seeds": [seeds[0], seeds[-1]],
         "step_min_lsb_corners": lsb, "step_min_lsb_samples_min": min(sample_lsb),
-        "current_max_a": current,
         "settle_s": settling,
         "nominal_steps_v": [float(value) for value in nominal],
     }
     misses = budget_misses(figures)
     return {"figures": figures, "in_circuit": in_circuit, "sample_shares": sample_shares, "misses": misses}
+
+
+def worst_in_circuit(in_circuit):
+    """The least step, highest bottom code, lowest top code and most current over the conditions."""
+    step = min((entry["step_min_db"], name, entry["step_min_code"]) for name, entry in in_circuit.items())
+    bottom = max((entry["bottom_db"], name) for name, entry in in_circuit.items())
+    top = min((entry["top_db"], name) for name, entry in in_circuit.items())
+    return {"step_min_db": step[0], "step_min_at": f"{step[1]}, code {step[2]} to {step[2] + 1}",
+            "bottom_max_db": bottom[0], "bottom_max_at": bottom[1], "top_min_db": top[0], "top_min_at": top[1],
+            "current_max_a": max(entry["idac_max_a"] for entry in in_circuit.values())}
 
 
 def budget_misses(figures):

@@ -34,9 +34,6 @@ CHARACTERISATION_LENGTHS_UM = (1.0, 11.0)
 ROUNDS = 2
 
 
-def snap(value):
-    return round(round(value / GRID_UM) * GRID_UM, 2)
-
 
 # netlist
 
@@ -108,7 +105,7 @@ def make_point(counts, offset, load_w, segments_l, bias, diode_count=16):
              "diode_count": int(diode_count),
              "unit": {"w": UNIT["w"], "l": UNIT["l"], "current_a": unit_current},
              "load": {"w": load_w, "l": bias["l"], "nf": max(1, math.ceil(load_w / 8.0 - 1e-9)), "rw": RES_W_UM,
-                      "segments_l": [snap(length) for length in segments_l]},
+                      "segments_l": [dac.snap(length) for length in segments_l]},
              "logic": dict(LOGIC)}
     return point
 
@@ -142,16 +139,12 @@ def area_um2(point):
 
 # characterisation
 
-def header(item):
-    params = {"vdd": item.vdd, **item.params}
-    return [kit.model_header(item).rstrip(), *(f".param {name}={value:g}" for name, value in params.items())]
-
 
 def characterisation_deck(item, bias):
     """The reference, its pfet diode and one unit, the candidate load diodes against current and two res_high_po
     pieces, at one condition."""
     unit = f"sky130_fd_pr__pfet_01v8 w={UNIT['w']} l={UNIT['l']} nf=1"
-    lines = [f"* busora {CELL} characterisation, {item.name}", *header(item)]
+    lines = [f"* busora {CELL} characterisation, {item.name}", *dac.header(item)]
     lines += ["vsense sense 0 0", "isweep 0 sense 1u", f"iref vdd ibias {bias['current_a']:g}", "vsupply vdd 0 {vdd}",
               f"xbias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w={bias['w']} l={bias['l']} nf=1",
               f"xreference pbias ibias 0 0 sky130_fd_pr__nfet_01v8 w={bias['w']} l={bias['l']} nf=1"]
@@ -235,7 +228,7 @@ def segments_for(ohm, condition):
         if length < LEAST_L_UM * count:
             return None
         if length <= PIECE_MAX_UM * count:
-            return [snap(length / count)] * count
+            return [dac.snap(length / count)] * count
         count += 1
 
 

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan had one review, by three reviewers, before design work began. This table records each finding, what the design does about it and which test or run covers it. Test names refer to ``tests/``. Where the part is not built yet, the table names the step that will cover it and the open row in ``signoff/pending``.
+The plan was reviewed by three reviewers before design work began. This table records each finding, what the design does about it and which test or run covers it. The cases of later reviews, of the landed work and of the DAC plan, follow in tables of their own. Test names refer to ``tests/``. Where the part is not built yet, the table names the step that will cover it and the open row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -25,13 +25,13 @@ The plan had one review, by three reviewers, before design work began. This tabl
    * - 3
      - Equal DAC voltage steps cannot hold the bottom code at ss_hot and the 0.05 dB step at ff_cold. The ff_cold steps near code 0 shrink to 0.010 to 0.044 dB.
      - high
-     - Codes are defined by MD's resistance relative to RD, with a servoed replica at code 0, a cut-off replica at code 15 and graded levels between. The bench's stand-in levels are graded in the same sense at tt.
-     - Not built. The model test of the smallest ff_cold step comes with the DAC (``busora:dac:*``). With the stand-in levels the sizing holds a 0.08 dB step at the three corners in ngspice. On the resized core of commit f7f90ca the RC-extracted netlist's smallest step is 0.129 dB at ff_cold (signoff run) and 0.093 dB at the slow_cold crossing (``make crossings``, ``doc/reports/crossings.md``).
+     - Each DAC version grades its levels on maps of the core's 1 GHz peaking against MD's gate level at tt, ss_hot, ff_cold and the six crossings, and is then held in circuit to a 0.1 dB step at all nine conditions. The string's taps hang from vdd to a diode at the bias diode's length, so they move with vdd and the threshold as MD's gate levels need.
+     - The study's in-circuit table in ``doc/reports/dac.md``: the chosen string's smallest step is 0.127 dB (ff_cold, code 2 to 3) on the sized core's schematic. ``test_dac.py::test_the_grading_holds_its_step_at_every_condition_in_either_order``. The check after extraction, with the DAC drawn in the core, waits for the next issue (``ctle:spec:dac_monotonic``).
    * - 4
      - Only the string DAC keeps the tracked ends. The R-2R ladder current moves its replica by about 1.5 LSB, a current-steering span follows res_high_po, and the DAC's own sweep does not see either.
      - medium
-     - The versions are compared on the in-circuit smallest peaking step with their reference circuitry counted in their area. The dac bench sweeps the chosen DAC in place.
-     - Not built (``busora:dac:*``, ``busora:fault:string_tap_short``).
+     - The versions are compared on the in-circuit smallest peaking step with their reference circuitry counted in their area. The R-2R version holds each ladder level with an OTA and an nfet sink, at the ibias node times a divider's gain. The dac bench will sweep the chosen DAC in place.
+     - ``doc/reports/dac.md`` gives every version's in-circuit step at all nine conditions with its references in its area. The ``string_tap_short`` fault fails ``spec:dac_string_monotonic`` (signoff run of this issue). The sweep in place waits for the next issue.
    * - 5
      - The half-circuit fault (gm·Rdeg in place of gm·Rdeg/2) moves the 1 GHz peaking by only 0.5 to 1.4 dB but the DC gain by 4.9 dB.
      - high
@@ -175,3 +175,38 @@ The landed work was run again from a clean clone and its code read. Each case be
      - high
      - The top-code fit goes on to the parameters whose worst point is least (at most 0.24 dB on the same response). The sizing holds the bottom code's zero at most 0.4 of the output pole at every corner, where the old point's 0.5 at ff_cold had given 24 %.
      - ``test_fit.py`` (a ripple just under and just over the misfit limit), ``test_sizing.py::test_a_bottom_code_zero_just_over_its_share_of_the_output_pole_is_missed``. On the resized core the ideal zero error is 24.8 % at ff_cold code 0 (signoff run of commit f7f90ca's build), 0.2 % inside its row.
+
+Review of the DAC plan
+----------------------
+
+The DAC section of the plan was refined and reviewed once more, on a square-law half circuit calibrated to the sized core, before the DAC study was built. Rows D1 to D4 are its findings, with what the study does about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A budget of 0.3 of the mean step for each output step alone fails every correctly graded DAC. The stand-in levels' interior steps average 0.288 of the mean step, because the end steps take 1.35 V of the 1.8 V span.
+     - high
+     - Each output step alone is held to at least half of its own value at tt without mismatch, at the three corners and in 40 mismatch samples. The locked rows keep the mean-step figure at 0.1 LSB.
+     - ``busora.dac.evaluate`` (seeds 2001 to 2040) and ``test_dac.py::test_each_budget_is_missed_just_past_its_limit``. In the study the string keeps at least 0.86 of its tt steps at the corners and 0.89 in the samples, and its ``step_min_lsb`` is 0.139 to 0.150 at the corners (``doc/reports/dac.md``).
+   * - D2
+     - Binary R-2R and binary current steering cannot be graded, yet their locked rows pass, because a monotonic row measured in volts does not see the ff_cold peaking steps under 0.05 dB.
+     - medium-high
+     - Every version is judged in circuit first. The R-2R ladder spans a narrow window referenced to the ibias node, and the current steering's units copy the bias diode's fingers. A version that misses an in-circuit budget is reported with its best figures and is never chosen.
+     - ``doc/reports/dac.md`` (R-2R 0.160 dB, current steering 0.109 dB, string 0.127 dB as smallest in-circuit steps) and ``test_dac.py::test_a_smaller_version_that_misses_a_budget_is_not_chosen``.
+   * - D3
+     - An amplifier output cannot make code 0 at ss_hot, since extraction adds about 0.4 dB to the bottom code there and a 1.5 dB budget needs MD's gate within about 0.13 V of the rail.
+     - medium
+     - Code 0 switches MD's gate to vdd in every version. The string's tree has vdd as its first leaf, and the other two versions pull the output up with a pfet from an end-code decoder.
+     - ``test_dac.py::test_the_tree_connects_exactly_the_code_s_leaf_to_the_output_at_every_code`` and the decoder tests of ``test_dac_r2r.py`` and ``test_dac_current.py``. The bottom code is 0.58 dB at ss_hot in circuit on the schematic for every version, and 0.97 dB at ss_hot after extraction with the gate at vdd (signoff run of this issue, ``peaking_bottom_corners``). The figure with the DAC drawn in the core waits for the next issue.
+   * - D4
+     - The step budgets disagreed: the plan asked 0.1 dB at every corner and crossing, the study 0.08 dB at four corners.
+     - low-medium
+     - One figure: every in-circuit step at least 0.1 dB at the three corners and at every crossing of the crossings report, with the DAC version in place of the stand-in levels.
+     - The study's table at all nine conditions in ``doc/reports/dac.md``. ``make crossings`` with the DAC drawn in the core waits for the next issue.

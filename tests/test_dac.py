@@ -218,3 +218,18 @@ def test_the_measured_step_matches_a_hand_calculation_of_the_taps(tmp_path):
     hand = np.array([item.vdd, *taps, 0.0])
     assert np.max(np.abs(hand[1:14] - simulated[1:14])) < 2e-3
     assert measure.step_min_lsb(simulated) == pytest.approx(measure.step_min_lsb(hand), rel=0.03)
+
+
+def condition(step, code, bottom, top, current):
+    return {"step_min_db": step, "step_min_code": code, "bottom_db": bottom, "top_db": top, "idac_max_a": current}
+
+
+@pytest.mark.parametrize("names", [("tt", "slow_cold"), ("slow_cold", "tt")])
+def test_the_worst_condition_is_found_in_either_order(names):
+    first, second = names
+    found = dac.worst_in_circuit({first: condition(0.30, 4, 0.4, 8.0, 15e-6),
+                                  second: condition(0.12, 13, 0.9, 6.7, 22e-6)})
+    assert found["step_min_db"] == 0.12 and found["step_min_at"] == f"{second}, code 13 to 14"
+    assert found["bottom_max_db"] == 0.9 and found["bottom_max_at"] == second
+    assert found["top_min_db"] == 6.7 and found["top_min_at"] == second
+    assert found["current_max_a"] == 22e-6

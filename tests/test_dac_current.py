@@ -210,7 +210,7 @@ def test_area_grows_with_a_weight():
 
 
 def test_characterisation_matches_the_cell(monkeypatch):
-    monkeypatch.setattr(dac_current, "header", lambda item: [])
+    monkeypatch.setattr(dac, "header", lambda item, mismatch=False, seed=None: [])
     deck = dac_current.characterisation_deck(dac.conditions()[0], BIAS)
     lines = deck.splitlines()
     unit = f"sky130_fd_pr__pfet_01v8 w={dac_current.UNIT['w']} l={dac_current.UNIT['l']} nf=1"
