@@ -74,16 +74,19 @@ def redraw(study_path, out):
 
 
 DESCRIPTIONS = {
-    "string": "A res_high_po string (0.35 um wide, graded lengths) hangs from vdd down to an nfet diode at the bias "
-              "diode's length and current density, so its taps move with vdd and with the threshold the way MD's gate "
-              "levels need. A binary tree of transmission gates, code0 at the leaves, selects vdd for code 0, taps 1 "
-              "to 14 and vss for code 15.",
+    "string": "A res_high_po string of graded lengths hangs from vdd down to an nfet diode at the bias diode's length "
+              "and current density, so its taps move with vdd and with the threshold the way MD's gate levels need. "
+              "The segments between taps are 0.69 um wide to match well, and the two long end segments 0.35 um. A "
+              "binary tree of transmission gates, code0 at the leaves, selects vdd for code 0, taps 1 to 14 and vss "
+              "for code 15.",
     "r2r": "Four R-2R sections of equal res_high_po units take the inverted code bits between two levels vh and vl. "
            "Each level is the ibias node times a res_high_po divider's gain, held by an OTA that drives an nfet sink "
            "against a mirrored pfet source, so the ladder's code-dependent current cannot move it. An end-code decoder "
            "switches vdd onto the output at code 0 and vss at code 15.",
-    "current": "Weighted nfet units with their gates on the ibias node are switched by the inverted code bits into a "
-               "load that sets MD's gate. An end-code decoder switches vdd onto the output at code 0 and vss at code 15.",
+    "current": "An nfet copy of the bias diode takes the 20 uA reference from the ibias node into a pfet diode. Units of "
+               "pfet_01v8 at the diode's own finger size, in binary groups of 1, 2, 4 and 8 beside always-on units, are "
+               "switched by the code bits into a res_high_po over an nfet diode, which sets MD's gate. An end-code "
+               "decoder switches vdd onto the output at code 0 and vss at code 15.",
 }
 
 
@@ -125,7 +128,7 @@ def report(study, commit):
         lines.append("No version meets every budget, so none is chosen.")
     lines += ["", "## Versions", ""]
     for version in order:
-        lines += [f"**{NAMES[version]}** (`{dac.CELLS[version]}`). {DESCRIPTIONS[version]}", ""]
+        lines += [f"**{NAMES[version][0].upper() + NAMES[version][1:]}** (`{dac.CELLS[version]}`). {DESCRIPTIONS[version]}", ""]
     lines += ["| Figure | " + " | ".join(NAMES[version] for version in order) + " |",
               "|---|" + "---|" * len(order)]
 
