@@ -400,16 +400,35 @@ class Resistance:
         parts = pieces_of(length)
         return len(parts) * self.c0 + self.slope * sum(parts)
 
-    def length(self, ohm):
-        """The segment length that gives ohm at tt, split into pieces as needed; None below one least piece."""
+    def _fewest(self, ohm):
+        """The fewest pieces of at most PIECE_MAX_UM that give ohm, and their whole length; None below one least piece."""
         count = 1
         while True:
             length = (ohm - count * self.c0) / self.slope
             if length < LEAST_L_UM * count:
                 return None
             if length <= PIECE_MAX_UM * count:
-                return length
+                return count, length
             count += 1
+
+    def pieces(self, ohm):
+        """Equal pieces that give ohm at tt, or None below one least piece."""
+        found = self._fewest(ohm)
+        return None if found is None else [snap(found[1] / found[0])] * found[0]
+
+    def length(self, ohm):
+        """The segment length that gives ohm at tt as pieces_of splits it; None below one least piece."""
+        found = self._fewest(ohm)
+        if found is None:
+            return None
+        count, length = found
+        full = PIECE_MAX_UM * (count - 1)
+        if count > 1 and length <= full:
+            # count - 1 full pieces give too little and count pieces too much, so the nearer of the two is taken
+            shorter = (count - 1) * self.c0 + self.slope * full
+            longer = count * self.c0 + self.slope * (full + GRID_UM)
+            return full if ohm - shorter < longer - ohm else full + GRID_UM
+        return length
 
     def least(self):
         return self.c0 + self.slope * LEAST_L_UM

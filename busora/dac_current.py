@@ -17,9 +17,6 @@ DIODE_COUNTS = (13, 16, 20)
 CHARACTERISATION_DIODES = 16
 UNIT_DRAIN_V = 1.2
 RES_W_UM = 0.35
-LEAST_L_UM = 0.5
-PIECE_MAX_UM = 8.0
-GRID_UM = 0.01
 LOAD_WIDTHS_UM = (2.0, 4.0, 8.0)
 # the units and their switches need this much below vdd at the top level to stay in saturation at ss_hot
 HEADROOM_V = 0.22
@@ -222,14 +219,7 @@ def unit_table(counts, offset):
 
 def segments_for(ohm, condition):
     """Pieces of the string width that give ohm at tt, or None below the shortest piece."""
-    count = 1
-    while True:
-        length = (ohm - count * condition.ohm_c0) / condition.ohm_slope
-        if length < LEAST_L_UM * count:
-            return None
-        if length <= PIECE_MAX_UM * count:
-            return [dac.snap(length / count)] * count
-        count += 1
+    return dac.Resistance(RES_W_UM, condition.ohm_c0, condition.ohm_slope).pieces(ohm)
 
 
 def predicted_levels(conditions, counts, offsets, load_w, diode_count, ohms_tt, corrections=None):

@@ -233,3 +233,13 @@ def test_the_worst_condition_is_found_in_either_order(names):
     assert found["bottom_max_db"] == 0.9 and found["bottom_max_at"] == second
     assert found["top_min_db"] == 6.7 and found["top_min_at"] == second
     assert found["current_max_a"] == 22e-6
+
+
+@pytest.mark.parametrize("ohm", [1500.0, 8600.0, 17000.0, 17400.0, 17800.0, 26000.0, 60000.0])
+def test_a_segment_length_is_split_as_its_resistance_was_counted(ohm):
+    resistance = dac.Resistance(0.35, 960.0, 995.0)
+    length = resistance.length(ohm)
+    # pieces_of must split the length into the piece count whose heads the resistance counted
+    assert resistance.segment(length) == pytest.approx(resistance.c0 * len(dac.pieces_of(length))
+                                                       + resistance.slope * sum(dac.pieces_of(length)))
+    assert abs(resistance.segment(length) - ohm) <= resistance.c0 / 2 + resistance.slope * dac.GRID_UM

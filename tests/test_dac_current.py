@@ -198,7 +198,7 @@ def test_segments_give_the_resistance():
     for ohm in (6e3, 9e3, 9.2e3, 21e3):
         segments = dac_current.segments_for(ohm, condition)
         assert condition.ohms(segments) == pytest.approx(ohm, rel=0.01)
-        assert all(dac_current.LEAST_L_UM <= length <= dac_current.PIECE_MAX_UM for length in segments)
+        assert all(dac.LEAST_L_UM <= length <= dac.PIECE_MAX_UM for length in segments)
     assert dac_current.segments_for(150.0, condition) is None
 
 
