@@ -26,7 +26,7 @@ The plan was reviewed by three reviewers before design work began. This table re
      - Equal DAC voltage steps cannot hold the bottom code at ss_hot and the 0.05 dB step at ff_cold. The ff_cold steps near code 0 shrink to 0.010 to 0.044 dB.
      - high
      - Each DAC version grades its levels on maps of the core's 1 GHz peaking against MD's gate level at tt, ss_hot, ff_cold and the six crossings, and is then held in circuit to a 0.1 dB step at all nine conditions. The string's taps hang from vdd to a diode at the bias diode's length, so they move with vdd and the threshold as MD's gate levels need.
-     - The study's in-circuit table in ``doc/reports/dac.md``: the chosen string's smallest step is 0.127 dB (ff_cold, code 2 to 3) on the sized core's schematic. ``test_dac.py::test_the_grading_holds_its_step_at_every_condition_in_either_order``. The check after extraction, with the DAC drawn in the core, waits for the next issue (``ctle:spec:dac_monotonic``).
+     - The study's in-circuit table in ``doc/reports/dac.md``: the chosen string's smallest step is 0.126 dB (ff_cold, code 1 to 2) on the sized core's schematic. ``test_dac.py::test_the_grading_holds_its_step_at_every_condition_in_either_order``. The check after extraction, with the DAC drawn in the core, waits for the next issue (``ctle:spec:dac_monotonic``).
    * - 4
      - Only the string DAC keeps the tracked ends. The R-2R ladder current moves its replica by about 1.5 LSB, a current-steering span follows res_high_po, and the DAC's own sweep does not see either.
      - medium
@@ -194,12 +194,12 @@ The DAC section of the plan was refined and reviewed once more, on a square-law 
      - A budget of 0.3 of the mean step for each output step alone fails every correctly graded DAC. The stand-in levels' interior steps average 0.288 of the mean step, because the end steps take 1.35 V of the 1.8 V span.
      - high
      - Each output step alone is held to at least half of its own value at tt without mismatch, at the three corners and in 40 mismatch samples. The locked rows keep the mean-step figure at 0.1 LSB.
-     - ``busora.dac.evaluate`` (seeds 2001 to 2040) and ``test_dac.py::test_each_budget_is_missed_just_past_its_limit``. In the study the string keeps at least 0.86 of its tt steps at the corners and 0.89 in the samples, and its ``step_min_lsb`` is 0.139 to 0.150 at the corners (``doc/reports/dac.md``).
+     - ``busora.dac.evaluate`` (seeds 2001 to 2040) and ``test_dac.py::test_each_budget_is_missed_just_past_its_limit``. In the study the string keeps at least 0.86 of its tt steps at the corners and 0.88 in the samples, and its ``step_min_lsb`` is 0.138 to 0.149 at the corners and at least 0.127 in the samples (``doc/reports/dac.md``).
    * - D2
      - Binary R-2R and binary current steering cannot be graded, yet their locked rows pass, because a monotonic row measured in volts does not see the ff_cold peaking steps under 0.05 dB.
      - medium-high
      - Every version is judged in circuit first. The R-2R ladder spans a narrow window referenced to the ibias node, and the current steering's units copy the bias diode's fingers. A version that misses an in-circuit budget is reported with its best figures and is never chosen.
-     - ``doc/reports/dac.md`` (R-2R 0.160 dB, current steering 0.109 dB, string 0.127 dB as smallest in-circuit steps) and ``test_dac.py::test_a_smaller_version_that_misses_a_budget_is_not_chosen``.
+     - ``doc/reports/dac.md`` (R-2R 0.160 dB, current steering 0.109 dB, string 0.126 dB as smallest in-circuit steps, all three at or over the 0.1 dB budget) and ``test_dac.py::test_a_smaller_version_that_misses_a_budget_is_not_chosen``.
    * - D3
      - An amplifier output cannot make code 0 at ss_hot, since extraction adds about 0.4 dB to the bottom code there and a 1.5 dB budget needs MD's gate within about 0.13 V of the rail.
      - medium

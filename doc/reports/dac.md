@@ -1,8 +1,8 @@
 # Boost DAC study
 
-Busora sizes three 4-bit boost DAC versions against the same budgets on the sized core's schematic and picks the smallest that meets them all. The figures below come from one run of `python -m busora.study size build/ctle/sizing.json` on the build of commit bad7fba (306 ngspice runs in all, one thread each). This page is written from that run's `build/dac/dac.json` by `python -m busora.study report build/dac/dac.json`.
+Busora sizes three 4-bit boost DAC versions against the same budgets on the sized core's schematic and picks the smallest that meets them all. The figures below come from one run of `python -m busora.study size build/ctle/sizing.json` on the build of commit 4757998 (306 ngspice runs in all, one thread each). This page is written from that run's `build/dac/dac.json` by `python -m busora.study report build/dac/dac.json`.
 
-The resistor string is chosen: it meets every budget with the least area, 669 um².
+The resistor string is chosen: it meets every budget with the least area, 680 um².
 
 ## Versions
 
@@ -14,17 +14,17 @@ The resistor string is chosen: it meets every budget with the least area, 669 um
 
 | Figure | resistor string | R-2R ladder | current steering |
 |---|---|---|---|
-| devices | 35 nfet, 34 pfet, 18 res_high_po pieces (63 um) | 39 nfet, 35 pfet, 85 res_high_po pieces (592 um) | 17 nfet, 68 pfet, 2 res_high_po pieces (7 um) |
-| area | 669 um² | 3519 um² | 1201 um² |
-| static current, most over codes and conditions | 22.4 uA | 52.1 uA | 74.7 uA |
-| smallest in-circuit peaking step | 0.127 dB (ff_cold, code 2 to 3) | 0.160 dB (slow_cold, code 1 to 2) | 0.109 dB (fast_high_passives, code 1 to 2) |
-| the same on the peaking maps, at sizing | 0.129 dB | 0.160 dB | 0.109 dB |
+| devices | 35 nfet, 34 pfet, 18 res_high_po pieces (59 um) | 39 nfet, 35 pfet, 85 res_high_po pieces (592 um) | 17 nfet, 68 pfet, 2 res_high_po pieces (7 um) |
+| area | 680 um² | 3519 um² | 1201 um² |
+| static current, most over codes and conditions | 23.8 uA | 52.1 uA | 74.7 uA |
+| smallest in-circuit peaking step | 0.126 dB (ff_cold, code 1 to 2) | 0.160 dB (slow_cold, code 1 to 2) | 0.109 dB (fast_high_passives, code 1 to 2) |
+| the same on the peaking maps, at sizing | 0.128 dB | 0.160 dB | 0.109 dB |
 | highest bottom-code peaking | 0.58 dB (ss_hot) | 0.58 dB (ss_hot) | 0.58 dB (ss_hot) |
 | lowest top-code peaking | 6.67 dB (slow_low_passives) | 6.67 dB (slow_low_passives) | 6.67 dB (slow_low_passives) |
 | least step alone over its tt value, corners | ff_cold 1.07, ss_hot 0.86, tt 1.00 | ff_cold 1.01, ss_hot 0.69, tt 1.00 | ff_cold 0.87, ss_hot 0.56, tt 1.00 |
-| the same, least of 40 samples | 0.89 | 0.88 | 0.76 |
-| step_min_lsb, corners | ff_cold 0.150, ss_hot 0.139, tt 0.144 | ff_cold 0.150, ss_hot 0.181, tt 0.161 | ff_cold 0.115, ss_hot 0.118, tt 0.144 |
-| step_min_lsb, least of 40 samples | 0.128 | 0.141 | 0.110 |
+| the same, least of 40 samples | 0.88 | 0.88 | 0.76 |
+| step_min_lsb, corners | ff_cold 0.149, ss_hot 0.138, tt 0.144 | ff_cold 0.150, ss_hot 0.181, tt 0.161 | ff_cold 0.115, ss_hot 0.118, tt 0.144 |
+| step_min_lsb, least of 40 samples | 0.127 | 0.141 | 0.110 |
 | settling at ss_hot | 0 to 15: 2.2 ns, 15 to 0: 7.0 ns, 7 to 8: 7.3 ns, 8 to 7: 3.6 ns | 0 to 15: 0.6 ns, 15 to 0: 1.4 ns, 7 to 8: 1.2 ns, 8 to 7: 32.6 ns | 0 to 15: 0.9 ns, 15 to 0: 1.2 ns, 7 to 8: 4.4 ns, 8 to 7: 5.0 ns |
 | ngspice runs, sizing and check | 83 and 53 | 28 and 53 | 27 and 53 |
 | budgets missed | none | none | none |
@@ -33,14 +33,14 @@ The resistor string is chosen: it meets every budget with the least area, 669 um
 
 | Condition | resistor string | R-2R ladder | current steering |
 |---|---|---|---|
-| tt | 0.414 dB, code 4 to 5 | 0.282 dB, code 13 to 14 | 0.233 dB, code 1 to 2 |
-| ss_hot | 0.190 dB, code 12 to 13 | 0.275 dB, code 1 to 2 | 0.110 dB, code 1 to 2 |
-| ff_cold | 0.127 dB, code 2 to 3 | 0.178 dB, code 13 to 14 | 0.117 dB, code 13 to 14 |
-| slow_cold | 0.129 dB, code 13 to 14 | 0.160 dB, code 1 to 2 | 0.301 dB, code 13 to 14 |
-| fast_hot_low | 0.155 dB, code 12 to 13 | 0.160 dB, code 13 to 14 | 0.177 dB, code 1 to 2 |
-| slow_low_passives | 0.172 dB, code 12 to 13 | 0.228 dB, code 1 to 2 | 0.208 dB, code 1 to 2 |
-| fast_high_passives | 0.226 dB, code 0 to 1 | 0.241 dB, code 13 to 14 | 0.109 dB, code 1 to 2 |
-| skewed_sf | 0.380 dB, code 12 to 13 | 0.163 dB, code 13 to 14 | 0.286 dB, code 1 to 2 |
+| tt | 0.413 dB, code 4 to 5 | 0.282 dB, code 13 to 14 | 0.233 dB, code 1 to 2 |
+| ss_hot | 0.187 dB, code 12 to 13 | 0.275 dB, code 1 to 2 | 0.110 dB, code 1 to 2 |
+| ff_cold | 0.126 dB, code 1 to 2 | 0.178 dB, code 13 to 14 | 0.117 dB, code 13 to 14 |
+| slow_cold | 0.126 dB, code 13 to 14 | 0.160 dB, code 1 to 2 | 0.301 dB, code 13 to 14 |
+| fast_hot_low | 0.154 dB, code 12 to 13 | 0.160 dB, code 13 to 14 | 0.177 dB, code 1 to 2 |
+| slow_low_passives | 0.168 dB, code 12 to 13 | 0.228 dB, code 1 to 2 | 0.208 dB, code 1 to 2 |
+| fast_high_passives | 0.221 dB, code 0 to 1 | 0.241 dB, code 13 to 14 | 0.109 dB, code 1 to 2 |
+| skewed_sf | 0.382 dB, code 12 to 13 | 0.163 dB, code 13 to 14 | 0.286 dB, code 1 to 2 |
 | skewed_fs | 0.380 dB, code 4 to 5 | 0.206 dB, code 1 to 2 | 0.188 dB, code 1 to 2 |
 
 ## Budgets and runs
