@@ -1,4 +1,5 @@
 import math
+import os
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -46,10 +47,6 @@ def conditions():
     return list(kit.corners()) + [crossings.with_params(item, params) for item in crossings.CROSSINGS]
 
 
-def spec_corners():
-    return [kit.corner(name) for name in SPEC_CORNERS]
-
-
 def render(cell, context, source="dac.json"):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "templates"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
@@ -80,10 +77,6 @@ CORE_LINES = [
 ]
 
 
-def _code_sources(code=0, vdd="{vdd}"):
-    return [f"vcode{bit} c{bit} 0 dc {vdd if code >> bit & 1 else 0}" for bit in range(4)]
-
-
 def _alter_code(code, vdd):
     return [f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0:g}" for bit in range(4)]
 
@@ -102,7 +95,7 @@ def sweep_deck(item, core_path, dac_path, cell, with_ac=True, mismatch=False, se
     lines = [f"* busora {cell} in circuit, {item.name}" + (f", seed {seed}" if seed else "")]
     lines += header(item, mismatch, seed)
     lines += [f".include {Path(core_path).resolve()}", f".include {Path(dac_path).resolve()}"]
-    lines += CORE_LINES + _code_sources()
+    lines += CORE_LINES + [f"vcode{bit} c{bit} 0 dc 0" for bit in range(4)]
     lines += [f"xdac c0 c1 c2 c3 vdda 0 ibias vctl {cell}"]
     lines += [".control", "set num_threads=1", "echo code vout idac lo hi > sweep.txt"]
     for code in range(CODES):
@@ -181,8 +174,6 @@ def peaking_maps(core_path, folder, counter):
 
 
 def workers():
-    import os
-
     return max(1, len(os.sched_getaffinity(0)))
 
 

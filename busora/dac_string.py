@@ -180,7 +180,7 @@ def size(maps, core_devices, core_path, work, counter):
         share = whole / SEGMENTS
         first = [ends.length(share)] + [steps.length(share)] * (TAPS - 1) + [ends.length(share)]
         point = sizes(first, bias, current)
-        reached, candidate = 0.0, None
+        candidate, candidate_reached = None, 0.0
         for attempt in range(ROUNDS):
             folder = work / f"i{current * 1e6:g}u" / f"round{attempt}"
             path = folder / f"{CELL}.spice"
@@ -202,10 +202,10 @@ def size(maps, core_devices, core_path, work, counter):
             if any(length is None for length in lengths):
                 break
             point = sizes(lengths, bias, current)
-            candidate = point
-        dac.progress(f"string at {current * 1e6:g} uA: the graded taps reach {reached:.3f} dB on the maps")
+            candidate, candidate_reached = point, reached
+        dac.progress(f"string at {current * 1e6:g} uA: the graded taps reach {candidate_reached:.3f} dB on the maps")
         if candidate is not None:
-            candidates.append((reached >= dac.STEP_AIM_DB, area_um2(candidate), reached, candidate))
+            candidates.append((candidate_reached >= dac.STEP_AIM_DB, area_um2(candidate), candidate_reached, candidate))
     if not candidates:
         raise dac.DacError("no string resistance gives a graded string")
     candidates.sort(key=lambda entry: (not entry[0], entry[1]))
