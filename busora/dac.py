@@ -29,8 +29,10 @@ FIRST_SEED = 2001
 MAP_STEP_V = 0.01
 SETTLE_EDGE_S = 10e-9
 SETTLE_STEP_S = 0.1e-9
-# the end codes are the budget's; the middle step also exercises a version's reference loops
+# the end codes are the budget's at ss_hot; the middle step also exercises a version's reference loops, so it is
+# timed at every condition
 TRANSITIONS = ((0, 15), (15, 0), (7, 8), (8, 7))
+MIDDLE = ((7, 8), (8, 7))
 
 
 class DacError(RuntimeError):
@@ -178,7 +180,7 @@ def workers():
 
 
 def settle_deck(item, core_path, dac_path, cell, start_code, end_code):
-    """A code change at SETTLE_EDGE_S with MD's gate as the load, run for the settling budget and a little more."""
+    """A code change at SETTLE_EDGE_S with MD's gate as the load."""
     lines = [f"* busora {cell} settling, {item.name}, code {start_code} to {end_code}"] + header(item)
     lines += [f".include {Path(core_path).resolve()}", f".include {Path(dac_path).resolve()}"] + CORE_LINES
     edge, rise = SETTLE_EDGE_S, 100e-12
@@ -186,7 +188,8 @@ def settle_deck(item, core_path, dac_path, cell, start_code, end_code):
         before = item.vdd if start_code >> bit & 1 else 0.0
         after = item.vdd if end_code >> bit & 1 else 0.0
         lines.append(f"vcode{bit} c{bit} 0 pwl(0 {before:g} {edge:g} {before:g} {edge + rise:g} {after:g})")
-    stop = edge + 1.2 * BUDGET["settle_s"]
+    # the run goes on for a second budget's length, so a slow swing that passes the level at the window's end shows
+    stop = edge + 2 * BUDGET["settle_s"]
     lines += [f"xdac c0 c1 c2 c3 vdda 0 ibias vctl {cell}", ".control", "set num_threads=1", "set wr_singlescale",
               f"tran {SETTLE_STEP_S:g} {stop:g} 0 {SETTLE_STEP_S * 10:g}", "wrdata settle.txt v(vctl)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -207,23 +210,32 @@ def settling_time(time, value, edge, final, tolerance):
     return float(time[last + 1] - edge)
 
 
-def settle(item, core_path, dac_path, cell, levels, folder, counter):
-    """Settling of each change of TRANSITIONS, against half a mean step of the given levels."""
+def settle(item, core_path, dac_path, cell, levels, folder, counter, transitions=TRANSITIONS):
+    """Settling of each code change, against half a mean step of the given levels."""
     mean = abs(levels[-1] - levels[0]) / (CODES - 1)
     found = {}
-    for start, end in TRANSITIONS:
+    for start, end in transitions:
         # a step smaller than the mean is held to half of itself
         tolerance = min(mean, abs(levels[end] - levels[start])) / 2
         run_folder = devices.run_deck(settle_deck(item, core_path, dac_path, cell, start, end),
                                       Path(folder) / f"code{start}_to_{end}", "settle.sp", ["settle.txt"])
         count_runs(counter)
         data = measure.read_columns(run_folder / "settle.txt", 2)
-        window = data[:, 0] <= SETTLE_EDGE_S + BUDGET["settle_s"]
-        final = float(data[window][-1, 1])
-        if abs(final - levels[end]) > tolerance:
-            raise DacError(f"{run_folder}: the output ends at {final:.4f} V, not at code {end}'s {levels[end]:.4f} V")
-        found[f"{start}_to_{end}"] = settling_time(data[:, 0], data[:, 1], SETTLE_EDGE_S, final, tolerance)
+        found[f"{start}_to_{end}"] = settled_after(data[:, 0], data[:, 1], levels[end], tolerance)
     return found
+
+
+def settled_after(time, value, level, tolerance):
+    """Settling time after the code change, against the value at the end of the budget's window; an output that ends
+    that window away from the code's operating point has not settled, whatever its last swing."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    window = time <= SETTLE_EDGE_S + BUDGET["settle_s"]
+    if not np.any(window):
+        raise DacError("the settling waveform holds no point within the budget's window")
+    final = float(value[window][-1])
+    if abs(final - level) > tolerance:
+        return math.inf
+    return settling_time(time, value, SETTLE_EDGE_S, final, tolerance)
 
 
 # figures of one sized version
@@ -266,8 +278,14 @@ def evaluate(cell, text, core_path, work, counter):
         lsb[name] = measure.step_min_lsb(in_circuit[name]["levels_v"])
     sample_shares = [float(np.min(alone_steps(result["vout"]) / nominal)) for result in sampled]
     sample_lsb = [measure.step_min_lsb(result["vout"]) for result in sampled]
-    ss_hot = kit.corner("ss_hot")
-    settling = settle(ss_hot, core_path, dac_path, cell, in_circuit["ss_hot"]["levels_v"], work / "settle", counter)
+
+    def timed(item):
+        transitions = TRANSITIONS if item.name == "ss_hot" else MIDDLE
+        return settle(item, core_path, dac_path, cell, in_circuit[item.name]["levels_v"], work / "settle" / item.name,
+                      counter, transitions)
+
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        settling = dict(zip([item.name for item in items], pool.map(timed, items)))
     figures = {
         **worst_in_circuit(in_circuit),
         "alone_share_min": min(min(alone.values()), min(sample_shares)),
@@ -306,10 +324,14 @@ def budget_misses(figures):
                      f"under {BUDGET['alone_share']}")
     if figures["current_max_a"] > BUDGET["current_a"]:
         found.append(f"static current {figures['current_max_a'] * 1e3:.3f} mA, over {BUDGET['current_a'] * 1e3:.1f} mA")
-    for name, value in figures["settle_s"].items():
-        if value > BUDGET["settle_s"]:
-            found.append(f"settling from code {name.replace('_to_', ' to ')} takes {value * 1e6:.2f} us, "
-                         f"over {BUDGET['settle_s'] * 1e6:.0f} us")
+    for condition, changes in figures["settle_s"].items():
+        for name, value in changes.items():
+            change = name.replace("_to_", " to ")
+            if math.isinf(value):
+                found.append(f"the output never settles after code {change} at {condition}")
+            elif value > BUDGET["settle_s"]:
+                found.append(f"settling from code {change} at {condition} takes {value * 1e6:.2f} us, "
+                             f"over {BUDGET['settle_s'] * 1e6:.0f} us")
     return found
 
 

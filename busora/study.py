@@ -147,8 +147,21 @@ def report(study, commit):
         return (f"{found['nfet']} nfet, {found['pfet']} pfet, {found['res']} res_high_po pieces "
                 f"({found['res_um']:.0f} um)")
 
+    def shown(value):
+        return "never" if value == float("inf") else f"{value * 1e9:.1f} ns"
+
     def settle(entry):
-        return ", ".join(f"{key.replace('_to_', ' to ')}: {value * 1e9:.1f} ns" for key, value in entry["figures"]["settle_s"].items())
+        return ", ".join(f"{key.replace('_to_', ' to ')}: {shown(value)}"
+                         for key, value in entry["figures"]["settle_s"]["ss_hot"].items())
+
+    def middle(entry):
+        found = [(value, condition, key) for condition, changes in entry["figures"]["settle_s"].items()
+                 for key, value in changes.items() if key in ("7_to_8", "8_to_7")]
+        unsettled = sorted({condition for value, condition, _ in found if value == float("inf")})
+        if unsettled:
+            return "never, at " + ", ".join(unsettled)
+        value, condition, key = max(found)
+        return f"{shown(value)} ({condition}, {key.replace('_to_', ' to ')})"
 
     rows = [
         ("devices", counts),
@@ -165,6 +178,7 @@ def report(study, commit):
             f"{name} {value:.3f}" for name, value in entry["figures"]["step_min_lsb_corners"].items())),
         ("step_min_lsb, least of 40 samples", lambda entry: f"{entry['figures']['step_min_lsb_samples_min']:.3f}"),
         ("settling at ss_hot", settle),
+        ("slowest settling of the middle step, every condition", middle),
         ("ngspice runs, sizing and check", lambda entry: f"{entry['ngspice_runs']['sizing']} and {entry['ngspice_runs']['check']}"),
         ("budgets missed", lambda entry: "; ".join(entry["misses"]) or "none"),
     ]
@@ -187,7 +201,8 @@ def report(study, commit):
               f"the DAC and its references must stay at or under {budget['current_a'] * 1e3:g} mA at every code and "
               f"condition, and the output must settle within half a mean step in {budget['settle_s'] * 1e6:g} us at "
               f"ss_hot after a change from code 0 to 15 and back, with MD's gate as its load. The change from code 7 to 8 "
-              f"and back is timed as well, because it exercises a version's reference loops.",
+              f"and back is held to the same limit at every condition, because it exercises a version's reference "
+              f"loops, and an output that ends away from its code's operating point has not settled.",
               "",
               "Each version is graded on peaking maps, the core's 1 GHz peaking against an ideal level on MD's gate at each "
               "condition, and the graded cell is then checked in full. The maps' smallest step and the in-circuit one are "

@@ -43,7 +43,9 @@ def test_a_garbled_waveform_fails():
 def passing_figures():
     return {"step_min_db": 0.2, "step_min_at": "tt, code 3 to 4", "bottom_max_db": 0.6, "bottom_max_at": "ss_hot",
             "top_min_db": 7.0, "top_min_at": "slow_low_passives", "alone_share_min": 0.8,
-            "current_max_a": 20e-6, "settle_s": {"0_to_15": 5e-9, "15_to_0": 5e-9}}
+            "current_max_a": 20e-6,
+            "settle_s": {"ss_hot": {"0_to_15": 5e-9, "15_to_0": 5e-9, "7_to_8": 5e-9, "8_to_7": 5e-9},
+                         "tt": {"7_to_8": 5e-9, "8_to_7": 5e-9}}}
 
 
 @pytest.mark.parametrize("name, inside, outside", [
@@ -61,13 +63,19 @@ def test_each_budget_is_missed_just_past_its_limit(name, inside, outside):
     assert len(dac.budget_misses(figures)) == 1
 
 
-@pytest.mark.parametrize("edge", ["0_to_15", "15_to_0"])
-def test_settling_just_past_a_microsecond_is_missed_either_way(edge):
+@pytest.mark.parametrize("condition, edge", [("ss_hot", "0_to_15"), ("ss_hot", "15_to_0"), ("tt", "8_to_7")])
+def test_settling_just_past_a_microsecond_is_missed_either_way(condition, edge):
     figures = passing_figures()
-    figures["settle_s"][edge] = 0.999e-6
+    figures["settle_s"][condition][edge] = 0.999e-6
     assert dac.budget_misses(figures) == []
-    figures["settle_s"][edge] = 1.001e-6
-    assert "settling" in dac.budget_misses(figures)[0]
+    figures["settle_s"][condition][edge] = 1.001e-6
+    assert f"at {condition} takes" in dac.budget_misses(figures)[0]
+
+
+def test_an_output_that_never_settles_is_missed():
+    figures = passing_figures()
+    figures["settle_s"]["tt"]["7_to_8"] = math.inf
+    assert dac.budget_misses(figures) == ["the output never settles after code 7 to 8 at tt"]
 
 
 def version(area, misses=()):
@@ -243,3 +251,18 @@ def test_a_segment_length_is_split_as_its_resistance_was_counted(ohm):
     assert resistance.segment(length) == pytest.approx(resistance.c0 * len(dac.pieces_of(length))
                                                        + resistance.slope * sum(dac.pieces_of(length)))
     assert abs(resistance.segment(length) - ohm) <= resistance.c0 / 2 + resistance.slope * dac.GRID_UM
+
+
+@pytest.mark.parametrize("phase", [0.3, 1.3])
+def test_an_output_that_swings_about_its_level_has_not_settled(phase):
+    time = np.linspace(0, 2.01e-6, 20101)
+    # a slow swing, as an unstable reference loop gives; at phase 0.3 it passes the level near the window's end
+    value = 1.2 + 0.05 * np.sin(2 * np.pi * time / 1.6e-6 + phase)
+    assert dac.settled_after(time, value, 1.16, 0.01) > dac.BUDGET["settle_s"]
+
+
+def test_an_output_that_ends_away_from_its_level_has_not_settled():
+    time = np.linspace(0, 2.01e-6, 20101)
+    assert dac.settled_after(time, np.full_like(time, 1.2), 1.16, 0.01) == math.inf
+    steady = np.where(time < dac.SETTLE_EDGE_S, 1.18, 1.16)
+    assert dac.settled_after(time, steady, 1.16, 0.01) < 1e-9
