@@ -324,14 +324,17 @@ def budget_misses(figures):
                      f"under {BUDGET['alone_share']}")
     if figures["current_max_a"] > BUDGET["current_a"]:
         found.append(f"static current {figures['current_max_a'] * 1e3:.3f} mA, over {BUDGET['current_a'] * 1e3:.1f} mA")
+    unsettled = {}
     for condition, changes in figures["settle_s"].items():
         for name, value in changes.items():
             change = name.replace("_to_", " to ")
             if math.isinf(value):
-                found.append(f"the output never settles after code {change} at {condition}")
+                unsettled.setdefault(change, []).append(condition)
             elif value > BUDGET["settle_s"]:
                 found.append(f"settling from code {change} at {condition} takes {value * 1e6:.2f} us, "
                              f"over {BUDGET['settle_s'] * 1e6:.0f} us")
+    for change, conditions in unsettled.items():
+        found.append(f"the output never settles after code {change} at {', '.join(conditions)}")
     return found
 
 
