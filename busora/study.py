@@ -126,6 +126,9 @@ def report(study, commit):
                      f"{versions[chosen]['area_um2']:.0f} um².")
     else:
         lines.append("No version meets every budget, so none is chosen.")
+    for version in order:
+        if versions[version]["misses"]:
+            lines += ["", f"The {NAMES[version]} cannot be chosen: {'; '.join(versions[version]['misses'])}."]
     lines += ["", "## Versions", ""]
     for version in order:
         lines += [f"**{NAMES[version][0].upper() + NAMES[version][1:]}** (`{dac.CELLS[version]}`). {DESCRIPTIONS[version]}", ""]

@@ -199,7 +199,7 @@ The DAC section of the plan was refined and reviewed once more, on a square-law 
      - Binary R-2R and binary current steering cannot be graded, yet their locked rows pass, because a monotonic row measured in volts does not see the ff_cold peaking steps under 0.05 dB.
      - medium-high
      - Every version is judged in circuit first. The R-2R ladder spans a narrow window referenced to the ibias node, and the current steering's units copy the bias diode's fingers. A version that misses an in-circuit budget is reported with its best figures and is never chosen.
-     - ``doc/reports/dac.md`` (R-2R 0.160 dB, current steering 0.109 dB, string 0.126 dB as smallest in-circuit steps, all three at or over the 0.1 dB budget) and ``test_dac.py::test_a_smaller_version_that_misses_a_budget_is_not_chosen``.
+     - ``doc/reports/dac.md`` (R-2R 0.160 dB, current steering 0.109 dB, string 0.126 dB as smallest in-circuit steps, all three at or over the 0.1 dB budget) and ``test_dac.py::test_a_smaller_version_that_misses_a_budget_is_not_chosen``. The R-2R ladder's reference loops swing without settling after a change from code 7 to 8 at six of the nine conditions, which the study's 2 us transients show, so it is reported and not chosen.
    * - D3
      - An amplifier output cannot make code 0 at ss_hot, since extraction adds about 0.4 dB to the bottom code there and a 1.5 dB budget needs MD's gate within about 0.13 V of the rail.
      - medium

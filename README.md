@@ -71,7 +71,7 @@ The boost DAC sets MD's gate from a 4-bit code. Code 0 gives the least peaking, 
 
 `python -m busora.study size build/ctle/sizing.json` (`make dac`) first maps the core's 1 GHz peaking against an ideal level on MD's gate at tt, ss_hot, ff_cold and the six crossings. Each version grades its levels on those maps and is then checked with the cell driving the core's schematic. In circuit, every one of the 15 peaking steps must be at least 0.1 dB at all nine conditions, the bottom code at most 1.5 dB and the top code at least 6.5 dB. Alone, every output step must keep at least half of its tt value at the three corners and in 40 mismatch samples (seeds 2001 to 2040). The static current of the DAC and its references must stay at or under 0.1 mA at every code and condition. After a change from code 0 to 15 and back at ss_hot, with MD's gate as the load, the output must settle within half a mean step in 1 us. The change from code 7 to 8 and back, which exercises a version's reference loops, is held to the same limit at every condition, and each transient runs for 2 us so that a slow swing shows. Each version's area is the floorplan of its device boxes, as Magic's generators draw them, in rows at the core layout's spacing. The smallest version that meets every budget is chosen. `python -m busora.study report build/dac/dac.json --commit HASH` writes `doc/reports/dac.md`, which compares the versions.
 
-All three versions meet every budget on the sized core, and the study chooses the resistor string, at 680 um² and at most 24 uA, against 1201 um² for current steering and 3519 um² for the R-2R ladder. `doc/reports/dac.md` gives the figures and the run that made them. Until the string is drawn inside `ctle`, the core's benches still drive MD's gate with the stand-in levels through `vctl`.
+The study chooses the resistor string, which meets every budget at 680 um² and at most 24 uA. Current steering meets them too, at 1201 um². The R-2R ladder (3519 um²) meets the peaking and step budgets, but after a change from code 7 to 8 its reference loops swing without settling at six of the nine conditions, so it cannot be chosen. `doc/reports/dac.md` gives the figures and the run that made them. Until the string is drawn inside `ctle`, the core's benches still drive MD's gate with the stand-in levels through `vctl`.
 
 The signoff benches `dac_string`, `dac_r2r` and `dac_current` sweep each cell over the 16 codes with the core as its load and print `step_min_lsb`, the smallest output step in the falling direction in units of the mean step |V15 − V0|/15 (`python -m busora.measure dac`). A step the wrong way is negative, and a flat, missing or garbled sweep fails.
 

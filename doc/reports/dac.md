@@ -1,8 +1,10 @@
 # Boost DAC study
 
-Busora sizes three 4-bit boost DAC versions against the same budgets on the sized core's schematic and picks the smallest that meets them all. The figures below come from one run of `python -m busora.study size build/ctle/sizing.json` on the build of commit 4757998 (306 ngspice runs in all, one thread each). This page is written from that run's `build/dac/dac.json` by `python -m busora.study report build/dac/dac.json`.
+Busora sizes three 4-bit boost DAC versions against the same budgets on the sized core's schematic and picks the smallest that meets them all. The figures below come from one run of `python -m busora.study size build/ctle/sizing.json` on the build of commit 29b4e9e (354 ngspice runs in all, one thread each). This page is written from that run's `build/dac/dac.json` by `python -m busora.study report build/dac/dac.json`.
 
 The resistor string is chosen: it meets every budget with the least area, 680 um².
+
+The R-2R ladder cannot be chosen: the output never settles after code 7 to 8 at tt, ff_cold, slow_cold, fast_high_passives, skewed_sf, skewed_fs; the output never settles after code 8 to 7 at tt, ff_cold, slow_cold, fast_high_passives, skewed_sf, skewed_fs.
 
 ## Versions
 
@@ -26,8 +28,9 @@ The resistor string is chosen: it meets every budget with the least area, 680 um
 | step_min_lsb, corners | ff_cold 0.149, ss_hot 0.138, tt 0.144 | ff_cold 0.150, ss_hot 0.181, tt 0.161 | ff_cold 0.115, ss_hot 0.118, tt 0.144 |
 | step_min_lsb, least of 40 samples | 0.127 | 0.141 | 0.110 |
 | settling at ss_hot | 0 to 15: 2.2 ns, 15 to 0: 7.0 ns, 7 to 8: 7.3 ns, 8 to 7: 3.6 ns | 0 to 15: 0.6 ns, 15 to 0: 1.4 ns, 7 to 8: 1.2 ns, 8 to 7: 32.6 ns | 0 to 15: 0.9 ns, 15 to 0: 1.2 ns, 7 to 8: 4.4 ns, 8 to 7: 5.0 ns |
-| ngspice runs, sizing and check | 83 and 53 | 28 and 53 | 27 and 53 |
-| budgets missed | none | none | none |
+| slowest settling of the middle step, every condition | 9.5 ns (slow_cold, 7 to 8) | never, at fast_high_passives, ff_cold, skewed_fs, skewed_sf, slow_cold, tt | 5.8 ns (ff_cold, 7 to 8) |
+| ngspice runs, sizing and check | 83 and 69 | 28 and 69 | 27 and 69 |
+| budgets missed | none | the output never settles after code 7 to 8 at tt, ff_cold, slow_cold, fast_high_passives, skewed_sf, skewed_fs; the output never settles after code 8 to 7 at tt, ff_cold, slow_cold, fast_high_passives, skewed_sf, skewed_fs | none |
 
 ## Smallest in-circuit step at each condition
 
@@ -45,6 +48,6 @@ The resistor string is chosen: it meets every budget with the least area, 680 um
 
 ## Budgets and runs
 
-In circuit, each version drives MD's gate in the sized core's schematic at tt, ss_hot, ff_cold and the six crossings of the crossings report, and every one of the 15 steps of the 1 GHz peaking must be at least 0.1 dB, the bottom code at most 1.5 dB and the top code at least 6.5 dB. Alone, every output step in the boost direction must keep at least 0.5 of its tt value at the three corners and in 40 mismatch samples at tt (seeds 2001 to 2040). The static current of the DAC and its references must stay at or under 0.1 mA at every code and condition, and the output must settle within half a mean step in 1 us at ss_hot after a change from code 0 to 15 and back, with MD's gate as its load. The change from code 7 to 8 and back is timed as well, because it exercises a version's reference loops.
+In circuit, each version drives MD's gate in the sized core's schematic at tt, ss_hot, ff_cold and the six crossings of the crossings report, and every one of the 15 steps of the 1 GHz peaking must be at least 0.1 dB, the bottom code at most 1.5 dB and the top code at least 6.5 dB. Alone, every output step in the boost direction must keep at least 0.5 of its tt value at the three corners and in 40 mismatch samples at tt (seeds 2001 to 2040). The static current of the DAC and its references must stay at or under 0.1 mA at every code and condition, and the output must settle within half a mean step in 1 us at ss_hot after a change from code 0 to 15 and back, with MD's gate as its load. The change from code 7 to 8 and back is held to the same limit at every condition, because it exercises a version's reference loops, and an output that ends away from its code's operating point has not settled.
 
 Each version is graded on peaking maps, the core's 1 GHz peaking against an ideal level on MD's gate at each condition, and the graded cell is then checked in full. The maps' smallest step and the in-circuit one are two simulations of the same figure. The area is the floorplan of each version's device boxes, as Magic's generators draw them, in rows at the core layout's spacing, with its references and decoder.
