@@ -43,11 +43,11 @@ redraw:
 	python3 -m busora.cli netlist $(BUILD)/sizing.json $(BUILD)/ctle.spice
 	python3 -m busora.cli layout $(BUILD)/sizing.json --out $(BUILD)
 
-# the checks judge the cell as drawn and never rebuild it, so a fault patch to the generator is judged after
-# make redraw without sizing again; a missing GDS fails the check
 dac-redraw:
 	python3 -m busora.study netlists $(DAC)/dac.json --out $(DAC)
 
+# the checks judge the cell as drawn and never rebuild it, so a fault patch to the generator is judged after
+# make redraw without sizing again; a missing GDS fails the check
 guardring:
 	python3 -m busora.guardring $(BUILD)/ctle.gds $(BUILD)/layout.json
 
