@@ -8,7 +8,8 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from busora import ROOT, crossings, devices, kit, layout, measure
+from busora import ROOT, crossings, decks, devices, kit, layout, measure
+from busora.size import GRID_UM, snap
 
 CODES = measure.CODES
 CELLS = {"string": "dac_string", "r2r": "dac_r2r", "current": "dac_current"}
@@ -84,9 +85,7 @@ def _alter_code(code, vdd):
 
 
 def header(item, mismatch=False, seed=None):
-    params = {"vdd": item.vdd, **item.params}
-    lines = [kit.model_header(item, mismatch).rstrip()]
-    lines += [f".param {name}={value:g}" for name, value in params.items()]
+    lines = decks.corner_header(item, mismatch).rstrip("\n").split("\n")
     if seed is not None:
         lines.append(f".option seed={seed}")
     return lines
@@ -137,13 +136,12 @@ def map_deck(item, core_path):
     lines += CORE_LINES
     lines += ["vlevel vctl 0 dc 0", ".control", "set num_threads=1", "echo level lo hi > map.txt"]
     steps = int(math.floor(item.vdd / MAP_STEP_V + 1e-9))
-    for index in range(steps + 1):
-        level = min(index * MAP_STEP_V, item.vdd)
+    levels = [index * MAP_STEP_V for index in range(steps + 1)]
+    if levels[-1] < item.vdd - 1e-9:
+        levels.append(item.vdd)
+    for level in levels:
         lines += [f"alter vlevel dc = {level:.4f}", "ac dec 1 1e6 1e9", "let gain = db(v(outp) - v(outn))",
                   "let lo = gain[0]", "let hi = gain[3]", f"echo {level:.4f} $&lo $&hi >> map.txt"]
-    if steps * MAP_STEP_V < item.vdd - 1e-9:
-        lines += [f"alter vlevel dc = {item.vdd:.4f}", "ac dec 1 1e6 1e9", "let gain = db(v(outp) - v(outn))",
-                  "let lo = gain[0]", "let hi = gain[3]", f"echo {item.vdd:.4f} $&lo $&hi >> map.txt"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -391,11 +389,16 @@ def logic_rows(nfets, pfets, rows):
 
 LEAST_L_UM = 0.5
 PIECE_MAX_UM = 8.0
-GRID_UM = 0.01
 
 
-def snap(value):
-    return round(round(value / GRID_UM) * GRID_UM, 2)
+def chain(prefix, high, low, parts):
+    """Resistor pieces in series from high to low, with numbered nodes between them."""
+    found = []
+    for index, length in enumerate(parts):
+        top = high if index == 0 else f"{prefix}_{index}"
+        bottom = low if index == len(parts) - 1 else f"{prefix}_{index + 1}"
+        found.append({"name": f"{prefix}_{index}", "high": top, "low": bottom, "l": length})
+    return found
 
 
 def pieces_of(length):

@@ -72,12 +72,7 @@ def groups(point):
 
 
 def pieces(segments_l):
-    found = []
-    for index, length in enumerate(segments_l):
-        high = "level" if index == 0 else f"r{index}"
-        low = "bottom" if index == len(segments_l) - 1 else f"r{index + 1}"
-        found.append({"name": f"{index}", "high": high, "low": low, "l": length})
-    return found
+    return dac.chain("r", "level", "bottom", segments_l)
 
 
 def context(point):

@@ -51,20 +51,11 @@ def sizes(top_h_l, top_l_l, bias, bottom_l=DIVIDER_BOTTOM_UM, unit_l=UNIT_PIECE_
             "cap": dict(CAP), "switch": dict(SWITCH), "logic": dict(LOGIC)}
 
 
-def chain(prefix, high, low, parts):
-    found = []
-    for index, length in enumerate(parts):
-        top = high if index == 0 else f"{prefix}_{index}"
-        bottom = low if index == len(parts) - 1 else f"{prefix}_{index + 1}"
-        found.append({"name": f"{prefix}_{index}", "high": top, "low": bottom, "l": length})
-    return found
-
-
 def dividers(point):
     found = []
     for side in SIDES:
-        found += chain(f"top{side}", f"v{side}", f"fb{side}", dac.pieces_of(point["top_l"][side]))
-        found += chain(f"bottom{side}", f"fb{side}", "vss", dac.pieces_of(point["bottom_l"]))
+        found += dac.chain(f"top{side}", f"v{side}", f"fb{side}", dac.pieces_of(point["top_l"][side]))
+        found += dac.chain(f"bottom{side}", f"fb{side}", "vss", dac.pieces_of(point["bottom_l"]))
     return found
 
 
@@ -82,7 +73,7 @@ def ladder(point):
     unit = point["ladder"]
     found = []
     for name, high, low, units in sections():
-        found += chain(name, high, low, [unit["l"]] * (units * unit["pieces"]))
+        found += dac.chain(name, high, low, [unit["l"]] * (units * unit["pieces"]))
     return found
 
 

@@ -59,13 +59,8 @@ def pieces(segments_l, segments_w):
     nodes = ["vdd"] + [f"tap{index}" for index in range(1, TAPS + 1)] + ["bottom"]
     found = []
     for index, (length, width) in enumerate(zip(segments_l, segments_w)):
-        high, low = nodes[index], nodes[index + 1]
-        parts = dac.pieces_of(length)
-        for part, part_l in enumerate(parts):
-            top = high if part == 0 else f"s{index}_{part}"
-            bottom = low if part == len(parts) - 1 else f"s{index}_{part + 1}"
-            found.append({"name": f"{index}{'abcdefghijklmnopqrstuvwxyz'[part]}", "high": top, "low": bottom,
-                          "l": part_l, "w": width})
+        found += [dict(piece, w=width) for piece in dac.chain(f"s{index}", nodes[index], nodes[index + 1],
+                                                              dac.pieces_of(length))]
     return found
 
 

@@ -17,10 +17,10 @@ class DeckError(RuntimeError):
     pass
 
 
-def corner_header(item):
+def corner_header(item, mismatch=False):
     """Models and parameters of a corner, as signoff puts them ahead of a deck."""
     params = {"vdd": item.vdd, **item.params}
-    return kit.model_header(item) + "".join(f".param {name}={value:g}\n" for name, value in params.items())
+    return kit.model_header(item, mismatch) + "".join(f".param {name}={value:g}\n" for name, value in params.items())
 
 
 def bench_deck(bench, netlist, title, item=None, header=None, cell="ctle"):
