@@ -25,7 +25,7 @@ $(BUILD)/sizing.json: $(TARGET) $(CORE_SOURCES) templates/ctle.spice.j2 benches/
 
 size: $(BUILD)/sizing.json
 
-$(BUILD)/ctle.gds: $(BUILD)/sizing.json busora/layout.py
+$(BUILD)/ctle.gds: $(BUILD)/sizing.json $(wildcard busora/layout/*.py)
 	python3 -m busora.cli layout $(BUILD)/sizing.json --out $(BUILD)
 
 layout: $(BUILD)/ctle.gds

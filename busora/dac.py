@@ -8,7 +8,8 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from busora import ROOT, crossings, decks, devices, kit, layout, measure
+from busora import ROOT, crossings, decks, devices, kit, measure
+from busora.layout import core as core_layout, draw
 from busora.size import GRID_UM, snap
 
 CODES = measure.CODES
@@ -340,20 +341,20 @@ def budget_misses(figures):
 # floorplan: the kit generators' device boxes in rows, at the core layout's spacing
 
 WELL_MARGIN = 0.18 + 0.34
-RESISTOR_GAP = layout.RD_GAP
+RESISTOR_GAP = core_layout.RD_GAP
 
 
 def nfet_box(w, l, nf=1):
-    device = layout.Nfet(w / nf, l, nf)
+    device = draw.Nfet(w / nf, l, nf)
     return 2 * device.cell_half_width, device.w + device.below + 0.46
 
 
 def resistor_box(w, l):
-    device = layout.Resistor(w, l)
+    device = draw.Resistor(w, l)
     return 2 * device.half_width, 2 * device.half_height
 
 
-def row(boxes, gap=layout.PART_GAP, well=False):
+def row(boxes, gap=draw.PART_GAP, well=False):
     """Width and height of devices side by side; a pfet row sits in one nwell with its margin around it."""
     if not boxes:
         return 0.0, 0.0
@@ -369,7 +370,7 @@ def split(items, count):
     return [items[index:index + size] for index in range(0, len(items), size)]
 
 
-def stack_area(rows, gap=layout.PART_GAP):
+def stack_area(rows, gap=draw.PART_GAP):
     """Area of rows stacked one above the other, in um2."""
     rows = [entry for entry in rows if entry[0] > 0]
     width = max(entry[0] for entry in rows)

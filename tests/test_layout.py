@@ -6,6 +6,7 @@ import shutil
 import pytest
 
 from busora import ROOT, layout, netlist
+from busora.layout import core, draw
 
 POINTS = {name: json.loads((ROOT / "tests" / "cases" / f"{name}.json").read_text())
           for name in ("first_point", "sized_point")}
@@ -14,17 +15,15 @@ CURRENTS = {"side_a": 0.985e-3, "bias_a": 20e-6}
 
 
 def tcl_of(tmp_path, point):
-    path = tmp_path / "ctle.tcl"
-    layout.write_tcl(point, CURRENTS, path, tmp_path / "ctle.gds")
-    return path.read_text()
+    return draw.write_tcl([("ctle", core.draw(point, CURRENTS))], "ctle", tmp_path).read_text()
 
 
 def placed(point):
     found = {}
-    for line in layout.draw(point, CURRENTS).lines:
+    for line in core.draw(point, CURRENTS).lines:
         words = line.split()
         if words[:1] == ["device"]:
-            found[words[1]] = (int(words[2]) * layout.GRID, int(words[3]) * layout.GRID)
+            found[words[1]] = (int(words[2]) * draw.GRID, int(words[3]) * draw.GRID)
     return found
 
 
@@ -98,10 +97,10 @@ def test_a_quarter_cdeg_is_drawn_at_its_own_size(tmp_path):
 
 
 def test_the_pair_ring_closes_around_the_pair():
-    script = layout.draw(POINTS["first_point"], CURRENTS)
+    script = core.draw(POINTS["first_point"], CURRENTS)
     x0, y0, x1, y1 = script.pair_box
     assert x0 == -x1 and y0 < y1
-    taps = [tuple(int(value) * layout.GRID for value in line.split()[2:])
+    taps = [tuple(int(value) * draw.GRID for value in line.split()[2:])
             for line in script.lines if line.startswith("rect psd ")]
     # the tail ring and its channel strip come first, the four sides of the pair ring last
     assert len(taps) == 9
@@ -156,7 +155,7 @@ def test_a_tail_too_tall_for_its_taps_is_refused():
     point = copy.deepcopy(POINTS["first_point"])
     point["tail"].update(w=360, nf=12)
     with pytest.raises(ValueError, match="too far from a tap"):
-        layout.draw(point, CURRENTS)
+        core.draw(point, CURRENTS)
 
 
 @pytest.mark.parametrize("side, fits", [(38.3, True), (38.4, False)])
@@ -165,10 +164,10 @@ def test_capacitor_halves_keep_clear_of_the_upper_risers(side, fits):
     point = copy.deepcopy(POINTS["sized_point"])
     point["cdeg"].update(w=side, l=side)
     if fits:
-        layout.Plan(point, CURRENTS)
+        core.Plan(point, CURRENTS)
     else:
         with pytest.raises(ValueError, match="reach the upper tail row's risers"):
-            layout.Plan(point, CURRENTS)
+            core.Plan(point, CURRENTS)
 
 
 @pytest.mark.parametrize("width, fits", [(20.0, True), (20.01, False)])
@@ -176,10 +175,10 @@ def test_a_bias_diode_wider_than_a_tail_finger_is_refused(width, fits):
     point = copy.deepcopy(POINTS["sized_point"])
     point["bias"]["w"] = width
     if fits:
-        layout.Plan(point, CURRENTS)
+        core.Plan(point, CURRENTS)
     else:
         with pytest.raises(ValueError, match="wider than a tail finger"):
-            layout.Plan(point, CURRENTS)
+            core.Plan(point, CURRENTS)
 
 
 @pytest.mark.parametrize("unit_a, fits", [(0.4995e-3, True), (0.5025e-3, False)])
@@ -187,10 +186,10 @@ def test_a_load_current_past_what_its_heads_carry_is_refused(unit_a, fits):
     # the 0.95 um metal2 piece of a head rates 0.7509 mA at 125 C, so two thirds of it is 0.5006 mA
     currents = {"side_a": 2 * unit_a, "bias_a": 20e-6}
     if fits:
-        layout.Plan(POINTS["sized_point"], currents)
+        core.Plan(POINTS["sized_point"], currents)
     else:
         with pytest.raises(ValueError, match="more than its heads are drawn to carry"):
-            layout.Plan(POINTS["sized_point"], currents)
+            core.Plan(POINTS["sized_point"], currents)
 
 
 def test_build_fails_without_magic(tmp_path, monkeypatch):
@@ -256,11 +255,11 @@ def test_the_two_points_differ_in_area(drawn):
 
 def test_the_derating_matches_a_hand_calculation():
     # exp(0.9 / (2 * 8.617e-5) * (1 / 398.15 - 1 / 363.15)) worked by hand is 0.2825
-    assert layout.DERATING == pytest.approx(0.2825, abs=5e-4)
+    assert draw.DERATING == pytest.approx(0.2825, abs=5e-4)
     # 0.25 mA through via1 at 0.29 mA * 0.2825 a cut, with a margin of 1.5, needs 4.58 so 5 cuts
-    assert layout.cuts_for("via1", 0.25e-3) == 5
+    assert draw.cuts_for("via1", 0.25e-3) == 5
     # four cuts rate 4 * 0.0819 mA / 1.5 = 0.2185 mA
-    assert layout.cuts_for("via1", 0.2186e-3) == 5 and layout.cuts_for("via1", 0.2184e-3) == 4
+    assert draw.cuts_for("via1", 0.2186e-3) == 5 and draw.cuts_for("via1", 0.2184e-3) == 4
 
 
 def test_branch_currents_take_the_largest_side_over_the_corners():

@@ -9,6 +9,7 @@ import klayout.db as db
 import pytest
 
 from busora import ROOT, kit, layout, rating
+from busora.layout import draw
 from busora.rating import GDS_LAYERS, LIMIT, STRIP_PATHS, TOTALS, check, evaluate, main
 
 CURRENTS = {"side_a": 0.000985, "bias_a": 2e-05}
@@ -127,9 +128,9 @@ def test_nothing_is_taken_from_the_generator():
 def test_generator_constants_do_not_move_the_check(sized, monkeypatch):
     gds, document, sizing_path, _ = sized
     before = [(record.check_a, record.rating_a) for record in evaluate(gds, document, sizing_path).records]
-    monkeypatch.setattr(layout, "MARGIN", 1.0)
-    monkeypatch.setattr(layout, "DERATING", 1.0)
-    monkeypatch.setattr(layout, "CUT_RATING_90C_A", {key: 1.0 for key in layout.CUT_RATING_90C_A})
+    monkeypatch.setattr(draw, "MARGIN", 1.0)
+    monkeypatch.setattr(draw, "DERATING", 1.0)
+    monkeypatch.setattr(draw, "CUT_RATING_90C_A", {key: 1.0 for key in draw.CUT_RATING_90C_A})
     assert [(record.check_a, record.rating_a) for record in evaluate(gds, document, sizing_path).records] == before
 
 

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from busora import ROOT, devices, layout, measure, size, spec, tables
+from busora.layout import core
 
 TARGET = spec.load(ROOT / "specs" / "ctle_2g.toml")
 SECOND = spec.load(ROOT / "specs" / "ctle_1g5.toml")
@@ -245,8 +246,8 @@ def test_the_layout_is_rated_for_the_measured_current_where_it_exceeds_the_model
     assert currents["side_a"] == pytest.approx((1.835e-3 - 20e-6) / 2)
     assert currents["from"] == "the model at ff_cold"
     point = json.loads((ROOT / "tests" / "cases" / "minimised_point.json").read_text())
-    plain = layout.draw(point, layout.branch_currents({"predictions": model}))
-    rated = layout.draw(point, layout.branch_currents({"predictions": model, "verification": measured}))
+    plain = core.draw(point, layout.branch_currents({"predictions": model}))
+    rated = core.draw(point, layout.branch_currents({"predictions": model, "verification": measured}))
     widest = {}
     for name, script in (("plain", plain), ("rated", rated)):
         vdd = [entry for entry in script.rated if entry["path"] == "vdd" and entry["layer"] == "metal3"]
