@@ -1,12 +1,8 @@
-* dac_string bench: output level at each of the 16 codes, with the core's MD gate as its load
-* the code pins are driven at 0 V and vdd; the core supplies the ibias node and MD's gate
+* dac_string bench: output level at each of the 16 codes, the DAC alone
+* the code pins are driven at 0 V and vdd; MD's gate draws no DC current, so the output is left open
 
 vsupply vdd 0 {vdd}
-iref vdd ibias {ibias}
-vinp inp 0 dc {vcm_in}
-vinn inn 0 dc {vcm_in}
-xdut vdd 0 inp inn outp outn ibias vctl ctle
-xdac code0 code1 code2 code3 vdd 0 ibias vctl dac_string
+xdac code0 code1 code2 code3 vdd 0 vout dac_string
 vcode0 code0 0 dc 0
 vcode1 code1 0 dc 0
 vcode2 code2 0 dc 0
@@ -30,7 +26,7 @@ while code < 16
   alter vcode2 dc = $&bit2
   alter vcode3 dc = $&bit3
   op
-  let level = v(vctl)
+  let level = v(vout)
   echo "$&code $&level" >> dac_sweep.txt
   let code = code + 1
 end

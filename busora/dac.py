@@ -15,6 +15,8 @@ from busora.size import GRID_UM, snap
 CODES = measure.CODES
 CELLS = {"string": "dac_string", "r2r": "dac_r2r", "current": "dac_current"}
 PORTS = "code0 code1 code2 code3 vdd vss ibias vout"
+# the string takes no reference from the core
+OWN_PORTS = {"dac_string": "code0 code1 code2 code3 vdd vss vout"}
 SPEC_CORNERS = ("tt", "ss_hot", "ff_cold")
 BUDGET = {
     "step_db": 0.1,
@@ -85,6 +87,17 @@ def _alter_code(code, vdd):
     return [f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0:g}" for bit in range(4)]
 
 
+def ports(cell):
+    return OWN_PORTS.get(cell, PORTS)
+
+
+def instance(cell):
+    """The DAC under study on the code lines c0 to c3, the study's own vdda supply and MD's gate."""
+    nodes = {"code0": "c0", "code1": "c1", "code2": "c2", "code3": "c3", "vdd": "vdda", "vss": "0", "ibias": "ibias",
+             "vout": "vctl"}
+    return "xdac " + " ".join(nodes[port] for port in ports(cell).split()) + f" {cell}"
+
+
 def header(item, mismatch=False, seed=None):
     lines = decks.corner_header(item, mismatch).rstrip("\n").split("\n")
     if seed is not None:
@@ -98,7 +111,7 @@ def sweep_deck(item, core_path, dac_path, cell, with_ac=True, mismatch=False, se
     lines += header(item, mismatch, seed)
     lines += [f".include {Path(core_path).resolve()}", f".include {Path(dac_path).resolve()}"]
     lines += CORE_LINES + [f"vcode{bit} c{bit} 0 dc 0" for bit in range(4)]
-    lines += [f"xdac c0 c1 c2 c3 vdda 0 ibias vctl {cell}"]
+    lines += [instance(cell)]
     lines += [".control", "set num_threads=1", "echo code vout idac lo hi > sweep.txt"]
     for code in range(CODES):
         lines += _alter_code(code, item.vdd)
@@ -189,7 +202,7 @@ def settle_deck(item, core_path, dac_path, cell, start_code, end_code):
         lines.append(f"vcode{bit} c{bit} 0 pwl(0 {before:g} {edge:g} {before:g} {edge + rise:g} {after:g})")
     # the run goes on for a second budget's length, so a slow swing that passes the level at the window's end shows
     stop = edge + 2 * BUDGET["settle_s"]
-    lines += [f"xdac c0 c1 c2 c3 vdda 0 ibias vctl {cell}", ".control", "set num_threads=1", "set wr_singlescale",
+    lines += [instance(cell), ".control", "set num_threads=1", "set wr_singlescale",
               f"tran {SETTLE_STEP_S:g} {stop:g} 0 {SETTLE_STEP_S * 10:g}", "wrdata settle.txt v(vctl)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

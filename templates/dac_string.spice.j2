@@ -1,8 +1,7 @@
 * resistor-string boost DAC, rendered by busora from {{ source }}
 * code 0 puts vdd on MD's gate and code 15 puts vss on it; codes 1 to 14 take the string's taps
 
-.subckt dac_string code0 code1 code2 code3 vdd vss ibias vout
-* ibias is not used by this version; the port keeps the three versions interchangeable
+.subckt dac_string code0 code1 code2 code3 vdd vss vout
 
 * code complements
 {% for bit in range(4) -%}

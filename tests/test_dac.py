@@ -124,7 +124,8 @@ def test_a_missing_or_garbled_in_circuit_sweep_fails(tmp_path, text, message):
 
 def test_the_string_holds_kit_devices_only_with_its_ports_in_order():
     text = dac_string.netlist(STRING_POINT)
-    assert f".subckt dac_string {dac.PORTS}" in text
+    assert f".subckt dac_string {dac.ports('dac_string')}" in text
+    assert "ibias" not in dac.ports("dac_string")
     for line in subcircuit_lines(text, "dac_string"):
         assert line.split()[0][0] == "x", line
         assert any(device in line for device in KIT_DEVICES), line
