@@ -40,7 +40,7 @@ build: size layout dac
 
 # the netlist and the layout again from the sizing already built, as the planted faults need
 redraw:
-	python3 -m busora.cli netlist $(BUILD)/sizing.json $(BUILD)/ctle.spice
+	python3 -m busora.cli netlist $(BUILD)/sizing.json $(BUILD)
 	python3 -m busora.cli layout $(BUILD)/sizing.json --out $(BUILD)
 
 dac-redraw:

@@ -1,6 +1,5 @@
-* ctle ac bench: differential response at the 16 stand-in boost levels
-* vctl stands in for the boost DAC until it is built; code 0 is vdd and code 15 is 0 V.
-* The levels between were graded at tt for roughly equal peaking steps.
+* ctle ac bench: differential response at each of the 16 boost codes
+* the code pins are driven at 0 V and vdd, bit by bit; code 0 gives the least boost
 
 vsupply vdd 0 {vdd}
 iref vdd ibias {ibias}
@@ -8,22 +7,31 @@ vinp inp_src 0 dc {vcm_in} ac 0.5
 vinn inn_src 0 dc {vcm_in} ac -0.5
 rsp inp_src inp {rs_in}
 rsn inn_src inn {rs_in}
-vcode vctl 0 dc {vdd}
-xdut vdd 0 inp inn outp outn ibias vctl ctle
+xdut vdd 0 inp inn outp outn ibias code3 code2 code1 code0 ctle
+vcode0 code0 0 dc 0
+vcode1 code1 0 dc 0
+vcode2 code2 0 dc 0
+vcode3 code3 0 dc 0
 cloadp outp 0 {cload}
 cloadn outn 0 {cload}
 
 .control
 set num_threads=1
 set wr_singlescale
-let code = 1
+let code = 0
+op
+let supply = v(vdd)
+set supply_level = $&supply
 
-ac dec 40 1e5 50e9
-let hdiff = v(outp) - v(outn)
-wrdata ac_code0.txt real(hdiff) imag(hdiff)
-
-foreach level 1.45 1.35 1.3 1.275 1.25 1.225 1.2 1.175 1.15 1.125 1.1 1.07 1.04 1.0 0
-  alter vcode dc = $level
+while code < 16
+  let bit0 = $supply_level * (code - 2 * floor(code / 2))
+  let bit1 = $supply_level * (floor(code / 2) - 2 * floor(code / 4))
+  let bit2 = $supply_level * (floor(code / 4) - 2 * floor(code / 8))
+  let bit3 = $supply_level * floor(code / 8)
+  alter vcode0 dc = $&bit0
+  alter vcode1 dc = $&bit1
+  alter vcode2 dc = $&bit2
+  alter vcode3 dc = $&bit3
   ac dec 40 1e5 50e9
   let hdiff = v(outp) - v(outn)
   wrdata ac_code{$&code}.txt real(hdiff) imag(hdiff)

@@ -1,12 +1,12 @@
-* dac_r2r bench: output level at each of the 16 codes, with the core's MD gate as its load
-* the code pins are driven at 0 V and vdd; the core supplies the ibias node and MD's gate
+* dac_r2r bench: output level at each of the 16 codes, fed from the bias node of the ctle cell
+* the code pins are driven at 0 V and vdd; the ctle cell, at code 0, supplies the ibias node, and the output is left open
 
 vsupply vdd 0 {vdd}
 iref vdd ibias {ibias}
 vinp inp 0 dc {vcm_in}
 vinn inn 0 dc {vcm_in}
-xdut vdd 0 inp inn outp outn ibias vctl ctle
-xdac code0 code1 code2 code3 vdd 0 ibias vctl dac_r2r
+xdut vdd 0 inp inn outp outn ibias 0 0 0 0 ctle
+xdac code0 code1 code2 code3 vdd 0 ibias vout dac_r2r
 vcode0 code0 0 dc 0
 vcode1 code1 0 dc 0
 vcode2 code2 0 dc 0
@@ -30,7 +30,7 @@ while code < 16
   alter vcode2 dc = $&bit2
   alter vcode3 dc = $&bit3
   op
-  let level = v(vctl)
+  let level = v(vout)
   echo "$&code $&level" >> dac_sweep.txt
   let code = code + 1
 end

@@ -9,8 +9,11 @@ einp inp_src cm diff 0 0.5
 einn inn_src cm diff 0 -0.5
 rsp inp_src inp {rs_in} noisy=0
 rsn inn_src inn {rs_in} noisy=0
-vcode vctl 0 dc 0
-xdut vdd 0 inp inn outp outn ibias vctl ctle
+xdut vdd 0 inp inn outp outn ibias code3 code2 code1 code0 ctle
+vcode0 code0 0 dc {vdd}
+vcode1 code1 0 dc {vdd}
+vcode2 code2 0 dc {vdd}
+vcode3 code3 0 dc {vdd}
 cloadp outp 0 {cload}
 cloadn outn 0 {cload}
 

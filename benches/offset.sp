@@ -8,14 +8,20 @@ einp inp_src cm diff 0 0.5
 einn inn_src cm diff 0 -0.5
 rsp inp_src inp {rs_in}
 rsn inn_src inn {rs_in}
-vcode vctl 0 dc {vdd}
-xdut vdd 0 inp inn outp outn ibias vctl ctle
+xdut vdd 0 inp inn outp outn ibias code3 code2 code1 code0 ctle
+vcode0 code0 0 dc 0
+vcode1 code1 0 dc 0
+vcode2 code2 0 dc 0
+vcode3 code3 0 dc 0
 cloadp outp 0 {cload}
 cloadn outn 0 {cload}
 
 .control
 set num_threads=1
 set wr_singlescale
+op
+let supply = v(vdd)
+set supply_level = $&supply
 
 * code 0
 dc vdiff -0.05 0.05 0.5m
@@ -23,7 +29,10 @@ let vout = v(outp) - v(outn)
 wrdata offset_code0.txt vout
 
 * code 15
-alter vcode dc = 0
+alter vcode0 dc = $supply_level
+alter vcode1 dc = $supply_level
+alter vcode2 dc = $supply_level
+alter vcode3 dc = $supply_level
 dc vdiff -0.05 0.05 0.5m
 let vout = v(outp) - v(outn)
 wrdata offset_code15.txt vout

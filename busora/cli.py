@@ -14,7 +14,7 @@ def command_size(arguments):
     result = size.size(target, out / "work")
     result["target"] = str(arguments.target)
     size.write(result, out / "sizing.json")
-    netlist.write(out / "sizing.json", out / "ctle.spice")
+    netlist.write(out / "sizing.json", out)
     for name, entry in result["predictions"].items():
         top, bottom = entry["top"], entry["bottom"]
         simulated = result["verification"][name]
@@ -43,21 +43,29 @@ def command_netlist(arguments):
 def command_layout(arguments):
     from busora import layout
 
-    sizing = json.loads(Path(arguments.sizing).read_text())
-    layout.build(sizing["devices"], layout.branch_currents(sizing), arguments.out)
+    from busora import netlist
+
+    sizing = netlist.read_sizing(arguments.sizing)
+    layout.build(sizing["devices"], layout.branch_currents(sizing), sizing["dac"], arguments.out)
     return 0
 
 
 def command_predict(arguments):
-    from busora import kit, predict, wiring
+    from busora import kit, netlist, predict, wiring
 
-    point = json.loads(Path(arguments.sizing).read_text())["devices"]
+    sizing = netlist.read_sizing(arguments.sizing)
+    point = sizing["devices"]
     extracted = wiring.read(arguments.netlist) if arguments.netlist else wiring.Wiring()
     items = [kit.corner(name) for name in arguments.corner] if arguments.corner else kit.corners()
     out = Path(arguments.out)
+    schematic = out / "work" / "ctle.spice"
+    schematic.parent.mkdir(parents=True, exist_ok=True)
+    schematic.write_text(netlist.render(point, sizing["dac"]["point"], Path(arguments.sizing).name))
     found = {}
     for item in items:
-        found[item.name] = predict.predict_corner(point, item, out / "work" / item.name, extracted)
+        folder = out / "work" / item.name
+        steps = predict.dac_levels(arguments.netlist or schematic, folder / "dac", item)
+        found[item.name] = predict.predict_corner(point, item, folder, steps, extracted)
         print(predict.prediction_table(found[item.name]))
         print()
     out.mkdir(parents=True, exist_ok=True)
@@ -72,9 +80,9 @@ def main(argv=None):
     sizing = commands.add_parser("size", help="size the core for a target and write sizing.json and the netlist")
     sizing.add_argument("target")
     sizing.add_argument("--out", default=str(ROOT / "build" / "ctle"))
-    rendering = commands.add_parser("netlist", help="render the netlist from sizing.json")
+    rendering = commands.add_parser("netlist", help="render ctle.spice and dac_string.spice from sizing.json")
     rendering.add_argument("sizing")
-    rendering.add_argument("out")
+    rendering.add_argument("out", help="the folder to write them in")
     drawing = commands.add_parser("layout", help="write and run the Magic script for the core")
     drawing.add_argument("sizing")
     drawing.add_argument("--out", default=str(ROOT / "build" / "ctle"))

@@ -77,7 +77,7 @@ CORE_LINES = [
     "vinn inn_src 0 dc {vcm_in} ac -0.5",
     "rsp inp_src inp {rs_in}",
     "rsn inn_src inn {rs_in}",
-    "xdut vdd 0 inp inn outp outn ibias vctl ctle",
+    "xdut vdd 0 inp inn outp outn ibias vctl ctle_core",
     "cloadp outp 0 {cload}",
     "cloadn outn 0 {cload}",
 ]

@@ -104,6 +104,11 @@ def below(point, resistances):
     return np.cumsum(segment_ohms(point, resistances)[1:][::-1])[::-1]
 
 
+def fractions(point, resistances):
+    """Each tap's share of the whole string at tt, tap 1 first."""
+    return [float(value) for value in below(point, resistances) / sum(segment_ohms(point, resistances))]
+
+
 def fit(levels, x):
     """The string's levels at one condition as a + k x in the tt resistance under each tap."""
     slope, offset = np.polyfit(x, levels, 1)
@@ -204,6 +209,6 @@ def size(maps, core_devices, core_path, work, counter):
     if not candidates:
         raise dac.DacError("no string resistance gives a graded string")
     candidates.sort(key=lambda entry: (not entry[0], entry[1]))
-    return candidates[0][3], {"map_step_db": candidates[0][2],
+    return candidates[0][3], {"map_step_db": candidates[0][2], "fractions": fractions(candidates[0][3], resistances),
                               "tried": [{"current_a": entry[3]["current_a"], "area_um2": entry[1],
                                          "map_step_db": entry[2]} for entry in candidates]}

@@ -2,10 +2,11 @@ from pathlib import Path
 
 from busora import ROOT, kit, measure
 
-CORE_INSTANCE = "xdut vdd 0 inp inn outp outn ibias vctl ctle"
+CORE_INSTANCE = "xdut vdd 0 inp inn outp outn ibias code3 code2 code1 code0 ctle"
 FILES = {
     "ac": [f"ac_code{code}.txt" for code in range(measure.CODES)],
     "dc": ["dc_op.txt"],
+    "dac": ["dac_sweep.txt"],
     "noise": ["probes.raw"],
     "thd": [f"thd_code{code}.txt" for code in (0, 15)],
 }

@@ -62,12 +62,12 @@ def _units(point):
     return pair, tail
 
 
-def _testbench(title, point, item, vctl, mismatch=False, netlist_text=None, cell="ctle"):
+def _testbench(title, point, item, vctl, mismatch=False, netlist_text=None, cell="ctle_core"):
     """The lines every Busora deck shares: models, the core, its supply, reference and boost level."""
     return [
         title,
         kit.model_header(item, mismatch),
-        netlist.render(point) if netlist_text is None else netlist_text,
+        netlist.render_core(point) if netlist_text is None else netlist_text,
         f"vsupply vdd 0 {item.vdd:g}",
         f"iref vdd ibias {item.params['ibias']:g}",
         f"vcode vctl 0 {vctl:g}",
@@ -83,7 +83,7 @@ def _probes(point):
     return probes
 
 
-def op_deck(point, item, vctl, levels=None, netlist_text=None, cell="ctle"):
+def op_deck(point, item, vctl, levels=None, netlist_text=None, cell="ctle_core"):
     """One operating point at vctl, or one for each boost level into probes0.raw, probes1.raw and on."""
     probes = _probes(point)
     params = item.params
@@ -188,7 +188,7 @@ def bias(point, item, vctl, folder):
     return _bias(run_op(op_deck(point, item, vctl), folder), point, item, vctl)
 
 
-def biases(point, item, levels, folder, netlist_text=None, cell="ctle"):
+def biases(point, item, levels, folder, netlist_text=None, cell="ctle_core"):
     """Operating points at every boost level from one ngspice run, of the core or of a twin netlist with its ports.
 
     MD's conductance here is its channel's from source to drain terminal, measured on a replica.

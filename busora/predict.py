@@ -16,15 +16,21 @@ KINDS = ("ideal", "real")
 ERRORS = ("peak_error_db", "zero_error_pct", "gain_error_db", "pole_error_pct")
 TWIN_TEMPLATE = "ctle_ideal.spice.j2"
 TWIN_CELL = "ctle_ideal"
+TWIN_CORE = "ctle_ideal_core"
 
 
 class PredictError(RuntimeError):
     pass
 
 
-def levels(item):
-    """vctl of every code: code 0 at vdd, the others as the ac bench steps them."""
-    return [item.vdd, *size.bench_levels()]
+def dac_levels(netlist_path, folder, item=None, header=None):
+    """MD's gate at every code, from the dac bench on a ctle netlist with its DAC."""
+    try:
+        deck = decks.bench_deck("dac", netlist_path, "busora predict bench, the DAC's levels", item, header)
+        run_folder = devices.run_deck(deck, folder, "dac.sp", decks.FILES["dac"])
+        return [float(level) for level in measure.read_dac(run_folder)]
+    except (decks.DeckError, measure.MeasureError) as error:
+        raise PredictError(f"the DAC's levels: {error}") from None
 
 
 def nominal(point):
@@ -39,11 +45,16 @@ def nominal(point):
             "rdeg_ohm": 2 * half, "cdeg_half_f": cap_half, "cdeg_f": 2 * cap_half}
 
 
-def twin_netlist(point, source="sizing.json"):
+def twin_netlist(point, dac_point=None, source="sizing.json"):
+    """The ideal-R-and-C twin: with the DAC on code pins as ctle_ideal, or alone with MD's gate on vctl as ctle_ideal_core."""
+    from busora import dac_string
+
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "benches"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     values = {name: f"{value:.6g}" for name, value in nominal(point).items()}
-    return environment.get_template(TWIN_TEMPLATE).render(dict(netlist.context(point, source), ideal=values))
+    text = environment.get_template(TWIN_TEMPLATE).render(dict(netlist.context(point, source), ideal=values,
+                                                               dac=dac_point is not None))
+    return text if dac_point is None else dac_string.netlist(dac_point, source) + "\n" + text
 
 
 def ideal_half(point, bias, item):
@@ -63,11 +74,11 @@ def figures(half):
             "output_pole_hz": output_pole, "peaking_db": half.peaking_db(measure.LOW_HZ, measure.HIGH_HZ)}
 
 
-def predict_corner(point, item, folder, extracted=wiring.Wiring()):
-    """Both predictions of every code at one corner, from two ngspice operating-point runs; the real one has the wiring."""
+def predict_corner(point, item, folder, steps, extracted=wiring.Wiring()):
+    """Both predictions of every code at one corner, at MD's gate levels steps, from two ngspice operating-point runs;
+    the real one has the wiring."""
     folder = Path(folder)
-    steps = levels(item)
-    jobs = {"real": (None, "ctle"), "ideal": (twin_netlist(point), TWIN_CELL)}
+    jobs = {"real": (None, "ctle_core"), "ideal": (twin_netlist(point), TWIN_CORE)}
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         found = {kind: pool.submit(devices.biases, point, item, steps, folder / f"op_{kind}", text, cell)
                  for kind, (text, cell) in jobs.items()}
@@ -168,10 +179,12 @@ def bench(sizing_path, environ):
             raise PredictError(f"{key} is not set")
     item = bench_corner(environ)
     folder = Path(environ["SIGNOFF_DIR"])
-    point = json.loads(Path(sizing_path).read_text())["devices"]
+    sizing = netlist.read_sizing(sizing_path)
+    point = sizing["devices"]
     twin_path = folder / "ctle_ideal.spice"
-    twin_path.write_text(twin_netlist(point, Path(sizing_path).name))
+    twin_path.write_text(twin_netlist(point, sizing["dac"]["point"], Path(sizing_path).name))
     header = environ["SIGNOFF_HEADER"]
+    steps = dac_levels(environ["SIGNOFF_NETLIST"], folder / "dac", header=header)
     try:
         ac_decks = {"real": decks.bench_deck("ac", environ["SIGNOFF_NETLIST"], f"busora predict bench, ctle at {item.name}",
                                              header=header),
@@ -188,7 +201,7 @@ def bench(sizing_path, environ):
     except wiring.WiringError as error:
         raise PredictError(str(error)) from None
     with ThreadPoolExecutor(max_workers=3) as pool:
-        prediction = pool.submit(predict_corner, point, item, folder / "prediction", extracted)
+        prediction = pool.submit(predict_corner, point, item, folder / "prediction", steps, extracted)
         responses = {kind: pool.submit(run, kind) for kind in KINDS}
         prediction = prediction.result()
         responses = {kind: future.result() for kind, future in responses.items()}

@@ -2,7 +2,6 @@ import copy
 import json
 import math
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -11,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize, stats
 
-from busora import ROOT, decks, devices, kit, layout, measure, model, noise, tables
+from busora import decks, devices, kit, layout, measure, model, noise, tables
 
 BUDGET = {
     "top_margin_db": 0.5,
@@ -29,6 +28,7 @@ BUDGET = {
 STEP_MIN_DB = 0.05
 DB = (1.0, "dB", 2)
 HEAD_OHM_UM = 345.8312
+# the string DAC puts vss on MD's gate at code 15 and vdd at code 0
 TOP_VCTL = 0.0
 ROUNDS = 4
 SEED = 20261223
@@ -133,15 +133,12 @@ def encode(point, target):
     return np.array([values[name] for name, *_ in VARIABLES], dtype=float)
 
 
-def bench_levels(path=ROOT / "benches" / "ac.sp"):
-    """The boost levels of codes 1 to 15, as the ac bench steps them; code 0 is vdd."""
-    match = re.search(r"^\s*foreach\s+level\s+(.+)$", Path(path).read_text(), re.MULTILINE)
-    if not match:
-        raise SizingError(f"{path}: no foreach level line")
-    levels = [float(field) for field in match.group(1).split()]
-    if len(levels) != CODES - 1:
-        raise SizingError(f"{path}: {len(levels)} levels, expected {CODES - 1}")
-    return levels
+def string_levels(fractions, gate, item):
+    """MD's gate at codes 1 to 15 from the string DAC: each tap at its share of the string above the bottom diode,
+    which sits at the bias diode's gate level, and vss at code 15."""
+    if len(fractions) != CODES - 2 or any(not 0 < value < 1 for value in fractions):
+        raise SizingError(f"the string takes {CODES - 2} tap shares between 0 and 1, got {list(fractions)!r}")
+    return [gate + (item.vdd - gate) * share for share in fractions] + [TOP_VCTL]
 
 
 def poly_parasitic_f(w_um, l_um, item):
@@ -199,8 +196,9 @@ def operating_points(point, work):
     return found
 
 
-def table_bias(point, table, item, levels):
-    """Operating points of the core from the device tables: one Bias for each code."""
+def table_bias(point, table, item, fractions):
+    """Operating points of the core from the device tables: one Bias for each code, MD's gate from the string DAC's
+    tap shares."""
     pair, tail, md = point["pair"], point["tail"], point["md"]
     pair_w = pair["w"] * 2
     tail_w = tail["w"] * tail["units_per_side"]
@@ -247,7 +245,7 @@ def table_bias(point, table, item, levels):
         rdeg=2 * table.resistor_ohm(point["rdeg"]["w"], point["rdeg"]["l"]),
     )
     found = []
-    for vctl in [vdd, *levels]:
+    for vctl in [vdd, *string_levels(fractions, gate, item)]:
         md_gds = md["w"] * table.md_value(md["l"], "gds", vctl - source, -source)
         found.append(devices.Bias(vctl=vctl, md_gds=max(md_gds, 1e-15),
                                   md_junction_cap=md["w"] * table.md_value(md["l"], "capbd", vctl - source, -source),
@@ -266,10 +264,10 @@ def corners(target=None):
             for item in items]
 
 
-def table_biases(point, device_tables, levels, target=None):
+def table_biases(point, device_tables, fractions, target=None):
     found = {}
     for item in corners(target):
-        codes = table_bias(point, device_tables[item.name], item, levels)
+        codes = table_bias(point, device_tables[item.name], item, fractions)
         found[(item.name, "bottom")], found[(item.name, "top")] = codes[0], codes[-1]
         found[(item.name, "codes")] = codes
         found[(item.name, "noise")] = device_tables[item.name].noise_factors(point["pair"]["l"], point["tail"]["l"])
@@ -411,8 +409,8 @@ def currents(predictions, corrections=None):
 class Problem:
     """The area of the drawn cell, with every budget as a constraint, for scipy."""
 
-    def __init__(self, target, device_tables, levels, corrections=None):
-        self.target, self.tables, self.levels = target, device_tables, levels
+    def __init__(self, target, device_tables, dac, corrections=None):
+        self.target, self.tables, self.dac = target, device_tables, dac
         self.corrections = corrections or {}
         self.evaluations = 0
 
@@ -420,12 +418,12 @@ class Problem:
         """Area in um2 and the budgets of one vector; an undrawable or unsolvable point has no area."""
         point = decode(x, self.target)
         try:
-            predictions = predict(point, table_biases(point, self.tables, self.levels, self.target), self.target)
+            predictions = predict(point, table_biases(point, self.tables, self.dac["fractions"], self.target), self.target)
         except (SizingError, ValueError, ZeroDivisionError) as error:
             return point, None, None, [Constraint("operating point", -1.0, str(error))]
         found = constraints(predictions, self.target, self.corrections)
         try:
-            area = layout.area_um2(point, currents(predictions, self.corrections))
+            area = layout.area_um2(point, currents(predictions, self.corrections), self.dac)
         except ValueError as error:
             return point, predictions, None, found + [Constraint("layout", -1.0, f"the layout cannot draw it: {error}")]
         return point, predictions, area, found
@@ -531,13 +529,38 @@ def sampled_offset(point, item, folder, samples=None):
             "offset_seeds": [seeds[0], seeds[-1]]}
 
 
-def verify(point, target, folder):
-    """The ac and noise benches and the core's operating point at code 15 on the schematic, one ngspice run each
-    a corner, and the offset of code 15 over mismatch samples at tt."""
+def grade_dac(point, folder, counter):
+    """The string DAC graded on the core's peaking maps as the DAC study grades it, with its tap shares and its
+    largest supply current over the study's conditions."""
+    from busora import dac, dac_string, netlist
+
+    folder = Path(folder)
+    core_path = folder / "ctle_core.spice"
+    core_path.parent.mkdir(parents=True, exist_ok=True)
+    core_path.write_text(netlist.render_core(point))
+    maps = dac.peaking_maps(core_path, folder / "maps", counter)
+    try:
+        dac_point, info = dac_string.size(maps, point, core_path, folder / "string", counter)
+    except dac.DacError as error:
+        raise SizingError(f"the string DAC cannot be graded on this core: {error}") from None
+    dac_path = folder / f"{dac_string.CELL}.spice"
+    dac_path.write_text(dac_string.netlist(dac_point))
+    items = dac.conditions()
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        sweeps = list(pool.map(lambda item: dac.sweep(item, core_path, dac_path, dac_string.CELL,
+                                                      folder / "current" / item.name, counter, with_ac=False), items))
+    currents = {item.name: float(np.max(result["idac_a"])) for item, result in zip(items, sweeps)}
+    return {"point": dac_point, "fractions": info["fractions"], "map_step_db": info["map_step_db"],
+            "currents_a": currents, "current_max_a": max(currents.values())}
+
+
+def verify(point, dac, target, folder):
+    """The ac and noise benches on the schematic with its DAC and the core's operating point at code 15, one ngspice
+    run each a corner, and the offset of code 15 over mismatch samples at tt."""
     folder = Path(folder)
     netlist_path = folder / "ctle.spice"
     folder.mkdir(parents=True, exist_ok=True)
-    netlist_path.write_text(render(point))
+    netlist_path.write_text(render(point, dac["point"]))
     items = corners(target)
 
     def run(item):
@@ -549,7 +572,8 @@ def verify(point, target, folder):
         bias = devices.bias(point, item, TOP_VCTL, folder / f"op_{item.name}")
         noise_v = simulated_noise_vrms(netlist_path, item, folder / f"noise_{item.name}")
         return {"codes_peaking_db": peaking, "tail_margin_v": bias.tail_margin_v,
-                "current_a": 2 * bias.current_a + item.params["ibias"], "noise_uvrms": noise_v * 1e6}
+                "current_a": 2 * bias.current_a + item.params["ibias"] + dac["currents_a"][item.name],
+                "noise_uvrms": noise_v * 1e6}
 
     with ThreadPoolExecutor(max_workers=len(items)) as pool:
         found = list(pool.map(run, items))
@@ -559,23 +583,26 @@ def verify(point, target, folder):
     return simulated, 3 * len(items), simulated["tt"]["offset_samples"]
 
 
-def render(point):
+def render(point, dac_point):
     from busora import netlist
 
-    return netlist.render(point)
+    return netlist.render(point, dac_point)
 
 
 def size(target, work, start=None):
     work = Path(work)
     check_range(target)
-    levels = bench_levels()
     progress("measuring the device tables")
     device_tables, runs = tables.build(work / "tables")
-    start_x = encode(start or GRID_POINT, target)
+    start = start or GRID_POINT
+    start_x = encode(start, target)
+    counter = {}
+    progress("grading the string DAC on the start point")
+    dac = grade_dac(start, work / "dac_start", counter)
     corrections, evaluations, sampled, history = {}, 0, 0, []
     for round_index in range(ROUNDS):
         label = f"round {round_index + 1}: "
-        problem = Problem(target, device_tables, levels, corrections)
+        problem = Problem(target, device_tables, dac, corrections)
         x = refine(problem, minimise(problem, start_x, label))
         evaluations += problem.evaluations
         point, predictions, area, found = problem.evaluate(x)
@@ -584,18 +611,24 @@ def size(target, work, start=None):
             worst = binding(found, 1)[0]
             raise SizingError(f"no point within the size bounds holds every budget; the binding one is "
                               f"{worst.name} ({worst.message})")
-        progress(f"{label}{area:.0f} um2 after {problem.evaluations} evaluations, checking it in ngspice")
-        simulated, count, samples = verify(point, target, work / f"round_{round_index}")
+        progress(f"{label}{area:.0f} um2 after {problem.evaluations} evaluations, grading its DAC")
+        folder = work / f"round_{round_index}"
+        dac = grade_dac(point, folder / "dac", counter)
+        # the model again at the new DAC's taps, so that ngspice's offsets compare like with like
+        predictions = predict(point, table_biases(point, device_tables, dac["fractions"], target), target)
+        progress(f"{label}checking it in ngspice with its DAC")
+        simulated, count, samples = verify(point, dac, target, folder)
         runs += count + samples
         sampled += samples
         checked = constraints(merge_simulated(predictions, simulated), target)
         misses = [entry.message for entry in checked if entry.slack < 0]
         drawn = {"predictions": predictions, "verification": simulated}
         try:
-            area = layout.area_um2(point, layout.branch_currents(drawn))
+            area = layout.area_um2(point, layout.branch_currents(drawn), dac)
         except ValueError as error:
             misses.append(f"the layout cannot draw it at the measured current: {error}")
         history.append({"round": round_index + 1, "area_um2": area, "misses": misses,
+                        "dac_map_step_db": dac["map_step_db"],
                         "noise_uvrms": {name: figures["noise_uvrms"] for name, figures in simulated.items()},
                         "offset_top_mv": simulated["tt"]["offset_top_mv"],
                         "offset_top_upper_mv": simulated["tt"]["offset_top_upper_mv"]})
@@ -609,8 +642,10 @@ def size(target, work, start=None):
         start_x = x
     else:
         raise SizingError(f"the point still misses after {ROUNDS} rounds: {'; '.join(history[-1]['misses'])}")
+    runs += counter.get("ngspice_runs", 0)
     return {
         "devices": point,
+        "dac": dac,
         "predictions": predictions,
         "verification": {name: dict(figures, bottom={"peaking_db": figures["codes_peaking_db"][0]},
                                     top={"peaking_db": figures["codes_peaking_db"][-1]})
@@ -620,7 +655,8 @@ def size(target, work, start=None):
         "area_um2": area,
         "binding": [{"name": entry.name, "slack": float(entry.slack), "figure": entry.figure} for entry in binding(found)],
         "cost": {"ngspice_runs": runs, "mismatch_runs": sampled, "evaluations": evaluations,
-                 "generations": GENERATIONS, "population": POPULATION, "seed": SEED},
+                 "generations": GENERATIONS, "population": POPULATION, "seed": SEED,
+                 "dac_ngspice_runs": counter.get("ngspice_runs", 0)},
         "history": history,
     }
 

@@ -22,9 +22,9 @@ def run(sizing_path, out, versions=tuple(VERSIONS)):
     work = out / "work"
     sizing = json.loads(Path(sizing_path).read_text())
     core = sizing["devices"]
-    core_path = work / "ctle.spice"
+    core_path = work / "ctle_core.spice"
     core_path.parent.mkdir(parents=True, exist_ok=True)
-    core_path.write_text(netlist.render(core, Path(sizing_path).name))
+    core_path.write_text(netlist.render_core(core, Path(sizing_path).name))
     counter = {}
     dac.progress("mapping the peaking against MD's gate level")
     maps = dac.peaking_maps(core_path, work / "maps", counter)

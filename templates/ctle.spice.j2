@@ -1,7 +1,11 @@
-* ctle core, rendered by busora from {{ source }}
+* {{ "ctle with its boost DAC" if dac else "ctle core, MD's gate on the vctl port" }}, rendered by busora from {{ source }}
 * outp is the drain of the inn device, so v(outp)-v(outn) rises with v(inp)-v(inn)
 
-.subckt ctle vdd vss inp inn outp outn ibias vctl
+{% if dac -%}
+.subckt ctle vdd vss inp inn outp outn ibias code[3] code[2] code[1] code[0]
+{%- else -%}
+.subckt ctle_core vdd vss inp inn outp outn ibias vctl
+{%- endif %}
 
 * input pair, ABBA with a dummy at each end
 {% for unit in pair.units -%}
@@ -33,4 +37,10 @@ xrdd1 vss vss vss sky130_fd_pr__res_high_po w={{ rdeg.w }} l={{ rdeg.l }}
 xcd1 sp sn sky130_fd_pr__cap_mim_m3_1 w={{ cdeg.w }} l={{ cdeg.l }}
 xcd2 sn sp sky130_fd_pr__cap_mim_m3_1 w={{ cdeg.w }} l={{ cdeg.l }}
 xmd sp vctl sn vss sky130_fd_pr__nfet_01v8 w={{ md.w }} l={{ md.l }} nf={{ md.nf }}
+{% if dac %}
+* boost DAC on MD's gate
+xdac code[0] code[1] code[2] code[3] vdd vss vctl dac_string
 .ends ctle
+{%- else %}
+.ends ctle_core
+{%- endif %}

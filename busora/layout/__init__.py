@@ -1,20 +1,102 @@
-"""The ctle cell as drawn: the core's placement and, once drawn, the boost DAC's, from the one drawing toolkit."""
+"""The ctle cell as drawn: the core's placement with the boost DAC placed below it, from the one drawing toolkit."""
 import json
 from pathlib import Path
 
 from busora.layout import core, draw
-from busora.layout.core import area_um2, bounding_box, branch_currents
+from busora.layout.core import branch_currents
 
-PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "ibias", "vctl"]
+PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "ibias", "code[3]", "code[2]", "code[1]", "code[0]"]
+DAC_CELL = "dac_string"
+DAC_GAP = 1.0
+# the DAC's supply lines at the cell's edges carry microamps, so they are drawn at a sturdy width
+SUPPLY_LINE = 0.4
+VCTL_LINE = 0.42
 
-__all__ = ["PORTS", "area_um2", "bounding_box", "branch_currents", "build"]
+__all__ = ["PORTS", "area_um2", "bounding_box", "branch_currents", "build", "place"]
 
 
-def build(devices, currents, out_dir):
+class Placed:
+    """The ctle cell's script, the DAC cell placed in it and where its origin sits."""
+
+    def __init__(self, plan, cell, origin):
+        self.plan, self.cell, self.origin = plan, cell, origin
+
+    @property
+    def script(self):
+        return self.plan.script
+
+
+def place(devices, currents, dac):
+    """The core, and the DAC below it across the core's width, joined to MD's gate and to both supply straps."""
+    from busora.layout import dac as dac_layout
+
+    plan = core.place(devices, currents)
+    script, edge = plan.script, plan.anchor["edge_x"]
+    core_box = list(script.box)
+    current = dac["current_max_a"]
+    cell = dac_layout.draw(dac["point"], current, core_box[2] - core_box[0])
+    x, y = 0.0, draw.grid(core_box[1] - DAC_GAP)
+    script.place(DAC_CELL, x, y, cell.box)
+    for record in cell.script.rated:
+        box = record["box"]
+        script.rated.append(dict(record, box=[box[0] + x, box[1] + y, box[2] + x, box[3] + y]))
+
+    # vctl down the axis on metal4, from MD's gate to the DAC's output
+    _, vout_x, vout_y = cell.terminals["vout"]
+    vctl_top = plan.anchor["vctl_y"] + VCTL_LINE / 2
+    script.vline("metal4", vout_x + x, vout_y + y - VCTL_LINE / 2, vctl_top, VCTL_LINE)
+    script.label("vctl", "metal4", vout_x + x, (vout_y + y + vctl_top) / 2)
+
+    # vss at both edges, from the channel strap down to the DAC's rail
+    vss_layer, vss_y, vss_half = cell.terminals["vss"]
+    vdd_layer, vdd_y, vdd_half = cell.terminals["vdd"]
+    if (vss_layer, vdd_layer) != ("metal2", "metal3"):
+        raise ValueError(f"the DAC's rails are on {vss_layer} and {vdd_layer}, the ctle joins them on metal2 and metal3")
+    line = max(SUPPLY_LINE, draw.width_for("metal2", current), draw.width_for("metal4", current))
+    strap_y, strap = plan.anchor["vdd_strap"]
+    for side in (-1, 1):
+        outer = side * edge
+        inner = side * (edge - line)
+        middle = (outer + inner) / 2
+        rail_edge = cell.box[2] if side > 0 else cell.box[0]
+        script.wire("dac", "metal2", inner, y + vss_y - vss_half, outer, 0.0, current)
+        script.wire("dac", "metal2", rail_edge + x - side * 0.1, y + vss_y - vss_half, outer, y + vss_y + vss_half, current)
+
+        # vdd on metal4 from the load strap down to the DAC's rail, a via at each end
+        via_half = draw.span("via3", 1) / 2 + draw.VIA_METAL
+        script.wire("dac", "metal4", inner, y + vdd_y - via_half, outer, strap_y + via_half, current)
+        script.rated_via("dac", "via3", middle, strap_y, current)
+        script.wire("dac", "metal3", rail_edge + x - side * 0.1, y + vdd_y - vdd_half, outer, y + vdd_y + vdd_half,
+                    current)
+        script.rated_via("dac", "via3", middle, y + vdd_y, current)
+
+    # code pins in the top cell, over the DAC's own
+    for bit in range(4):
+        layer, pin_x, pin_y = cell.terminals[f"code{bit}"]
+        script.rect(layer, pin_x + x - 0.15, pin_y + y - 0.15, pin_x + x + 0.15, pin_y + y + 0.15)
+        script.pin(f"code[{bit}]", layer, pin_x + x, pin_y + y)
+    return Placed(plan, cell, (x, y))
+
+
+def bounding_box(devices, currents, dac):
+    """The cell's bounding box in um, as the generators will draw it, without running Magic."""
+    return place(devices, currents, dac).script.box
+
+
+def area_um2(devices, currents, dac):
+    x0, y0, x1, y1 = bounding_box(devices, currents, dac)
+    return (x1 - x0) * (y1 - y0)
+
+
+def build(devices, currents, dac, out_dir):
+    """ctle.gds with the DAC in it, dac_string.gds alone, ctle.lef and layout.json."""
     out_dir = Path(out_dir)
-    script = core.draw(devices, currents)
-    gds = draw.run_magic([("ctle", script)], "ctle", out_dir)
+    placed = place(devices, currents, dac)
+    script = placed.script
+    gds = draw.run_magic([(DAC_CELL, placed.cell.script), ("ctle", script)], "ctle", out_dir)
     record = {"cell": "ctle", "pair_box_um": script.pair_box, "box_um": script.box, "currents": currents,
+              "dac": {"cell": DAC_CELL, "origin_um": list(placed.origin), "box_um": placed.cell.box,
+                      "current_a": dac["current_max_a"]},
               "derating": draw.DERATING, "margin": draw.MARGIN, "rated": script.rated}
     (out_dir / "layout.json").write_text(json.dumps(record, indent=1) + "\n")
     return gds["ctle"]

@@ -147,6 +147,7 @@ def tails(plan):
     vss_a = 2 * plan.side_a + plan.bias_a
     vss_height = width_for("metal2", vss_a)
     script.wire("vss", "metal2", -edge, -vss_height / 2, edge, vss_height / 2, vss_a)
+    plan.anchor["vss_strap"] = (0.0, vss_height)
     script.pin("vss", "metal2", -edge + 0.2, 0.0)
     script.pin("vss", "metal2", edge - 0.2, 0.0)
     # the ring hangs on the strap at one point, so no supply current runs through it
@@ -272,11 +273,10 @@ def degeneration(plan):
     script.via("via1", -rd_x, tap_y)
     script.via("via1", rd_x, tap_y)
 
-    # vctl from MD's lower gate bar to the left edge on metal4
+    # MD's lower gate bar up to metal4, where the DAC's line lands
     vctl_y = centre - (md.bar_low + md.bar_high) / 2
     script.stack(0.0, vctl_y, top="metal4")
-    script.hline("metal4", -plan.anchor["edge_x"], 0.21, vctl_y, 0.42)
-    script.pin("vctl", "metal4", -plan.anchor["edge_x"] + 0.25, vctl_y)
+    plan.anchor["vctl_y"] = vctl_y
 
     heads = [centre - (rdeg.pad_low + rdeg.pad_high) / 2, tap_y]
     plan.anchor.update(band_top=centre + max(md.w / 2 + 0.46, rdeg.half_height),
@@ -390,6 +390,7 @@ def loads(plan):
     strap = width_for("metal3", vdd_a)
     strap_y = grid(high_head + 0.5)
     script.wire("vdd", "metal3", -edge, strap_y - strap / 2, edge, strap_y + strap / 2, vdd_a)
+    plan.anchor["vdd_strap"] = (strap_y, strap)
     script.pin("vdd", "metal3", -edge + 0.2, strap_y)
     script.pin("vdd", "metal3", edge - 0.2, strap_y)
     plan.anchor["load_heads"] = [(plan.load_x[-1] + load.pad_half, y) for y in (low_head, high_head)]
@@ -408,7 +409,8 @@ def ties(plan):
         script.hline("metal1", side * plan.anchor["pair_ring_x"], side * tie_x, plan.anchor["pair_y"], TIE_WIDTH)
 
 
-def draw(devices, currents):
+def place(devices, currents):
+    """The core drawn, with the places that the level above joins."""
     plan = Plan(devices, currents)
     load_reach = plan.load_x[-1] + plan.load.half_width
     tail_ring = plan.tail_ring_x + TAP_WIDTH / 2 + IMPLANT
@@ -416,14 +418,8 @@ def draw(devices, currents):
     plan.anchor["edge_x"] = grid(max(tail_ring, plan.anchor["tie_x"] + TIE_WIDTH / 2) + EDGE)
     for part in (tails, degeneration, pair, loads, ties):
         part(plan)
-    return plan.script
+    return plan
 
 
-def bounding_box(devices, currents):
-    """The cell's bounding box in um, as the generator will draw it, without running Magic."""
-    return draw(devices, currents).box
-
-
-def area_um2(devices, currents):
-    x0, y0, x1, y1 = bounding_box(devices, currents)
-    return (x1 - x0) * (y1 - y0)
+def draw(devices, currents):
+    return place(devices, currents).script

@@ -240,6 +240,15 @@ class Script:
     def pin(self, name, layer, x, y):
         self.add(f"pin {name} {layer} {internal(x - 0.15)} {internal(y - 0.15)} {internal(x + 0.15)} {internal(y + 0.15)}")
 
+    def label(self, name, layer, x, y):
+        """A net name that is no port, on metal already drawn in this cell."""
+        self.add(f"name {name} {layer} {internal(x - 0.1)} {internal(y - 0.1)} {internal(x + 0.1)} {internal(y + 0.1)}")
+
+    def place(self, cell, x, y, box):
+        """An instance of a cell drawn before this one, its origin at x, y; box is its own, in its frame."""
+        self.add(f"place {cell} {internal(x)} {internal(y)}")
+        self.extend_box(x + box[0], y + box[1], x + box[2], y + box[3])
+
     def tap_strip(self, x0, y0, x1, y1, metal=True):
         """A straight strip of tap and li, with contacts along it; x0..x1, y0..y1 is its centre line."""
         layers = [("psd", TAP_WIDTH), ("locali", CONTACT)] + ([("metal1", RING_METAL1)] if metal else [])
@@ -343,6 +352,17 @@ proc pin {name layer x0 y0 x1 y1} {
     box values $x0 $y0 $x1 $y1
     label $name c $layer
     port make
+}
+
+proc name {name layer x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    label $name c $layer
+}
+
+proc place {cell x y} {
+    box values $x $y $x $y
+    getcell $cell child 0 0 parent $x $y
+    select clear
 }
 """
 
