@@ -9,9 +9,11 @@ xinvn{{ bit }} code{{ bit }}_b code{{ bit }} vss vss sky130_fd_pr__nfet_01v8 w={
 xinvp{{ bit }} code{{ bit }}_b code{{ bit }} vdd vdd sky130_fd_pr__pfet_01v8 w={{ logic.pw }} l={{ logic.l }} nf=1
 {% endfor %}
 * string from vdd down to a diode at the bias diode's length, so its taps follow MD's threshold
+xrsd0 vss vss vss sky130_fd_pr__res_high_po w={{ pieces[0].w }} l={{ pieces[0].l }}
 {% for piece in pieces -%}
 xr{{ piece.name }} {{ piece.high }} {{ piece.low }} vss sky130_fd_pr__res_high_po w={{ piece.w }} l={{ piece.l }}
 {% endfor -%}
+xrsd1 vss vss vss sky130_fd_pr__res_high_po w={{ pieces[-1].w }} l={{ pieces[-1].l }}
 xmbottom bottom bottom vss vss sky130_fd_pr__nfet_01v8 w={{ bottom.w }} l={{ bottom.l }} nf={{ bottom.nf }}
 
 * tap-select tree, code0 at the leaves

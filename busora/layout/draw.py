@@ -16,6 +16,7 @@ EDGE = 0.4
 
 # tap ring cross-section
 TAP_WIDTH = 0.29
+WELL_ENCLOSURE = 0.18
 CONTACT = 0.17
 RING_METAL1 = 0.23
 IMPLANT = 0.125
@@ -129,6 +130,34 @@ class Nfet:
         return found
 
 
+class Pfet:
+    """A pfet_01v8 as Magic's generator draws it, in its own nwell, about its diffusion centre; w is one finger."""
+
+    def __init__(self, w, l, nf=1, one_side=False):
+        self.w, self.l, self.nf, self.one_side = w, l, nf, one_side
+        half_gate = max(l, 0.185) / 2 if nf > 1 else l / 2
+        self.pitch = 2 * grid_up(half_gate + 0.145)
+        self.contacts = [grid((k - nf / 2) * self.pitch) for k in range(nf + 1)]
+        self.fingers = [grid((j - (nf - 1) / 2) * self.pitch) for j in range(nf)]
+        self.half_width = self.contacts[-1] + 0.145
+        # the gate contacts sit further out than an nfet's
+        self.bar_low = w / 2 + 0.205
+        self.bar_high = w / 2 + 0.435
+        # the generator's nwell reaches 0.5 um past the diffusion on a contact side and 0.31 um on a bare one
+        self.above = 0.5
+        self.below = 0.31 if one_side else 0.5
+        self.cell_half_width = self.half_width + WELL_ENCLOSURE
+
+    def sources(self):
+        return self.contacts[0::2]
+
+    def drains(self):
+        return self.contacts[1::2]
+
+    def params(self):
+        return f"w {number(self.w)} l {number(self.l)} nf {self.nf} guard 0" + (" botc 0" if self.one_side else "")
+
+
 class Resistor:
     def __init__(self, w, l):
         self.w, self.l = w, l
@@ -236,6 +265,21 @@ class Script:
         centre = y - offset if upside else y + offset
         self.device(name, "sky130_fd_pr__nfet_01v8", device.params(), x, centre,
                     device.cell_half_width, (device.w + device.below + 0.46) / 2, upside=upside)
+
+    def pfet(self, name, device, x, y, upside=False):
+        """Places a pfet by the centre of its diffusion, as nfet does."""
+        offset = (device.above - device.below) / 2
+        centre = y - offset if upside else y + offset
+        self.device(name, "sky130_fd_pr__pfet_01v8", device.params(), x, centre,
+                    device.cell_half_width, (device.w + device.above + device.below) / 2, upside=upside)
+
+    def ntap_strip(self, x0, y, x1):
+        """A horizontal strip of n-tap and li with contacts, for an nwell; metal1 over it."""
+        for layer, width in (("nsd", TAP_WIDTH), ("locali", CONTACT), ("metal1", RING_METAL1)):
+            self.rect(layer, x0, y - width / 2, x1, y + width / 2)
+        half = CONTACT / 2
+        for layer, inset in (("nsc", 0.3), ("mcon", 0.35)):
+            self.rect(layer, x0 + inset, y - half, x1 - inset, y + half)
 
     def pin(self, name, layer, x, y):
         self.add(f"pin {name} {layer} {internal(x - 0.15)} {internal(y - 0.15)} {internal(x + 0.15)} {internal(y + 0.15)}")
