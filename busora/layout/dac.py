@@ -296,6 +296,7 @@ def string(plan):
     top = y + diode.w / 2
     script.rect("metal1", x + diode.fingers[0] - diode.poly_half, top + diode.bar_low - diode.w / 2,
                 drain_x + STRIP / 2, top + 0.39)
+    script.rect("metal1", drain_x - STRIP / 2, top - 0.2, drain_x + STRIP / 2, top + 0.39)
     script.wire("dac", "metal1", source_x - STRIP / 2, plan.upper_tap, source_x + STRIP / 2, y - diode.w / 2, current)
     script.rated_via("dac", "via1", source_x, plan.upper_tap, current)
     end_x, end_y = plan.row_x[-2], grid(tops[-2] - 0.8)
@@ -323,6 +324,8 @@ def leaves(plan):
     # vdd and vss columns feed leaf 0 and leaf 15 and go on to the taps of the banks
     vdd_x, vss_x = plan.columns[0], plan.columns[-1]
     column(script, vdd_x, -plan.vdd_height / 2, plan.ntap)
+    for x in (vdd_x, vss_x):
+        down_stack(script, x, plan.leaf_n)
     down_stack(script, vdd_x, plan.ntap)
     script.via("via2", vss_x, plan.upper_tap)
     column(script, vss_x, plan.upper_tap, plan.lower_tap)
