@@ -282,15 +282,16 @@ class Script:
             self.rect(layer, x0 + inset, y - half, x1 - inset, y + half)
 
     def pin(self, name, layer, x, y):
-        self.add(f"pin {name} {layer} {internal(x - 0.15)} {internal(y - 0.15)} {internal(x + 0.15)} {internal(y + 0.15)}")
+        # braces keep a bus bit such as code[0] from Tcl command substitution
+        self.add(f"pin {{{name}}} {layer} {internal(x - 0.15)} {internal(y - 0.15)} {internal(x + 0.15)} {internal(y + 0.15)}")
 
     def label(self, name, layer, x, y):
         """A net name that is no port, on metal already drawn in this cell."""
-        self.add(f"name {name} {layer} {internal(x - 0.1)} {internal(y - 0.1)} {internal(x + 0.1)} {internal(y + 0.1)}")
+        self.add(f"netname {{{name}}} {layer} {internal(x - 0.1)} {internal(y - 0.1)} {internal(x + 0.1)} {internal(y + 0.1)}")
 
     def place(self, cell, x, y, box):
         """An instance of a cell drawn before this one, its origin at x, y; box is its own, in its frame."""
-        self.add(f"place {cell} {internal(x)} {internal(y)}")
+        self.add(f"put_cell {cell} {internal(x)} {internal(y)}")
         self.extend_box(x + box[0], y + box[1], x + box[2], y + box[3])
 
     def tap_strip(self, x0, y0, x1, y1, metal=True):
@@ -398,12 +399,12 @@ proc pin {name layer x0 y0 x1 y1} {
     port make
 }
 
-proc name {name layer x0 y0 x1 y1} {
+proc netname {name layer x0 y0 x1 y1} {
     box values $x0 $y0 $x1 $y1
     label $name c $layer
 }
 
-proc place {cell x y} {
+proc put_cell {cell x y} {
     box values $x $y $x $y
     getcell $cell child 0 0 parent $x $y
     select clear
