@@ -7,12 +7,24 @@ from busora.layout.core import branch_currents
 
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "ibias", "code[3]", "code[2]", "code[1]", "code[0]"]
 DAC_CELL = "dac_string"
-DAC_GAP = 1.0
+# the capacitors' bottom plates keep 1.34 um from the DAC's metal3 (capm.11)
+DAC_GAP = 2.0
 # the DAC's supply lines at the cell's edges carry microamps, so they are drawn at a sturdy width
 SUPPLY_LINE = 0.4
-VCTL_LINE = 0.42
+# the capacitors' top-plate metal4 leaves no room on the axis, so vctl crosses them on metal5
+VCTL_LINE = 1.6
+VIA4 = 0.8
+VIA4_METAL4 = 0.19
+VIA4_METAL5 = 0.31
 
 __all__ = ["PORTS", "area_um2", "bounding_box", "branch_currents", "build", "place"]
+
+
+def via4(script, x, y):
+    half = VIA4 / 2
+    script.rect("via4", x - half, y - half, x + half, y + half)
+    script.rect("metal4", x - half - VIA4_METAL4, y - half - VIA4_METAL4, x + half + VIA4_METAL4, y + half + VIA4_METAL4)
+    script.rect("metal5", x - half - VIA4_METAL5, y - half - VIA4_METAL5, x + half + VIA4_METAL5, y + half + VIA4_METAL5)
 
 
 class Placed:
@@ -41,11 +53,17 @@ def place(devices, currents, dac):
         box = record["box"]
         script.rated.append(dict(record, box=[box[0] + x, box[1] + y, box[2] + x, box[3] + y]))
 
-    # vctl down the axis on metal4, from MD's gate to the DAC's output
+    # vctl up the axis on metal5, from the DAC's output to MD's gate
     _, vout_x, vout_y = cell.terminals["vout"]
-    vctl_top = plan.anchor["vctl_y"] + VCTL_LINE / 2
-    script.vline("metal4", vout_x + x, vout_y + y - VCTL_LINE / 2, vctl_top, VCTL_LINE)
-    script.label("vctl", "metal4", vout_x + x, (vout_y + y + vctl_top) / 2)
+    if abs(vout_x) > 1e-9:
+        raise ValueError(f"the DAC's output sits at x = {vout_x:g} um, off the cell's axis")
+    low = draw.grid(y + DAC_GAP / 2)
+    high = plan.anchor["vctl_y"]
+    script.vline("metal4", 0.0, vout_y + y - 0.15, low, 0.3)
+    for level in (low, high):
+        via4(script, 0.0, level)
+    script.vline("metal5", 0.0, low - VCTL_LINE / 2, high + VCTL_LINE / 2, VCTL_LINE)
+    script.label("vctl", "metal5", 0.0, (low + high) / 2)
 
     # vss at both edges, from the channel strap down to the DAC's rail
     vss_layer, vss_y, vss_half = cell.terminals["vss"]
