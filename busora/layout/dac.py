@@ -82,6 +82,21 @@ class Resistor:
         return "sky130_fd_pr__res_high_po_" + f"{self.w:.2f}".replace(".", "p")
 
 
+def row_centres(row):
+    """Centres of the string row. The pieces of the two end segments and the dummies abut, so their rpm merges
+    into one shape, and every gap between taps is left wide enough for a leaf switch pair under it."""
+    last = f"xrs{dac_string.SEGMENTS - 1}_"
+    ends = [name in ("xrsd0", "xrsd1") or name.startswith(("xrs0_", last)) for name, _ in row]
+    x, centres = 0.0, []
+    for index, (_, resistor) in enumerate(row):
+        if index and not (ends[index] and ends[index - 1]):
+            x += RPM_SPACE
+        centres.append(x + resistor.half_width)
+        x += 2 * resistor.half_width
+    middle = (centres[0] + centres[-1]) / 2
+    return [centre - middle for centre in centres]
+
+
 class Plan:
     def __init__(self, point, current_a, width_um):
         check_point(point)
@@ -102,10 +117,14 @@ class Plan:
         self.row = ([("xrsd0", Resistor(self.pieces[0]["w"], self.pieces[0]["l"]))]
                     + [("xr" + piece["name"], Resistor(piece["w"], piece["l"])) for piece in self.pieces]
                     + [("xrsd1", Resistor(self.pieces[-1]["w"], self.pieces[-1]["l"]))])
-        xs = toolkit.row([resistor.half_width for _, resistor in self.row], RPM_SPACE)
+        xs = row_centres(self.row)
         # leaves sit under the gaps that hold the taps, leaf 0 and leaf 15 one gap further out
         gaps = [(xs[index + 1] + xs[index + 2]) / 2 for index in range(len(self.pieces) - 1)]
-        taps = gaps[2:2 + dac_string.TAPS]
+        # a tap is the gap after the last piece of each segment but the last
+        self.tap_gaps = [index for index in range(len(self.pieces) - 1)
+                         if self.pieces[index]["low"] == self.pieces[index + 1]["high"]
+                         and self.pieces[index]["low"].startswith("tap")]
+        taps = [gaps[index] for index in self.tap_gaps]
         columns = [2 * taps[0] - taps[1]] + taps + [2 * taps[-1] - taps[-2]]
         shift = -(columns[0] + columns[-1]) / 2
         self.row_x = [grid(x + shift) for x in xs]
@@ -258,8 +277,7 @@ def string(plan):
                     script.wire("dac", "metal2", x - PAD / 2, y - PAD / 2, x + PAD / 2, high, current)
             script.wire("dac", "metal2", x0 - PAD / 2, high - PAD / 2, x1 + PAD / 2, high + PAD / 2, current)
             starts[gap] = high
-    for tap in range(1, dac_string.TAPS + 1):
-        gap = tap + 1
+    for gap in plan.tap_gaps:
         x, y = plan.gap_x[gap], starts[gap]
         if gap % 2 == 0:
             script.via("via1", x, y)
@@ -299,11 +317,15 @@ def string(plan):
     script.rect("metal1", drain_x - STRIP / 2, top - 0.2, drain_x + STRIP / 2, top + 0.39)
     script.wire("dac", "metal1", source_x - STRIP / 2, plan.upper_tap, source_x + STRIP / 2, y - diode.w / 2, current)
     script.rated_via("dac", "via1", source_x, plan.upper_tap, current)
-    end_x, end_y = plan.row_x[-2], grid(tops[-2] - 0.8)
-    landing = grid(top - 0.4)
+    # the string's free end is at the top of its last piece when that piece's lower head takes a junction
+    end_x = plan.row_x[-2]
+    end_y = grid(tops[-2] - 0.8) if (len(plan.pieces) - 2) % 2 == 0 else head_low
+    landing = grid(min(max(end_y, y - diode.w / 2 + 0.3), top - 0.4))
     script.rated_via("dac", "via1", end_x, end_y, current)
     script.wire("dac", "metal2", end_x - PAD / 2, end_y - PAD / 2, drain_x + PAD / 2, end_y + PAD / 2, current)
-    script.wire("dac", "metal2", drain_x - PAD / 2, landing - PAD / 2, drain_x + PAD / 2, end_y, current)
+    if abs(landing - end_y) > 1e-9:
+        script.wire("dac", "metal2", drain_x - PAD / 2, min(landing, end_y), drain_x + PAD / 2, max(landing, end_y),
+                    current)
     script.rated_via("dac", "via1", drain_x, landing, current)
 
 

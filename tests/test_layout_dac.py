@@ -1,0 +1,163 @@
+import copy
+import json
+import shutil
+
+import pytest
+
+from busora import ROOT, dac_string
+from busora.layout import dac, draw
+
+POINT = json.loads((ROOT / "tests" / "cases" / "dac_string_point.json").read_text())
+WIDTH = 47.0
+CURRENT = 24e-6
+
+
+@pytest.fixture(scope="module")
+def point():
+    return copy.deepcopy(POINT)
+
+
+@pytest.fixture(scope="module")
+def cell(point):
+    return dac.draw(point, CURRENT, WIDTH)
+
+
+def netlist_devices(point):
+    found = {}
+    for line in dac_string.netlist(point).splitlines():
+        if line.startswith("x"):
+            words = line.split()
+            params = dict(word.split("=") for word in words if "=" in word)
+            model = next(word for word in words if word.startswith("sky130_fd_pr__"))
+            found[words[0]] = (model, params, words[1:-len(params) - 1])
+    return found
+
+
+def drawn_devices(script):
+    found = {}
+    for line in script.lines:
+        words = line.split()
+        if words[:1] == ["device"]:
+            assert words[1] not in found, f"{words[1]} is drawn twice"
+            found[words[1]] = (int(words[2]) * draw.GRID, words[6], dict(zip(words[7::2], words[8::2])))
+    return found
+
+
+def test_every_netlist_device_is_drawn_once_at_its_size(point, cell):
+    drawn = drawn_devices(cell.script)
+    devices = netlist_devices(point)
+    assert sorted(drawn) == sorted(devices)
+    for name, (model, params, _) in devices.items():
+        _, generator, values = drawn[name]
+        if model == "sky130_fd_pr__res_high_po":
+            assert generator == "sky130_fd_pr__res_high_po_" + f"{float(params['w']):.2f}".replace(".", "p")
+        else:
+            assert generator == model
+            assert int(values["nf"]) == int(params["nf"])
+            assert float(values["w"]) * int(values["nf"]) == pytest.approx(float(params["w"]))
+        assert float(values["l"]) == pytest.approx(float(params["l"]))
+
+
+def test_the_string_row_ends_in_dummies_tied_to_vss(point, cell):
+    drawn = drawn_devices(cell.script)
+    devices = netlist_devices(point)
+    string = [name for name in drawn if name.startswith("xrs")]
+    xs = sorted(string, key=lambda name: drawn[name][0])
+    assert xs[0] == "xrsd0" and xs[-1] == "xrsd1"
+    assert len(string) == len(dac_string.pieces(point["segments_l"], point["segments_w"])) + 2
+    for name in ("xrsd0", "xrsd1"):
+        assert devices[name][2] == ["vss", "vss", "vss"]
+    # pieces in string order, vdd end on the left
+    pieces = ["xr" + piece["name"] for piece in dac_string.pieces(point["segments_l"], point["segments_w"])]
+    assert xs[1:-1] == pieces
+
+
+def test_every_port_is_pinned(cell):
+    pins = {line.split()[1] for line in cell.script.lines if line.startswith("pin ")}
+    assert pins == set(dac.PORTS)
+    assert set(cell.terminals) == set(dac.PORTS)
+
+
+def test_the_box_hangs_from_y_zero_within_the_width(cell):
+    x0, y0, x1, y1 = cell.box
+    assert y1 == 0 and x0 == -x1
+    assert x1 - x0 <= WIDTH + 1e-9
+    assert dac.area_um2(POINT, CURRENT, WIDTH) == pytest.approx((x1 - x0) * (y1 - y0))
+
+
+def test_terminals_sit_where_the_ctle_expects_them(cell):
+    x0, y0, x1, y1 = cell.box
+    layer, x, y = cell.terminals["vout"]
+    assert (layer, x) == ("metal4", 0.0) and -1.5 <= y <= 0
+    assert cell.terminals["vss"][0] == "metal2" and cell.terminals["vdd"][0] == "metal3"
+    for bit in range(4):
+        layer, x, y = cell.terminals[f"code{bit}"]
+        assert layer == "metal2" and x0 < x < x1 and y - y0 < 0.5
+    # nothing else on metal4 between the pad and the top edge
+    for line in cell.script.lines:
+        words = line.split()
+        if words[:2] == ["rect", "metal4"]:
+            left, bottom, right, top = (int(value) * draw.GRID for value in words[2:])
+            assert left <= 0 <= right
+
+
+def test_rails_run_the_whole_width_rated_for_the_current(cell):
+    x0, _, x1, _ = cell.box
+    rails = [record for record in cell.script.rated if record["box"][0] == x0 and record["box"][2] == x1]
+    assert sorted(record["layer"] for record in rails) == ["metal2", "metal3"]
+    for record in rails:
+        assert record["box"][3] - record["box"][1] >= draw.width_for(record["layer"], CURRENT) - 1e-9
+
+
+def test_the_string_path_is_rated_for_its_current(cell):
+    rated = cell.script.rated
+    assert rated and all(record["path"] == "dac" and record["current_a"] == CURRENT for record in rated)
+    layers = {record["layer"] for record in rated}
+    assert {"metal1", "metal2", "metal3", "via1", "via2"} <= layers
+    for record in rated:
+        if "cuts" in record:
+            assert record["cuts"] >= draw.cuts_for(record["layer"], CURRENT)
+
+
+def test_a_point_with_the_wrong_segment_count_is_refused(point):
+    short = copy.deepcopy(point)
+    short["segments_l"] = short["segments_l"][:-1]
+    with pytest.raises(ValueError, match="segments"):
+        dac.draw(short, CURRENT, WIDTH)
+
+
+def test_a_garbled_point_is_refused(point):
+    garbled = copy.deepcopy(point)
+    del garbled["logic"]["tw"]
+    with pytest.raises(ValueError, match="logic"):
+        dac.draw(garbled, CURRENT, WIDTH)
+
+
+def test_a_width_too_narrow_is_refused(point):
+    with pytest.raises(ValueError, match="width"):
+        dac.draw(point, CURRENT, 40.0)
+
+
+def test_magic_writes_the_gds_with_every_port(point, tmp_path):
+    # a missing magic must fail this test, never skip it
+    assert shutil.which("magic") is not None, "magic is not installed"
+    import klayout.db as db
+
+    study = tmp_path / "dac.json"
+    study.write_text(json.dumps({"versions": {"string": {"point": point, "figures": {"current_max_a": CURRENT}}}}))
+    code = dac.main([str(study), "--out", str(tmp_path), "--width", str(WIDTH)])
+    assert code == 0
+    gds = tmp_path / "dac_string.gds"
+    drawing = db.Layout()
+    drawing.read(str(gds))
+    top = drawing.cell("dac_string")
+    assert top is not None
+    texts = set()
+    for index in drawing.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                texts.add(shape.text.string)
+    assert set(dac.PORTS) <= texts
+    record = json.loads((tmp_path / "dac_string.json").read_text())
+    assert record["rated"] and set(record["terminals"]) == set(dac.PORTS)
+    assert (tmp_path / "dac_string.spice").read_text().count("xrsd") == 2
