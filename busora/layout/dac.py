@@ -8,7 +8,7 @@ from pathlib import Path
 
 from busora import dac_string
 from busora.layout import draw as toolkit
-from busora.layout.draw import (EDGE, PART_GAP, VIA_METAL, Nfet, Pfet, Script, grid, number, span, width_for)
+from busora.layout.draw import (EDGE, PART_GAP, VIA_METAL, Nfet, Pfet, Script, grid, number, width_for)
 
 CELL = "dac_string"
 PORTS = ["code0", "code1", "code2", "code3", "vdd", "vss", "vout"]
@@ -26,7 +26,7 @@ STRIP = 0.23
 # the inputs of a compact switch pair sit this far either side of its centre
 PAIR_HALF = 0.8
 
-# rows of the tree, from the diffusion edges, um
+# bank spacing between diffusion centres, and lines and tracks from the diffusion edges, um
 LEAF_BOUNDARY = 1.3
 BANK_BOUNDARY = 2.0
 NFET_LINE = 0.40
@@ -104,6 +104,8 @@ class Plan:
         self.half = width_um / 2
         self.script = Script()
         self.terminals = {}
+        # x span of the gate contacts on each line
+        self.reach = {}
         logic = point["logic"]
         self.switch_n = Nfet(logic["tw"], logic["l"], 1, one_side=True)
         self.switch_p = Pfet(logic["tw"], logic["l"], 1, one_side=True)
@@ -185,7 +187,6 @@ class Plan:
         self.lower_tap = grid(tree_n_bottom - NFET_LINE - (len(CHANNEL_SIGNALS) - 1) * TRACK - 0.6)
         self.pin_y = grid(self.lower_tap - 0.6)
         self.bottom = self.pin_y - PAD / 2 - VIA_METAL / 2
-        self.reach = {}
 
 
 def nfet(script, name, device, x, y, upside=False):
