@@ -13,11 +13,31 @@ DAC_GAP = 2.0
 SUPPLY_LINE = 0.4
 # the capacitors' top-plate metal4 leaves no room on the axis, so vctl crosses them on metal5
 VCTL_LINE = 1.6
-VIA4 = 0.8
-VIA4_METAL4 = 0.19
-VIA4_METAL5 = 0.31
+# Magic paints a via4 contact with its metal4 surround, 1.18 um for one 0.8 um cut, and metal5 reaches 0.12 um past it
+VIA4 = 1.18
+VIA4_METAL4 = 0.0
+VIA4_METAL5 = 0.15
 
 __all__ = ["PORTS", "area_um2", "bounding_box", "branch_currents", "build", "place"]
+
+
+def copy_into(script, drawn, x, y, prefix="dac_"):
+    """The DAC's drawing copied flat into the ctle cell at x, y, its pins left to the ctle's own.
+
+    Magic bridges the narrow rpm of the string's abutting pieces only in the top cell it writes, so the DAC placed
+    as a subcell came out with rpm under 1.27 um (rpm.1a) and its resistors extracted as res_generic_po.
+    """
+    dx, dy = draw.internal(x), draw.internal(y)
+    for line in drawn.lines:
+        words = line.split()
+        if words[0] == "rect":
+            x0, y0, x1, y1 = (int(value) for value in words[2:6])
+            script.add(f"rect {words[1]} {x0 + dx} {y0 + dy} {x1 + dx} {y1 + dy}")
+        elif words[0] == "device":
+            script.add(" ".join(["device", prefix + words[1], str(int(words[2]) + dx), str(int(words[3]) + dy)]
+                                + words[4:]))
+        elif words[0] != "pin":
+            raise ValueError(f"the DAC's drawing holds a line the ctle cannot copy: {line}")
 
 
 def via4(script, x, y):
@@ -48,7 +68,8 @@ def place(devices, currents, dac):
     current = dac["current_max_a"]
     cell = dac_layout.draw(dac["point"], current, core_box[2] - core_box[0])
     x, y = 0.0, draw.grid(core_box[1] - DAC_GAP)
-    script.place(DAC_CELL, x, y, cell.box)
+    copy_into(script, cell.script, x, y)
+    script.extend_box(x + cell.box[0], y + cell.box[1], x + cell.box[2], y + cell.box[3])
     for record in cell.script.rated:
         box = record["box"]
         script.rated.append(dict(record, box=[box[0] + x, box[1] + y, box[2] + x, box[3] + y]))
@@ -111,7 +132,9 @@ def build(devices, currents, dac, out_dir):
     out_dir = Path(out_dir)
     placed = place(devices, currents, dac)
     script = placed.script
-    gds = draw.run_magic([(DAC_CELL, placed.cell.script), ("ctle", script)], "ctle", out_dir)
+    # one Magic run for each file, since a cell written a second time in one run loses the rpm of its resistors
+    draw.run_magic([(DAC_CELL, placed.cell.script)], DAC_CELL, out_dir)
+    gds = draw.run_magic([("ctle", script)], "ctle", out_dir)
     record = {"cell": "ctle", "pair_box_um": script.pair_box, "box_um": script.box, "currents": currents,
               "dac": {"cell": DAC_CELL, "origin_um": list(placed.origin), "box_um": placed.cell.box,
                       "current_a": dac["current_max_a"]},

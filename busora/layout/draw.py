@@ -289,11 +289,6 @@ class Script:
         """A net name that is no port, on metal already drawn in this cell."""
         self.add(f"netname {{{name}}} {layer} {internal(x - 0.1)} {internal(y - 0.1)} {internal(x + 0.1)} {internal(y + 0.1)}")
 
-    def place(self, cell, x, y, box):
-        """An instance of a cell drawn before this one, its origin at x, y; box is its own, in its frame."""
-        self.add(f"put_cell {cell} {internal(x)} {internal(y)}")
-        self.extend_box(x + box[0], y + box[1], x + box[2], y + box[3])
-
     def tap_strip(self, x0, y0, x1, y1, metal=True):
         """A straight strip of tap and li, with contacts along it; x0..x1, y0..y1 is its centre line."""
         layers = [("psd", TAP_WIDTH), ("locali", CONTACT)] + ([("metal1", RING_METAL1)] if metal else [])
@@ -402,12 +397,6 @@ proc pin {name layer x0 y0 x1 y1} {
 proc netname {name layer x0 y0 x1 y1} {
     box values $x0 $y0 $x1 $y1
     label $name c $layer
-}
-
-proc put_cell {cell x y} {
-    box values $x $y $x $y
-    getcell $cell child 0 0 parent $x $y
-    select clear
 }
 """
 
