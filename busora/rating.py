@@ -41,7 +41,10 @@ TOTALS = {
     "load": {"via1": (2, 0), "via2": (2, 0), "metal2": (2, 0)},
     "vdd": {"via1": (2, 0), "via2": (2, 0), "metal2": (2, 0), "metal3": (2, 0)},
 }
-PATHS = tuple(TOTALS)
+# The DAC's string current runs through every record of its path in series, so each record carries the whole of
+# the DAC's largest current, as sizing.json's ngspice sweep found it.
+SERIES_PATHS = ("dac",)
+PATHS = tuple(TOTALS) + SERIES_PATHS
 STRIP_PATHS = ("tail", "source", "drain")
 BALANCE_TOLERANCE = 0.01
 
@@ -212,6 +215,15 @@ def branch_current(sizing_path):
     return Branch(side, max(biases), source, corner, [max(others, key=lambda item: item[0])] if others else [])
 
 
+def dac_current(sizing_path):
+    """The DAC's largest supply current over the conditions it was checked at."""
+    data = read_object(sizing_path, "sizing.json", RatingError)
+    entry = data.get("dac")
+    if not isinstance(entry, dict) or "current_max_a" not in entry:
+        raise RatingError(f"{sizing_path}: no dac.current_max_a to rate the DAC's path for")
+    return _current(entry["current_max_a"], f"{sizing_path}: dac.current_max_a")
+
+
 # layout.json
 
 def _record(entry, where):
@@ -305,6 +317,8 @@ def _total_problems(records, branch):
                 record.check_a = record.current_a * expected / total
 
     for record in records:
+        if record.path in SERIES_PATHS:
+            continue
         if record.layer not in TOTALS[record.path] and not (record.path in STRIP_PATHS and record.layer == "metal1"):
             record.check_a = record.current_a
             problems.append(f"{record.name}: {record.layer} carries no current of the {record.path} path")
@@ -317,6 +331,20 @@ def _touches(segment, via):
     if sx1 <= vx0 or vx1 <= sx0:
         return False
     return abs(sy1 - vy0) <= TOUCH_UM or abs(sy0 - vy1) <= TOUCH_UM
+
+
+def _series_problems(records, current_a):
+    problems = []
+    for path in SERIES_PATHS:
+        group = [record for record in records if record.path == path]
+        if not group:
+            problems.append(f"nothing rated on the {path} path")
+        for record in group:
+            record.check_a = max(record.current_a, current_a)
+            if record.current_a < (1 - BALANCE_TOLERANCE) * current_a:
+                problems.append(f"{record.name}: listed for {milliamps(record.current_a)} mA, less than the "
+                                f"{milliamps(current_a)} mA the DAC draws")
+    return problems
 
 
 # A source or drain strip takes its current evenly along the finger and leaves it through one via1 array,
@@ -401,6 +429,7 @@ def evaluate(gds_path, layout_json_path, sizing_path, lef_path=None, cell="ctle"
     _cover_wires(db, layout_db, top, records, ratings)
     problems = _total_problems(records, branch)
     problems += _strip_problems(records)
+    problems += _series_problems(records, dac_current(sizing_path))
     return Result(ratings, branch, records, _record_problems(records) + problems)
 
 

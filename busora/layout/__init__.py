@@ -66,7 +66,9 @@ def place(devices, currents, dac):
     script, edge = plan.script, plan.anchor["edge_x"]
     core_box = list(script.box)
     current = dac["current_max_a"]
-    cell = dac_layout.draw(dac["point"], current, core_box[2] - core_box[0])
+    # the DAC spans the core's width, or its own least width where the core is narrower
+    width = max(core_box[2] - core_box[0], dac_layout.least_width_um(dac["point"], current))
+    cell = dac_layout.draw(dac["point"], current, draw.grid_up(width / 2) * 2)
     x, y = 0.0, draw.grid(core_box[1] - DAC_GAP)
     copy_into(script, cell.script, x, y)
     script.extend_box(x + cell.box[0], y + cell.box[1], x + cell.box[2], y + cell.box[3])
@@ -86,27 +88,23 @@ def place(devices, currents, dac):
     script.vline("metal5", 0.0, low - VCTL_LINE / 2, high + VCTL_LINE / 2, VCTL_LINE)
     script.label("vctl", "metal5", 0.0, (low + high) / 2)
 
-    # vss at both edges, from the channel strap down to the DAC's rail
+    # vss and vdd at both edges, from the core's straps down to the DAC's rails, which are at least as wide as the core
     vss_layer, vss_y, vss_half = cell.terminals["vss"]
-    vdd_layer, vdd_y, vdd_half = cell.terminals["vdd"]
+    vdd_layer, vdd_y, _ = cell.terminals["vdd"]
     if (vss_layer, vdd_layer) != ("metal2", "metal3"):
         raise ValueError(f"the DAC's rails are on {vss_layer} and {vdd_layer}, the ctle joins them on metal2 and metal3")
     line = max(SUPPLY_LINE, draw.width_for("metal2", current), draw.width_for("metal4", current))
-    strap_y, strap = plan.anchor["vdd_strap"]
+    strap_y, _ = plan.anchor["vdd_strap"]
     for side in (-1, 1):
         outer = side * edge
         inner = side * (edge - line)
         middle = (outer + inner) / 2
-        rail_edge = cell.box[2] if side > 0 else cell.box[0]
         script.wire("dac", "metal2", inner, y + vss_y - vss_half, outer, 0.0, current)
-        script.wire("dac", "metal2", rail_edge + x - side * 0.1, y + vss_y - vss_half, outer, y + vss_y + vss_half, current)
 
         # vdd on metal4 from the load strap down to the DAC's rail, a via at each end
         via_half = draw.span("via3", 1) / 2 + draw.VIA_METAL
         script.wire("dac", "metal4", inner, y + vdd_y - via_half, outer, strap_y + via_half, current)
         script.rated_via("dac", "via3", middle, strap_y, current)
-        script.wire("dac", "metal3", rail_edge + x - side * 0.1, y + vdd_y - vdd_half, outer, y + vdd_y + vdd_half,
-                    current)
         script.rated_via("dac", "via3", middle, y + vdd_y, current)
 
     # code pins in the top cell, over the DAC's own

@@ -147,6 +147,7 @@ class Plan:
             self.inverter_x[bit] = grid(side * (base + slot * INVERTER_PITCH))
         reach = max(self.diode_x + self.diode.cell_half_width, -(self.row_x[0] - self.row[0][1].half_width),
                     base + INVERTER_PITCH + OUTPUT_SPINE + PAD / 2) + EDGE
+        self.least_width = 2 * reach
         if reach > self.half + 1e-9:
             raise ValueError(f"the DAC needs {number(2 * reach)} um of width, {number(2 * self.half)} um was given")
         self.layout_rows()
@@ -463,6 +464,11 @@ def draw(point, current_a, width_um):
     script = plan.script
     script.extend_box(-plan.half, plan.bottom, plan.half, 0.0)
     return Cell(script=script, box=list(script.box), terminals=plan.terminals)
+
+
+def least_width_um(point, current_a):
+    """The narrowest box the DAC can be drawn in."""
+    return Plan(point, current_a, 1e6).least_width
 
 
 def area_um2(point, current_a, width_um):
