@@ -3,7 +3,8 @@ VENV := .venv
 TARGET ?= specs/ctle_2g.toml
 BUILD := build/ctle
 DAC := build/dac
-CORE_SOURCES := $(filter-out busora/dac%.py busora/study.py,$(wildcard busora/*.py))
+# the core's sizing grades the string DAC, so the study's other versions and its report are all it leaves out
+CORE_SOURCES := $(filter-out busora/dac_r2r.py busora/dac_current.py busora/study.py,$(wildcard busora/*.py))
 
 # the tree's own busora is run with python -m from here, so a patched copy of the project runs its own code
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -20,7 +21,7 @@ $(VENV)/.installed: pyproject.toml
 
 setup: $(VENV)/.installed
 
-$(BUILD)/sizing.json: $(TARGET) $(CORE_SOURCES) templates/ctle.spice.j2 benches/ac.sp
+$(BUILD)/sizing.json: $(TARGET) $(CORE_SOURCES) templates/ctle.spice.j2 templates/dac_string.spice.j2 benches/ac.sp benches/noise.sp
 	python3 -m busora.cli size $(TARGET) --out $(BUILD)
 
 size: $(BUILD)/sizing.json
@@ -30,7 +31,8 @@ $(BUILD)/ctle.gds: $(BUILD)/sizing.json $(wildcard busora/layout/*.py)
 
 layout: $(BUILD)/ctle.gds
 
-# the boost DAC study sizes its three versions on the sized core's schematic and writes their netlists
+# the boost DAC study sizes its three versions on the sized core's schematic and writes their netlists; the string
+# that ctle holds is the one the core's sizing graded, in build/ctle
 $(DAC)/dac.json: $(BUILD)/sizing.json busora/dac*.py busora/study.py templates/dac_*.spice.j2
 	python3 -m busora.study size $(BUILD)/sizing.json --out $(DAC)
 
@@ -62,9 +64,10 @@ balance:
 signoff: build guardring rating balance
 	signoff run signoff/ctle.toml
 
-# outside CI: the ac and dc benches at the crossings, on the netlist that the last signoff run extracted
+# outside CI: the ac, dc and dac benches at the crossings and the three corners, on the netlist that the last
+# signoff run extracted
 crossings:
-	python3 -m busora.crossings --netlist build/signoff/ctle/netlists/ctle.spice --out build/crossings
+	python3 -m busora.crossings --corners --netlist build/signoff/ctle/netlists/ctle.spice --out build/crossings
 
 test: $(VENV)/.installed
 	python3 -m pytest -q

@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +15,13 @@ CROSSINGS = (
     kit.Corner("skewed_sf", "sf", 1.8, 27),
     kit.Corner("skewed_fs", "fs", 1.8, 27),
 )
-BENCHES = ("ac", "dc")
+BENCHES = ("ac", "dc", "dac")
+# the DAC plan's budget for every peaking step, above the specification's row
+STEP_BUDGET_DB = 0.1
+
+
+def devices_workers():
+    return max(1, len(os.sched_getaffinity(0)))
 
 
 def with_params(item, params):
@@ -41,6 +48,14 @@ def misses(figures, rows):
     return found
 
 
+def budget_misses(figures):
+    """The DAC plan's step budget, where the figures hold the smallest peaking step."""
+    step = figures.get("peak_step_min_db")
+    if step is not None and step < STEP_BUDGET_DB:
+        return [f"smallest peaking step {step:.4g} dB under the DAC plan's {STEP_BUDGET_DB:g} dB"]
+    return []
+
+
 def binding_rows(limits=kit.LIMITS):
     return [row for row in tomllib.loads(Path(limits).read_text())["spec"] if not row.get("stretch")]
 
@@ -49,13 +64,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m busora.crossings")
     parser.add_argument("--netlist", default="build/signoff/ctle/netlists/ctle.spice")
     parser.add_argument("--out", default="build/crossings")
-    parser.add_argument("--benches", default="ac,dc")
+    parser.add_argument("--benches", default="ac,dc,dac")
+    parser.add_argument("--corners", action="store_true", help="run the specification's three corners as well")
     arguments = parser.parse_args(argv)
     if not Path(arguments.netlist).is_file():
         print(f"busora.crossings: no netlist at {arguments.netlist}", file=sys.stderr)
         return 1
     params = kit.corner("tt").params
-    jobs = [(bench, with_params(item, params)) for item in CROSSINGS for bench in arguments.benches.split(",")]
+    items = [with_params(item, params) for item in CROSSINGS] + (list(kit.corners()) if arguments.corners else [])
+    jobs = [(bench, item) for item in items for bench in arguments.benches.split(",")]
     for bench, _ in jobs:
         if bench not in BENCHES:
             print(f"busora.crossings: no bench named {bench}", file=sys.stderr)
@@ -66,7 +83,7 @@ def main(argv=None):
         return run(bench, item, arguments.netlist, Path(arguments.out) / item.name / bench)
 
     try:
-        with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        with ThreadPoolExecutor(max_workers=min(len(jobs), devices_workers())) as pool:
             results = list(pool.map(job, jobs))
     except (devices.SimulationError, measure.MeasureError) as error:
         print(f"busora.crossings: {error}", file=sys.stderr)
@@ -74,7 +91,7 @@ def main(argv=None):
     rows = binding_rows()
     failed = False
     for (bench, item), figures in zip(jobs, results):
-        found = misses(figures, rows)
+        found = misses(figures, rows) + budget_misses(figures)
         failed = failed or bool(found)
         values = ", ".join(f"{name} = {value:.4g}" for name, value in figures.items())
         print(f"{item.name} {bench}: {values}" + (f"; missed: {'; '.join(found)}" if found else ""))

@@ -19,7 +19,7 @@ PORTS = "code0 code1 code2 code3 vdd vss ibias vout"
 OWN_PORTS = {"dac_string": "code0 code1 code2 code3 vdd vss vout"}
 SPEC_CORNERS = ("tt", "ss_hot", "ff_cold")
 BUDGET = {
-    "step_db": 0.1,
+    "step_db": crossings.STEP_BUDGET_DB,
     "bottom_db": 1.5,
     "top_db": 6.5,
     "alone_share": 0.5,

@@ -1,4 +1,5 @@
 """The ctle cell as drawn: the core's placement with the boost DAC placed below it, from the one drawing toolkit."""
+import functools
 import json
 from pathlib import Path
 
@@ -78,11 +79,10 @@ def place(devices, currents, dac):
 
     # vctl up the axis on metal5, from the DAC's output to MD's gate
     _, vout_x, vout_y = cell.terminals["vout"]
-    if abs(vout_x) > 1e-9:
-        raise ValueError(f"the DAC's output sits at x = {vout_x:g} um, off the cell's axis")
     low = draw.grid(y + DAC_GAP / 2)
     high = plan.anchor["vctl_y"]
-    script.vline("metal4", 0.0, vout_y + y - 0.15, low, 0.3)
+    script.vline("metal4", vout_x + x, vout_y + y - 0.15, low + 0.15, 0.3)
+    script.hline("metal4", min(vout_x + x, 0.0) - 0.15, max(vout_x + x, 0.0) + 0.15, low, 0.3)
     for level in (low, high):
         via4(script, 0.0, level)
     script.vline("metal5", 0.0, low - VCTL_LINE / 2, high + VCTL_LINE / 2, VCTL_LINE)
@@ -120,9 +120,21 @@ def bounding_box(devices, currents, dac):
     return place(devices, currents, dac).script.box
 
 
+@functools.lru_cache(maxsize=16)
+def _dac_extent(point_text, current_a):
+    from busora.layout import dac as dac_layout
+
+    point = json.loads(point_text)
+    least = dac_layout.least_width_um(point, current_a)
+    return least, -dac_layout.draw(point, current_a, draw.grid_up(least / 2) * 2).box[1]
+
+
 def area_um2(devices, currents, dac):
-    x0, y0, x1, y1 = bounding_box(devices, currents, dac)
-    return (x1 - x0) * (y1 - y0)
+    """The area of the box that place draws, from the core's box and the DAC's height, which its width leaves alone."""
+    x0, y0, x1, y1 = core.place(devices, currents).script.box
+    least, height = _dac_extent(json.dumps(dac["point"], sort_keys=True), dac["current_max_a"])
+    width = max(x1 - x0, draw.grid_up(max(x1 - x0, least) / 2) * 2)
+    return width * (y1 - (draw.grid(y0 - DAC_GAP) - height))
 
 
 def build(devices, currents, dac, out_dir):

@@ -376,24 +376,23 @@ def tree(plan):
     for index in range(2):
         centre = grid((plan.outputs[4 * index + 1] + plan.outputs[4 * index + 2]) / 2)
         bars[(2, index)] = pair(2, index, (centre - PAIR_HALF, centre + PAIR_HALF), plan.track_b)
-    centre = grid((plan.outputs[3] + plan.outputs[4]) / 2)
-    if abs(centre) > 1e-6:
-        raise ValueError("the last switch pair is off the cell's axis")
-    pair(3, 0, (-PAIR_HALF, PAIR_HALF), plan.track_a)
+    # the last pair sits between the middle leaves, on the axis only where the string's pieces are symmetric
+    last = grid((plan.outputs[3] + plan.outputs[4]) / 2)
+    pair(3, 0, (last - PAIR_HALF, last + PAIR_HALF), plan.track_a)
 
     # jumpers from each pair's bar to the input of the next level
     for index in range(2):
         centre = grid((plan.outputs[4 * index + 1] + plan.outputs[4 * index + 2]) / 2)
         for bar, input_x in ((bars[(1, 2 * index)], centre - PAIR_HALF), (bars[(1, 2 * index + 1)], centre + PAIR_HALF)):
             jumper(script, bar, input_x, plan.track_a)
-        jumper(script, bars[(2, index)], (-PAIR_HALF, PAIR_HALF)[index], plan.track_b)
+        jumper(script, bars[(2, index)], (last - PAIR_HALF, last + PAIR_HALF)[index], plan.track_b)
 
-    # vout rises on metal4 along the axis to a pad at the top edge
-    script.stack(0.0, plan.track_a, top="metal4")
-    script.vline("metal4", 0.0, plan.track_a - 0.25, -0.4, 0.4)
-    script.rect("metal4", -0.4, -0.8, 0.4, 0.0)
-    script.pin("vout", "metal4", 0.0, -0.4)
-    plan.terminals["vout"] = ("metal4", 0.0, -0.4)
+    # vout rises on metal4 to a pad at the top edge
+    script.stack(last, plan.track_a, top="metal4")
+    script.vline("metal4", last, plan.track_a - 0.25, -0.4, 0.4)
+    script.rect("metal4", last - 0.4, -0.8, last + 0.4, 0.0)
+    script.pin("vout", "metal4", last, -0.4)
+    plan.terminals["vout"] = ("metal4", last, -0.4)
 
 
 def jumper(script, x0, x1, y):
