@@ -23,11 +23,7 @@ __all__ = ["PORTS", "area_um2", "bounding_box", "branch_currents", "build", "pla
 
 
 def copy_into(script, drawn, x, y, prefix="dac_"):
-    """The DAC's drawing copied flat into the ctle cell at x, y, its pins left to the ctle's own.
-
-    Magic bridges the narrow rpm of the string's abutting pieces only in the top cell it writes, so the DAC placed
-    as a subcell came out with rpm under 1.27 um (rpm.1a) and its resistors extracted as res_generic_po.
-    """
+    """The DAC's drawing copied flat into the ctle cell at x, y, its pins left to the ctle's own."""
     dx, dy = draw.internal(x), draw.internal(y)
     for line in drawn.lines:
         words = line.split()
@@ -142,7 +138,7 @@ def build(devices, currents, dac, out_dir):
     out_dir = Path(out_dir)
     placed = place(devices, currents, dac)
     script = placed.script
-    # one Magic run for each file, since a cell written a second time in one run loses the rpm of its resistors
+    # one Magic run for each file, since a cell written second in one run lost the rpm of its resistors
     draw.run_magic([(DAC_CELL, placed.cell.script)], DAC_CELL, out_dir)
     gds = draw.run_magic([("ctle", script)], "ctle", out_dir)
     record = {"cell": "ctle", "pair_box_um": script.pair_box, "box_um": script.box, "currents": currents,

@@ -1,6 +1,16 @@
 # Busora
 
-Busora sizes a source-degenerated continuous-time linear equaliser (CTLE) on SKY130 from an equalisation target. It takes operating points of the kit's devices from ngspice, sizes the core against the budgets of the specification with a half-circuit model, renders the netlist, draws the layout with Magic and hands the result to sign-off.
+Busora sizes a source-degenerated continuous-time linear equaliser (CTLE) on SKY130 from an equalisation target. It takes operating points of the kit's devices from ngspice, sizes the core against the budgets of the specification with a half-circuit model, grades a resistor-string boost DAC for the sized core, renders the netlist, draws the layout with Magic and hands the result to sign-off.
+
+The `ctle` cell holds the core and its boost DAC.
+
+| Port | Direction | Function |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.8 V supply and ground |
+| `inp`, `inn` | input | differential input, 1.3 V common mode |
+| `outp`, `outn` | output | differential output; `outp` rises with `inp` |
+| `ibias` | input | 20 uA reference current into the bias diode |
+| `code[3:0]` | input | boost code, 1.8 V CMOS levels; code 0 gives the least peaking and code 15 the most |
 
 ## Set-up and use
 
@@ -8,19 +18,19 @@ Two commands do all set-up on a fresh machine. Each creates the virtual environm
 
 | Command | What it does |
 |---|---|
-| `make` | sizes the core for `specs/ctle_2g.toml`, writes its netlist and layout under `build/ctle/`, runs Busora's own layout checks and then `signoff run signoff/ctle.toml` |
+| `make` | sizes the core and its DAC for `specs/ctle_2g.toml`, writes the netlists and layouts of `ctle` and `dac_string` under `build/ctle/`, runs Busora's own layout checks and then `signoff run signoff/ctle.toml` |
 | `make test` | runs the tests |
-| `make dac` | sizes the three boost DAC versions on the sized core, checks each against the study's budgets, picks the smallest that meets them and writes `build/dac/dac.json` and the cells' netlists |
-| `make rating` | checks every via and strap of the supply and signal paths on the drawn GDS against the technology LEF's current rating, derated to 125 °C, for the largest branch current of the sizing's ngspice check or model |
+| `make dac` | the boost DAC study: sizes the three versions on the sized core, checks each against the study's budgets, picks the smallest that meets them and writes `build/dac/dac.json` and the cells' netlists |
+| `make rating` | checks every via and strap of the supply, signal and DAC paths on the drawn GDS against the technology LEF's current rating, derated to 125 °C, for the largest branch current of the sizing's ngspice check or model and the DAC's largest current |
 | `make balance` | extracts the layout with `signoff extract` and checks that inp/inn, outp/outn and sp/sn differ by at most 3 % in wiring capacitance |
 
-`make TARGET=specs/other.toml` sizes for another target. `make redraw` renders the netlist and draws the layout again from the `sizing.json` already built, without sizing anew, and `make dac-redraw` renders the DAC cells again from `dac.json`. Both are build steps of the planted faults. `make crossings` runs the ac and dc benches at the plan's crossings on the netlist of the last signoff run, outside CI. `make lock` copies the locked specification from `../shared/lock` and is never run by CI.
+`make TARGET=specs/other.toml` sizes for another target. `make redraw` renders the netlists and draws the layouts again from the `sizing.json` already built, without sizing anew, and `make dac-redraw` renders the study's DAC cells again from `dac.json`. Both are build steps of the planted faults. `make crossings` runs the ac, dc and dac benches at the plan's crossings and the three corners on the netlist of the last signoff run, outside CI, and reports every smallest peaking step under the DAC plan's 0.1 dB. `make lock` copies the locked specification from `../shared/lock` and is never run by CI.
 
 ## Sizing
 
 `busora size` minimises the drawn area of the cell, as the layout generator would draw it, with scipy's differential evolution (fixed seed, 60 generations of 20 members a free size) followed by a compass search on the snapped sizes. The free sizes are the pair's finger width, finger count and length, the load's width and length, the tails' finger width, finger count and length, the side current (set through the bias diode's width), RD's width and length, CD's side and MD's finger width, finger count and length. Lengths and resistor widths are taken from the lists that the device tables hold, and every other size is snapped to 0.01 um.
 
-The operating points come from device tables that one ngspice run a corner measures at the start: nfet_01v8 swept in gate, bulk and drain voltage at each tabled length, drain noise of one device at each length, and res_high_po at each width and three lengths. Every candidate is held at all three corners to the budgets below, where the peaking rows use the ac bench's own boost levels for the 16 codes.
+The operating points come from device tables that one ngspice run a corner measures at the start: nfet_01v8 swept in gate, bulk and drain voltage at each tabled length, drain noise of one device at each length, and res_high_po at each width and three lengths. Every candidate is held at all three corners to the budgets below. MD's gate level at each code is the string DAC's: vdd at code 0, vss at code 15, and between them each tap at its share of the string's resistance above the bottom diode, whose gate sits at the bias diode's level since it runs at the same current density.
 
 | Budget | Value |
 |---|---|
@@ -35,7 +45,7 @@ The operating points come from device tables that one ngspice run a corner measu
 | input-referred noise, 1 MHz to 1 GHz, code 15 | 235 uVrms |
 | supply current | the target's budget |
 
-The point is then checked in ngspice on the schematic. At every corner the ac bench gives the peaking of all 16 codes, the noise bench the input-referred noise of code 15, and an operating point of the whole core the tail margin and the supply current. At tt, 200 mismatch samples of the offset deck (seeds 1001 to 1200) give the offset sigma of code 15, and the offset budget is held by the upper end of its 95 % confidence interval (1.109 times the sample sigma for 200 samples). Where ngspice misses a budget, the model is corrected and the minimisation is run again, at most three times. Peaking at the end codes and on each step, tail margin and current are corrected by ngspice's offsets, and noise and the code-15 offset by ngspice's ratio to the model. The most cautious correction of every round is kept. The layout is drawn for the largest branch current of the check or the model at any corner, and the area is taken at that current. `sizing.json` records the point, the predictions, the check, the corrections, the binding budgets and the cost (ngspice runs, of which mismatch samples, and model evaluations). `busora size` prints its progress on stderr: the tables, every tenth generation of the minimisation and each check round.
+Before the minimisation and after each one, the string DAC is graded on the point as the DAC study grades it (below), and the tap shares of that grading enter the next minimisation. The point is then checked in ngspice on the schematic with that DAC on MD's gate. At every corner the ac bench gives the peaking of all 16 codes, driving the code pins, the noise bench the input-referred noise of code 15, and an operating point of the whole core the tail margin and the supply current, to which the DAC's largest current at the corner is added. At tt, 200 mismatch samples of the offset deck (seeds 1001 to 1200) give the offset sigma of code 15, and the offset budget is held by the upper end of its 95 % confidence interval (1.109 times the sample sigma for 200 samples). Where ngspice misses a budget, the model is corrected and the minimisation is run again, at most three times. Peaking at the end codes and on each step, tail margin and current are corrected by ngspice's offsets, and noise and the code-15 offset by ngspice's ratio to the model. The most cautious correction of every round is kept. The layout is drawn for the largest branch current of the check or the model at any corner, and the area is taken at that current. The area is that of the whole `ctle` cell, the DAC included, as the layout generator draws it. `sizing.json` records the point, the DAC (its point, tap shares, largest current at each condition), the predictions, the check, the corrections, the binding budgets and the cost (ngspice runs, of which mismatch samples and DAC gradings, and model evaluations). `busora size` prints its progress on stderr: the tables, every tenth generation of the minimisation and each check round.
 
 The sizing accepts targets in the range below and refuses any other with a message that names the key.
 
@@ -60,20 +70,26 @@ The predict bench of `signoff/ctle.toml` runs the same prediction at the corner 
 
 ## Boost DAC
 
-The boost DAC sets MD's gate from a 4-bit code. Code 0 gives the least peaking, with MD's gate switched to vdd, and code 15 the most, with the gate switched to vss so that MD is off. Three versions are sized as cells of their own, each rendered from a Jinja2 template in `templates/` with the kit's nfet_01v8, pfet_01v8 and res_high_po only. Every version has the same ports.
+The boost DAC sets MD's gate from a 4-bit code. Code 0 gives the least peaking, with MD's gate switched to vdd, and code 15 the most, with the gate switched to vss so that MD is off. Three versions are sized as cells of their own, each rendered from a Jinja2 template in `templates/` with the kit's nfet_01v8, pfet_01v8 and res_high_po only. Every version has the ports below.
 
 | Port | Direction | Function |
 |---|---|---|
 | `code0` to `code3` | input | boost code, 1.8 V CMOS levels, `code3` the most significant bit |
 | `vdd`, `vss` | supply | the core's supplies |
-| `ibias` | input | the core's bias-diode gate, from which a version may mirror its reference current; the string version leaves it unconnected |
-| `vout` | output | MD's gate (`vctl` of the core) |
+| `ibias` | input | the core's bias-diode gate, from which a version may mirror its reference current; the string version has no such port |
+| `vout` | output | MD's gate (the net `vctl` of `ctle`) |
 
 `python -m busora.study size build/ctle/sizing.json` (`make dac`) first maps the core's 1 GHz peaking against an ideal level on MD's gate at tt, ss_hot, ff_cold and the six crossings. Each version grades its levels on those maps and is then checked with the cell driving the core's schematic. In circuit, every one of the 15 peaking steps must be at least 0.1 dB at all nine conditions, the bottom code at most 1.5 dB and the top code at least 6.5 dB. Alone, every output step must keep at least half of its tt value at the three corners and in 40 mismatch samples (seeds 2001 to 2040). The static current of the DAC and its references must stay at or under 0.1 mA at every code and condition. After a change from code 0 to 15 and back at ss_hot, with MD's gate as the load, the output must settle within half a mean step in 1 us. The change from code 7 to 8 and back, which exercises a version's reference loops, is held to the same limit at every condition, and each transient runs for 2 us so that a slow swing shows. Each version's area is the floorplan of its device boxes, as Magic's generators draw them, in rows at the core layout's spacing. The smallest version that meets every budget is chosen. `python -m busora.study report build/dac/dac.json --commit HASH` writes `doc/reports/dac.md`, which compares the versions.
 
-The study chooses the resistor string, which meets every budget at 680 um² and at most 24 uA. Current steering meets them too, at 1201 um². The R-2R ladder (3519 um²) meets the peaking and step budgets, but after a change from code 7 to 8 its reference loops swing without settling at six of the nine conditions, so it cannot be chosen. `doc/reports/dac.md` gives the figures and the run that made them. Until the string is drawn inside `ctle`, the core's benches still drive MD's gate with the stand-in levels through `vctl`.
+The study chooses the resistor string, which meets every budget at 680 um² and at most 24 uA. Current steering meets them too, at 1201 um². The R-2R ladder (3519 um²) meets the peaking and step budgets, but after a change from code 7 to 8 its reference loops swing without settling at six of the nine conditions, so it cannot be chosen. `doc/reports/dac.md` gives the figures and the run that made them. The string that `ctle` holds is graded by the core's sizing on the sized core, with the study's maps and grading.
 
-The signoff benches `dac_string`, `dac_r2r` and `dac_current` sweep each cell over the 16 codes with the core as its load and print `step_min_lsb`, the smallest output step in the falling direction in units of the mean step |V15 − V0|/15 (`python -m busora.measure dac`). A step the wrong way is negative, and a flat, missing or garbled sweep fails.
+The signoff bench `dac` sweeps the DAC inside `ctle` over the 16 codes and reads `vctl`, which is labelled in the top cell. The benches `dac_string`, `dac_r2r` and `dac_current` sweep each cell alone, the last two fed from the bias node of a `ctle` held at code 0. Each prints `step_min_lsb`, the smallest output step in the falling direction in units of the mean step |V15 − V0|/15 (`python -m busora.measure dac`). A step the wrong way is negative, and a flat, missing or garbled sweep fails.
+
+## Layout
+
+`busora/layout/` draws the cells with Magic from Tcl that Python writes. `draw.py` is the toolkit that both cells use: Magic's 5 nm grid, the kit generators' device boxes, vias and straps rated for their DC current, tap rings and strips, and the Magic run that writes GDS and LEF. `core.py` places the core: the tail quad with the capacitor halves over its lower row, MD between the RD halves, the input pair in its guard ring and the loads under the vdd strap. `dac.py` places the string DAC: the string's pieces in one row in string order with a dummy at each end, the 16 leaf switches under the taps, the tree's upper levels in a second bank with its n-well, the code inverters at the ends and the bottom diode beside the row.
+
+`ctle` holds the DAC 2 um below the core, across the core's width or the DAC's own least width where that is wider. The gap keeps the capacitors' bottom plates 1.34 um from the DAC's metal3 (capm.11). The capacitors' top-plate metal4 leaves no room on the axis, so `vctl` rises from the DAC's output to MD's gate on a 1.6 um metal5 line along the axis, where it couples equally to both halves. At both edges of the cell, metal2 lines join the DAC's vss rail to the core's vss strap and metal4 lines join its vdd rail to the core's vdd strap. The DAC's drawing is copied flat into `ctle`, and `dac_string.gds` is written alone for the DAC's own `[[cell]]` entry. Each GDS is written in its own Magic run, because a cell that Magic wrote second in one run came out without the rpm of the string's resistors (rpm.1a), which then extracted as res_generic_po.
 
 ## Current rating
 
@@ -91,8 +107,9 @@ The side current is the largest over the corners of (current_a − ibias)/2, fro
 | source, drain | 2 side | via1, via2, metal2, metal3 |
 | load | 2 side | via1, via2, metal2 |
 | vdd | 2 side | via1, via2, metal2, metal3 |
+| dac | the DAC's largest current (`dac.current_max_a`) | every record, each carrying the whole of it |
 
-The records of a path on one layer must add up to its current within 1 %, and each record is rated for its part of the path current in the proportion that `layout.json` gives it. The metal1 strips of the tail, source and drain paths are recorded as segments on each side of the via1 array that drains them. A segment must end on exactly one via1 array of its path and carry at least the share of that array's current that its length is of the whole strip, and it is rated for that share. Any missing input, layer, rating line or temperature makes the check exit with status 2.
+The DAC's string current runs through its records in series, so each of them must list at least the DAC's largest current, less 1 %, and is rated for the larger of the two. The records of any other path on one layer must add up to its current within 1 %, and each record is rated for its part of the path current in the proportion that `layout.json` gives it. The metal1 strips of the tail, source and drain paths are recorded as segments on each side of the via1 array that drains them. A segment must end on exactly one via1 array of its path and carry at least the share of that array's current that its length is of the whole strip, and it is rated for that share. Any missing input, layer, rating line or temperature makes the check exit with status 2.
 
 ## Tools
 
@@ -102,9 +119,10 @@ The flow needs ngspice, Magic, Netgen and KLayout on the PATH and the sky130A ki
 
 | Path | Contents |
 |---|---|
-| `busora/` | the package: target reader, kit corners, device tables, operating points, model, noise calculation, sizing, netlist, layout, the guard-ring, rating and balance checks, measurements, predictions, pole-zero fit, wiring reader, the DAC study and its three versions, command line |
+| `busora/` | the package: target reader, kit corners, device tables, operating points, model, noise calculation, sizing, netlist, the guard-ring, rating and balance checks, measurements, predictions, pole-zero fit, wiring reader, the DAC study and its three versions, command line |
+| `busora/layout/` | the drawing toolkit and the placements of the core, the string DAC and `ctle` |
 | `templates/` | the Jinja2 templates of the `ctle` netlist and the three DAC cells |
-| `benches/` | the ngspice decks that signoff runs (ac, dc, offset, noise, thd, and one sweep for each DAC version) and the ideal-R-and-C twin of the predict bench |
+| `benches/` | the ngspice decks that signoff runs (ac, dc, dac, offset, noise, thd, and one sweep for each DAC version alone) and the ideal-R-and-C twin of the predict bench |
 | `specs/` | equalisation targets |
 | `signoff/` | `ctle.toml`, the locked `ctle.limits.toml` and the open list `pending` |
 | `tests/` | pytest; `cases/` holds inputs written here, `faults/` the planted faults |
