@@ -10,8 +10,10 @@ PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "ibias", "code[3]", "code[2
 DAC_CELL = "dac_string"
 # the capacitors' bottom plates keep 1.34 um from the DAC's metal3 (capm.11)
 DAC_GAP = 2.0
-# the DAC's supply lines at the cell's edges carry microamps, so they are drawn at a sturdy width
+# the DAC's supply lines at the cell's edges carry microamps, so they are drawn at a sturdy width, 0.2 um clear of
+# the DAC's box
 SUPPLY_LINE = 0.4
+SUPPLY_MARGIN = 0.6
 # the capacitors' top-plate metal4 leaves no room on the axis, so vctl crosses them on metal5
 VCTL_LINE = 1.6
 # Magic paints a via4 contact with its metal4 surround, 1.18 um for one 0.8 um cut, and metal5 reaches 0.12 um past it
@@ -63,9 +65,10 @@ def place(devices, currents, dac):
     script, edge = plan.script, plan.anchor["edge_x"]
     core_box = list(script.box)
     current = dac["current_max_a"]
-    # the DAC spans the core's width, or its own least width where the core is narrower
-    width = max(core_box[2] - core_box[0], dac_layout.least_width_um(dac["point"], current))
-    cell = dac_layout.draw(dac["point"], current, draw.grid_up(width / 2) * 2)
+    # the DAC spans the core's width less a margin at each edge for the supply lines, or its own least width
+    least = dac_layout.least_width_um(dac["point"], current)
+    width = draw.grid_up(max(core_box[2] - core_box[0] - 2 * SUPPLY_MARGIN, least) / 2) * 2
+    cell = dac_layout.draw(dac["point"], current, width)
     x, y = 0.0, draw.grid(core_box[1] - DAC_GAP)
     copy_into(script, cell.script, x, y)
     script.extend_box(x + cell.box[0], y + cell.box[1], x + cell.box[2], y + cell.box[3])
@@ -84,22 +87,26 @@ def place(devices, currents, dac):
     script.vline("metal5", 0.0, low - VCTL_LINE / 2, high + VCTL_LINE / 2, VCTL_LINE)
     script.label("vctl", "metal5", 0.0, (low + high) / 2)
 
-    # vss and vdd at both edges, from the core's straps down to the DAC's rails, which are at least as wide as the core
+    # vss and vdd down both edges beside the DAC, from the core's straps to the ends of the DAC's rails
     vss_layer, vss_y, vss_half = cell.terminals["vss"]
-    vdd_layer, vdd_y, _ = cell.terminals["vdd"]
+    vdd_layer, vdd_y, vdd_half = cell.terminals["vdd"]
     if (vss_layer, vdd_layer) != ("metal2", "metal3"):
         raise ValueError(f"the DAC's rails are on {vss_layer} and {vdd_layer}, the ctle joins them on metal2 and metal3")
     line = max(SUPPLY_LINE, draw.width_for("metal2", current), draw.width_for("metal4", current))
-    strap_y, _ = plan.anchor["vdd_strap"]
+    strap_y, strap = plan.anchor["vdd_strap"]
+    _, vss_strap = plan.anchor["vss_strap"]
+    half = max(edge, width / 2 + SUPPLY_MARGIN)
+    via_half = draw.span("via3", 1) / 2 + draw.VIA_METAL
     for side in (-1, 1):
-        outer = side * edge
-        inner = side * (edge - line)
+        outer, inner, rail = side * half, side * (half - line), side * (width / 2 - 0.1)
         middle = (outer + inner) / 2
+        if half > edge:
+            script.wire("dac", "metal2", side * (edge - 0.1), -vss_strap / 2, outer, vss_strap / 2, current)
+            script.wire("dac", "metal3", side * (edge - 0.1), strap_y - strap / 2, outer, strap_y + strap / 2, current)
         script.wire("dac", "metal2", inner, y + vss_y - vss_half, outer, 0.0, current)
-
-        # vdd on metal4 from the load strap down to the DAC's rail, a via at each end
-        via_half = draw.span("via3", 1) / 2 + draw.VIA_METAL
+        script.wire("dac", "metal2", rail, y + vss_y - vss_half, outer, y + vss_y + vss_half, current)
         script.wire("dac", "metal4", inner, y + vdd_y - via_half, outer, strap_y + via_half, current)
+        script.wire("dac", "metal3", rail, y + vdd_y - vdd_half, outer, y + vdd_y + vdd_half, current)
         script.rated_via("dac", "via3", middle, strap_y, current)
         script.rated_via("dac", "via3", middle, y + vdd_y, current)
 
@@ -129,7 +136,8 @@ def area_um2(devices, currents, dac):
     """The area of the box that place draws, from the core's box and the DAC's height, which its width leaves alone."""
     x0, y0, x1, y1 = core.place(devices, currents).script.box
     least, height = _dac_extent(json.dumps(dac["point"], sort_keys=True), dac["current_max_a"])
-    width = max(x1 - x0, draw.grid_up(max(x1 - x0, least) / 2) * 2)
+    dac_width = draw.grid_up(max(x1 - x0 - 2 * SUPPLY_MARGIN, least) / 2) * 2
+    width = max(x1 - x0, dac_width + 2 * SUPPLY_MARGIN)
     return width * (y1 - (draw.grid(y0 - DAC_GAP) - height))
 
 
