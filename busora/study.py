@@ -1,4 +1,5 @@
 import argparse
+import csv
 import importlib
 import json
 import sys
@@ -108,7 +109,64 @@ def device_counts(text):
     return counts
 
 
-def report(study, commit):
+DRAWN_ROWS = (("dac_monotonic", "step_min_lsb of the DAC in ctle", "LSB"),
+               ("dac_string_monotonic", "step_min_lsb of dac_string alone", "LSB"),
+               ("peaking_step_corners", "smallest in-circuit peaking step", "dB"),
+               ("peaking_bottom_corners", "bottom-code peaking", "dB"),
+               ("peaking_top_corners", "top-code peaking", "dB"))
+SAMPLED_ROWS = {"dac_monotonic": "dac_monotonic_samples", "dac_string_monotonic": "dac_string_monotonic_samples"}
+
+
+def read_values(path):
+    """Signoff's values.csv as {(row, where): value}, for the extracted netlists only."""
+    found = {}
+    with Path(path).open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            raise dac.DacError(f"{path}: expected the columns row, where, value and netlist")
+        for record in reader:
+            if record["netlist"] == "layout":
+                found[(record["row"], record["where"])] = float(record["value"])
+    if not found:
+        raise dac.DacError(f"{path}: no value on an extracted netlist")
+    return found
+
+
+def drawn(sizing, values, run):
+    """The section on the string drawn in ctle: its box, the cell's area against the core's, and the rows after
+    extraction."""
+    from busora import layout
+    from busora.layout import core
+
+    devices, currents = sizing["devices"], layout.branch_currents(sizing)
+    placed = layout.place(devices, currents, sizing["dac"])
+    x0, y0, x1, y1 = placed.cell.box
+    core_box = core.place(devices, currents).script.box
+    whole = placed.script.box
+
+    def area(box):
+        return (box[2] - box[0]) * (box[3] - box[1])
+
+    lines = ["", "## The string drawn in ctle", "",
+             f"The string that `ctle` holds is graded by the core's sizing on the sized core, with the maps and grading "
+             f"above. It is drawn {x1 - x0:.2f} um by {y1 - y0:.2f} um ({area(placed.cell.box):.0f} um²) below the core, "
+             f"which alone is {core_box[2] - core_box[0]:.2f} um by {core_box[3] - core_box[1]:.2f} um "
+             f"({area(core_box):.0f} um²). The whole cell is {whole[2] - whole[0]:.2f} um by {whole[3] - whole[1]:.2f} um "
+             f"({area(whole):.0f} um²). The figures below are the extracted netlists' in {run}.", "",
+             "| Figure | tt | ss_hot | ff_cold | least of 40 samples |", "|---|---|---|---|---|"]
+    for row, name, unit in DRAWN_ROWS:
+        corners = [values.get((row, corner)) for corner in ("tt", "ss_hot", "ff_cold")]
+        if any(value is None for value in corners):
+            raise dac.DacError(f"the values hold no {row} at every corner")
+        sampled = [value for (name_here, where), value in values.items() if name_here == SAMPLED_ROWS.get(row)]
+        least = f"{min(sampled):.3f}" if row in SAMPLED_ROWS and sampled else ""
+        if row in SAMPLED_ROWS and not sampled:
+            raise dac.DacError(f"the values hold no samples of {SAMPLED_ROWS[row]}")
+        lines.append(f"| {name} ({unit}) | " + " | ".join(f"{value:.3f}" for value in corners) + f" | {least} |")
+    return lines
+
+
+def report(study, commit, sizing=None, values=None, run=None):
     """doc/reports/dac.md from dac.json."""
     versions = study["versions"]
     order = [version for version in VERSIONS if version in versions]
@@ -129,6 +187,8 @@ def report(study, commit):
     for version in order:
         if versions[version]["misses"]:
             lines += ["", f"The {NAMES[version]} cannot be chosen: {'; '.join(versions[version]['misses'])}."]
+    if sizing is not None:
+        lines += drawn(sizing, values, run)
     lines += ["", "## Versions", ""]
     for version in order:
         lines += [f"**{NAMES[version][0].upper() + NAMES[version][1:]}** (`{dac.CELLS[version]}`). {DESCRIPTIONS[version]}", ""]
@@ -234,6 +294,9 @@ def main(argv=None):
     writing.add_argument("study")
     writing.add_argument("--commit", required=True)
     writing.add_argument("--out", default="doc/reports/dac.md")
+    writing.add_argument("--sizing", help="sizing.json of the drawn ctle, for the section on the drawn string")
+    writing.add_argument("--values", help="signoff's spec/values.csv of a run on that build")
+    writing.add_argument("--run", help="the signoff run that wrote the values, as the report names it")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "size":
@@ -250,7 +313,11 @@ def main(argv=None):
                 print(line + ("" if not entry["misses"] else f"; missed: {'; '.join(entry['misses'])}"))
             print(f"chosen: {result['choice'] or 'none meets every budget'} after {result['ngspice_runs']} ngspice runs")
         elif arguments.command == "report":
-            text = report(json.loads(Path(arguments.study).read_text()), arguments.commit)
+            if (arguments.sizing is None) != (arguments.values is None) or (arguments.values and not arguments.run):
+                raise dac.DacError("--sizing, --values and --run go together")
+            sizing = json.loads(Path(arguments.sizing).read_text()) if arguments.sizing else None
+            values = read_values(arguments.values) if arguments.values else None
+            text = report(json.loads(Path(arguments.study).read_text()), arguments.commit, sizing, values, arguments.run)
             Path(arguments.out).write_text(text)
         else:
             redraw(arguments.study, arguments.out)
