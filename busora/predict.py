@@ -29,7 +29,7 @@ def dac_levels(netlist_path, folder, item=None, header=None):
         deck = decks.bench_deck("dac", netlist_path, "busora predict bench, the DAC's levels", item, header)
         run_folder = devices.run_deck(deck, folder, "dac.sp", decks.FILES["dac"])
         return [float(level) for level in measure.read_dac(run_folder)]
-    except (decks.DeckError, measure.MeasureError) as error:
+    except (decks.DeckError, measure.MeasureError, devices.SimulationError) as error:
         raise PredictError(f"the DAC's levels: {error}") from None
 
 
@@ -179,6 +179,8 @@ def bench(sizing_path, environ):
             raise PredictError(f"{key} is not set")
     item = bench_corner(environ)
     folder = Path(environ["SIGNOFF_DIR"])
+    if not Path(environ["SIGNOFF_NETLIST"]).is_file():
+        raise PredictError(f"no netlist under test at {environ['SIGNOFF_NETLIST']}")
     sizing = netlist.read_sizing(sizing_path)
     point = sizing["devices"]
     twin_path = folder / "ctle_ideal.spice"
