@@ -5,6 +5,7 @@ import pytest
 from busora import ROOT, crossings, devices, kit, measure, netlist
 
 POINT = json.loads((ROOT / "tests" / "cases" / "sized_point.json").read_text())
+DAC = json.loads((ROOT / "tests" / "cases" / "dac_record.json").read_text())
 ROWS = [
     {"name": "peaking_step", "figure": "ac.peak_step_min_db", "min": 0.05},
     {"name": "peaking_bottom", "figure": "ac.peak_bottom_db", "max": 2},
@@ -24,7 +25,7 @@ def test_stretch_rows_are_not_binding():
 
 def test_the_bench_at_tt_agrees_with_the_sizing_check(tmp_path):
     schematic = tmp_path / "ctle.spice"
-    schematic.write_text(netlist.render(POINT))
+    schematic.write_text(netlist.render(POINT, DAC["point"]))
     item = kit.corner("tt")
     figures = crossings.run("ac", item, schematic, tmp_path / "bench")
     frequency, response = devices.response(POINT, item, 0.0, tmp_path / "check")
@@ -39,6 +40,6 @@ def test_a_missing_netlist_fails(tmp_path, capsys):
 
 def test_an_unknown_bench_fails(tmp_path, capsys):
     schematic = tmp_path / "ctle.spice"
-    schematic.write_text(netlist.render(POINT))
+    schematic.write_text(netlist.render(POINT, DAC["point"]))
     assert crossings.main(["--netlist", str(schematic), "--out", str(tmp_path), "--benches", "noise"]) == 1
     assert "no bench named noise" in capsys.readouterr().err

@@ -5,10 +5,9 @@ import re
 import numpy as np
 import pytest
 
-from busora import ROOT, dac, dac_string, decks, devices, kit, measure, netlist, study
+from busora import ROOT, dac, dac_string, decks, devices, kit, measure, study
 
 STRING_POINT = json.loads((ROOT / "tests" / "cases" / "dac_string_point.json").read_text())
-CORE_POINT = json.loads((ROOT / "tests" / "cases" / "sized_point.json").read_text())
 KIT_DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_high_po")
 
 
@@ -209,12 +208,10 @@ def hand_resistance(length_um, width_um):
 
 def test_the_measured_step_matches_a_hand_calculation_of_the_taps(tmp_path):
     item = kit.corner("tt")
-    core = tmp_path / "ctle.spice"
-    core.write_text(netlist.render(CORE_POINT))
     cell = tmp_path / "dac_string.spice"
     cell.write_text(dac_string.netlist(STRING_POINT))
     body = (ROOT / "benches" / "dac_string.sp").read_text().split("\n", 1)[1]
-    deck = f"* dac_string bench against a hand calculation\n{decks.corner_header(item)}.include {core}\n.include {cell}\n{body}"
+    deck = f"* dac_string bench against a hand calculation\n{decks.corner_header(item)}.include {cell}\n{body}"
     folder = devices.run_deck(deck, tmp_path / "run", "dac_string.sp", ["dac_sweep.txt"])
     simulated = measure.read_dac(folder)
     segments = [sum(hand_resistance(piece, width) for piece in dac.pieces_of(length))

@@ -9,6 +9,7 @@ import pytest
 from busora import ROOT, devices, kit, model, netlist, noise, size, tables
 
 CASES = Path(__file__).parent / "cases"
+DAC = json.loads((CASES / "dac_record.json").read_text())
 KELVIN = 300.15
 BOLTZMANN = 1.380649e-23
 CURRENT_A = 1e-3
@@ -41,7 +42,7 @@ def test_hand_calculation_tracks_ngspice_at_tt(tmp_path):
     factors = tables.Tables(tables.measure(item, tmp_path / "tables")).noise_factors(point["pair"]["l"], point["tail"]["l"])
     hand = noise.input_noise_vrms(half, bias.tail_gm, item.temp, current_a=bias.current_a, factors=factors)
     schematic = tmp_path / "ctle.spice"
-    schematic.write_text(netlist.render(point))
+    schematic.write_text(netlist.render(point, DAC["point"]))
     simulated = size.simulated_noise_vrms(schematic, item, tmp_path / "noise")
     # a factor of 2 in power is 41 % in rms
     assert hand == pytest.approx(simulated, rel=0.08, abs=0)

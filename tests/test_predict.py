@@ -8,6 +8,7 @@ import pytest
 from busora import ROOT, kit, model, predict
 
 POINT = json.loads((ROOT / "tests" / "cases" / "signed_off_point.json").read_text())
+DAC = json.loads((ROOT / "tests" / "cases" / "dac_record.json").read_text())
 LIMITS = {row["figure"]: row["max"] for row in tomllib.loads((ROOT / "signoff" / "ctle.limits.toml").read_text())["spec"]
           if row["figure"].startswith("predict.")}
 FITTED = {"dc_gain_db": 2.0, "zero_hz": 300e6, "pole_hz": 800e6, "peaking_db": 5.0}
@@ -134,9 +135,18 @@ def test_the_nominal_values_match_the_hand_figures():
 
 def test_the_twin_holds_no_kit_resistor_or_capacitor():
     text = predict.twin_netlist(POINT)
-    assert ".subckt ctle_ideal " in text
+    assert f".subckt {predict.TWIN_CORE} vdd vss inp inn outp outn ibias vctl" in text
     assert "res_high_po" not in text and "cap_mim" not in text
     assert f"rd1 sp sc {predict.nominal(POINT)['rdeg_half_ohm']:.6g}" in text
+
+
+def test_the_twin_with_its_dac_takes_the_code_pins():
+    text = predict.twin_netlist(POINT, DAC["point"])
+    assert ".subckt dac_string " in text
+    twin = text.split(f".subckt {predict.TWIN_CELL} ", 1)[1].split(f".ends {predict.TWIN_CELL}", 1)[0]
+    assert twin.splitlines()[0] == "vdd vss inp inn outp outn ibias code[3] code[2] code[1] code[0]"
+    assert "xdac code[0] code[1] code[2] code[3] vdd vss vctl dac_string" in twin
+    assert "res_high_po" not in twin and "cap_mim" not in twin
 
 
 def bench_environment(tmp_path, item, netlist_text):
@@ -146,7 +156,7 @@ def bench_environment(tmp_path, item, netlist_text):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(netlist_text)
     sizing = tmp_path / "sizing.json"
-    sizing.write_text(json.dumps({"devices": POINT}))
+    sizing.write_text(json.dumps({"devices": POINT, "dac": DAC}))
     folder = tmp_path / "run"
     folder.mkdir()
     return sizing, {"SIGNOFF_CORNER": item.name, "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header),
@@ -165,7 +175,7 @@ def figures(text):
 def test_the_bench_on_the_schematic_holds_every_prediction_row_at_tt(tmp_path, monkeypatch, capsys):
     from busora import netlist
 
-    sizing, environment = bench_environment(tmp_path, kit.corner("tt"), netlist.render(POINT))
+    sizing, environment = bench_environment(tmp_path, kit.corner("tt"), netlist.render(POINT, DAC["point"]))
     for key, value in environment.items():
         monkeypatch.setenv(key, value)
     assert predict.main([str(sizing)]) == 0
@@ -180,7 +190,7 @@ def test_the_bench_on_the_schematic_holds_every_prediction_row_at_tt(tmp_path, m
 def test_the_report_of_a_run_gives_every_code_and_a_garbled_run_fails(tmp_path, monkeypatch, capsys):
     from busora import netlist
 
-    sizing, environment = bench_environment(tmp_path, kit.corner("tt"), netlist.render(POINT))
+    sizing, environment = bench_environment(tmp_path, kit.corner("tt"), netlist.render(POINT, DAC["point"]))
     for key, value in environment.items():
         monkeypatch.setenv(key, value)
     assert predict.main([str(sizing)]) == 0

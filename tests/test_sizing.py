@@ -5,13 +5,14 @@ import json
 import numpy as np
 import pytest
 
-from busora import ROOT, devices, layout, measure, size, spec, tables
+from busora import ROOT, devices, kit, layout, measure, size, spec, tables
 from busora.layout import core
 
 TARGET = spec.load(ROOT / "specs" / "ctle_2g.toml")
 SECOND = spec.load(ROOT / "specs" / "ctle_1g5.toml")
 POINT = json.loads((ROOT / "tests" / "cases" / "sized_point.json").read_text())
-LEVELS = size.bench_levels()
+DAC = json.loads((ROOT / "tests" / "cases" / "dac_record.json").read_text())
+FRACTIONS = DAC["fractions"]
 
 
 @pytest.fixture(scope="module")
@@ -21,7 +22,7 @@ def device_tables(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def predictions(device_tables):
-    return size.predict(POINT, size.table_biases(POINT, device_tables, LEVELS, TARGET), TARGET)
+    return size.predict(POINT, size.table_biases(POINT, device_tables, FRACTIONS, TARGET), TARGET)
 
 
 def names_missed(predictions, corrections=None):
@@ -290,15 +291,19 @@ def test_a_top_peaking_of_20_db_is_refused_by_name():
         size.size(dataclasses.replace(TARGET, peaking_top_min_db=20.0), "unused")
 
 
-def test_the_bench_levels_are_read_from_the_ac_bench(tmp_path):
-    assert LEVELS[0] == 1.45 and LEVELS[-1] == 0.0 and len(LEVELS) == 15
-    garbled = tmp_path / "ac.sp"
-    garbled.write_text("* ac bench\nforeach level 1.4 1.3\n")
-    with pytest.raises(size.SizingError, match="2 levels"):
-        size.bench_levels(garbled)
-    garbled.write_text("* ac bench\n")
-    with pytest.raises(size.SizingError, match="no foreach"):
-        size.bench_levels(garbled)
+def test_the_string_levels_follow_the_tap_shares():
+    item = kit.corner("tt")
+    assert item.vdd == 1.8
+    shares = [0.5] + [0.45 - 0.01 * tap for tap in range(13)]
+    levels = size.string_levels(shares, 0.7, item)
+    # 0.7 V + 0.5 x (1.8 V - 0.7 V)
+    assert levels[0] == pytest.approx(1.25)
+    assert len(levels) == 15 and levels[-1] == 0.0
+    with pytest.raises(size.SizingError, match="14 tap shares"):
+        size.string_levels(shares[:-1], 0.7, item)
+    for share in (1.0, 0.0):
+        with pytest.raises(size.SizingError, match="between 0 and 1"):
+            size.string_levels([share] + shares[1:], 0.7, item)
 
 
 # the optimiser
@@ -319,7 +324,7 @@ def grid_problem(device_tables, monkeypatch):
     monkeypatch.setitem(size.BUDGET, "noise_v", 1.0)
     monkeypatch.setitem(size.BUDGET, "bottom_zero_ratio", 1e3)
     monkeypatch.setattr(size, "STEP_MIN_DB", -10.0)
-    problem = size.Problem(TARGET, device_tables, LEVELS)
+    problem = size.Problem(TARGET, device_tables, DAC)
     start = size.encode(size.GRID_POINT, TARGET)
     # a point the optimiser must beat: the signed-off point of the full budgets, smaller than the grid point
     named = size.encode(json.loads((ROOT / "tests" / "cases" / "signed_off_point.json").read_text()), TARGET)
@@ -378,4 +383,4 @@ def test_the_second_target_holds_its_peaking_in_ngspice(second, tmp_path):
 
 
 def test_the_second_target_draws(second):
-    assert layout.area_um2(second["devices"], layout.branch_currents(second)) == pytest.approx(second["area_um2"])
+    assert layout.area_um2(second["devices"], layout.branch_currents(second), second["dac"]) == pytest.approx(second["area_um2"])

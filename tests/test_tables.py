@@ -7,7 +7,7 @@ import pytest
 from busora import ROOT, devices, kit, noise, size, tables
 
 POINT = json.loads((ROOT / "tests" / "cases" / "sized_point.json").read_text())
-LEVELS = size.bench_levels()
+FRACTIONS = json.loads((ROOT / "tests" / "cases" / "dac_record.json").read_text())["fractions"]
 
 
 @pytest.fixture(scope="module")
@@ -27,7 +27,7 @@ def simulated(tmp_path_factory):
 @pytest.mark.parametrize("name", ["tt", "ss_hot", "ff_cold"])
 @pytest.mark.parametrize("code_name", ["bottom", "top"])
 def test_table_operating_points_agree_with_the_core_in_ngspice(device_tables, simulated, name, code_name):
-    table = size.table_biases(POINT, device_tables, LEVELS)[(name, code_name)]
+    table = size.table_biases(POINT, device_tables, FRACTIONS)[(name, code_name)]
     core = simulated[(name, code_name)]
     for field, tolerance in (("current_a", 0.03), ("gm", 0.03), ("gmb", 0.03), ("gds", 0.05), ("tail_gm", 0.03),
                              ("tail_gds", 0.05), ("rl", 0.005), ("rdeg", 0.005), ("pair_drain_cap", 0.03),
@@ -39,7 +39,7 @@ def test_table_operating_points_agree_with_the_core_in_ngspice(device_tables, si
 
 
 def test_table_predictions_agree_with_the_core_in_ngspice(device_tables, simulated):
-    from_tables = size.predict(POINT, size.table_biases(POINT, device_tables, LEVELS))
+    from_tables = size.predict(POINT, size.table_biases(POINT, device_tables, FRACTIONS))
     from_core = size.predict(POINT, simulated)
     for name in from_core:
         for code_name in ("bottom", "top"):
@@ -139,6 +139,6 @@ def test_a_garbled_table_fails(tmp_path):
 def test_table_current_agrees_with_ngspice_for_a_narrow_bias_diode(device_tables, tmp_path):
     # a 3.68 um diode carries 6.6 % less current per micron than the 20 um tail reference of the tables
     point = json.loads((ROOT / "tests" / "cases" / "minimised_point.json").read_text())
-    table = size.table_biases(point, device_tables, LEVELS)[("tt", "top")]
+    table = size.table_biases(point, device_tables, FRACTIONS)[("tt", "top")]
     core = devices.bias(point, kit.corner("tt"), size.TOP_VCTL, tmp_path / "op")
     assert table.current_a == pytest.approx(core.current_a, rel=0.03)

@@ -8,6 +8,7 @@ import pytest
 from busora import ROOT, decks, devices, kit, measure, netlist, thd
 
 POINT = json.loads((ROOT / "tests" / "cases" / "sized_point.json").read_text())
+DAC = json.loads((ROOT / "tests" / "cases" / "dac_record.json").read_text())
 STEP_S = 10e-12
 START_S = 50e-9
 
@@ -161,7 +162,7 @@ def test_a_dead_output_fails(tmp_path, monkeypatch, capsys):
 
 def test_the_bench_at_tt_agrees_with_ngspice_fourier(tmp_path):
     schematic = tmp_path / "ctle.spice"
-    schematic.write_text(netlist.render(POINT))
+    schematic.write_text(netlist.render(POINT, DAC["point"]))
     deck = decks.bench_deck("thd", schematic, "busora thd bench at tt", kit.corner("tt"))
 
     # fourier reads the last period of the same resampled record; nfreqs 6 limits its THD to harmonics 2 to 5

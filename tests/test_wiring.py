@@ -6,6 +6,7 @@ from busora import ROOT, devices, kit, netlist, size, wiring
 
 CASE = ROOT / "tests" / "cases" / "extracted_wiring.spice"
 TRUNK_CASE = ROOT / "tests" / "cases" / "extracted_trunk.spice"
+DAC = json.loads((ROOT / "tests" / "cases" / "dac_record.json").read_text())
 
 
 def edited(tmp_path, old, new, case=CASE):
@@ -97,7 +98,7 @@ def test_the_half_circuit_puts_the_trunk_in_series_with_rd_and_md():
 def test_a_schematic_has_no_wiring(tmp_path):
     point = json.loads((ROOT / "tests" / "cases" / "signed_off_point.json").read_text())
     path = tmp_path / "ctle.spice"
-    path.write_text(netlist.render(point))
+    path.write_text(netlist.render(point, DAC["point"]))
     assert wiring.read(path) == wiring.Wiring()
 
 
