@@ -10,6 +10,7 @@ from busora.layout import core, draw
 
 POINTS = {name: json.loads((ROOT / "tests" / "cases" / f"{name}.json").read_text())
           for name in ("first_point", "sized_point")}
+DAC = json.loads((ROOT / "tests" / "cases" / "dac_record.json").read_text())
 # the branch currents of the sized point at ss_hot, the largest over the corners
 CURRENTS = {"side_a": 0.985e-3, "bias_a": 20e-6}
 
@@ -28,7 +29,7 @@ def placed(point):
 
 
 def netlist_devices(point):
-    text = netlist.render(point)
+    text = netlist.render_core(point)
     found = {}
     for line in text.splitlines():
         if line.startswith("x"):
@@ -48,7 +49,7 @@ def drawn_devices(tcl):
 
 
 def ports(point):
-    line = next(line for line in netlist.render(point).splitlines() if line.startswith(".subckt"))
+    line = next(line for line in netlist.render(point, DAC["point"]).splitlines() if line.startswith(".subckt ctle "))
     return line.split()[2:]
 
 
@@ -78,12 +79,13 @@ def test_drawn_sizes_match_the_netlist(tmp_path, name):
 
 
 def test_every_port_is_labelled_on_metal(tmp_path):
-    tcl = tcl_of(tmp_path, POINTS["first_point"])
+    script = layout.place(POINTS["first_point"], CURRENTS, DAC).script
+    tcl = draw.write_tcl([("ctle", script)], "ctle", tmp_path).read_text()
     labelled = {}
     for line in tcl.splitlines():
         words = line.split()
         if words[:1] == ["pin"]:
-            labelled[words[1]] = words[2]
+            labelled[words[1].strip("{}")] = words[2]
     assert sorted(labelled) == sorted(ports(POINTS["first_point"])) == sorted(layout.PORTS)
     assert all(re.fullmatch(r"metal[1-5]", layer) for layer in labelled.values())
 
@@ -147,8 +149,40 @@ def test_the_pair_units_sit_under_their_loads():
         assert found[unit][1] < found[load][1]
 
 
-def test_the_sized_point_fits_in_3000_um2():
-    assert layout.area_um2(POINTS["sized_point"], CURRENTS) <= 3000
+def test_the_sized_core_fits_in_3000_um2():
+    x0, y0, x1, y1 = core.draw(POINTS["sized_point"], CURRENTS).box
+    assert (x1 - x0) * (y1 - y0) <= 3000
+
+
+# the DAC below the core
+
+def inside(outer, inner):
+    return outer[0] <= inner[0] and outer[1] <= inner[1] and inner[2] <= outer[2] and inner[3] <= outer[3]
+
+
+@pytest.mark.parametrize("name", POINTS)
+def test_the_dac_is_copied_flat_below_the_core(name):
+    placed = layout.place(POINTS[name], CURRENTS, DAC)
+    lines = placed.script.lines
+    drawn = [line.split()[1] for line in lines if line.startswith("device ")]
+    dac_body = netlist.render(POINTS[name], DAC["point"]).split(".subckt dac_string ", 1)[1].split(".ends dac_string")[0]
+    dac_devices = ["dac_" + line.split()[0] for line in dac_body.splitlines() if line.startswith("x")]
+    assert sorted(drawn) == sorted(list(netlist_devices(POINTS[name])) + dac_devices)
+
+    x, y = placed.origin
+    dac_box = [placed.cell.box[0] + x, placed.cell.box[1] + y, placed.cell.box[2] + x, placed.cell.box[3] + y]
+    core_box = core.draw(POINTS[name], CURRENTS).box
+    assert dac_box[3] < core_box[1]
+    assert inside(placed.script.box, dac_box) and inside(placed.script.box, core_box)
+    x0, y0, x1, y1 = placed.script.box
+    assert layout.area_um2(POINTS[name], CURRENTS, DAC) == pytest.approx((x1 - x0) * (y1 - y0))
+
+    # the DAC's own pins are dropped, so only the ctle's ports are pinned
+    pinned = {line.split()[1] for line in lines if line.startswith("pin ")}
+    assert pinned == {"{" + port + "}" for port in layout.PORTS}
+    assert any(line.startswith("netname {vctl} ") for line in lines)
+    rated = [record for record in placed.script.rated if record["path"] == "dac"]
+    assert rated and all(record["current_a"] == DAC["current_max_a"] for record in rated)
 
 
 def test_a_tail_too_tall_for_its_taps_is_refused():
@@ -195,7 +229,7 @@ def test_a_load_current_past_what_its_heads_carry_is_refused(unit_a, fits):
 def test_build_fails_without_magic(tmp_path, monkeypatch):
     monkeypatch.setattr(shutil, "which", lambda name: None)
     with pytest.raises(RuntimeError, match="magic"):
-        layout.build(POINTS["first_point"], CURRENTS, tmp_path)
+        layout.build(POINTS["first_point"], CURRENTS, DAC, tmp_path)
 
 
 def test_build_fails_without_the_kit(tmp_path, monkeypatch):
@@ -203,7 +237,7 @@ def test_build_fails_without_the_kit(tmp_path, monkeypatch):
     if shutil.which("magic") is None:
         pytest.fail("magic is not installed")
     with pytest.raises(RuntimeError, match="PDK_ROOT"):
-        layout.build(POINTS["first_point"], CURRENTS, tmp_path)
+        layout.build(POINTS["first_point"], CURRENTS, DAC, tmp_path)
 
 
 @pytest.fixture(scope="module")
@@ -211,10 +245,14 @@ def drawn(tmp_path_factory):
     # a missing magic must fail these tests, never skip them
     assert shutil.which("magic") is not None, "magic is not installed"
     built = {}
-    for name, point in POINTS.items():
-        folder = tmp_path_factory.mktemp(name)
-        built[name] = layout.build(point, CURRENTS, folder)
-    return built
+
+    # each point is built on first use, so a point that cannot be drawn fails only its own tests
+    def build(name):
+        if name not in built:
+            built[name] = layout.build(POINTS[name], CURRENTS, DAC, tmp_path_factory.mktemp(name))
+        return built[name]
+
+    return build
 
 
 def gds_box(path):
@@ -228,7 +266,7 @@ def gds_box(path):
 
 
 def test_magic_writes_the_gds(drawn):
-    gds = drawn["first_point"]
+    gds = drawn("first_point")
     assert gds.name == "ctle.gds" and gds.stat().st_size > 0
     drawing, top, _ = gds_box(gds)
     texts = set()
@@ -243,13 +281,13 @@ def test_magic_writes_the_gds(drawn):
 
 @pytest.mark.parametrize("name", POINTS)
 def test_the_area_function_matches_the_drawn_cell(drawn, name):
-    _, _, box = gds_box(drawn[name])
+    _, _, box = gds_box(drawn(name))
     drawn_area = box.width() * box.height()
-    assert layout.area_um2(POINTS[name], CURRENTS) == pytest.approx(drawn_area, rel=0.02)
+    assert layout.area_um2(POINTS[name], CURRENTS, DAC) == pytest.approx(drawn_area, rel=0.02)
 
 
 def test_the_two_points_differ_in_area(drawn):
-    areas = [gds_box(drawn[name])[2].area() for name in POINTS]
+    areas = [gds_box(drawn(name))[2].area() for name in POINTS]
     assert abs(areas[0] - areas[1]) > 0.05 * min(areas)
 
 

@@ -149,6 +149,28 @@ def test_the_twin_with_its_dac_takes_the_code_pins():
     assert "res_high_po" not in twin and "cap_mim" not in twin
 
 
+def test_the_dac_levels_fall_from_vdd_to_vss_on_the_schematic(tmp_path):
+    from busora import netlist
+
+    item = kit.corner("tt")
+    schematic = tmp_path / "ctle.spice"
+    schematic.write_text(netlist.render(POINT, DAC["point"]))
+    levels = predict.dac_levels(schematic, tmp_path / "dac", item)
+    assert len(levels) == 16
+    assert levels[0] == pytest.approx(item.vdd, abs=1e-3)
+    assert levels[15] == pytest.approx(0.0, abs=1e-3)
+    assert np.all(np.diff(levels) < 0)
+
+
+def test_a_netlist_without_the_dac_has_no_levels(tmp_path):
+    from busora import netlist
+
+    core = tmp_path / "ctle_core.spice"
+    core.write_text(netlist.render_core(POINT))
+    with pytest.raises(predict.PredictError):
+        predict.dac_levels(core, tmp_path / "dac", kit.corner("tt"))
+
+
 def bench_environment(tmp_path, item, netlist_text):
     params = "".join(f".param {name}={value:g}\n" for name, value in {"vdd": item.vdd, **item.params}.items())
     header = tmp_path / "header.spice"
