@@ -14,6 +14,7 @@ from busora.rating import GDS_LAYERS, LIMIT, STRIP_PATHS, TOTALS, check, evaluat
 
 CURRENTS = {"side_a": 0.000985, "bias_a": 2e-05}
 POINTS = ("first_point", "sized_point")
+DAC = json.loads((ROOT / "tests" / "cases" / "dac_record.json").read_text())
 GROUPS = [(path, layer) for path, layers in TOTALS.items() for layer in layers] + [(path, "metal1") for path in STRIP_PATHS]
 
 
@@ -22,12 +23,17 @@ def built(tmp_path_factory):
     if shutil.which("magic") is None:
         pytest.fail("magic is not on the PATH, the rating check needs a drawn layout")
     found = {}
-    for name in POINTS:
-        point = json.loads((ROOT / "tests" / "cases" / f"{name}.json").read_text())
-        out_dir = tmp_path_factory.mktemp(name)
-        layout.build(point, CURRENTS, out_dir)
-        found[name] = (out_dir / "ctle.gds", out_dir / "layout.json")
-    return found
+
+    # each point is built on first use, so a point that cannot be drawn fails only the tests that use it
+    def build(name):
+        if name not in found:
+            point = json.loads((ROOT / "tests" / "cases" / f"{name}.json").read_text())
+            out_dir = tmp_path_factory.mktemp(name)
+            layout.build(point, CURRENTS, DAC, out_dir)
+            found[name] = (out_dir / "ctle.gds", out_dir / "layout.json")
+        return found[name]
+
+    return build
 
 
 def sizing(measured_a, predicted_a=None, measured_at="ff_cold", predicted_at="ss_hot"):
@@ -43,7 +49,7 @@ def sizing(measured_a, predicted_a=None, measured_at="ff_cold", predicted_at="ss
 
 @pytest.fixture
 def sized(built, tmp_path):
-    gds, document = built["sized_point"]
+    gds, document = built("sized_point")
     return gds, document, write(tmp_path, sizing(CURRENTS["side_a"]), "sizing.json"), json.loads(document.read_text())
 
 
@@ -92,7 +98,7 @@ def edited_lef(tmp_path, old, new, count=1):
 
 @pytest.mark.parametrize("point", POINTS)
 def test_drawn_point_is_within_rating(built, tmp_path, point):
-    assert check(*built[point], write(tmp_path, sizing(CURRENTS["side_a"]), "sizing.json")) == []
+    assert check(*built(point), write(tmp_path, sizing(CURRENTS["side_a"]), "sizing.json")) == []
 
 
 def test_command_prints_ratings_current_worst_per_path_and_verdict(sized):
