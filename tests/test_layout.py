@@ -165,8 +165,9 @@ def test_the_dac_is_copied_flat_below_the_core(name):
     placed = layout.place(POINTS[name], CURRENTS, DAC)
     lines = placed.script.lines
     drawn = [line.split()[1] for line in lines if line.startswith("device ")]
-    dac_body = netlist.render(POINTS[name], DAC["point"]).split(".subckt dac_string ", 1)[1].split(".ends dac_string")[0]
-    dac_devices = ["dac_" + line.split()[0] for line in dac_body.splitlines() if line.startswith("x")]
+    text = netlist.render(POINTS[name], DAC["point"])
+    cell = text.split(".subckt dac_string ", 1)[1].split(".ends dac_string", 1)[0]
+    dac_devices = ["dac_" + line.split()[0] for line in cell.splitlines() if line.startswith("x")]
     assert sorted(drawn) == sorted(list(netlist_devices(POINTS[name])) + dac_devices)
 
     x, y = placed.origin

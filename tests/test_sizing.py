@@ -383,4 +383,5 @@ def test_the_second_target_holds_its_peaking_in_ngspice(second, tmp_path):
 
 
 def test_the_second_target_draws(second):
-    assert layout.area_um2(second["devices"], layout.branch_currents(second), second["dac"]) == pytest.approx(second["area_um2"])
+    area = layout.area_um2(second["devices"], layout.branch_currents(second), second["dac"])
+    assert area == pytest.approx(second["area_um2"])
