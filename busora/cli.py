@@ -24,7 +24,8 @@ def command_size(arguments):
               f"(ngspice {simulated['noise_uvrms']:.0f}), offset sigma {top['offset_mv']:.2f} mV at code 15")
     cost = result["cost"]
     print(f"area {result['area_um2']:.0f} um2 after {cost['evaluations']} evaluations and {cost['ngspice_runs']} ngspice runs "
-          f"({cost['mismatch_runs']} of them mismatch samples), {result['rounds']} rounds")
+          f"({cost['mismatch_runs']} of them mismatch samples), {result['rounds']} rounds, and "
+          f"{cost['dac_ngspice_runs']} ngspice runs grading the DAC")
     offset = result["verification"]["tt"]
     print(f"tt: offset sigma {offset['offset_top_mv']:.2f} mV at code 15 over {offset['offset_samples']} samples, "
           f"{offset['offset_top_upper_mv']:.2f} mV at the upper end of its {100 * size.OFFSET_CONFIDENCE:.0f} % interval")

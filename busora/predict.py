@@ -180,7 +180,7 @@ def bench(sizing_path, environ):
     item = bench_corner(environ)
     folder = Path(environ["SIGNOFF_DIR"])
     if not Path(environ["SIGNOFF_NETLIST"]).is_file():
-        raise PredictError(f"no netlist under test at {environ['SIGNOFF_NETLIST']}")
+        raise PredictError(f"cannot read the netlist under test {environ['SIGNOFF_NETLIST']}")
     sizing = netlist.read_sizing(sizing_path)
     point = sizing["devices"]
     twin_path = folder / "ctle_ideal.spice"

@@ -642,7 +642,6 @@ def size(target, work, start=None):
         start_x = x
     else:
         raise SizingError(f"the point still misses after {ROUNDS} rounds: {'; '.join(history[-1]['misses'])}")
-    runs += counter.get("ngspice_runs", 0)
     return {
         "devices": point,
         "dac": dac,

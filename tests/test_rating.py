@@ -39,7 +39,7 @@ def built(tmp_path_factory):
 def sizing(measured_a, predicted_a=None, measured_at="ff_cold", predicted_at="ss_hot"):
     """A sizing.json whose largest side current is measured_a at one corner and predicted_a at another."""
     predicted_a = measured_a * 0.95 if predicted_a is None else predicted_a
-    data = {"verification": {}, "predictions": {}}
+    data = {"verification": {}, "predictions": {}, "dac": {"current_max_a": DAC["current_max_a"]}}
     for item in kit.corners():
         ibias = item.params["ibias"]
         data["verification"][item.name] = {"current_a": 2 * measured_a * (1 if item.name == measured_at else 0.98) + ibias}

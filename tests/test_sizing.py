@@ -370,6 +370,8 @@ def test_the_second_target_is_sized_within_300_ngspice_runs_and_its_mismatch_sam
     assert second["cost"]["ngspice_runs"] - second["cost"]["mismatch_runs"] <= 300
     assert second["cost"]["mismatch_runs"] == second["rounds"] * 40
     assert second["cost"]["evaluations"] > 0
+    # the DAC's gradings are counted apart: the maps, the string's sweeps and its current at nine conditions
+    assert 0 < second["cost"]["dac_ngspice_runs"] <= (second["rounds"] + 1) * 120
 
 
 def test_the_second_target_holds_its_peaking_in_ngspice(second, tmp_path):
