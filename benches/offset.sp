@@ -1,5 +1,6 @@
 * ctle offset bench: differential input that nulls the output, codes 0 and 15
-* the input is swept 25 mV each way in 1 mV steps, some ten times the offset sigma, and the null is interpolated
+* the input is swept 25 mV each way in 5 mV steps, some ten times the offset sigma, and the null is interpolated
+* between the steps, over which the transfer is straight to well under 10 uV
 
 vsupply vdd 0 {vdd}
 iref vdd ibias {ibias}
@@ -25,7 +26,7 @@ let supply = v(vdd)
 set supply_level = $&supply
 
 * code 0
-dc vdiff -0.025 0.025 1m
+dc vdiff -0.025 0.025 5m
 let vout = v(outp) - v(outn)
 wrdata offset_code0.txt vout
 
@@ -34,7 +35,7 @@ alter vcode0 dc = $supply_level
 alter vcode1 dc = $supply_level
 alter vcode2 dc = $supply_level
 alter vcode3 dc = $supply_level
-dc vdiff -0.025 0.025 1m
+dc vdiff -0.025 0.025 5m
 let vout = v(outp) - v(outn)
 wrdata offset_code15.txt vout
 .endc

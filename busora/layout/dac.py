@@ -11,6 +11,9 @@ from busora.layout import draw as toolkit
 from busora.layout.draw import (EDGE, PART_GAP, VIA_METAL, Nfet, Pfet, Script, grid, number, width_for)
 
 CELL = "dac_string"
+# The strips' contacts come in short pieces, since whole rows of contacts along the cell's width gave the ctle's RC
+# extraction some 1100 wire resistors a strip. Every device stays well inside the latch-up distance of a contact.
+TAP_PITCH = 3.0
 PORTS = ["code0", "code1", "code2", "code3", "vdd", "vss", "vout"]
 
 # a poly resistor's rpm layer is at least 1.27 um wide, and separate rpm shapes keep 0.84 um apart (rpm.2)
@@ -299,7 +302,7 @@ def string(plan):
     plan.terminals["vdd"] = ("metal3", rail_y, plan.vdd_height / 2)
 
     # vss rail over the upper tap strip, tied to it along its length
-    script.tap_strip(-plan.half + 0.5, plan.upper_tap, plan.half - 0.5, plan.upper_tap)
+    script.tap_strip(-plan.half + 0.5, plan.upper_tap, plan.half - 0.5, plan.upper_tap, pitch=TAP_PITCH)
     script.wire("dac", "metal2", -plan.half, plan.upper_tap - plan.vss_height / 2, plan.half,
                 plan.upper_tap + plan.vss_height / 2, current)
     for x in plan.outputs:
@@ -452,8 +455,8 @@ def inverters(plan):
 def wells(plan):
     script = plan.script
     script.rect("nwell", -plan.half + 0.2, plan.well_bottom, plan.half - 0.2, plan.well_top)
-    script.ntap_strip(-plan.half + 0.6, plan.ntap, plan.half - 0.6)
-    script.tap_strip(-plan.half + 0.5, plan.lower_tap, plan.half - 0.5, plan.lower_tap)
+    script.ntap_strip(-plan.half + 0.6, plan.ntap, plan.half - 0.6, pitch=TAP_PITCH)
+    script.tap_strip(-plan.half + 0.5, plan.lower_tap, plan.half - 0.5, plan.lower_tap, pitch=TAP_PITCH)
 
 
 def draw(point, current_a, width_um):

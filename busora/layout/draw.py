@@ -16,6 +16,8 @@ EDGE = 0.4
 
 # tap ring cross-section
 TAP_WIDTH = 0.29
+# a piece of a contact row that Magic cuts into one or two contacts
+CONTACT_PIECE = 0.6
 WELL_ENCLOSURE = 0.18
 CONTACT = 0.17
 RING_METAL1 = 0.23
@@ -273,13 +275,24 @@ class Script:
         self.device(name, "sky130_fd_pr__pfet_01v8", device.params(), x, centre,
                     device.cell_half_width, (device.w + device.above + device.below) / 2, upside=upside)
 
-    def ntap_strip(self, x0, y, x1):
+    def contact_pieces(self, layer, x0, x1, y, pitch=None):
+        """A horizontal row of contacts from x0 to x1, whole or in short pieces at a pitch."""
+        half = CONTACT / 2
+        if pitch is None:
+            self.rect(layer, x0, y - half, x1, y + half)
+            return
+        count = max(1, int((x1 - x0 - CONTACT_PIECE) / pitch) + 1)
+        start = x0 + (x1 - x0 - CONTACT_PIECE - (count - 1) * pitch) / 2
+        for index in range(count):
+            left = start + index * pitch
+            self.rect(layer, left, y - half, left + CONTACT_PIECE, y + half)
+
+    def ntap_strip(self, x0, y, x1, pitch=None):
         """A horizontal strip of n-tap and li with contacts, for an nwell; metal1 over it."""
         for layer, width in (("nsd", TAP_WIDTH), ("locali", CONTACT), ("metal1", RING_METAL1)):
             self.rect(layer, x0, y - width / 2, x1, y + width / 2)
-        half = CONTACT / 2
         for layer, inset in (("nsc", 0.3), ("mcon", 0.35)):
-            self.rect(layer, x0 + inset, y - half, x1 - inset, y + half)
+            self.contact_pieces(layer, x0 + inset, x1 - inset, y, pitch)
 
     def pin(self, name, layer, x, y):
         # braces keep a bus bit such as code[0] from Tcl command substitution
@@ -289,8 +302,9 @@ class Script:
         """A net name that is no port, on metal already drawn in this cell."""
         self.add(f"netname {{{name}}} {layer} {internal(x - 0.1)} {internal(y - 0.1)} {internal(x + 0.1)} {internal(y + 0.1)}")
 
-    def tap_strip(self, x0, y0, x1, y1, metal=True):
-        """A straight strip of tap and li, with contacts along it; x0..x1, y0..y1 is its centre line."""
+    def tap_strip(self, x0, y0, x1, y1, metal=True, pitch=None):
+        """A straight strip of tap and li, with contacts along it, whole or in pieces at a pitch on a horizontal
+        strip; x0..x1, y0..y1 is its centre line."""
         layers = [("psd", TAP_WIDTH), ("locali", CONTACT)] + ([("metal1", RING_METAL1)] if metal else [])
         for layer, width in layers:
             half = width / 2
@@ -301,7 +315,7 @@ class Script:
             if x0 == x1:
                 self.rect(layer, x0 - half, y0 + inset, x0 + half, y1 - inset)
             else:
-                self.rect(layer, x0 + inset, y0 - half, x1 - inset, y0 + half)
+                self.contact_pieces(layer, x0 + inset, x1 - inset, y0, pitch)
 
     def ring(self, x0, y0, x1, y1):
         """A closed tap ring whose centre line runs x0..x1, y0..y1."""
