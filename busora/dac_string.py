@@ -167,7 +167,7 @@ def segments_from(x, whole):
     return [whole - under[0]] + [under[index] - under[index + 1] for index in range(TAPS - 1)] + [under[-1]]
 
 
-def size(maps, core_devices, core_path, work, counter):
+def size(maps, core_devices, core_path, work, counter, currents=CURRENTS_A):
     """The string resistance and graded taps of least area whose grading reaches the step aim."""
     work = Path(work)
     resistances = {width: dac.measure_resistance(width, work / f"resistance_{width:g}", counter)
@@ -175,7 +175,7 @@ def size(maps, core_devices, core_path, work, counter):
     ends, steps = resistances[END_WIDTH_UM], resistances[STEP_WIDTH_UM]
     bias = core_devices["bias"]
     candidates = []
-    for current in CURRENTS_A:
+    for current in currents:
         whole = SPAN_V / current
         share = whole / SEGMENTS
         first = [ends.length(share)] + [steps.length(share)] * (TAPS - 1) + [ends.length(share)]

@@ -540,7 +540,9 @@ def grade_dac(point, folder, counter):
     core_path.write_text(netlist.render_core(point))
     maps = dac.peaking_maps(core_path, folder / "maps", counter)
     try:
-        dac_point, info = dac_string.size(maps, point, core_path, folder / "string", counter)
+        # the highest current gives the shortest string, so the sizing grades it alone; the study tries every current
+        dac_point, info = dac_string.size(maps, point, core_path, folder / "string", counter,
+                                          currents=(max(dac_string.CURRENTS_A),))
     except dac.DacError as error:
         raise SizingError(f"the string DAC cannot be graded on this core: {error}") from None
     dac_path = folder / f"{dac_string.CELL}.spice"
