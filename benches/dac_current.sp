@@ -1,11 +1,10 @@
-* dac_current bench: output level at each of the 16 codes, fed from the bias node of the ctle cell
-* the code pins are driven at 0 V and vdd; the ctle cell, at code 0, supplies the ibias node, and the output is left open
+* dac_current bench: output level at each of the 16 codes, alone
+* the code pins are driven at 0 V and vdd; an nfet diode at the sized core's bias diode size (5.48/2 um) takes
+* the reference current in place of the core, and the output is left open
 
 vsupply vdd 0 {vdd}
 iref vdd ibias {ibias}
-vinp inp 0 dc {vcm_in}
-vinn inn 0 dc {vcm_in}
-xdut vdd 0 inp inn outp outn ibias 0 0 0 0 ctle
+xref ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=5.48 l=2 nf=1
 xdac code0 code1 code2 code3 vdd 0 ibias vout dac_current
 vcode0 code0 0 dc 0
 vcode1 code1 0 dc 0
