@@ -30,6 +30,8 @@ def with_params(item, params):
 
 def run(bench, item, netlist, folder):
     deck = decks.bench_deck(bench, netlist, f"busora {bench} bench at the crossing {item.name}", item)
+    # KLU, as signoff runs the extracted cell
+    deck = deck.replace("\n", "\n.option klu\n", 1)
     folder = devices.run_deck(deck, folder, f"{bench}.sp", decks.FILES[bench])
     return measure.BENCHES[bench](folder)
 
