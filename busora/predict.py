@@ -58,10 +58,13 @@ def twin_netlist(point, dac_point=None, source="sizing.json"):
 
 
 def ideal_half(point, bias, item):
+    """The twin's half circuit: RL, RD and CD at their nominal values, and the kit transistors' own capacitances,
+    which the twin keeps, at the output and the source."""
     values = nominal(point)
     return model.HalfCircuit(gm=bias.gm, gmb=bias.gmb, gds=bias.gds, rl=values["rl_ohm"],
                              rdeg=model.parallel(values["rdeg_ohm"], bias.md_ohm), cdeg=values["cdeg_f"],
-                             cout=item.params["cload"], g_tail=bias.tail_gds)
+                             cout=item.params["cload"] + bias.pair_drain_cap, g_tail=bias.tail_gds,
+                             c_source=bias.tail_drain_cap + bias.pair_source_cap + bias.md_junction_cap)
 
 
 def real_half(point, bias, item, extracted):
