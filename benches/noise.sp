@@ -19,6 +19,8 @@ cloadn outn 0 {cload}
 
 .control
 set num_threads=1
+* ngspice's noise analysis does not run under KLU, which the extracted cell's runs use
+option sparse
 noise v(outp,outn) vdiff dec 40 1e6 1e9
 setplot noise2
 let vn_in_uvrms = inoise_total * 1e6

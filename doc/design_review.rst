@@ -20,18 +20,18 @@ The plan was reviewed by three reviewers before design work began. This table re
    * - 2
      - At Vgs = Vth, MD still conducts (1.0 to 2.1 kohm), which cuts the top-code boost from 4.75 to 2.81.
      - high
-     - Code 15 puts MD's gate well below threshold, so its resistance is far above 10·RD at every corner. That resistance enters every prediction. Until the DAC is built, the benches drive MD's gate at 0 V for code 15.
-     - ``test_size.py::test_md_at_the_code_15_level_is_far_above_rd_at_every_corner`` and ``test_a_conducting_md_at_code_15_is_reported``. The ac comparison of the DAC's code 15 with MD's gate at vss waits for the DAC (``busora:dac:*``).
+     - Code 15 puts MD's gate well below threshold, so its resistance is far above 10·RD at every corner. That resistance enters every prediction. The string DAC switches MD's gate to vss at code 15.
+     - ``test_size.py::test_md_at_the_code_15_level_is_far_above_rd_at_every_corner`` and ``test_a_conducting_md_at_code_15_is_reported``. ``test_predict.py::test_the_dac_levels_fall_from_vdd_to_vss_on_the_schematic`` runs the dac bench and finds code 15 within 1 mV of 0 V. The extracted dac bench of the signoff run in ``doc/reports/ctle_with_dac.md`` sweeps the DAC in place.
    * - 3
      - Equal DAC voltage steps cannot hold the bottom code at ss_hot and the 0.05 dB step at ff_cold. The ff_cold steps near code 0 shrink to 0.010 to 0.044 dB.
      - high
      - Each DAC version grades its levels on maps of the core's 1 GHz peaking against MD's gate level at tt, ss_hot, ff_cold and the six crossings, and is then held in circuit to a 0.1 dB step at all nine conditions. The string's taps hang from vdd to a diode at the bias diode's length, so they move with vdd and the threshold as MD's gate levels need.
-     - The study's in-circuit table in ``doc/reports/dac.md``: the chosen string's smallest step is 0.126 dB (ff_cold, code 1 to 2) on the sized core's schematic. ``test_dac.py::test_the_grading_holds_its_step_at_every_condition_in_either_order``. The check after extraction, with the DAC drawn in the core, waits for the next issue (``ctle:spec:dac_monotonic``).
+     - The study's in-circuit table in ``doc/reports/dac.md``: the chosen string's smallest step is 0.126 dB (ff_cold, code 1 to 2) on the sized core's schematic. ``test_dac.py::test_the_grading_holds_its_step_at_every_condition_in_either_order``. With the string drawn in ``ctle`` and the core resized with it, the smallest step after extraction is 0.123 dB at ff_cold in signoff and at least 0.137 dB at every crossing (``doc/reports/crossings.md``).
    * - 4
      - Only the string DAC keeps the tracked ends. The R-2R ladder current moves its replica by about 1.5 LSB, a current-steering span follows res_high_po, and the DAC's own sweep does not see either.
      - medium
      - The versions are compared on the in-circuit smallest peaking step with their reference circuitry counted in their area. The R-2R version holds each ladder level with an OTA and an nfet sink, at the ibias node times a divider's gain. The dac bench will sweep the chosen DAC in place.
-     - ``doc/reports/dac.md`` gives every version's in-circuit step at all nine conditions with its references in its area. The ``string_tap_short`` fault fails ``spec:dac_string_monotonic`` (signoff run of this issue). The sweep in place waits for the next issue.
+     - ``doc/reports/dac.md`` gives every version's in-circuit step at all nine conditions with its references in its area. The ``string_tap_short`` fault fails ``spec:dac_string_monotonic`` and ``string_tap_short_in_place`` fails ``spec:dac_monotonic`` of ``ctle`` after extraction. The dac bench sweeps the string in place: ``step_min_lsb`` 0.139 to 0.153 at the corners and at least 0.135 in 40 samples (``doc/reports/ctle_with_dac.md``).
    * - 5
      - The half-circuit fault (gm·Rdeg in place of gm·Rdeg/2) moves the 1 GHz peaking by only 0.5 to 1.4 dB but the DC gain by 4.9 dB.
      - high
@@ -204,9 +204,9 @@ The DAC section of the plan was refined and reviewed once more, on a square-law 
      - An amplifier output cannot make code 0 at ss_hot, since extraction adds about 0.4 dB to the bottom code there and a 1.5 dB budget needs MD's gate within about 0.13 V of the rail.
      - medium
      - Code 0 switches MD's gate to vdd in every version. The string's tree has vdd as its first leaf, and the other two versions pull the output up with a pfet from an end-code decoder.
-     - ``test_dac.py::test_the_tree_connects_exactly_the_code_s_leaf_to_the_output_at_every_code`` and the decoder tests of ``test_dac_r2r.py`` and ``test_dac_current.py``. The bottom code is 0.58 dB at ss_hot in circuit on the schematic for every version, and 0.97 dB at ss_hot after extraction with the gate at vdd (signoff run of this issue, ``peaking_bottom_corners``). The figure with the DAC drawn in the core waits for the next issue.
+     - ``test_dac.py::test_the_tree_connects_exactly_the_code_s_leaf_to_the_output_at_every_code`` and the decoder tests of ``test_dac_r2r.py`` and ``test_dac_current.py``. The bottom code is 0.58 dB at ss_hot in circuit on the schematic for every version, and 0.97 dB at ss_hot after extraction with the gate at vdd (signoff run of this issue, ``peaking_bottom_corners``). With the DAC drawn in the core and the core resized with it, the bottom code is 1.63 dB at ss_hot after extraction, under the 2 dB row but over the study's 1.5 dB, which is a listed miss (``doc/reports/ctle_with_dac.md``).
    * - D4
      - The step budgets disagreed: the plan asked 0.1 dB at every corner and crossing, the study 0.08 dB at four corners.
      - low-medium
      - One figure: every in-circuit step at least 0.1 dB at the three corners and at every crossing of the crossings report, with the DAC version in place of the stand-in levels.
-     - The study's table at all nine conditions in ``doc/reports/dac.md``. ``make crossings`` with the DAC drawn in the core waits for the next issue.
+     - The study's table at all nine conditions in ``doc/reports/dac.md``. ``make crossings`` with the DAC drawn in the core holds every step at 0.137 dB or more at the three corners and the six crossings (``doc/reports/crossings.md``); ``test_crossings_budget.py`` holds the budget just past its limit.

@@ -1,10 +1,26 @@
 # Boost DAC study
 
-Busora sizes three 4-bit boost DAC versions against the same budgets on the sized core's schematic and picks the smallest that meets them all. The figures below come from one run of `python -m busora.study size build/ctle/sizing.json` on the build of commit 29b4e9e (354 ngspice runs in all, one thread each). This page is written from that run's `build/dac/dac.json` by `python -m busora.study report build/dac/dac.json`.
+Busora sizes three 4-bit boost DAC versions against the same budgets on the sized core's schematic and picks the smallest that meets them all. The figures below come from one run of `python -m busora.study size build/ctle/sizing.json` on the build of commit 25a7627 (354 ngspice runs in all, one thread each). This page is written from that run's `build/dac/dac.json` by `python -m busora.study report build/dac/dac.json`.
 
-The resistor string is chosen: it meets every budget with the least area, 680 um².
+No version meets every budget, so none is chosen.
 
-The R-2R ladder cannot be chosen: the output never settles after code 7 to 8 at tt, ff_cold, slow_cold, fast_high_passives, skewed_sf, skewed_fs; the output never settles after code 8 to 7 at tt, ff_cold, slow_cold, fast_high_passives, skewed_sf, skewed_fs.
+The resistor string cannot be chosen: top code 6.03 dB at slow_low_passives, under 6.5 dB.
+
+The R-2R ladder cannot be chosen: in-circuit step 0.012 dB at ff_cold, code 14 to 15, under 0.1 dB; top code 6.03 dB at slow_low_passives, under 6.5 dB; the output never settles after code 7 to 8 at tt, ff_cold, slow_cold, fast_high_passives, skewed_sf, skewed_fs; the output never settles after code 8 to 7 at tt, ff_cold, slow_cold, fast_high_passives, skewed_sf, skewed_fs.
+
+The current steering cannot be chosen: in-circuit step 0.027 dB at ff_cold, code 13 to 14, under 0.1 dB; top code 6.03 dB at slow_low_passives, under 6.5 dB.
+
+## The string drawn in ctle
+
+The string that `ctle` holds is graded by the core's sizing on the sized core, with the maps and grading above. It is drawn 50.31 um by 28.34 um (1426 um²) below the core, which alone is 50.19 um by 52.70 um (2645 um²). The whole cell is 51.53 um by 83.05 um (4279 um²). The figures below are the extracted netlists' in the signoff run of the same build (`signoff run signoff/ctle.toml`, 6 cores).
+
+| Figure | tt | ss_hot | ff_cold | least of 40 samples |
+|---|---|---|---|---|
+| step_min_lsb of the DAC in ctle (LSB) | 0.146 | 0.139 | 0.153 | 0.135 |
+| step_min_lsb of dac_string alone (LSB) | 0.144 | 0.138 | 0.150 | 0.125 |
+| smallest in-circuit peaking step (dB) | 0.361 | 0.190 | 0.123 |  |
+| bottom-code peaking (dB) | 0.628 | 1.631 | 0.214 |  |
+| top-code peaking (dB) | 8.402 | 8.823 | 7.553 |  |
 
 ## Versions
 
@@ -16,35 +32,35 @@ The R-2R ladder cannot be chosen: the output never settles after code 7 to 8 at 
 
 | Figure | resistor string | R-2R ladder | current steering |
 |---|---|---|---|
-| devices | 35 nfet, 34 pfet, 18 res_high_po pieces (59 um) | 39 nfet, 35 pfet, 85 res_high_po pieces (592 um) | 17 nfet, 68 pfet, 2 res_high_po pieces (7 um) |
-| area | 680 um² | 3519 um² | 1201 um² |
-| static current, most over codes and conditions | 23.8 uA | 52.1 uA | 74.7 uA |
-| smallest in-circuit peaking step | 0.126 dB (ff_cold, code 1 to 2) | 0.160 dB (slow_cold, code 1 to 2) | 0.109 dB (fast_high_passives, code 1 to 2) |
-| the same on the peaking maps, at sizing | 0.128 dB | 0.160 dB | 0.109 dB |
-| highest bottom-code peaking | 0.58 dB (ss_hot) | 0.58 dB (ss_hot) | 0.58 dB (ss_hot) |
-| lowest top-code peaking | 6.67 dB (slow_low_passives) | 6.67 dB (slow_low_passives) | 6.67 dB (slow_low_passives) |
-| least step alone over its tt value, corners | ff_cold 1.07, ss_hot 0.86, tt 1.00 | ff_cold 1.01, ss_hot 0.69, tt 1.00 | ff_cold 0.87, ss_hot 0.56, tt 1.00 |
-| the same, least of 40 samples | 0.88 | 0.88 | 0.76 |
-| step_min_lsb, corners | ff_cold 0.149, ss_hot 0.138, tt 0.144 | ff_cold 0.150, ss_hot 0.181, tt 0.161 | ff_cold 0.115, ss_hot 0.118, tt 0.144 |
-| step_min_lsb, least of 40 samples | 0.127 | 0.141 | 0.110 |
-| settling at ss_hot | 0 to 15: 2.2 ns, 15 to 0: 7.0 ns, 7 to 8: 7.3 ns, 8 to 7: 3.6 ns | 0 to 15: 0.6 ns, 15 to 0: 1.4 ns, 7 to 8: 1.2 ns, 8 to 7: 32.6 ns | 0 to 15: 0.9 ns, 15 to 0: 1.2 ns, 7 to 8: 4.4 ns, 8 to 7: 5.0 ns |
-| slowest settling of the middle step, every condition | 9.5 ns (slow_cold, 7 to 8) | never, at fast_high_passives, ff_cold, skewed_fs, skewed_sf, slow_cold, tt | 5.8 ns (ff_cold, 7 to 8) |
+| devices | 35 nfet, 34 pfet, 21 res_high_po pieces (76 um) | 39 nfet, 35 pfet, 83 res_high_po pieces (580 um) | 17 nfet, 78 pfet, 2 res_high_po pieces (12 um) |
+| area | 655 um² | 3724 um² | 1401 um² |
+| static current, most over codes and conditions | 22.9 uA | 52.9 uA | 58.5 uA |
+| smallest in-circuit peaking step | 0.109 dB (slow_cold, code 14 to 15) | 0.012 dB (ff_cold, code 14 to 15) | 0.027 dB (ff_cold, code 13 to 14) |
+| the same on the peaking maps, at sizing | 0.111 dB | 0.015 dB | 0.026 dB |
+| highest bottom-code peaking | 1.40 dB (ss_hot) | 1.40 dB (ss_hot) | 1.40 dB (ss_hot) |
+| lowest top-code peaking | 6.03 dB (slow_low_passives) | 6.03 dB (slow_low_passives) | 6.03 dB (slow_low_passives) |
+| least step alone over its tt value, corners | ff_cold 1.08, ss_hot 0.86, tt 1.00 | ff_cold 1.00, ss_hot 0.63, tt 1.00 | ff_cold 0.86, ss_hot 0.51, tt 1.00 |
+| the same, least of 40 samples | 0.89 | 0.87 | 0.75 |
+| step_min_lsb, corners | ff_cold 0.150, ss_hot 0.138, tt 0.144 | ff_cold 0.152, ss_hot 0.189, tt 0.166 | ff_cold 0.113, ss_hot 0.113, tt 0.142 |
+| step_min_lsb, least of 40 samples | 0.128 | 0.144 | 0.109 |
+| settling at ss_hot | 0 to 15: 2.1 ns, 15 to 0: 5.9 ns, 7 to 8: 6.2 ns, 8 to 7: 2.5 ns | 0 to 15: 0.6 ns, 15 to 0: 1.0 ns, 7 to 8: 1.3 ns, 8 to 7: 54.5 ns | 0 to 15: 0.8 ns, 15 to 0: 0.9 ns, 7 to 8: 4.6 ns, 8 to 7: 6.0 ns |
+| slowest settling of the middle step, every condition | 7.5 ns (slow_cold, 7 to 8) | never, at fast_high_passives, ff_cold, skewed_fs, skewed_sf, slow_cold, tt | 7.1 ns (ff_cold, 7 to 8) |
 | ngspice runs, sizing and check | 83 and 69 | 28 and 69 | 27 and 69 |
-| budgets missed | none | the output never settles after code 7 to 8 at tt, ff_cold, slow_cold, fast_high_passives, skewed_sf, skewed_fs; the output never settles after code 8 to 7 at tt, ff_cold, slow_cold, fast_high_passives, skewed_sf, skewed_fs | none |
+| budgets missed | top code 6.03 dB at slow_low_passives, under 6.5 dB | in-circuit step 0.012 dB at ff_cold, code 14 to 15, under 0.1 dB; top code 6.03 dB at slow_low_passives, under 6.5 dB; the output never settles after code 7 to 8 at tt, ff_cold, slow_cold, fast_high_passives, skewed_sf, skewed_fs; the output never settles after code 8 to 7 at tt, ff_cold, slow_cold, fast_high_passives, skewed_sf, skewed_fs | in-circuit step 0.027 dB at ff_cold, code 13 to 14, under 0.1 dB; top code 6.03 dB at slow_low_passives, under 6.5 dB |
 
 ## Smallest in-circuit step at each condition
 
 | Condition | resistor string | R-2R ladder | current steering |
 |---|---|---|---|
-| tt | 0.413 dB, code 4 to 5 | 0.282 dB, code 13 to 14 | 0.233 dB, code 1 to 2 |
-| ss_hot | 0.187 dB, code 12 to 13 | 0.275 dB, code 1 to 2 | 0.110 dB, code 1 to 2 |
-| ff_cold | 0.126 dB, code 1 to 2 | 0.178 dB, code 13 to 14 | 0.117 dB, code 13 to 14 |
-| slow_cold | 0.126 dB, code 13 to 14 | 0.160 dB, code 1 to 2 | 0.301 dB, code 13 to 14 |
-| fast_hot_low | 0.154 dB, code 12 to 13 | 0.160 dB, code 13 to 14 | 0.177 dB, code 1 to 2 |
-| slow_low_passives | 0.168 dB, code 12 to 13 | 0.228 dB, code 1 to 2 | 0.208 dB, code 1 to 2 |
-| fast_high_passives | 0.221 dB, code 0 to 1 | 0.241 dB, code 13 to 14 | 0.109 dB, code 1 to 2 |
-| skewed_sf | 0.382 dB, code 12 to 13 | 0.163 dB, code 13 to 14 | 0.286 dB, code 1 to 2 |
-| skewed_fs | 0.380 dB, code 4 to 5 | 0.206 dB, code 1 to 2 | 0.188 dB, code 1 to 2 |
+| tt | 0.374 dB, code 5 to 6 | 0.040 dB, code 13 to 14 | 0.124 dB, code 13 to 14 |
+| ss_hot | 0.124 dB, code 13 to 14 | 0.057 dB, code 13 to 14 | 0.200 dB, code 1 to 2 |
+| ff_cold | 0.110 dB, code 2 to 3 | 0.012 dB, code 14 to 15 | 0.027 dB, code 13 to 14 |
+| slow_cold | 0.109 dB, code 14 to 15 | 0.076 dB, code 14 to 15 | 0.080 dB, code 13 to 14 |
+| fast_hot_low | 0.162 dB, code 13 to 14 | 0.035 dB, code 13 to 14 | 0.184 dB, code 13 to 14 |
+| slow_low_passives | 0.111 dB, code 13 to 14 | 0.040 dB, code 13 to 14 | 0.039 dB, code 13 to 14 |
+| fast_high_passives | 0.196 dB, code 0 to 1 | 0.024 dB, code 14 to 15 | 0.240 dB, code 1 to 2 |
+| skewed_sf | 0.402 dB, code 5 to 6 | 0.017 dB, code 14 to 15 | 0.076 dB, code 13 to 14 |
+| skewed_fs | 0.346 dB, code 5 to 6 | 0.088 dB, code 13 to 14 | 0.192 dB, code 13 to 14 |
 
 ## Budgets and runs
 
