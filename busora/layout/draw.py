@@ -132,16 +132,11 @@ class Nfet:
         return found
 
 
-class Pfet:
+class Pfet(Nfet):
     """A pfet_01v8 as Magic's generator draws it, in its own nwell, about its diffusion centre; w is one finger."""
 
     def __init__(self, w, l, nf=1, one_side=False):
-        self.w, self.l, self.nf, self.one_side = w, l, nf, one_side
-        half_gate = max(l, 0.185) / 2 if nf > 1 else l / 2
-        self.pitch = 2 * grid_up(half_gate + 0.145)
-        self.contacts = [grid((k - nf / 2) * self.pitch) for k in range(nf + 1)]
-        self.fingers = [grid((j - (nf - 1) / 2) * self.pitch) for j in range(nf)]
-        self.half_width = self.contacts[-1] + 0.145
+        super().__init__(w, l, nf, one_side)
         # the gate contacts sit further out than an nfet's
         self.bar_low = w / 2 + 0.205
         self.bar_high = w / 2 + 0.435
@@ -149,15 +144,6 @@ class Pfet:
         self.above = 0.5
         self.below = 0.31 if one_side else 0.5
         self.cell_half_width = self.half_width + WELL_ENCLOSURE
-
-    def sources(self):
-        return self.contacts[0::2]
-
-    def drains(self):
-        return self.contacts[1::2]
-
-    def params(self):
-        return f"w {number(self.w)} l {number(self.l)} nf {self.nf} guard 0" + (" botc 0" if self.one_side else "")
 
 
 class Resistor:
