@@ -1,11 +1,10 @@
 import argparse
-import os
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from busora import decks, devices, kit, measure
+from busora import decks, devices, kit, measure, size
 
 CROSSINGS = (
     kit.Corner("slow_cold", "ss", 1.62, -40),
@@ -18,10 +17,6 @@ CROSSINGS = (
 BENCHES = ("ac", "dc", "dac")
 # the DAC plan's budget for every peaking step, above the specification's row
 STEP_BUDGET_DB = 0.1
-
-
-def devices_workers():
-    return max(1, len(os.sched_getaffinity(0)))
 
 
 def with_params(item, params):
@@ -85,7 +80,7 @@ def main(argv=None):
         return run(bench, item, arguments.netlist, Path(arguments.out) / item.name / bench)
 
     try:
-        with ThreadPoolExecutor(max_workers=min(len(jobs), devices_workers())) as pool:
+        with ThreadPoolExecutor(max_workers=min(len(jobs), size.workers())) as pool:
             results = list(pool.map(job, jobs))
     except (devices.SimulationError, measure.MeasureError) as error:
         print(f"busora.crossings: {error}", file=sys.stderr)

@@ -24,6 +24,11 @@ VIA4_METAL5 = 0.15
 __all__ = ["PORTS", "area_um2", "bounding_box", "branch_currents", "build", "place"]
 
 
+def dac_width(core_width, least):
+    """The DAC spans the core's width less a margin at each edge for the supply lines, or its own least width."""
+    return draw.grid_up(max(core_width - 2 * SUPPLY_MARGIN, least) / 2) * 2
+
+
 def copy_into(script, drawn, x, y, prefix="dac_"):
     """The DAC's drawing copied flat into the ctle cell at x, y, its pins left to the ctle's own."""
     dx, dy = draw.internal(x), draw.internal(y)
@@ -65,9 +70,7 @@ def place(devices, currents, dac):
     script, edge = plan.script, plan.anchor["edge_x"]
     core_box = list(script.box)
     current = dac["current_max_a"]
-    # the DAC spans the core's width less a margin at each edge for the supply lines, or its own least width
-    least = dac_layout.least_width_um(dac["point"], current)
-    width = draw.grid_up(max(core_box[2] - core_box[0] - 2 * SUPPLY_MARGIN, least) / 2) * 2
+    width = dac_width(core_box[2] - core_box[0], dac_layout.least_width_um(dac["point"], current))
     cell = dac_layout.draw(dac["point"], current, width)
     x, y = 0.0, draw.grid(core_box[1] - DAC_GAP)
     copy_into(script, cell.script, x, y)
@@ -136,8 +139,7 @@ def area_um2(devices, currents, dac):
     """The area of the box that place draws, from the core's box and the DAC's height, which its width leaves alone."""
     x0, y0, x1, y1 = core.place(devices, currents).script.box
     least, height = _dac_extent(json.dumps(dac["point"], sort_keys=True), dac["current_max_a"])
-    dac_width = draw.grid_up(max(x1 - x0 - 2 * SUPPLY_MARGIN, least) / 2) * 2
-    width = max(x1 - x0, dac_width + 2 * SUPPLY_MARGIN)
+    width = max(x1 - x0, dac_width(x1 - x0, least) + 2 * SUPPLY_MARGIN)
     return width * (y1 - (draw.grid(y0 - DAC_GAP) - height))
 
 
