@@ -2,11 +2,13 @@ import argparse
 import csv
 import importlib
 import json
+import re
 import sys
 import time
+import tomllib
 from pathlib import Path
 
-from busora import dac, netlist
+from busora import ROOT, dac, netlist
 
 VERSIONS = {"string": "busora.dac_string", "r2r": "busora.dac_r2r", "current": "busora.dac_current"}
 NAMES = {"string": "resistor string", "r2r": "R-2R ladder", "current": "current steering"}
@@ -115,6 +117,8 @@ DRAWN_ROWS = (("dac_monotonic", "step_min_lsb of the DAC in ctle", "LSB"),
                ("peaking_bottom_corners", "bottom-code peaking", "dB"),
                ("peaking_top_corners", "top-code peaking", "dB"))
 SAMPLED_ROWS = {"dac_monotonic": "dac_monotonic_samples", "dac_string_monotonic": "dac_string_monotonic_samples"}
+SAMPLE_WHERE = re.compile(r"\S+ sample (\d+)")
+LIMITS = ROOT / "signoff" / "ctle.limits.toml"
 
 
 def read_values(path):
@@ -132,11 +136,13 @@ def read_values(path):
     return found
 
 
-def drawn(sizing, values, run):
+def drawn(sizing, values, run, count=None):
     """The section on the string drawn in ctle: its box, the cell's area against the core's, and the rows after
     extraction."""
     from busora import layout
     from busora.layout import core
+
+    count = row_samples() if count is None else count
 
     devices, currents = sizing["devices"], layout.branch_currents(sizing)
     placed = layout.place(devices, currents, sizing["dac"])
@@ -153,17 +159,39 @@ def drawn(sizing, values, run):
              f"which alone is {core_box[2] - core_box[0]:.2f} um by {core_box[3] - core_box[1]:.2f} um "
              f"({area(core_box):.0f} um²). The whole cell is {whole[2] - whole[0]:.2f} um by {whole[3] - whole[1]:.2f} um "
              f"({area(whole):.0f} um²). The figures below are the extracted netlists' in {run}.", "",
-             "| Figure | tt | ss_hot | ff_cold | least of 40 samples |", "|---|---|---|---|---|"]
+             f"| Figure | tt | ss_hot | ff_cold | least of {count} samples |", "|---|---|---|---|---|"]
     for row, name, unit in DRAWN_ROWS:
         corners = [values.get((row, corner)) for corner in ("tt", "ss_hot", "ff_cold")]
         if any(value is None for value in corners):
             raise dac.DacError(f"the values hold no {row} at every corner")
-        sampled = [value for (name_here, where), value in values.items() if name_here == SAMPLED_ROWS.get(row)]
-        least = f"{min(sampled):.3f}" if row in SAMPLED_ROWS and sampled else ""
-        if row in SAMPLED_ROWS and not sampled:
-            raise dac.DacError(f"the values hold no samples of {SAMPLED_ROWS[row]}")
+        least = f"{min(sampled_values(values, SAMPLED_ROWS[row], count)):.3f}" if row in SAMPLED_ROWS else ""
         lines.append(f"| {name} ({unit}) | " + " | ".join(f"{value:.3f}" for value in corners) + f" | {least} |")
     return lines
+
+
+def sampled_values(values, row, count):
+    """The mismatch samples of a row alone, its corner entries left out; exactly count of them, one for each sample."""
+    found = {}
+    for (name, where), value in values.items():
+        match = SAMPLE_WHERE.fullmatch(where) if name == row else None
+        if match:
+            found[int(match.group(1))] = value
+    if len(found) != count:
+        raise dac.DacError(f"the values hold {len(found)} samples of {row}, the row asks for {count}")
+    return list(found.values())
+
+
+def row_samples(limits_path=LIMITS):
+    """The sample count of each sampled row that the drawn section quotes, from the locked limits."""
+    rows = {entry["name"]: entry for entry in tomllib.loads(Path(limits_path).read_text()).get("spec", [])}
+    counts = set()
+    for row in SAMPLED_ROWS.values():
+        if row not in rows or "samples" not in rows[row]:
+            raise dac.DacError(f"{limits_path} holds no sample count for {row}")
+        counts.add(int(rows[row]["samples"]))
+    if len(counts) != 1:
+        raise dac.DacError(f"the sampled rows of {limits_path} ask for different sample counts {sorted(counts)}")
+    return counts.pop()
 
 
 def report(study, commit, sizing=None, values=None, run=None):
