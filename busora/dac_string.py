@@ -205,10 +205,21 @@ def size(maps, core_devices, core_path, work, counter, currents=CURRENTS_A):
             candidate, candidate_reached = point, reached
         dac.progress(f"string at {current * 1e6:g} uA: the graded taps reach {candidate_reached:.3f} dB on the maps")
         if candidate is not None:
-            candidates.append((candidate_reached >= dac.STEP_AIM_DB, area_um2(candidate), candidate_reached, candidate))
-    if not candidates:
-        raise dac.DacError("no string resistance gives a graded string")
-    candidates.sort(key=lambda entry: (not entry[0], entry[1]))
-    return candidates[0][3], {"map_step_db": candidates[0][2], "fractions": fractions(candidates[0][3], resistances),
-                              "tried": [{"current_a": entry[3]["current_a"], "area_um2": entry[1],
-                                         "map_step_db": entry[2]} for entry in candidates]}
+            candidates.append((area_um2(candidate), candidate_reached, candidate))
+    chosen, tried = least_graded(candidates)
+    return chosen, {"map_step_db": tried[0]["map_step_db"], "fractions": fractions(chosen, resistances),
+                    "tried": tried}
+
+
+def least_graded(candidates, aim=dac.STEP_AIM_DB):
+    """The string of least area among those whose grading reaches the step aim, first in the list of tried ones;
+    a string under the aim is refused."""
+    tried = [{"current_a": point["current_a"], "area_um2": area, "map_step_db": reached}
+             for area, reached, point in candidates]
+    reaching = sorted((entry for entry in zip(tried, candidates) if entry[0]["map_step_db"] >= aim),
+                      key=lambda entry: entry[0]["area_um2"])
+    if not reaching:
+        found = ", ".join(f"{entry['map_step_db']:.4f} dB at {entry['current_a'] * 1e6:g} uA" for entry in tried)
+        raise dac.DacError(f"no graded string reaches the {aim} dB step aim ({found or 'no grading'})")
+    first = reaching[0][0]
+    return reaching[0][1][2], [first] + [entry for entry in tried if entry is not first]

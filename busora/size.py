@@ -529,6 +529,27 @@ def sampled_offset(point, item, folder, samples=None):
             "offset_seeds": [seeds[0], seeds[-1]]}
 
 
+def graded_string(grade, currents=None, aim=None):
+    """The string graded at the highest current whose grading reaches the step aim, the lower currents tried in
+    turn; a grading under the aim is never taken."""
+    from busora import dac, dac_string
+
+    currents = sorted(dac_string.CURRENTS_A if currents is None else currents, reverse=True)
+    aim = dac.STEP_AIM_DB if aim is None else aim
+    refused = []
+    for current in currents:
+        try:
+            dac_point, info = grade(current)
+        except dac.DacError as error:
+            refused.append(f"{current * 1e6:g} uA: {error}")
+            continue
+        if info["map_step_db"] < aim:
+            refused.append(f"{current * 1e6:g} uA: {info['map_step_db']:.4f} dB under the {aim} dB step aim")
+            continue
+        return dac_point, dict(info, refused=refused)
+    raise SizingError("the string DAC cannot be graded on this core: " + "; ".join(refused))
+
+
 def grade_dac(point, folder, counter):
     """The string DAC graded on the core's peaking maps as the DAC study grades it, with its tap shares and its
     largest supply current over the study's conditions."""
@@ -539,12 +560,8 @@ def grade_dac(point, folder, counter):
     core_path.parent.mkdir(parents=True, exist_ok=True)
     core_path.write_text(netlist.render_core(point))
     maps = dac.peaking_maps(core_path, folder / "maps", counter)
-    try:
-        # the highest current gives the shortest string, so the sizing grades it alone; the study tries every current
-        dac_point, info = dac_string.size(maps, point, core_path, folder / "string", counter,
-                                          currents=(max(dac_string.CURRENTS_A),))
-    except dac.DacError as error:
-        raise SizingError(f"the string DAC cannot be graded on this core: {error}") from None
+    dac_point, info = graded_string(lambda current: dac_string.size(
+        maps, point, core_path, folder / "string", counter, currents=(current,)))
     dac_path = folder / f"{dac_string.CELL}.spice"
     dac_path.write_text(dac_string.netlist(dac_point))
     items = dac.conditions()
@@ -553,7 +570,7 @@ def grade_dac(point, folder, counter):
                                                       folder / "current" / item.name, counter, with_ac=False), items))
     currents = {item.name: float(np.max(result["idac_a"])) for item, result in zip(items, sweeps)}
     return {"point": dac_point, "fractions": info["fractions"], "map_step_db": info["map_step_db"],
-            "currents_a": currents, "current_max_a": max(currents.values())}
+            "refused": info["refused"], "currents_a": currents, "current_max_a": max(currents.values())}
 
 
 def verify(point, dac, target, folder):
