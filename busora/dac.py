@@ -324,7 +324,7 @@ def worst_in_circuit(in_circuit):
 def budget_misses(figures):
     found = []
     if figures["step_min_db"] < BUDGET["step_db"]:
-        found.append(f"in-circuit step {figures['step_min_db']:.3f} dB at {figures['step_min_at']}, "
+        found.append(f"in-circuit step {figures['step_min_db']:.4f} dB at {figures['step_min_at']}, "
                      f"under {BUDGET['step_db']} dB")
     if figures["bottom_max_db"] > BUDGET["bottom_db"]:
         found.append(f"bottom code {figures['bottom_max_db']:.2f} dB at {figures['bottom_max_at']}, "
