@@ -99,7 +99,7 @@ def place(devices, currents, dac):
     strap_y, strap = plan.anchor["vdd_strap"]
     _, vss_strap = plan.anchor["vss_strap"]
     half = max(edge, width / 2 + SUPPLY_MARGIN)
-    via_half = draw.span("via3", 1) / 2 + draw.VIA_METAL
+    via_half = draw.span("via3", max(draw.SUPPLY_CUTS, draw.cuts_for("via3", current))) / 2 + draw.VIA_METAL
     for side in (-1, 1):
         outer, inner, rail = side * half, side * (half - line), side * (width / 2 - 0.1)
         middle = (outer + inner) / 2
@@ -110,8 +110,8 @@ def place(devices, currents, dac):
         script.wire("dac", "metal2", rail, y + vss_y - vss_half, outer, y + vss_y + vss_half, current)
         script.wire("dac", "metal4", inner, y + vdd_y - via_half, outer, strap_y + via_half, current)
         script.wire("dac", "metal3", rail, y + vdd_y - vdd_half, outer, y + vdd_y + vdd_half, current)
-        script.rated_via("dac", "via3", middle, strap_y, current)
-        script.rated_via("dac", "via3", middle, y + vdd_y, current)
+        script.rated_via("dac", "via3", middle, strap_y, current, columns=1, least=draw.SUPPLY_CUTS)
+        script.rated_via("dac", "via3", middle, y + vdd_y, current, columns=1, least=draw.SUPPLY_CUTS)
 
     # code pins in the top cell, over the DAC's own
     for bit in range(4):

@@ -3,7 +3,7 @@ in its ring, and the loads under the vdd strap."""
 import math
 
 from busora import kit
-from busora.layout.draw import (EDGE, IMPLANT, LINE_WIDTH, PART_GAP, RING_CLEARANCE,
+from busora.layout.draw import (EDGE, IMPLANT, LINE_WIDTH, PART_GAP, RING_CLEARANCE, SUPPLY_CUTS,
                                 TAP_WIDTH, TIE_WIDTH, VIA_METAL, Mim, Nfet, Resistor, Script, cuts_for, dummy_tie,
                                 gate_bars, grid, grid_up, most_cuts, number, row, span, strip_segments, width_for)
 
@@ -151,7 +151,7 @@ def tails(plan):
     script.pin("vss", "metal2", -edge + 0.2, 0.0)
     script.pin("vss", "metal2", edge - 0.2, 0.0)
     # the ring hangs on the strap at one point, so no supply current runs through it
-    script.via("via1", -ring_x, 0.0)
+    script.via("via1", -ring_x, 0.0, 1, SUPPLY_CUTS)
 
     track_y = grid(CHANNEL_HALF + unit.w / 2)
     track_height = width_for("metal2", plan.unit_a, span("via2", 3) + 2 * VIA_METAL)
@@ -192,7 +192,7 @@ def tails(plan):
     for x in (xs[1], xs[3]):
         for contact, current in zip(unit.sources(), unit.strip_currents(plan.unit_a, unit.sources())):
             script.rated_via("vss", "via1", x + contact, 0.0, 2 * current, columns=1)
-    script.rated_via("vss", "via1", xs[2] + half.sources()[0], 0.0, plan.bias_a, columns=1)
+    script.rated_via("vss", "via1", xs[2] + half.sources()[0], 0.0, plan.bias_a, columns=1, least=SUPPLY_CUTS)
     for x in (xs[0], xs[-1]):
         script.via("via1", x, 0.0, 1, 2)
 

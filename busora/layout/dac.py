@@ -8,7 +8,7 @@ from pathlib import Path
 
 from busora import dac_string
 from busora.layout import draw as toolkit
-from busora.layout.draw import (EDGE, PART_GAP, VIA_METAL, Nfet, Pfet, Script, grid, number, width_for)
+from busora.layout.draw import (EDGE, PART_GAP, SUPPLY_CUTS, VIA_METAL, Nfet, Pfet, Script, grid, number, width_for)
 
 CELL = "dac_string"
 # The strips' contacts come in short pieces, since whole rows of contacts along the cell's width gave the ctle's RC
@@ -207,6 +207,14 @@ def down_stack(script, x, y):
     script.via("via2", x, y)
 
 
+def supply_stack(script, x, y, via1_step, via2_step):
+    """Via1 and via2 of two cuts each, grown from a single cut's place in the direction of their steps (x, y)."""
+    for layer, (step_x, step_y) in (("via1", via1_step), ("via2", via2_step)):
+        grow = (toolkit.span(layer, SUPPLY_CUTS) - toolkit.span(layer, 1)) / 2
+        columns, rows = (SUPPLY_CUTS, 1) if step_x else (1, SUPPLY_CUTS)
+        script.via(layer, x + step_x * grow, y + step_y * grow, columns, rows)
+
+
 def column(script, x, y0, y1):
     script.vline("metal3", x, min(y0, y1), max(y0, y1), COLUMN)
 
@@ -294,9 +302,9 @@ def string(plan):
     script.wire("dac", "metal3", -plan.half, -plan.vdd_height, plan.half, 0.0, current)
     rail_y = -plan.vdd_height / 2
     first_x, first_head = plan.row_x[1], grid(tops[1] - 0.8)
-    script.rated_via("dac", "via1", first_x, first_head, current)
+    script.rated_via("dac", "via1", first_x, first_head, current, columns=1, least=SUPPLY_CUTS)
     script.wire("dac", "metal2", first_x - PAD / 2, first_head - PAD / 2, first_x + PAD / 2, rail_y + 0.2, current)
-    script.rated_via("dac", "via2", first_x, rail_y, current)
+    script.rated_via("dac", "via2", first_x, rail_y, current, rows=1, least=SUPPLY_CUTS)
     script.pin("vdd", "metal3", -plan.half + 0.2, rail_y)
     script.pin("vdd", "metal3", plan.half - 0.2, rail_y)
     plan.terminals["vdd"] = ("metal3", rail_y, plan.vdd_height / 2)
@@ -348,15 +356,17 @@ def leaves(plan):
         column(script, x, plan.leaf_bar, plan.tree_p)
         down_stack(script, x, plan.tree_p)
 
-    # vdd and vss columns feed leaf 0 and leaf 15 and go on to the taps of the banks
+    # vdd and vss columns feed leaf 0 and leaf 15 and go on to the taps of the banks; their second cuts grow down
+    # the leaf's strip, away from its gate contact, and at the tap strips via1 grows inwards and via2 outwards, clear
+    # of the leaves' output columns
     vdd_x, vss_x = plan.columns[0], plan.columns[-1]
     column(script, vdd_x, -plan.vdd_height / 2, plan.ntap)
     for x in (vdd_x, vss_x):
-        down_stack(script, x, plan.leaf_n)
-    down_stack(script, vdd_x, plan.ntap)
-    script.via("via2", vss_x, plan.upper_tap)
+        supply_stack(script, x, plan.leaf_n, (0, -1), (0, -1))
+    supply_stack(script, vdd_x, plan.ntap, (1, 0), (-1, 0))
+    script.via("via2", vss_x, plan.upper_tap, SUPPLY_CUTS, 1)
     column(script, vss_x, plan.upper_tap, plan.lower_tap)
-    down_stack(script, vss_x, plan.lower_tap)
+    supply_stack(script, vss_x, plan.lower_tap, (-1, 0), (1, 0))
 
 
 def tree(plan):

@@ -49,6 +49,8 @@ VIAS = {
     "via3": {"base": 0.32, "pitch": 0.40, "below": "metal3", "above": "metal4"},
 }
 VIA_METAL = 0.05
+# a supply joint takes two cuts at least, so that one open cut leaves it joined
+SUPPLY_CUTS = 2
 
 
 def grid(value):
@@ -220,9 +222,9 @@ class Script:
         if path is not None:
             self.rated.append({"path": path, "layer": layer, "box": box, "current_a": current_a, "cuts": columns * rows})
 
-    def rated_via(self, path, layer, x, y, current_a, columns=None, rows=None):
-        """The fewest cuts that rate current_a, laid out in the given columns or rows."""
-        cuts = cuts_for(layer, current_a)
+    def rated_via(self, path, layer, x, y, current_a, columns=None, rows=None, least=1):
+        """The fewest cuts, and at least least of them, that rate current_a, laid out in the given columns or rows."""
+        cuts = max(least, cuts_for(layer, current_a))
         if columns is None and rows is None:
             columns = 1
         if columns is not None:
