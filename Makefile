@@ -9,7 +9,7 @@ CORE_SOURCES := $(filter-out busora/dac_r2r.py busora/dac_current.py busora/stud
 # the tree's own busora is run with python -m from here, so a patched copy of the project runs its own code
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup size layout dac build redraw dac-redraw guardring rating balance signoff crossings test lock clean
+.PHONY: all setup size layout dac build redraw dac-redraw guardring rating joints balance signoff crossings test lock clean
 
 all: setup signoff
 
@@ -56,12 +56,15 @@ guardring:
 rating:
 	python3 -m busora.rating $(BUILD)/ctle.gds $(BUILD)/layout.json --sizing $(BUILD)/sizing.json
 
+joints:
+	python3 -m busora.joints $(BUILD)/ctle.gds $(BUILD)/layout.json
+
 # signoff extract writes build/extracted/ctle.spice in seconds, without the rest of a run
 balance:
 	signoff extract signoff/ctle.toml
 	python3 -m busora.balance build/extracted/ctle.spice
 
-signoff: build guardring rating balance
+signoff: build guardring rating joints balance
 	signoff run signoff/ctle.toml
 
 # outside CI: the ac, dc and dac benches at the crossings and the three corners, on the netlist that the last

@@ -22,6 +22,7 @@ Two commands do all set-up on a fresh machine. Each creates the virtual environm
 | `make test` | runs the tests |
 | `make dac` | the boost DAC study: sizes the three versions on the sized core, checks each against the study's budgets, picks the smallest that meets them and writes `build/dac/dac.json` and the cells' netlists |
 | `make rating` | checks every via and strap of the supply, signal and DAC paths on the drawn GDS against the technology LEF's current rating, derated to 125 °C, for the largest branch current of the sizing's ngspice check or model and the DAC's largest current |
+| `make joints` | checks on the drawn GDS that every via joint of vdd and vss has at least two cuts and that the DAC's vdd and vss reach the core along both edges of the cell |
 | `make balance` | extracts the layout with `signoff extract` and checks that inp/inn, outp/outn and sp/sn differ by at most 3 % in wiring capacitance |
 
 `make TARGET=specs/other.toml` sizes for another target. `make redraw` renders the netlists and draws the layouts again from the `sizing.json` already built, without sizing anew, and `make dac-redraw` renders the study's DAC cells again from `dac.json`. Both are build steps of the planted faults. `make crossings` runs the ac, dc and dac benches at the plan's crossings and the three corners on the netlist of the last signoff run, outside CI, and reports every smallest peaking step under the DAC plan's 0.1 dB. `make lock` copies the locked specification from `../shared/lock` and is never run by CI.
@@ -87,7 +88,7 @@ The signoff bench `dac` sweeps the DAC inside `ctle` over the 16 codes and reads
 
 ## Layout
 
-`busora/layout/` draws the cells with Magic from Tcl that Python writes. `draw.py` is the toolkit that both cells use: Magic's 5 nm grid, the kit generators' device boxes, vias and straps rated for their DC current, tap rings and strips, and the Magic run that writes GDS and LEF. `core.py` places the core: the tail quad with the capacitor halves over its lower row, MD between the RD halves, the input pair in its guard ring and the loads under the vdd strap. `dac.py` places the string DAC: the string's pieces in one row in string order with a dummy at each end, the 16 leaf switches under the taps, the tree's upper levels in a second bank with its n-well, the code inverters at the ends and the bottom diode beside the row.
+`busora/layout/` draws the cells with Magic from Tcl that Python writes. `draw.py` is the toolkit that both cells use: Magic's 5 nm grid, the kit generators' device boxes, vias and straps rated for their DC current with two cuts at least at every supply joint, tap rings and strips, and the Magic run that writes GDS and LEF. `core.py` places the core: the tail quad with the capacitor halves over its lower row, MD between the RD halves, the input pair in its guard ring and the loads under the vdd strap. `dac.py` places the string DAC: the string's pieces in one row in string order with a dummy at each end, the 16 leaf switches under the taps, the tree's upper levels in a second bank with its n-well, the code inverters at the ends and the bottom diode beside the row.
 
 `ctle` holds the DAC 2 um below the core, across the core's width or the DAC's own least width where that is wider. The gap keeps the capacitors' bottom plates 1.34 um from the DAC's metal3 (capm.11). The capacitors' top-plate metal4 leaves no room on the axis, so `vctl` rises from the DAC's output to MD's gate on a 1.6 um metal5 line along the axis, where it couples equally to both halves. At both edges of the cell, metal2 lines join the DAC's vss rail to the core's vss strap and metal4 lines join its vdd rail to the core's vdd strap. The DAC's drawing is copied flat into `ctle`, and `dac_string.gds` is written alone for the DAC's own `[[cell]]` entry. Its tap strips take their contacts in short pieces every 3 um, which keeps the extracted ctle to 9763 wire resistors. At the sized point the cell is 51.53 um by 83.05 um (4279 um²), of which the core alone takes 2645 um² and the DAC 1426 um² (`doc/reports/ctle_with_dac.md`). Each GDS is written in its own Magic run, because a cell that Magic wrote second in one run came out without the rpm of the string's resistors (rpm.1a), which then extracted as res_generic_po.
 
@@ -111,6 +112,16 @@ The side current is the largest over the corners of (current_a − ibias)/2, fro
 
 The DAC's string current runs through its records in series, so each of them must list at least the DAC's largest current, less 1 %, and is rated for the larger of the two. The records of any other path on one layer must add up to its current within 1 %, and each record is rated for its part of the path current in the proportion that `layout.json` gives it. The metal1 strips of the tail, source and drain paths are recorded as segments on each side of the via1 array that drains them. A segment must end on exactly one via1 array of its path and carry at least the share of that array's current that its length is of the whole strip, and it is rated for that share. Any missing input, layer, rating line or temperature makes the check exit with status 2.
 
+## Supply joints
+
+`make joints` runs `python3 -m busora.joints build/ctle/ctle.gds build/ctle/layout.json`. The check traces the vdd and vss nets in the drawn GDS from their port labels through li, metal1 to metal5 and their contacts and vias. Of `layout.json` it reads only the DAC's box.
+
+Every joint of vdd and vss must hold at least two cuts, so that one open cut leaves the net joined. A joint is the set of cuts of one via layer (via1 to via4) that join the same piece of metal below to the same piece above, so cuts between the same two pieces count together wherever they sit. Contacts from li to metal1 belong to the device generators and the tap strips and are not judged. A via3 over capm is the capacitor's top-plate contact and joins no metal3.
+
+The DAC's vdd and vss must each reach the core along both edges of the cell. The metal of each net is cut off at the right side of the DAC's box, which keeps the left edge, and then at its left side, which keeps the right edge. In both cases every piece of the net inside the DAC's box must still be joined, through metal and cuts, to the net's metal of the core, which is the part above the DAC's box and between its sides.
+
+The check prints, for each supply, the number of joints, the joint with the fewest cuts and the edges along which the DAC reaches the core. A missing or unreadable GDS, cell or DAC box, or a GDS without metal1 to metal4 or via1 to via3, makes it exit with status 2.
+
 ## Tools
 
 The flow needs ngspice, Magic, Netgen and KLayout on the PATH and the sky130A kit under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off command, which runs DRC, LVS, extraction and the benches on the extracted netlist at every corner. Its last line gives the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is still listed in `signoff/pending`.
@@ -119,7 +130,7 @@ The flow needs ngspice, Magic, Netgen and KLayout on the PATH and the sky130A ki
 
 | Path | Contents |
 |---|---|
-| `busora/` | the package: target reader, kit corners, device tables, operating points, model, noise calculation, sizing, netlist, the guard-ring, rating and balance checks, measurements, predictions, pole-zero fit, wiring reader, the DAC study and its three versions, command line |
+| `busora/` | the package: target reader, kit corners, device tables, operating points, model, noise calculation, sizing, netlist, the guard-ring, rating, joints and balance checks, measurements, predictions, pole-zero fit, wiring reader, the DAC study and its three versions, command line |
 | `busora/layout/` | the drawing toolkit and the placements of the core, the string DAC and `ctle` |
 | `templates/` | the Jinja2 templates of the `ctle` netlist and the three DAC cells |
 | `benches/` | the ngspice decks that signoff runs (ac, dc, dac, offset, noise, thd, and one sweep for each DAC version alone) and the ideal-R-and-C twin of the predict bench |
