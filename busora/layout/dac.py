@@ -356,9 +356,9 @@ def leaves(plan):
         column(script, x, plan.leaf_bar, plan.tree_p)
         down_stack(script, x, plan.tree_p)
 
-    # vdd and vss columns feed leaf 0 and leaf 15 and go on to the taps of the banks; their second cuts grow down
-    # the leaf's strip, away from its gate contact, and at the tap strips via1 grows inwards and via2 outwards, clear
-    # of the leaves' output columns
+    # vdd and vss columns feed leaf 0 and leaf 15 and go on to the taps of the banks. The second cut of each joint
+    # grows down the leaf's strip, away from its gate contact. At the tap strips via1 grows inwards and via2 outwards,
+    # clear of the leaves' output columns.
     vdd_x, vss_x = plan.columns[0], plan.columns[-1]
     column(script, vdd_x, -plan.vdd_height / 2, plan.ntap)
     for x in (vdd_x, vss_x):

@@ -223,7 +223,7 @@ class Script:
             self.rated.append({"path": path, "layer": layer, "box": box, "current_a": current_a, "cuts": columns * rows})
 
     def rated_via(self, path, layer, x, y, current_a, columns=None, rows=None, least=1):
-        """The fewest cuts, and at least least of them, that rate current_a, laid out in the given columns or rows."""
+        """The fewest cuts that rate current_a, and no fewer than least, laid out in the given columns or rows."""
         cuts = max(least, cuts_for(layer, current_a))
         if columns is None and rows is None:
             columns = 1
