@@ -1,0 +1,5 @@
+import sys
+
+from busora.cli import main
+
+sys.exit(main())
