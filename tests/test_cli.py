@@ -23,3 +23,12 @@ def test_a_failing_command_exits_non_zero(tmp_path):
 
 def test_an_unknown_command_is_refused():
     assert run("nokit").returncode == 2
+
+
+def test_every_package_goes_into_the_wheel():
+    import tomllib
+
+    listed = set(tomllib.loads((ROOT / "pyproject.toml").read_text())["tool"]["setuptools"]["packages"])
+    found = {".".join(path.parent.relative_to(ROOT).parts) for path in (ROOT / "busora").rglob("__init__.py")}
+    assert "busora.layout" in found
+    assert listed == found
