@@ -1,5 +1,4 @@
 import math
-import os
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -10,7 +9,7 @@ import numpy as np
 
 from busora import ROOT, crossings, decks, devices, kit, measure
 from busora.layout import core as core_layout, draw
-from busora.size import GRID_UM, snap
+from busora.size import GRID_UM, snap, workers
 
 CODES = measure.CODES
 CELLS = {"string": "dac_string", "r2r": "dac_r2r", "current": "dac_current"}
@@ -185,10 +184,6 @@ def peaking_maps(core_path, folder, counter):
         found = list(pool.map(run, items))
     count_runs(counter, len(items))
     return {entry.name: entry for entry in found}
-
-
-def workers():
-    return max(1, len(os.sched_getaffinity(0)))
 
 
 def settle_deck(item, core_path, dac_path, cell, start_code, end_code):

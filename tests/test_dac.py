@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from busora import ROOT, dac, dac_string, decks, devices, kit, measure, study
+from busora import ROOT, dac, dac_string, decks, devices, kit, measure, size, study
 
 STRING_POINT = json.loads((ROOT / "tests" / "cases" / "dac_string_point.json").read_text())
 KIT_DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_high_po")
@@ -264,3 +264,9 @@ def test_an_output_that_ends_away_from_its_level_has_not_settled():
     assert dac.settled_after(time, np.full_like(time, 1.2), 1.16, 0.01) == math.inf
     steady = np.where(time < dac.SETTLE_EDGE_S, 1.18, 1.16)
     assert dac.settled_after(time, steady, 1.16, 0.01) < 1e-9
+
+
+def test_the_study_takes_the_sizing_s_worker_count():
+    assert dac.workers is size.workers
+    for path in sorted((ROOT / "busora").glob("dac*.py")):
+        assert not re.search(r"^def workers\(", path.read_text(), re.MULTILINE), path.name
