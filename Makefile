@@ -9,7 +9,7 @@ CORE_SOURCES := $(filter-out busora/dac_r2r.py busora/dac_current.py busora/stud
 # the tree's own busora is run with python -m from here, so a patched copy of the project runs its own code
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup size layout dac build redraw dac-redraw guardring rating balance signoff crossings test lock clean
+.PHONY: all setup size layout dac benches build redraw dac-redraw guardring rating balance signoff crossings test lock clean
 
 all: setup signoff
 
@@ -38,9 +38,16 @@ $(DAC)/dac.json: $(BUILD)/sizing.json busora/dac*.py busora/study.py templates/d
 
 dac: $(DAC)/dac.json
 
-build: size layout dac
+# the benches of the study's other DACs alone, fed from a copy of the sized bias diode; busora size writes them too
+DAC_BENCHES := $(BUILD)/benches/dac_r2r.sp $(BUILD)/benches/dac_current.sp
+$(DAC_BENCHES) &: $(BUILD)/sizing.json benches/dac_alone.sp.j2
+	python3 -m busora.cli netlist $(BUILD)/sizing.json $(BUILD)
 
-# the netlist and the layout again from the sizing already built, as the planted faults need
+benches: $(DAC_BENCHES)
+
+build: size layout dac benches
+
+# the netlists, the study benches and the layout again from the sizing already built, as the planted faults need
 redraw:
 	python3 -m busora.cli netlist $(BUILD)/sizing.json $(BUILD)
 	python3 -m busora.cli layout $(BUILD)/sizing.json --out $(BUILD)

@@ -81,7 +81,8 @@ def main(argv=None):
     sizing = commands.add_parser("size", help="size the core for a target and write sizing.json and the netlist")
     sizing.add_argument("target")
     sizing.add_argument("--out", default=str(ROOT / "build" / "ctle"))
-    rendering = commands.add_parser("netlist", help="render ctle.spice and dac_string.spice from sizing.json")
+    rendering = commands.add_parser("netlist", help="render ctle.spice, dac_string.spice and the benches of the other "
+                                                    "DACs from sizing.json")
     rendering.add_argument("sizing")
     rendering.add_argument("out", help="the folder to write them in")
     drawing = commands.add_parser("layout", help="write and run the Magic script for the core")

@@ -1,9 +1,15 @@
 import json
+import math
 from pathlib import Path
 
 import jinja2
 
 from busora import ROOT
+
+# the study's DAC versions that their benches feed from a copy of the core's bias diode
+DAC_BENCH_CELLS = ("dac_r2r", "dac_current")
+DAC_BENCH_TEMPLATE = "dac_alone.sp.j2"
+BENCH_FOLDER = "benches"
 
 
 def _pair_units(pair):
@@ -31,13 +37,16 @@ def context(point, source="sizing.json"):
     return dict(point, pair=pair, load=load, tail=tail, source=source)
 
 
-def _template(point, source, dac):
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(ROOT / "templates"),
+def _environment(folder):
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(ROOT / folder),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
-    return environment.get_template("ctle.spice.j2").render(context(point, source), dac=dac)
+
+
+def _template(point, source, dac):
+    return _environment("templates").get_template("ctle.spice.j2").render(context(point, source), dac=dac)
 
 
 def render_core(point, source="sizing.json"):
@@ -52,6 +61,20 @@ def render(point, dac_point, source="sizing.json"):
     return dac_string.netlist(dac_point, source) + "\n" + _template(point, source, True)
 
 
+def render_dac_bench(cell, bias, source="sizing.json"):
+    """The bench of one study DAC alone, its reference diode at the size of the core's bias diode."""
+    if cell not in DAC_BENCH_CELLS:
+        raise ValueError(f"no bench for a DAC cell named {cell}")
+    if not isinstance(bias, dict):
+        raise ValueError("the sizing holds no bias diode")
+    sizes = {key: bias.get(key) for key in ("w", "l", "nf")}
+    for key, value in sizes.items():
+        number = isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+        if not number or value <= 0 or (key == "nf" and value != int(value)):
+            raise ValueError(f"the bias diode's {key} is {value!r}")
+    return _environment("benches").get_template(DAC_BENCH_TEMPLATE).render(cell=cell, bias=sizes, source=source)
+
+
 def read_sizing(sizing_path):
     sizing = json.loads(Path(sizing_path).read_text())
     if "dac" not in sizing or "point" not in sizing["dac"]:
@@ -60,13 +83,17 @@ def read_sizing(sizing_path):
 
 
 def write(sizing_path, out_dir):
-    """ctle.spice and dac_string.spice from sizing.json."""
+    """ctle.spice and dac_string.spice from sizing.json, and the benches of the study's other DACs."""
     from busora import dac_string
 
     sizing_path, out_dir = Path(sizing_path), Path(out_dir)
     sizing = read_sizing(sizing_path)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    text = render(sizing["devices"], sizing["dac"]["point"], sizing_path.name)
-    (out_dir / "ctle.spice").write_text(text)
-    (out_dir / f"{dac_string.CELL}.spice").write_text(dac_string.netlist(sizing["dac"]["point"], sizing_path.name))
+    point, dac_point, source = sizing["devices"], sizing["dac"]["point"], sizing_path.name
+    # the benches are rendered first, since they check the bias diode and the core's template takes it as it stands
+    files = {f"{BENCH_FOLDER}/{cell}.sp": render_dac_bench(cell, point.get("bias"), source) for cell in DAC_BENCH_CELLS}
+    text = files["ctle.spice"] = render(point, dac_point, source)
+    files[f"{dac_string.CELL}.spice"] = dac_string.netlist(dac_point, source)
+    for name, content in files.items():
+        (out_dir / name).parent.mkdir(parents=True, exist_ok=True)
+        (out_dir / name).write_text(content)
     return text

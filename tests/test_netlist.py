@@ -66,15 +66,59 @@ def test_the_benches_of_the_ctle_drive_its_code_pins():
     assert {"ac.sp", "dac.sp", "dc.sp", "noise.sp", "offset.sp", "thd.sp"} <= set(found)
 
 
-def test_the_dac_study_benches_hold_the_ctle_at_code_0():
-    # these benches take only ibias from the ctle cell, with its code pins tied to ground
-    for path in BENCHES:
-        text = path.read_text()
-        if "xdac " not in text:
-            continue
-        for line in core_lines(text):
-            nodes = line.split()[1:-1]
-            assert len(nodes) == len(PORTS) and nodes[-4:] == ["0"] * 4, path.name
+def written_benches(tmp_path, bias):
+    sizing = tmp_path / "sizing.json"
+    sizing.write_text(json.dumps({"devices": dict(POINT, bias=bias), "dac": DAC}))
+    netlist.write(sizing, tmp_path / "out")
+    return {cell: (tmp_path / "out" / "benches" / f"{cell}.sp").read_text() for cell in netlist.DAC_BENCH_CELLS}
+
+
+def diode_sizes(text):
+    lines = [line.split() for line in text.splitlines() if line.startswith("xref ")]
+    assert len(lines) == 1 and lines[0][1:6] == ["ibias", "ibias", "0", "0", "sky130_fd_pr__nfet_01v8"]
+    return {key: float(value) for key, value in (word.split("=") for word in lines[0][6:])}
+
+
+@pytest.mark.parametrize("bias", [POINT["bias"], {"w": 5.48, "l": 2, "nf": 1}, {"w": 12.5, "l": 0.5, "nf": 2}],
+                         ids=["sized_point", "signed_off", "wide"])
+def test_the_dac_study_benches_take_the_sized_bias_diode(tmp_path, bias):
+    for cell, text in written_benches(tmp_path, bias).items():
+        assert text.startswith(f"* {cell} bench:")
+        assert diode_sizes(text) == {"w": bias["w"], "l": bias["l"], "nf": bias["nf"]}, cell
+        assert [line for line in text.splitlines() if line.startswith("xdac ")] == [
+            f"xdac code0 code1 code2 code3 vdd 0 ibias vout {cell}"]
+        assert not core_lines(text)
+
+
+def test_signoff_runs_the_rendered_dac_study_benches():
+    import tomllib
+
+    config = tomllib.loads((ROOT / "signoff" / "ctle.toml").read_text())
+    decks_run = {bench["name"]: bench.get("deck") for bench in config["bench"]}
+    for cell in netlist.DAC_BENCH_CELLS:
+        assert decks_run[cell] == f"build/ctle/{netlist.BENCH_FOLDER}/{cell}.sp"
+        assert not (ROOT / "benches" / f"{cell}.sp").exists()
+
+
+@pytest.mark.parametrize("bias", [None, {"w": 5.48, "l": 2}, {"w": "5.48", "l": 2, "nf": 1}, {"w": 0, "l": 2, "nf": 1},
+                                  {"w": 5.48, "l": -2, "nf": 1}, {"w": 5.48, "l": 2, "nf": 1.5},
+                                  {"w": float("nan"), "l": 2, "nf": 1}, {"w": 5.48, "l": 2, "nf": True}],
+                         ids=["missing", "no_nf", "text", "zero", "negative", "half_finger", "nan", "bool"])
+def test_a_missing_or_garbled_bias_diode_is_refused(tmp_path, bias):
+    devices = dict(POINT)
+    devices.pop("bias")
+    if bias is not None:
+        devices["bias"] = bias
+    sizing = tmp_path / "sizing.json"
+    sizing.write_text(json.dumps({"devices": devices, "dac": DAC}))
+    with pytest.raises(ValueError, match="bias diode"):
+        netlist.write(sizing, tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+
+
+def test_only_the_study_cells_have_a_bench_alone():
+    with pytest.raises(ValueError, match="nokit"):
+        netlist.render_dac_bench("nokit", POINT["bias"])
 
 
 @pytest.mark.parametrize("path", BENCHES, ids=[path.name for path in BENCHES])

@@ -1,11 +1,12 @@
-* dac_r2r bench: output level at each of the 16 codes, alone
-* the code pins are driven at 0 V and vdd; an nfet diode at the sized core's bias diode size (5.48/2 um) takes
-* the reference current in place of the core, and the output is left open
+* {{ cell }} bench: output level at each of the 16 codes, alone
+* rendered by busora netlist from {{ source }}; the code pins are driven at 0 V and vdd, an nfet diode at the
+* core's bias diode size ({{ bias.w }}/{{ bias.l }} um) takes the reference current in place of the core, and the
+* output is left open
 
 vsupply vdd 0 {vdd}
 iref vdd ibias {ibias}
-xref ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=5.48 l=2 nf=1
-xdac code0 code1 code2 code3 vdd 0 ibias vout dac_r2r
+xref ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w={{ bias.w }} l={{ bias.l }} nf={{ bias.nf }}
+xdac code0 code1 code2 code3 vdd 0 ibias vout {{ cell }}
 vcode0 code0 0 dc 0
 vcode1 code1 0 dc 0
 vcode2 code2 0 dc 0

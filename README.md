@@ -24,7 +24,7 @@ Two commands do all set-up on a fresh machine. Each creates the virtual environm
 | `make rating` | checks every via and strap of the supply, signal and DAC paths on the drawn GDS against the technology LEF's current rating, derated to 125 °C, for the largest branch current of the sizing's ngspice check or model and the DAC's largest current |
 | `make balance` | extracts the layout with `signoff extract` and checks that inp/inn, outp/outn and sp/sn differ by at most 3 % in wiring capacitance |
 
-`make TARGET=specs/other.toml` sizes for another target. `make redraw` renders the netlists and draws the layouts again from the `sizing.json` already built, without sizing anew, and `make dac-redraw` renders the study's DAC cells again from `dac.json`. Both are build steps of the planted faults. `make crossings` runs the ac, dc and dac benches at the plan's crossings and the three corners on the netlist of the last signoff run, outside CI, and reports every smallest peaking step under the DAC plan's 0.1 dB. `make lock` copies the locked specification from `../shared/lock` and is never run by CI.
+`make TARGET=specs/other.toml` sizes for another target. `make redraw` renders the netlists and the benches of the DAC versions alone and draws the layouts again from the `sizing.json` already built, without sizing anew, and `make dac-redraw` renders the study's DAC cells again from `dac.json`. Both are build steps of the planted faults. `make crossings` runs the ac, dc and dac benches at the plan's crossings and the three corners on the netlist of the last signoff run, outside CI, and reports every smallest peaking step under the DAC plan's 0.1 dB. `make lock` copies the locked specification from `../shared/lock` and is never run by CI.
 
 ## Sizing
 
@@ -83,7 +83,7 @@ The boost DAC sets MD's gate from a 4-bit code. Code 0 gives the least peaking, 
 
 On the core sized before the DAC was drawn, the study chose the resistor string (680 um², at most 24 uA). On the core sized with its DAC, the string's smallest in-circuit step is 0.109 dB, but every version misses the study's 6.5 dB top-code budget at slow_low_passives on the schematic (6.03 dB), a budget that the core sets, so the study chooses none. The R-2R ladder's reference loops also swing without settling after a change from code 7 to 8, and its and the current steering's smallest steps fall under 0.1 dB at ff_cold. `doc/reports/dac.md` gives the figures and the run that made them. The string that `ctle` holds is graded by the core's sizing on the sized core, with the study's maps and grading at its highest current.
 
-The signoff bench `dac` sweeps the DAC inside `ctle` over the 16 codes and reads `vctl`, which is labelled in the top cell. The benches `dac_string`, `dac_r2r` and `dac_current` sweep each cell alone, the last two fed from the bias node of a `ctle` held at code 0. Each prints `step_min_lsb`, the smallest output step in the falling direction in units of the mean step |V15 − V0|/15 (`python -m busora.measure dac`). A step the wrong way is negative, and a flat, missing or garbled sweep fails.
+The signoff bench `dac` sweeps the DAC inside `ctle` over the 16 codes and reads `vctl`, which is labelled in the top cell. The benches `dac_string`, `dac_r2r` and `dac_current` sweep each cell alone. The last two take the reference current through an nfet diode of the sized bias diode's size (M5), so their deck is rendered from `sizing.json` by `busora netlist`, with the netlists, into `build/ctle/benches/` from the one template `benches/dac_alone.sp.j2`. Each prints `step_min_lsb`, the smallest output step in the falling direction in units of the mean step |V15 − V0|/15 (`python -m busora.measure dac`). A step the wrong way is negative, and a flat, missing or garbled sweep fails.
 
 ## Layout
 
@@ -122,7 +122,7 @@ The flow needs ngspice, Magic, Netgen and KLayout on the PATH and the sky130A ki
 | `busora/` | the package: target reader, kit corners, device tables, operating points, model, noise calculation, sizing, netlist, the guard-ring, rating and balance checks, measurements, predictions, pole-zero fit, wiring reader, the DAC study and its three versions, command line |
 | `busora/layout/` | the drawing toolkit and the placements of the core, the string DAC and `ctle` |
 | `templates/` | the Jinja2 templates of the `ctle` netlist and the three DAC cells |
-| `benches/` | the ngspice decks that signoff runs (ac, dc, dac, offset, noise, thd, and one sweep for each DAC version alone) and the ideal-R-and-C twin of the predict bench |
+| `benches/` | the ngspice decks that signoff runs (ac, dc, dac, offset, noise, thd and the string DAC alone), the template of the R-2R and current-steering DACs' benches, and the ideal-R-and-C twin of the predict bench |
 | `specs/` | equalisation targets |
 | `signoff/` | `ctle.toml`, the locked `ctle.limits.toml` and the open list `pending` |
 | `tests/` | pytest; `cases/` holds inputs written here, `faults/` the planted faults |
