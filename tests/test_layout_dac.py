@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from busora import ROOT, dac_string
+from busora import ROOT, dac_string, gds
 from busora.layout import dac, draw
 
 POINT = json.loads((ROOT / "tests" / "cases" / "dac_string_point.json").read_text())
@@ -20,6 +20,17 @@ def point():
 @pytest.fixture(scope="module")
 def cell(point):
     return dac.draw(point, CURRENT, WIDTH)
+
+
+@pytest.fixture(scope="module")
+def drawn(point, tmp_path_factory):
+    # a missing magic must fail the tests that read this GDS, never skip them
+    assert shutil.which("magic") is not None, "magic is not installed"
+    out = tmp_path_factory.mktemp("dac_string")
+    study = out / "dac.json"
+    study.write_text(json.dumps({"versions": {"string": {"point": point, "figures": {"current_max_a": CURRENT}}}}))
+    assert dac.main([str(study), "--out", str(out), "--width", str(WIDTH)]) == 0
+    return out
 
 
 def netlist_devices(point):
@@ -78,11 +89,18 @@ def test_every_port_is_pinned(cell):
     assert set(cell.terminals) == set(dac.PORTS)
 
 
-def test_the_box_hangs_from_y_zero_within_the_width(cell):
+def test_the_box_hangs_from_y_zero_within_the_width(cell, drawn):
     x0, y0, x1, y1 = cell.box
     assert y1 == 0 and x0 == -x1
     assert x1 - x0 <= WIDTH + 1e-9
-    assert dac.area_um2(POINT, CURRENT, WIDTH) == pytest.approx((x1 - x0) * (y1 - y0))
+
+    # the box of the GDS that Magic wrote, not the generator's own
+    layout, top = gds.read_cell(gds.klayout_db(), drawn / "dac_string.gds", "dac_string")
+    box = top.bbox()
+    left, bottom, right, upper = (value * layout.dbu for value in (box.left, box.bottom, box.right, box.top))
+    assert upper == pytest.approx(0, abs=0.01) and left == pytest.approx(-right, abs=0.01)
+    assert right - left <= WIDTH + 0.01
+    assert dac.area_um2(POINT, CURRENT, WIDTH) == pytest.approx((right - left) * (upper - bottom), rel=1e-3)
 
 
 def test_terminals_sit_where_the_ctle_expects_them(cell):
@@ -138,26 +156,14 @@ def test_a_width_too_narrow_is_refused(point):
         dac.draw(point, CURRENT, 40.0)
 
 
-def test_magic_writes_the_gds_with_every_port(point, tmp_path):
-    # a missing magic must fail this test, never skip it
-    assert shutil.which("magic") is not None, "magic is not installed"
-    import klayout.db as db
-
-    study = tmp_path / "dac.json"
-    study.write_text(json.dumps({"versions": {"string": {"point": point, "figures": {"current_max_a": CURRENT}}}}))
-    code = dac.main([str(study), "--out", str(tmp_path), "--width", str(WIDTH)])
-    assert code == 0
-    gds = tmp_path / "dac_string.gds"
-    drawing = db.Layout()
-    drawing.read(str(gds))
-    top = drawing.cell("dac_string")
-    assert top is not None
+def test_magic_writes_the_gds_with_every_port(drawn):
+    drawing, top = gds.read_cell(gds.klayout_db(), drawn / "dac_string.gds", "dac_string")
     texts = set()
     for index in drawing.layer_indexes():
         for shape in top.shapes(index).each():
             if shape.is_text():
                 texts.add(shape.text.string)
     assert set(dac.PORTS) <= texts
-    record = json.loads((tmp_path / "dac_string.json").read_text())
+    record = json.loads((drawn / "dac_string.json").read_text())
     assert record["rated"] and set(record["terminals"]) == set(dac.PORTS)
-    assert (tmp_path / "dac_string.spice").read_text().count("xrsd") == 2
+    assert (drawn / "dac_string.spice").read_text().count("xrsd") == 2
