@@ -1,11 +1,12 @@
 import copy
 import dataclasses
 import json
+import shutil
 
 import numpy as np
 import pytest
 
-from busora import ROOT, devices, kit, layout, measure, size, spec, tables
+from busora import ROOT, devices, gds, kit, layout, measure, size, spec, tables
 from busora.layout import core
 
 TARGET = spec.load(ROOT / "specs" / "ctle_2g.toml")
@@ -384,6 +385,13 @@ def test_the_second_target_holds_its_peaking_in_ngspice(second, tmp_path):
             assert check(peaking), (item.name, vctl, peaking)
 
 
-def test_the_second_target_draws(second):
-    area = layout.area_um2(second["devices"], layout.branch_currents(second), second["dac"])
-    assert area == pytest.approx(second["area_um2"])
+def test_the_second_target_draws(second, tmp_path):
+    # a missing magic must fail this test, never skip it
+    assert shutil.which("magic") is not None, "magic is not installed"
+    currents = layout.branch_currents(second)
+    path = layout.build(second["devices"], currents, second["dac"], tmp_path)
+    _, top = gds.read_cell(gds.klayout_db(), path, "ctle")
+    box = top.dbbox()
+    drawn = box.width() * box.height()
+    assert layout.area_um2(second["devices"], currents, second["dac"]) == pytest.approx(drawn, rel=1e-3)
+    assert second["area_um2"] == pytest.approx(drawn, rel=1e-3)
