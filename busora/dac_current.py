@@ -4,7 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from busora import dac, devices, kit, measure, size
+from busora import dac, devices, kit, measure
+from busora.size import workers
 
 CELL = "dac_current"
 BITS = 4
@@ -189,7 +190,7 @@ def characterise(maps, bias, work, counter):
         slope = (ohms[1] - ohms[0]) / (lengths[1] - lengths[0])
         return Condition(item, maps[item.name], currents, diodes, fixed[0], ohms[0] - slope * lengths[0], slope)
 
-    with ThreadPoolExecutor(max_workers=size.workers()) as pool:
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
         found = list(pool.map(run, items))
     dac.count_runs(counter, len(items))
     return {entry.item.name: entry for entry in found}
@@ -300,7 +301,7 @@ def size(maps, core_devices, core_path, work, counter):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(netlist(point))
         items = dac.conditions()
-        with ThreadPoolExecutor(max_workers=size.workers()) as pool:
+        with ThreadPoolExecutor(max_workers=workers()) as pool:
             swept = list(pool.map(lambda item: dac.sweep(item, core_path, path, CELL, folder / item.name, counter,
                                                          with_ac=False), items))
 

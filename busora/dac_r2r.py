@@ -4,7 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from busora import dac, size
+from busora import dac
+from busora.size import workers
 
 CELL = "dac_r2r"
 BITS = 4
@@ -235,7 +236,7 @@ def sweeps(point, folder, core_path, counter):
     path = folder / f"{CELL}.spice"
     path.write_text(netlist(point))
     items = dac.conditions()
-    with ThreadPoolExecutor(max_workers=size.workers()) as pool:
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
         found = list(pool.map(lambda item: dac.sweep(item, core_path, path, CELL, folder / item.name, counter,
                                                      with_ac=False), items))
     return {item.name: result for item, result in zip(items, found)}

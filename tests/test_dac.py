@@ -267,6 +267,16 @@ def test_an_output_that_ends_away_from_its_level_has_not_settled():
 
 
 def test_the_study_takes_the_sizing_s_worker_count():
-    assert dac.workers is size.workers
+    import importlib
+
+    calls = 0
     for path in sorted((ROOT / "busora").glob("dac*.py")):
-        assert not re.search(r"^def workers\(", path.read_text(), re.MULTILINE), path.name
+        text = path.read_text()
+        assert not re.search(r"^def workers\(", text, re.MULTILINE), path.name
+        module = importlib.import_module(f"busora.{path.stem}")
+        # the name is resolved as the module resolves it at run time, where a function may shadow a module
+        for owner in re.findall(r"(?<![\w.])(?:(\w+)\.)?workers\(\)", text):
+            found = getattr(getattr(module, owner), "workers", None) if owner else getattr(module, "workers", None)
+            assert found is size.workers, (path.name, owner)
+            calls += 1
+    assert calls > 0
