@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from busora import ROOT, dac, dac_string, decks, devices, kit, measure, study
+from busora import ROOT, dac, dac_string, decks, devices, kit, measure, size, study
 
 STRING_POINT = json.loads((ROOT / "tests" / "cases" / "dac_string_point.json").read_text())
 KIT_DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_high_po")
@@ -264,3 +264,19 @@ def test_an_output_that_ends_away_from_its_level_has_not_settled():
     assert dac.settled_after(time, np.full_like(time, 1.2), 1.16, 0.01) == math.inf
     steady = np.where(time < dac.SETTLE_EDGE_S, 1.18, 1.16)
     assert dac.settled_after(time, steady, 1.16, 0.01) < 1e-9
+
+
+def test_the_study_takes_the_sizing_s_worker_count():
+    import importlib
+
+    calls = 0
+    for path in sorted((ROOT / "busora").glob("dac*.py")):
+        text = path.read_text()
+        assert not re.search(r"^def workers\(", text, re.MULTILINE), path.name
+        module = importlib.import_module(f"busora.{path.stem}")
+        # the name is resolved as the module resolves it at run time, where a function may shadow a module
+        for owner in re.findall(r"(?<![\w.])(?:(\w+)\.)?workers\(\)", text):
+            found = getattr(getattr(module, owner), "workers", None) if owner else getattr(module, "workers", None)
+            assert found is size.workers, (path.name, owner)
+            calls += 1
+    assert calls > 0
