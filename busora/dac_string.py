@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from busora import dac, kit
+from busora.size import workers
 
 CELL = "dac_string"
 # the long end segments are narrow; the segments between taps set the steps and are wider to match better
@@ -188,7 +189,7 @@ def size(maps, core_devices, core_path, work, counter, currents=CURRENTS_A):
             path.write_text(netlist(point))
             x = below(point, resistances)
             items = dac.conditions()
-            with ThreadPoolExecutor(max_workers=dac.workers()) as pool:
+            with ThreadPoolExecutor(max_workers=workers()) as pool:
                 swept = list(pool.map(lambda item: dac.sweep(item, core_path, path, CELL, folder / item.name, counter,
                                                              with_ac=False), items))
             models = {item.name: fit(result["vout"][1:-1], x) for item, result in zip(items, swept)}
