@@ -62,7 +62,7 @@ For a 100 mV peak differential input, v/V* = 0.79. The undegenerated pair's thir
 
 At gm/Id = 15.8 /V the pair is in moderate inversion, between the two laws, and the simulated code-0 figure lies between the two estimates. At code 15 it lies 2.5 dB below the square law. Both solvers give the same figure, and the estimate agrees with it in order at both codes. It cannot settle the row by itself, because the square law puts code 0 below -40 dB.
 
-The quasi-static estimate settles it. A DC sweep of the extracted netlist at code 0 from -120 mV to 120 mV differential, in 0.1 mV steps, was sampled at a 100 mV peak cosine. It gives a gain of 1.0885 and a third harmonic of -38.25 dB, against a fundamental gain of 1.0891 and -38.48 dB from the transient. A DC sweep has no time step, and at code 0 Cdeg's impedance at 300 MHz (570 ohm) is far above Rdeg, so the static curve is a fair model there.
+The quasi-static estimate settles it. A DC sweep of the extracted netlist at code 0 from -120 mV to 120 mV differential, in 0.1 mV steps, was sampled at a 100 mV peak cosine. It gives a gain of 1.0885 and a third harmonic of -38.25 dB, against a fundamental gain of 1.0891 and -38.48 dB from the transient. The sweep was run under both solvers, whose outputs differ by at most 1.3 nV. A DC sweep has no time step, and at code 0 Cdeg's impedance at 300 MHz (570 ohm) is far above Rdeg, so the static curve is a fair model there.
 
 ## Conclusion
 
