@@ -207,9 +207,22 @@ def size(maps, core_devices, core_path, work, counter, currents=CURRENTS_A):
         dac.progress(f"string at {current * 1e6:g} uA: the graded taps reach {candidate_reached:.3f} dB on the maps")
         if candidate is not None:
             candidates.append((area_um2(candidate), candidate_reached, candidate))
-    chosen, tried = least_graded(candidates)
+    try:
+        chosen, tried = least_graded(candidates)
+    except ShortGrading as short:
+        short.info = {"map_step_db": short.tried[0]["map_step_db"], "fractions": fractions(short.point, resistances),
+                      "tried": short.tried}
+        raise
     return chosen, {"map_step_db": tried[0]["map_step_db"], "fractions": fractions(chosen, resistances),
                     "tried": tried}
+
+
+class ShortGrading(dac.DacError):
+    """No string reaches the step aim; point is the one that comes nearest, for a sizing that corrects by it."""
+
+    def __init__(self, message, point, tried):
+        super().__init__(message)
+        self.point, self.tried, self.info = point, tried, None
 
 
 def least_graded(candidates, aim=dac.STEP_AIM_DB):
@@ -221,6 +234,11 @@ def least_graded(candidates, aim=dac.STEP_AIM_DB):
                       key=lambda entry: entry[0]["area_um2"])
     if not reaching:
         found = ", ".join(f"{entry['map_step_db']:.4f} dB at {entry['current_a'] * 1e6:g} uA" for entry in tried)
-        raise dac.DacError(f"no graded string reaches the {aim} dB step aim ({found or 'no grading'})")
+        message = f"no graded string reaches the {aim} dB step aim ({found or 'no grading'})"
+        if not candidates:
+            raise dac.DacError(message)
+        nearest = max(range(len(candidates)), key=lambda index: (candidates[index][1], -candidates[index][0]))
+        raise ShortGrading(message, candidates[nearest][2],
+                           [tried[nearest]] + [entry for index, entry in enumerate(tried) if index != nearest])
     first = reaching[0][0]
     return reaching[0][1][2], [first] + [entry for entry in tried if entry is not first]

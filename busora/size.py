@@ -31,6 +31,8 @@ HEAD_OHM_UM = 345.8312
 # the string DAC puts vss on MD's gate at code 15 and vdd at code 0
 TOP_VCTL = 0.0
 ROUNDS = 4
+# a string graded short of its step aim needs that shortfall on each of the 15 steps
+SHORT_GRADING_STEPS = 15
 SEED = 20261223
 GENERATIONS = 60
 POPULATION = 20
@@ -531,23 +533,52 @@ def sampled_offset(point, item, folder, samples=None):
 
 def graded_string(grade, currents=None, aim=None):
     """The string graded at the highest current whose grading reaches the step aim, the lower currents tried in
-    turn; a grading under the aim is never taken."""
+    turn. Where none reaches it, the nearest grading comes back marked short, and the sizing takes its point as a
+    miss of the round."""
     from busora import dac, dac_string
 
     currents = sorted(dac_string.CURRENTS_A if currents is None else currents, reverse=True)
     aim = dac.STEP_AIM_DB if aim is None else aim
-    refused = []
+    refused, nearest = [], None
     for current in currents:
         try:
             dac_point, info = grade(current)
+        except dac_string.ShortGrading as short:
+            dac_point, info = short.point, short.info
         except dac.DacError as error:
             refused.append(f"{current * 1e6:g} uA: {error}")
             continue
-        if info["map_step_db"] < aim:
-            refused.append(f"{current * 1e6:g} uA: {info['map_step_db']:.4f} dB under the {aim} dB step aim")
-            continue
-        return dac_point, dict(info, refused=refused)
-    raise SizingError("the string DAC cannot be graded on this core: " + "; ".join(refused))
+        if info["map_step_db"] >= aim:
+            return dac_point, dict(info, refused=refused, short=False)
+        refused.append(f"{current * 1e6:g} uA: {info['map_step_db']:.4f} dB under the {aim} dB step aim")
+        if nearest is None or info["map_step_db"] > nearest[1]["map_step_db"]:
+            nearest = (dac_point, info)
+    if nearest is None:
+        raise SizingError("the string DAC cannot be graded on this core: " + "; ".join(refused))
+    return nearest[0], dict(nearest[1], refused=refused, short=True)
+
+
+def dac_aim():
+    from busora import dac
+
+    return dac.STEP_AIM_DB
+
+
+def least_span(maps):
+    """The specification corner whose peaking map spans the fewest dB from vdd to vss on MD's gate."""
+    spans = {item.name: float(maps[item.name](0.0) - maps[item.name](maps[item.name].vdd))
+             for item in kit.corners() if item.name in maps}
+    if not spans:
+        raise SizingError("the peaking maps hold none of the specification's corners")
+    return min(spans, key=spans.get)
+
+
+def short_grading_correction(correction, dac, aim):
+    """A grading under the step aim raises the top-code floor at the corner of least span by the shortfall of every
+    step together, since a wider span at the grading's tightest corner is what lets every step grow."""
+    found = copy.deepcopy(correction)
+    found["top"] -= SHORT_GRADING_STEPS * max(0.0, aim - dac["map_step_db"])
+    return found
 
 
 def grade_dac(point, folder, counter):
@@ -570,7 +601,8 @@ def grade_dac(point, folder, counter):
                                                       folder / "current" / item.name, counter, with_ac=False), items))
     currents = {item.name: float(np.max(result["idac_a"])) for item, result in zip(items, sweeps)}
     return {"point": dac_point, "fractions": info["fractions"], "map_step_db": info["map_step_db"],
-            "refused": info["refused"], "currents_a": currents, "current_max_a": max(currents.values())}
+            "refused": info["refused"], "short": info["short"], "currents_a": currents,
+            "current_max_a": max(currents.values()), "least_span_corner": least_span(maps)}
 
 
 def verify(point, dac, target, folder):
@@ -651,6 +683,9 @@ def size(target, work, start=None):
                         "noise_uvrms": {name: figures["noise_uvrms"] for name, figures in simulated.items()},
                         "offset_top_mv": simulated["tt"]["offset_top_mv"],
                         "offset_top_upper_mv": simulated["tt"]["offset_top_upper_mv"]})
+        if dac["short"]:
+            misses.append(f"the string DAC's grading reaches {dac['map_step_db']:.3f} dB on the maps, under the "
+                          f"{dac_aim()} dB step aim")
         progress(f"{label}" + ("; ".join(misses) if misses else "ngspice holds every budget"))
         if not misses:
             break
@@ -658,6 +693,9 @@ def size(target, work, start=None):
         for name, figures in simulated.items():
             corrections[name] = overshoot(cautious(corrections.get(name, NO_CORRECTION),
                                                    offsets(figures, predictions[name])), figures, target, name)
+        if dac["short"]:
+            name = dac["least_span_corner"]
+            corrections[name] = short_grading_correction(corrections[name], dac, dac_aim())
         start_x = x
     else:
         raise SizingError(f"the point still misses after {ROUNDS} rounds: {'; '.join(history[-1]['misses'])}")

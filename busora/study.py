@@ -8,7 +8,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from busora import ROOT, dac, netlist
+from busora import ROOT, dac, dac_string, netlist
 
 VERSIONS = {"string": "busora.dac_string", "r2r": "busora.dac_r2r", "current": "busora.dac_current"}
 NAMES = {"string": "resistor string", "r2r": "R-2R ladder", "current": "current steering"}
@@ -36,8 +36,12 @@ def run(sizing_path, out, versions=tuple(VERSIONS)):
         cell = dac.CELLS[version]
         started, before = time.monotonic(), counter.get("ngspice_runs", 0)
         dac.progress(f"sizing the {NAMES[version]}")
+        refusal = None
         try:
             point, info = module(version).size(maps, core, core_path, work / version, counter)
+        except dac_string.ShortGrading as short:
+            # checked in full all the same, so the report gives the figures of the string that came nearest
+            point, info, refusal = short.point, short.info, str(short)
         except dac.DacError as error:
             found[version] = {"cell": cell, "sized": False, "misses": [f"not sized: {error}"]}
             dac.progress(f"{NAMES[version]}: {error}")
@@ -46,6 +50,8 @@ def run(sizing_path, out, versions=tuple(VERSIONS)):
         text = module(version).netlist(point, "dac.json")
         dac.progress(f"checking the {NAMES[version]} in circuit, alone, in mismatch and in settling")
         result = dac.evaluate(cell, text, core_path, work / f"{version}_check", counter)
+        if refusal:
+            result["misses"] = [refusal] + result["misses"]
         (out / f"{cell}.spice").write_text(text)
         found[version] = {"cell": cell, "sized": True, "point": point, "sizing": info,
                           "area_um2": module(version).area_um2(point),
