@@ -46,7 +46,7 @@ The operating points come from device tables that one ngspice run a corner measu
 | input-referred noise, 1 MHz to 1 GHz, code 15 | 235 uVrms |
 | supply current | the target's budget |
 
-Before the minimisation and after each one, the string DAC is graded on the point as the DAC study grades it (below), and the tap shares of that grading enter the next minimisation. The point is then checked in ngspice on the schematic with that DAC on MD's gate. At every corner the ac bench gives the peaking of all 16 codes, driving the code pins, the noise bench the input-referred noise of code 15, and an operating point of the whole core the tail margin and the supply current, to which the DAC's largest current at the corner is added. At tt, 200 mismatch samples of the offset deck (seeds 1001 to 1200) give the offset sigma of code 15, and the offset budget is held by the upper end of its 95 % confidence interval (1.109 times the sample sigma for 200 samples). Where ngspice misses a budget, the model is corrected and the minimisation is run again, at most three times. Peaking at the end codes and on each step, tail margin and current are corrected by ngspice's offsets, and noise and the code-15 offset by ngspice's ratio to the model. The most cautious correction of every round is kept. The layout is drawn for the largest branch current of the check or the model at any corner, and the area is taken at that current. The area is that of the whole `ctle` cell, the DAC included, as the layout generator draws it. `sizing.json` records the point, the DAC (its point, tap shares, largest current at each condition), the predictions, the check, the corrections, the binding budgets and the cost (ngspice runs, of which mismatch samples and DAC gradings, and model evaluations). `busora size` prints its progress on stderr: the tables, every tenth generation of the minimisation and each check round.
+Before the minimisation and after each one, the string DAC is graded on the point as the DAC study grades it (below), and the tap shares of that grading enter the next minimisation. A grading must reach 0.125 dB on the maps, the study's aim above its 0.1 dB step budget. The string is graded at 18 uA first and then at 15 uA and 12 uA, and the first current whose grading reaches the aim is taken. Where none does, the point is a miss of its round, and the top-code floor of the next minimisation is raised at the corner whose map spans the fewest dB, by 15 times the shortfall, so that each of the 15 steps can gain it. The sizing never ends on a grading under the aim. The point is then checked in ngspice on the schematic with that DAC on MD's gate. At every corner the ac bench gives the peaking of all 16 codes, driving the code pins, the noise bench the input-referred noise of code 15, and an operating point of the whole core the tail margin and the supply current, to which the DAC's largest current at the corner is added. At tt, 200 mismatch samples of the offset deck (seeds 1001 to 1200) give the offset sigma of code 15, and the offset budget is held by the upper end of its 95 % confidence interval (1.109 times the sample sigma for 200 samples). Where ngspice misses a budget, the model is corrected and the minimisation is run again, at most three times. Peaking at the end codes and on each step, tail margin and current are corrected by ngspice's offsets, and noise and the code-15 offset by ngspice's ratio to the model. The most cautious correction of every round is kept. The layout is drawn for the largest branch current of the check or the model at any corner, and the area is taken at that current. The area is that of the whole `ctle` cell, the DAC included, as the layout generator draws it. `sizing.json` records the point, the DAC (its point, tap shares, largest current at each condition), the predictions, the check, the corrections, the binding budgets and the cost (ngspice runs, of which mismatch samples and DAC gradings, and model evaluations). `busora size` prints its progress on stderr: the tables, every tenth generation of the minimisation and each check round.
 
 The sizing accepts targets in the range below and refuses any other with a message that names the key.
 
