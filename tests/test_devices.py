@@ -65,3 +65,18 @@ def test_the_rdeg_probe_matches_the_kit_formula(tmp_path):
     rdeg = POINT["rdeg"]
     half = 325 * (rdeg["l"] + 0.247) / (rdeg["w"] - 0.001) + 345.8312 / (rdeg["w"] - 0.001 + 0.1558)
     assert bias.rdeg == pytest.approx(2 * half, rel=0.01)
+
+
+def kit_behaviour():
+    found = [line.split("=", 1)[1].strip() for line in kit.kit_path("libs.tech", "ngspice", "spinit").read_text().splitlines()
+             if line.replace(" ", "").startswith("setngbehavior=")]
+    assert len(found) == 1, "the kit's spinit sets no single ngbehavior"
+    return found[0]
+
+
+@pytest.mark.xfail(strict=True, reason="busora:miss:own_decks_without_kit_behaviour: Busora's own ngspice runs leave out "
+                   "the kit's ngbehavior=hsa, which signoff sets")
+def test_own_decks_run_under_the_kits_ngspice_behaviour(tmp_path):
+    deck = "* behaviour probe\n.control\necho $ngbehavior > behaviour.txt\n.endc\n.end\n"
+    folder = devices.run_deck(deck, tmp_path, "probe.sp", ["behaviour.txt"])
+    assert (folder / "behaviour.txt").read_text().split() == [kit_behaviour()]
