@@ -68,6 +68,10 @@ The quasi-static estimate settles it. A DC sweep of the extracted netlist at cod
 
 The bench keeps KLU. The two solvers agree to 1e-11 V on the output waveform, and a five times finer step or a hundred times tighter reltol moves the figures by less than 0.01 dB. The hand estimate brackets code 0 at ff_cold between -41.8 dB and -33.3 dB, and the quasi-static sweep places it at -38.25 dB. The distortion row is missed at ff_cold by 1.52 dB (-38.48 dB against -40 dB), by code 0, and the miss belongs to the circuit, not to the solver. The circuit was not changed.
 
+## The resized point
+
+The core was sized again after this study, when the sizing began to refuse a DAC grading under its aim (`doc/reports/sizing.md`). The signoff run of commit 0ea67f1 gives -45.31 dB at tt, -49.35 dB at ss_hot and -41.32 dB at ff_cold with the same bench under KLU, so the stretch row is met at every corner. Code 0 still sets the figure. The solver comparison and the hand estimate above were not run again on that build.
+
 ## Commands
 
 | Step | Command |

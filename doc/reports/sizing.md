@@ -1,63 +1,64 @@
 # Sizing
 
-`busora size specs/ctle_2g.toml` chooses the core by minimising the cell's drawn area, as `busora.layout` would draw it, under every budget of the sizing at tt, ss_hot and ff_cold. Each round's point is checked in ngspice on the schematic: the ac bench, the noise bench and an operating point of the core at every corner, and 200 mismatch samples of code 15 at tt. The figures below come from one build of the sources of commit f7f90ca on this machine (`busora size`, `busora layout`, then `make guardring rating balance` and `signoff run signoff/ctle.toml`). That run ended with lock, rebuilt, lef, lvs, pex and drc passing and spec open only on the rows of `signoff/pending`. The sizing has a fixed seed and fixed counts, so `.ci/run` builds the same point. The minimised point that it replaces is the one of commit 5089395, 2302 um².
+`busora size specs/ctle_2g.toml` chooses the core by minimising the drawn area of the whole `ctle` cell, DAC included, as `busora.layout` would draw it, under every budget of the sizing at tt, ss_hot and ff_cold. Each round's point has its string DAC graded on maps of the core's peaking at nine conditions and is then checked in ngspice on the schematic with that DAC: the ac bench, the noise bench and an operating point of the core at every corner, and 200 mismatch samples of code 15 at tt. The figures below come from the build of commit 0ea67f1 made by `.ci/run` on a clean clone (six cores, an empty HOME, CI=true), whose signoff run ended `SIGNOFF OPEN ctle (not signed off): 7 passed; open: spec; not applicable: goals`. The sizing has a fixed seed and fixed counts, so every build of that commit gives the same point.
 
 ## Design point
 
-| Device | Minimised point of commit 5089395 | Resized point |
-|---|---|---|
-| input pair, per unit (two units a side) | 17.85/0.25 um, 5 fingers | 17.79/0.25 um, 3 fingers |
-| pair dummies | 3.57/0.25 um | 5.93/0.25 um |
-| loads, per unit (two units a side) | res_high_po 2.85 x 4.64 um | res_high_po 5.73 x 5.77 um |
-| tails, per unit (two units a side) | 101.9/0.5 um, 10 fingers | 136.1/1.5 um, 10 fingers |
-| bias diode | 4.57/0.5 um | 6.96/1.5 um |
-| tail current a side (mirror ratio) | 0.89 mA (44.6:1) | 0.78 mA (39.1:1) |
-| RD, per half | res_high_po 2.85 x 0.7 um | res_high_po 2.85 x 0.9 um |
-| CD, per half | MIM 18.65 x 18.65 um | MIM 19.93 x 19.93 um |
-| MD | 17.37/0.15 um, 3 fingers | 24.15/0.15 um, 3 fingers |
+| Device | Size |
+|---|---|
+| input pair, per unit (two units a side) | 24.36/0.25 um, 7 fingers, a 3.48/0.25 um dummy at each end |
+| loads, per unit (two units a side) | res_high_po 5.73 x 5.66 um |
+| tails, per unit (two units a side) | 109.1/1.5 um, 10 fingers |
+| bias diode | 6.77/1.5 um, for a 32.2:1 mirror a side |
+| RD, per half | res_high_po 5.73 x 2.32 um |
+| CD, per half | MIM 20.08 x 20.08 um |
+| MD | 20.79/0.18 um, 3 fingers |
+| string DAC | res_high_po string at 18 uA at tt, its bottom diode 6.09/1.5 um |
 
-The resized core is 3086 um² (47.85 x 64.50 um), 34 % larger than the point it replaces. The offset budget, now held by 200 mismatch samples, lengthens the tails from 0.5 um to 1.5 um. The new bottom-code zero budget keeps the code-0 doublet under 0.4 of the output pole, which the optimiser meets with wide, short loads (two 5.73 x 5.77 um units a side, about 190 ohm) that raise the output pole. The gain falls with them (code 15 at 1 GHz from 5.96 dB to 1.73 dB at tt), and the output common mode rises.
+The cell is 50.53 um by 87.37 um (4414 um²). The area function gives 4412.8 um² at the measured branch current.
 
 ## Budgets and the check round
 
 | Budget | Figure at the optimum (model, corrected) | Limit |
 |---|---|---|
-| tail Vds above Vdsat at ss_hot | 150 mV | at least 150 mV |
-| smallest peaking step at ff_cold (code 14 to 15) | 0.080 dB | at least 0.080 dB |
-| input-referred noise at ss_hot | 235 uVrms | at most 235 uVrms |
+| offset sigma at tt, code 15, at the upper end of its interval | 3.50 mV | at most 3.5 mV |
+| bottom-code peaking at ss_hot | 1.50 dB | at most 1.5 dB |
+| top-code peaking at ff_cold | 6.50 dB | at least 6.5 dB |
 
-These are the three budgets nearest their limits, as `sizing.json` records them. The offset budget is held by the mismatch run: at tt, 200 samples (seeds 1001 to 1200) gave a code-15 sigma of 2.76 mV on the schematic, with a 95 % interval of 2.51 mV to 3.06 mV, under the 3.5 mV budget. The offset model gives 2.58 mV at the same point, 6.5 % under the sample sigma. The sizing's correction factor on the code-15 offset model ended at 1.35, the largest ratio of the interval's upper end to the model over the rounds (round 2's).
+These are the three budgets nearest their limits, as `sizing.json` records them. At tt the check's 200 mismatch samples (seeds 1001 to 1200) gave a code-15 offset sigma of 2.21 mV on the schematic, 2.45 mV at the upper end of its 95 % interval. The model gives 2.07 mV at the same point, and the sizing's correction on the code-15 offset model ended at 1.69.
 
 The rounds, with the ngspice check's misses:
 
-| Round | Area | Missed in ngspice | Code-15 offset sigma, upper end of interval |
+| Round | Area at the measured current | Grading on the maps | Missed |
 |---|---|---|---|
-| 1 | 2801 um² | ff_cold step 0.070 dB (code 14 to 15); tt offset 3.84 mV | 3.47 mV, 3.84 mV |
-| 2 | 3528 um² | ss_hot tail margin 148 mV | 2.75 mV, 3.05 mV |
-| 3 | 3086 um² | nothing | 2.76 mV, 3.06 mV |
+| 1 | 3965 um² | 0.168 dB | ss_hot bottom-code peaking 1.53 dB, ss_hot input noise 237 uVrms, tt offset 4.52 mV at the upper end of its interval |
+| 2 | 4310 um² | 0.147 dB | ss_hot bottom-code peaking 1.51 dB, ss_hot tail margin 145 mV |
+| 3 | 4568 um² | 0.111 dB at 18, 15 and 12 uA | the DAC grading, under the 0.125 dB aim |
+| 4 | 4413 um² | 0.129 dB | nothing |
 
-A missed budget moves its correction on by the shortfall, because the optimiser puts the corrected model exactly on the budget. Without that rule the same flow missed the ss_hot tail margin by 2 mV in rounds 2 and 4 and stopped after four rounds.
+A missed budget moves its correction on by the shortfall, because the optimiser puts the corrected model exactly on the budget. The grading of round 3 was short at every current, so round 4 raised the top-code floor at ff_cold, the corner whose map spans the fewest dB, by 15 times the 0.014 dB shortfall (0.21 dB). Round 4's point grades at 0.129 dB and holds every budget in ngspice. It is 3 % larger than the point of commit c94bf24 (4278 um²), which ended on round 3's short grading.
 
 | Item | Count |
 |---|---|
 | ngspice runs for the device tables (one a corner) | 3 |
 | ngspice runs of the check, each round (ac bench, noise bench and operating point at each corner) | 9 |
 | mismatch samples of the check, each round | 200 |
-| rounds | 3 |
-| ngspice runs in all, target to checked netlist | 630, of them 600 mismatch samples |
-| model evaluations (differential evolution and compass search, all rounds) | 55829 |
+| rounds | 4 |
+| ngspice runs in all, target to checked netlist | 839, of them 800 mismatch samples |
+| ngspice runs grading the DAC, counted apart | 293 |
+| model evaluations (differential evolution and compass search, all rounds) | 74586 |
 
 ## Noise
 
-The noise model agrees with the noise bench on the schematic within 0.7 % at every corner, so the schematic check corrects it by little. Extraction adds the rest.
+The noise model agrees with the noise bench on the schematic within 1 % at every corner, so the schematic check corrects it by little. Extraction adds the rest.
 
 | Corner | Model | Schematic, ngspice | Extracted, signoff | Extracted over model |
 |---|---|---|---|---|
-| tt | 199.9 uVrms | 199.4 uVrms | 214.5 uVrms | 7.3 % |
-| ss_hot | 234.8 uVrms | 233.1 uVrms | 248.9 uVrms | 6.0 % |
-| ff_cold | 175.1 uVrms | 175.7 uVrms | 188.8 uVrms | 7.8 % |
+| tt | 180.0 uVrms | 180.8 uVrms | 188.7 uVrms | 4.8 % |
+| ss_hot | 213.9 uVrms | 214.7 uVrms | 221.5 uVrms | 3.6 % |
+| ff_cold | 156.3 uVrms | 157.8 uVrms | 164.4 uVrms | 5.2 % |
 
-The sizing does not see the extracted gap. It is left in, and the ss_hot figure is 1.1 uVrms under the 250 uVrms stretch row. Part of it is the wiring resistance of the ibias line, which an earlier breakdown put at about 9 % of the noise power. The rest was not broken down on this build.
+The sizing does not see the extracted gap, which is 4 to 5 % of the model here. The ss_hot figure is 28.5 uVrms under the 250 uVrms stretch row.
 
 ## Figures after extraction
 
@@ -65,42 +66,51 @@ Generated by `python -m busora.report build/signoff/ctle/spec/values.csv signoff
 
 | Row | Limit | tt | ss_hot | ff_cold | samples | layout |
 |---|---|---|---|---|---|---|
-| peaking_top | at least 6 dB | 8.743 | 8.759 | 8.391 | 8.552 |  |
-| peaking_bottom | at most 2 dB | 0.4268 | 0.9678 | 0.1286 | 0.4352 |  |
-| peaking_step | at least 0.05 dB | 0.3366 | 0.2826 | 0.1291 | 0.2817 |  |
-| peaking_top_corners | at least 6 dB | 8.743 | 8.759 | 8.391 |  |  |
-| peaking_bottom_corners | at most 2 dB | 0.4268 | 0.9678 | 0.1286 |  |  |
-| peaking_step_corners | at least 0.05 dB | 0.3366 | 0.2826 | 0.1291 |  |  |
-| bandwidth | at least 1.5 GHz | 6.828 | 6.171 | 7.486 |  |  |
-| supply_current | at most 3 mA | 1.565 | 1.571 | 1.553 |  |  |
-| offset_top | at most 5 mV |  |  |  | 2.594 |  |
-| offset_bottom | at most 5 mV |  |  |  | 2.016 |  |
-| area | at most 10000 um2 |  |  |  |  | 3086 |
-| prediction_peaking_ideal | at most 1.5 dB | 0.03175 | 0.03535 | 0.03186 |  |  |
-| prediction_zero_ideal | at most 25 % | 13.19 | 9.078 | 24.77 |  |  |
-| prediction_gain_ideal | at most 1.5 dB | 0.1052 | 0.07382 | 0.1304 |  |  |
-| prediction_pole_ideal | at most 25 % | 12.84 | 8.869 | 24.52 |  |  |
-| prediction_peaking_real | at most 1.5 dB | 0.3384 | 0.3389 | 0.3826 |  |  |
-| prediction_zero_real | at most 25 % | 9.885 | 11.1 | 9.964 |  |  |
-| prediction_gain_real | at most 1.5 dB | 0.383 | 0.3909 | 0.4194 |  |  |
-| prediction_pole_real | at most 25 % | 12.02 | 12.98 | 12.33 |  |  |
-| noise (stretch) | at most 250 uVrms | 214.5 | 248.9 | 188.8 |  |  |
-| distortion (stretch) | at most -40 dB | -48.64 | -52.44 | -44.42 |  |  |
-| output_common_mode_low (stretch) | at least 1 V | 1.642 | 1.431 | 1.848 |  |  |
-| output_common_mode_high (stretch) | at most 1.4 V | 1.642 | 1.431 | 1.848 |  |  |
-| gain_top (stretch) | at least 0 dB | 1.725 | 1.914 | 1.195 |  |  |
+| peaking_top | at least 6 dB | 7.819 | 8.037 | 7.329 | 7.708 |  |
+| peaking_bottom | at most 2 dB | 1.028 | 1.869 | 0.5472 | 1.042 |  |
+| peaking_step | at least 0.05 dB | 0.2764 | 0.2364 | 0.1211 | 0.2533 |  |
+| peaking_top_corners | at least 6 dB | 7.819 | 8.037 | 7.329 |  |  |
+| peaking_bottom_corners | at most 2 dB | 1.028 | 1.869 | 0.5472 |  |  |
+| peaking_step_corners | at least 0.05 dB | 0.2764 | 0.2364 | 0.1211 |  |  |
+| bandwidth | at least 1.5 GHz | 7.92 | 6.912 | 8.955 |  |  |
+| supply_current | at most 3 mA | 1.319 | 1.318 | 1.318 |  |  |
+| offset_top | at most 5 mV |  |  |  | 2.34 |  |
+| offset_bottom | at most 5 mV |  |  |  | 1.96 |  |
+| area | at most 10000 um2 |  |  |  |  | 4414 |
+| prediction_peaking_ideal | at most 1.5 dB | 0.07197 | 0.05459 | 0.09525 |  |  |
+| prediction_zero_ideal | at most 25 % | 6.603 | 1.577 | 12.33 |  |  |
+| prediction_gain_ideal | at most 1.5 dB | 0.06745 | 0.04483 | 0.08838 |  |  |
+| prediction_pole_ideal | at most 25 % | 5.818 | 2.019 | 11.54 |  |  |
+| prediction_peaking_real | at most 1.5 dB | 0.5691 | 0.6484 | 0.4608 |  |  |
+| prediction_zero_real | at most 25 % | 10.69 | 16.11 | 8.398 |  |  |
+| prediction_gain_real | at most 1.5 dB | 0.3974 | 0.6251 | 0.3054 |  |  |
+| prediction_pole_real | at most 25 % | 9.874 | 14.35 | 8.752 |  |  |
+| dac_monotonic | at least 0.1 LSB | 0.1481 | 0.142 | 0.1541 |  |  |
+| dac_monotonic_samples | at least 0.1 LSB | 0.1481 | 0.142 | 0.1541 | 0.135 |  |
+| dac_string_monotonic | at least 0.1 LSB | 0.1458 | 0.1402 | 0.1514 |  |  |
+| dac_string_monotonic_samples | at least 0.1 LSB | 0.1458 | 0.1402 | 0.1514 | 0.1298 |  |
+| dac_r2r_monotonic | at least 0.1 LSB | 0.1614 | 0.1814 | 0.1502 |  |  |
+| dac_r2r_monotonic_samples | at least 0.1 LSB | 0.1614 | 0.1814 | 0.1502 | 0.1442 |  |
+| dac_current_monotonic | at least 0.1 LSB | 0.1417 | 0.1192 | 0.113 |  |  |
+| dac_current_monotonic_samples | at least 0.1 LSB | 0.1417 | 0.1192 | 0.113 | 0.09892 |  |
+| noise (stretch) | at most 250 uVrms | 188.7 | 221.5 | 164.4 |  |  |
+| distortion (stretch) | at most -40 dB | -45.31 | -49.35 | -41.32 |  |  |
+| output_common_mode_low (stretch) | at least 1 V | 1.671 | 1.466 | 1.872 |  |  |
+| output_common_mode_high (stretch) | at most 1.4 V | 1.671 | 1.466 | 1.872 |  |  |
+| gain_top (stretch) | at least 0 dB | 1.794 | 2.116 | 1.19 |  |  |
 
-Every row that the point of commit 5089395 met is still met. Against that point, the worst top-code peaking rises from 7.40 dB to 8.39 dB (ff_cold), the worst bottom-code peaking falls from 1.10 dB to 0.97 dB (ss_hot), the smallest step falls from 0.168 dB to 0.129 dB (ff_cold), the lowest bandwidth rises from 5.55 GHz to 6.17 GHz, and the offset sigma falls from 3.91 mV to 2.59 mV at code 15. The supply current falls from 1.80 mA to 1.57 mA. Three stretch figures move the wrong way: the gain at 1 GHz of code 15 falls to 1.20 dB (ff_cold), the output common mode rises to 1.848 V (ff_cold), and the noise at ss_hot rises to 248.9 uVrms.
+Every binding row of `ctle` is met. The bottom code at ss_hot (1.869 dB) is nearest its limit, because the sizing holds it at 1.50 dB on the schematic and extraction adds 0.37 dB. The R-2R and current-steering rows are judged on their schematics, and the current steering misses its samples row there (0.0989 LSB). Against the point of commit c94bf24 the worst top-code peaking falls from 7.55 dB to 7.33 dB (ff_cold), the worst bottom-code peaking rises from 1.63 dB to 1.87 dB (ss_hot), the distortion at ff_cold falls from -38.48 dB to -41.32 dB, now inside its stretch row, and the gain at 1 GHz of code 15 at ff_cold rises from 0.31 dB to 1.19 dB.
 
 ## Layout checks
 
 | Check | Result |
 |---|---|
 | guard ring | closed ring of tap and li around the input pair |
-| current rating | branch current 0.771 mA a side, from the ngspice check at ss_hot (the model gives 0.759 mA); worst path at 66.5 % of its rating at 125 °C (the vss strap), limit 66.7 % |
-| balance | inp/inn 0.65 %, outp/outn 1.86 %, sp/sn 0.62 % apart in wiring capacitance, limit 3 % |
-| area | the area function gives 3086.09 um² and signoff's `ctle.area_um2` 3086.1 um²; `test_layout.py` holds the two within 2 % at two case points |
+| current rating | branch current 0.646 mA a side, from the ngspice check at ss_hot (the model gives 0.629 mA); worst paths the vss and vdd straps at 66.6 % of their rating at 125 °C, limit 66.7 % |
+| supply joints | every vdd and vss via joint of 2 cuts or more, the DAC reaching both supplies along both edges |
+| balance | inp/inn 1.28 %, outp/outn 2.40 %, sp/sn 0.48 % apart in wiring capacitance, limit 3 % |
+| area | the area function gives 4412.8 um² and signoff's `ctle.area_um2` 4413.8 um² |
 
 ## Second target
 
-`specs/ctle_1g5.toml` asks for the same boost range at a 1.5 GHz Nyquist frequency into 50 fF. `tests/test_sizing.py` sizes it with 40 mismatch samples a round and checks its peaking rows with ngspice at the three corners. It was not sized outside the tests in this change and was not drawn through signoff.
+`specs/ctle_1g5.toml` asks for the same boost range at a 1.5 GHz Nyquist frequency into 50 fF. `tests/test_sizing.py` sizes it with 40 mismatch samples a round, checks its peaking rows with ngspice at the three corners, and draws it with Magic, whose GDS box must lie within 0.1 % of the area function. It was not sized outside the tests in this change and was not judged by signoff.
