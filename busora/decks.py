@@ -24,14 +24,23 @@ def corner_header(item, mismatch=False):
     return kit.model_header(item, mismatch) + "".join(f".param {name}={value:g}\n" for name, value in params.items())
 
 
-def bench_deck(bench, netlist, title, item=None, header=None, cell="ctle"):
-    """A bench of benches/ on one netlist, under a corner's models and parameters or under a header file."""
+def bench_deck(bench, netlist, title, item=None, header=None, cell="ctle", sweep=None):
+    """A bench of benches/ on one netlist, under a corner's models and parameters or under a header file; sweep, if
+    given, takes the place of the arguments of the bench's one ac analysis."""
     if (item is None) == (header is None):
         raise DeckError("a bench deck takes either a corner or a header file")
     path = ROOT / "benches" / f"{bench}.sp"
     if not path.is_file():
         raise DeckError(f"no bench {path}")
     body = path.read_text().split("\n", 1)[1]
+    if sweep is not None:
+        lines = body.split("\n")
+        found = [index for index, line in enumerate(lines) if line.split()[:1] == ["ac"]]
+        if len(found) != 1:
+            raise DeckError(f"{path} has {len(found)} ac analyses, so the sweep {sweep!r} has no one place")
+        indent = lines[found[0]][:len(lines[found[0]]) - len(lines[found[0]].lstrip())]
+        lines[found[0]] = f"{indent}ac {sweep}"
+        body = "\n".join(lines)
     if cell != "ctle":
         if CORE_INSTANCE not in body:
             raise DeckError(f"{path} has no instance line for the core")

@@ -68,39 +68,34 @@ def frequency_grid(low_hz, high_hz):
 
 
 def _solve(half, frequency_hz):
-    """v(outp) - v(outn) for unit current injections, grouped by source; nodes sp, sn, outn, outp."""
-    s = 2j * math.pi * frequency_hz
-    count = len(frequency_hz)
+    """v(outp) - v(outn) for unit current injections, grouped by source; nodes sp, sn, outn, outp.
+
+    The two halves are alike, so the differences v(sn) - v(sp) and v(outp) - v(outn) obey two equations of their own:
+    (source + degeneration) dvs - gds dvo = dbs and -through dvs + output dvo = dbo, where dbs and dbo are the same
+    differences of the injected currents.
+    """
+    s = 2j * math.pi * np.asarray(frequency_hz, dtype=float)
     through = half.gm + half.gmb + half.gds
     degeneration = 1 / half.rdeg + s * half.cdeg
     source = half.g_tail + s * half.c_source + degeneration + through
     output = 1 / half.rl + s * half.cout + half.gds
-    matrix = np.zeros((count, 4, 4), dtype=complex)
-    for side in (0, 1):
-        node, out = side, side + 2
-        matrix[:, node, node] = source
-        matrix[:, node, 1 - side] = -degeneration
-        matrix[:, node, out] = -half.gds
-        matrix[:, out, node] = -through
-        matrix[:, out, out] = output
+    across = source + degeneration
+    determinant = across * output - half.gds * through
 
-    # unit injections: each pair's drain-source current, each tail at its source, each load, RD between the sources
+    # unit injections into (sp, sn, outn, outp): each pair's drain-source current, each tail at its source, each
+    # load, RD between the sources
     columns = {
-        "pair": [[1, 0, -1, 0], [0, 1, 0, -1]],
-        "tails": [[1, 0, 0, 0], [0, 1, 0, 0]],
-        "loads": [[0, 0, 1, 0], [0, 0, 0, 1]],
-        "rd": [[1, -1, 0, 0]],
+        "pair": [(1, 0, -1, 0), (0, 1, 0, -1)],
+        "tails": [(1, 0, 0, 0), (0, 1, 0, 0)],
+        "loads": [(0, 0, 1, 0), (0, 0, 0, 1)],
+        "rd": [(1, -1, 0, 0)],
         # v(inp) - v(inn) = 1 moves gm/2 from outn into sp and the opposite on the inn side
-        "input": [[half.gm / 2, -half.gm / 2, -half.gm / 2, half.gm / 2]],
+        "input": [(half.gm / 2, -half.gm / 2, -half.gm / 2, half.gm / 2)],
     }
-    names = [name for name, vectors in columns.items() for _ in vectors]
-    stacked = np.array([vector for vectors in columns.values() for vector in vectors], dtype=complex).T
-    right = np.broadcast_to(stacked, (count, 4, len(names)))
-    voltages = np.linalg.solve(matrix, right)
-    differential = voltages[:, 3, :] - voltages[:, 2, :]
     transfers = {}
-    for index, name in enumerate(names):
-        transfers.setdefault(name, []).append(differential[:, index])
+    for name, vectors in columns.items():
+        for sp, sn, outn, outp in vectors:
+            transfers.setdefault(name, []).append((across * (outp - outn) + through * (sn - sp)) / determinant)
     return transfers
 
 

@@ -17,6 +17,9 @@ ERRORS = ("peak_error_db", "zero_error_pct", "gain_error_db", "pole_error_pct")
 TWIN_TEMPLATE = "ctle_ideal.spice.j2"
 TWIN_CELL = "ctle_ideal"
 TWIN_CORE = "ctle_ideal_core"
+# the fits take 40 points a decade from 100 kHz, denser than the ac bench's own sweep: on the extracted cell of commit
+# d85a39e, every other point of this sweep moved the fitted zero of the real netlist by up to 11 % at ss_hot
+FIT_SWEEP = "dec 40 1e5 50e9"
 
 
 class PredictError(RuntimeError):
@@ -192,9 +195,9 @@ def bench(sizing_path, environ):
     steps = dac_levels(environ["SIGNOFF_NETLIST"], folder / "dac", header=header)
     try:
         ac_decks = {"real": decks.bench_deck("ac", environ["SIGNOFF_NETLIST"], f"busora predict bench, ctle at {item.name}",
-                                             header=header),
+                                             header=header, sweep=FIT_SWEEP),
                     "ideal": decks.bench_deck("ac", twin_path, f"busora predict bench, {TWIN_CELL} at {item.name}",
-                                              header=header, cell=TWIN_CELL)}
+                                              header=header, cell=TWIN_CELL, sweep=FIT_SWEEP)}
     except decks.DeckError as error:
         raise PredictError(str(error)) from None
 

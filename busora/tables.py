@@ -231,18 +231,20 @@ class Grid:
         self.values = np.asarray(values)
         self.inner_rising = self.inner[1] > self.inner[0]
         self.outer_rising = self.outer[1] > self.outer[0]
+        # a falling axis is searched by its negated levels, which rise
+        self._inner_keys = self.inner if self.inner_rising else [-entry for entry in self.inner]
+        self._outer_keys = self.outer if self.outer_rising else [-entry for entry in self.outer]
 
     @staticmethod
-    def _place(axis, rising, value):
-        keys = axis if rising else [-entry for entry in axis]
+    def _place(keys, rising, value):
         key = value if rising else -value
-        index = min(max(bisect_right(keys, key) - 1, 0), len(axis) - 2)
+        index = min(max(bisect_right(keys, key) - 1, 0), len(keys) - 2)
         fraction = (key - keys[index]) / (keys[index + 1] - keys[index])
         return index, fraction
 
     def __call__(self, inner, outer):
-        i, a = self._place(self.inner, self.inner_rising, inner)
-        j, b = self._place(self.outer, self.outer_rising, outer)
+        i, a = self._place(self._inner_keys, self.inner_rising, inner)
+        j, b = self._place(self._outer_keys, self.outer_rising, outer)
         v = self.values
         return ((1 - a) * (1 - b) * v[j, i] + a * (1 - b) * v[j, i + 1]
                 + (1 - a) * b * v[j + 1, i] + a * b * v[j + 1, i + 1])

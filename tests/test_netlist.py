@@ -126,3 +126,22 @@ def test_no_bench_holds_a_stand_in_level(path):
     text = path.read_text()
     assert not re.search(r"^v\S*\s+(vctl\s|\S+\s+vctl\s)", text, re.MULTILINE)
     assert not re.search(r"^\s*foreach\s+level", text, re.MULTILINE)
+
+
+def test_a_sweep_takes_the_place_of_the_one_ac_analysis(tmp_path):
+    from busora import kit
+
+    item = kit.corner("tt")
+    netlist = tmp_path / "ctle.spice"
+    plain = decks.bench_deck("ac", netlist, "plain", item).splitlines()
+    swept = decks.bench_deck("ac", netlist, "swept", item, sweep="dec 40 1e5 50e9").splitlines()
+    changed = [(old, new) for old, new in zip(plain, swept) if old != new]
+    assert len(plain) == len(swept)
+    assert changed[1:] == [("  ac dec 20 1e6 1e11", "  ac dec 40 1e5 50e9")]
+
+
+def test_a_sweep_needs_exactly_one_ac_analysis(tmp_path):
+    from busora import kit
+
+    with pytest.raises(decks.DeckError, match="0 ac analyses"):
+        decks.bench_deck("dc", tmp_path / "ctle.spice", "dc", kit.corner("tt"), sweep="dec 40 1e5 50e9")

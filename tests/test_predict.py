@@ -207,6 +207,10 @@ def test_the_bench_on_the_schematic_holds_every_prediction_row_at_tt(tmp_path, m
         assert 0 <= value < LIMITS[f"predict.{name}"], name
     result = json.loads((tmp_path / "run" / "predict.json").read_text())
     assert set(result["prediction"]["wiring"].values()) == {0.0}
+    for kind in predict.KINDS:
+        sweeps = [line.split() for line in (tmp_path / "run" / f"ac_{kind}" / "ac.sp").read_text().splitlines()
+                  if line.split()[:1] == ["ac"]]
+        assert sweeps == [["ac", *predict.FIT_SWEEP.split()]], kind
 
 
 def test_the_report_of_a_run_gives_every_code_and_a_garbled_run_fails(tmp_path, monkeypatch, capsys):
