@@ -118,6 +118,15 @@ def op_deck(point, item, vctl, levels=None, netlist_text=None, cell="ctle_core")
     return "\n".join(lines) + "\n", probes
 
 
+def spiceinit():
+    """The kit's own ngspice settings, as signoff runs its decks, with one thread a run."""
+    path = kit.kit_path("libs.tech", "ngspice", "spinit")
+    settings = [line.strip() for line in path.read_text().splitlines() if line.strip().startswith("set ")]
+    if not any(line.replace(" ", "").startswith("setngbehavior=") for line in settings):
+        raise SimulationError(f"{path} sets no ngbehavior")
+    return "\n".join(settings + ["set num_threads=1"]) + "\n"
+
+
 def run_deck(deck_text, folder, deck_name, expected):
     """Runs one deck in its own folder with one thread; fails unless the deck wrote every expected file."""
     from spicelib.simulators.ngspice_simulator import NGspiceSimulator
@@ -125,7 +134,7 @@ def run_deck(deck_text, folder, deck_name, expected):
     # ngspice runs inside the folder, so every path it gets must be absolute
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text(spiceinit())
     deck = folder / deck_name
     deck.write_text(deck_text)
     for name in expected:

@@ -16,7 +16,6 @@ BUDGET = {
     "top_margin_db": 0.5,
     "top_margin_tt_db": 1.0,
     "bottom_margin_db": 0.5,
-    "step_margin_db": 0.03,
     "tail_margin_v": 0.15,
     "offset_v": 3.5e-3,
     "output_pole_ratio": 3.5,
@@ -25,7 +24,8 @@ BUDGET = {
     "noise_v": 235e-6,
     "wiring_f": 5e-15,
 }
-STEP_MIN_DB = 0.05
+# the DAC plan holds every peaking step to 0.1 dB with the graded DAC, over the specification's 0.05 dB row
+STEP_BUDGET_DB = 0.1
 DB = (1.0, "dB", 2)
 HEAD_OHM_UM = 345.8312
 # the string DAC puts vss on MD's gate at code 15 and vdd at code 0
@@ -43,9 +43,16 @@ GRID_UM = 0.01
 OFFSET_SAMPLES = 200
 OFFSET_FIRST_SEED = 1001
 OFFSET_CONFIDENCE = 0.95
+# a round samples the offset only where the model puts it this near its budget, and always on the point it keeps
+OFFSET_SAMPLE_SHARE = 0.8
 PROGRESS_GENERATIONS = 10
 LEAST_FINGER_UM = 0.42
 CODES = measure.CODES
+
+# The model holds its budgets at the specification's corners. Each crossing of the DAC plan is held through the
+# corner of its supply and temperature, moved by what ngspice showed between the two at the last checked point.
+PROXY = {"slow_cold": "ss_hot", "fast_hot_low": "ss_hot", "slow_low_passives": "ss_hot",
+         "fast_high_passives": "ff_cold", "skewed_sf": "tt", "skewed_fs": "tt"}
 
 # the core's free sizes, as (name, low, high, kind); an index picks from a list of legal values
 RESISTOR_WIDTHS = tables.RESISTOR_WIDTHS
@@ -266,6 +273,19 @@ def corners(target=None):
             for item in items]
 
 
+def conditions(target=None):
+    """The corners and the DAC plan's crossings, every one under the target's load, input and reference current."""
+    from busora import crossings
+
+    items = corners(target)
+    params = next(item for item in items if item.name == "tt").params
+    found = items + [crossings.with_params(item, params) for item in crossings.CROSSINGS]
+    missing = sorted(set(PROXY) ^ {item.name for item in found[len(items):]})
+    if missing:
+        raise SizingError(f"the crossings and their corners disagree on {', '.join(missing)}")
+    return found
+
+
 def table_biases(point, device_tables, fractions, target=None):
     found = {}
     for item in corners(target):
@@ -336,32 +356,56 @@ def _ceiling(name, value, ceiling, scale, message, shown):
     return Constraint(name, (ceiling - value) / scale, message, _shown(value, ceiling, shown, "at most"))
 
 
+def held_entries(predictions):
+    """The model's figures at every condition: a crossing that ngspice has not filled takes its corner's."""
+    found = dict(predictions)
+    for name, proxy in PROXY.items():
+        if name not in found and proxy in predictions:
+            source = predictions[proxy]
+            found[name] = {"top": dict(source["top"]), "bottom": dict(source["bottom"]),
+                           "codes_peaking_db": list(source.get("codes_peaking_db", [])),
+                           "tail_margin_v": source["tail_margin_v"], "current_a": source["current_a"]}
+    return found
+
+
+def peaking_and_headroom(name, entry, shift, target):
+    """The budgets held at every condition: top and bottom code, each step, tail margin and supply current."""
+    found = []
+    top_floor = target.peaking_top_min_db + BUDGET["top_margin_tt_db" if name == "tt" else "top_margin_db"]
+    top = entry["top"]["peaking_db"] + shift["top"]
+    found.append(_floor(f"{name}: top-code peaking", top, top_floor, 1.0,
+                        f"{name}: top-code peaking {top:.2f} dB under {top_floor:.2f} dB", DB))
+    bottom_ceiling = target.peaking_bottom_max_db - BUDGET["bottom_margin_db"]
+    bottom = entry["bottom"]["peaking_db"] + shift["bottom"]
+    found.append(_ceiling(f"{name}: bottom-code peaking", bottom, bottom_ceiling, 1.0,
+                          f"{name}: bottom-code peaking {bottom:.2f} dB over {bottom_ceiling:.2f} dB", DB))
+    if entry.get("codes_peaking_db"):
+        steps = np.diff(entry["codes_peaking_db"]) + np.array(shift["steps"])
+        smallest = float(np.min(steps))
+        code = int(np.argmin(steps))
+        found.append(_floor(f"{name}: peaking step", smallest, STEP_BUDGET_DB, 0.1,
+                            f"{name}: smallest peaking step {smallest:.3f} dB (code {code} to {code + 1}) "
+                            f"under {STEP_BUDGET_DB:.2f} dB", (1.0, "dB", 3)))
+    margin = entry["tail_margin_v"] + shift["tail_margin"]
+    found.append(_floor(f"{name}: tail margin", margin, BUDGET["tail_margin_v"], 0.1,
+                        f"{name}: tail Vds only {margin * 1e3:.0f} mV above Vdsat, "
+                        f"under {BUDGET['tail_margin_v'] * 1e3:.0f} mV", (1e3, "mV", 0)))
+    current = entry["current_a"] + shift["current"]
+    found.append(_ceiling(f"{name}: supply current", current, target.current_budget_a, target.current_budget_a,
+                          f"{name}: supply current {current * 1e3:.2f} mA over {target.current_budget_a * 1e3:.1f} mA",
+                          (1e3, "mA", 2)))
+    return found
+
+
 def constraints(predictions, target, corrections=None):
     """Every budget of the point, held or not; corrections add ngspice's offsets to the top, bottom and steps."""
     corrections = corrections or {}
     found = []
-    for name, entry in predictions.items():
+    for name, entry in held_entries(predictions).items():
         shift = corrections.get(name, NO_CORRECTION)
-        top_floor = target.peaking_top_min_db + BUDGET["top_margin_tt_db" if name == "tt" else "top_margin_db"]
-        top = entry["top"]["peaking_db"] + shift["top"]
-        found.append(_floor(f"{name}: top-code peaking", top, top_floor, 1.0,
-                            f"{name}: top-code peaking {top:.2f} dB under {top_floor:.2f} dB", DB))
-        bottom_ceiling = target.peaking_bottom_max_db - BUDGET["bottom_margin_db"]
-        bottom = entry["bottom"]["peaking_db"] + shift["bottom"]
-        found.append(_ceiling(f"{name}: bottom-code peaking", bottom, bottom_ceiling, 1.0,
-                              f"{name}: bottom-code peaking {bottom:.2f} dB over {bottom_ceiling:.2f} dB", DB))
-        if "codes_peaking_db" in entry:
-            steps = np.diff(entry["codes_peaking_db"]) + np.array(shift["steps"])
-            step_floor = STEP_MIN_DB + BUDGET["step_margin_db"]
-            smallest = float(np.min(steps))
-            code = int(np.argmin(steps))
-            found.append(_floor(f"{name}: peaking step", smallest, step_floor, 0.1,
-                                f"{name}: smallest peaking step {smallest:.3f} dB (code {code} to {code + 1}) "
-                                f"under {step_floor:.2f} dB", (1.0, "dB", 3)))
-        margin = entry["tail_margin_v"] + shift["tail_margin"]
-        found.append(_floor(f"{name}: tail margin", margin, BUDGET["tail_margin_v"], 0.1,
-                            f"{name}: tail Vds only {margin * 1e3:.0f} mV above Vdsat, "
-                            f"under {BUDGET['tail_margin_v'] * 1e3:.0f} mV", (1e3, "mV", 0)))
+        found += peaking_and_headroom(name, entry, shift, target)
+        if name in PROXY:
+            continue
         # Above about half the output pole the bottom code's doublet meets the pair's gate-source capacitance and
         # the output's further poles, which the half circuit leaves out, so its zero and first pole stop being predictable.
         zero, ceiling = entry["bottom"]["zero_hz"], BUDGET["bottom_zero_ratio"] * entry["bottom"]["output_pole_hz"]
@@ -377,10 +421,6 @@ def constraints(predictions, target, corrections=None):
             found.append(_floor(f"{name}: output pole", pole, floor, floor,
                                 f"{name}: output pole {pole / 1e9:.2f} GHz under {floor / 1e9:.2f} GHz",
                                 (1e-9, "GHz", 2)))
-        current = entry["current_a"] + shift["current"]
-        found.append(_ceiling(f"{name}: supply current", current, target.current_budget_a, target.current_budget_a,
-                              f"{name}: supply current {current * 1e3:.2f} mA over {target.current_budget_a * 1e3:.1f} mA",
-                              (1e3, "mA", 2)))
         if "noise_uvrms" in entry:
             value, ceiling = entry["noise_uvrms"] * shift["noise"], BUDGET["noise_v"] * 1e6
             found.append(_ceiling(f"{name}: noise", value, ceiling, ceiling,
@@ -605,14 +645,15 @@ def grade_dac(point, folder, counter):
             "current_max_a": max(currents.values()), "least_span_corner": least_span(maps)}
 
 
-def verify(point, dac, target, folder):
-    """The ac and noise benches on the schematic with its DAC and the core's operating point at code 15, one ngspice
-    run each a corner, and the offset of code 15 over mismatch samples at tt."""
+def verify(point, dac, target, folder, sample=True):
+    """The ac bench on the schematic with its DAC and the core's operating point at code 15 at every condition, the
+    noise bench at the corners, and, where asked, the offset of code 15 over mismatch samples at tt. Returns the
+    figures and the number of ngspice runs."""
     folder = Path(folder)
     netlist_path = folder / "ctle.spice"
     folder.mkdir(parents=True, exist_ok=True)
     netlist_path.write_text(render(point, dac["point"]))
-    items = corners(target)
+    items = conditions(target)
 
     def run(item):
         deck = decks.bench_deck("ac", netlist_path, f"busora ac check at {item.name}", item)
@@ -621,17 +662,51 @@ def verify(point, dac, target, folder):
         peaking = [measure.gain_db_at(frequency, response, target.nyquist_hz)
                    - measure.gain_db_at(frequency, response, measure.LOW_HZ) for frequency, response in responses]
         bias = devices.bias(point, item, TOP_VCTL, folder / f"op_{item.name}")
-        noise_v = simulated_noise_vrms(netlist_path, item, folder / f"noise_{item.name}")
-        return {"codes_peaking_db": peaking, "tail_margin_v": bias.tail_margin_v,
-                "current_a": 2 * bias.current_a + item.params["ibias"] + dac["currents_a"][item.name],
-                "noise_uvrms": noise_v * 1e6}
+        found = {"codes_peaking_db": peaking, "tail_margin_v": bias.tail_margin_v,
+                 "current_a": 2 * bias.current_a + item.params["ibias"] + dac["currents_a"][item.name]}
+        if item.name not in PROXY:
+            found["noise_uvrms"] = simulated_noise_vrms(netlist_path, item, folder / f"noise_{item.name}") * 1e6
+        return found
 
-    with ThreadPoolExecutor(max_workers=len(items)) as pool:
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
         found = list(pool.map(run, items))
     simulated = {item.name: figures for item, figures in zip(items, found)}
-    tt = next(item for item in items if item.name == "tt")
-    simulated["tt"].update(sampled_offset(point, tt, folder / "offset"))
-    return simulated, 3 * len(items), simulated["tt"]["offset_samples"]
+    runs = 2 * len(items) + sum(1 for item in items if item.name not in PROXY)
+    if sample:
+        runs += sample_offset(simulated, point, target, folder)
+    return simulated, runs
+
+
+def sample_offset(simulated, point, target, folder):
+    """Adds the offset of code 15 over the mismatch samples at tt to the check's figures; returns the runs."""
+    tt = next(item for item in corners(target) if item.name == "tt")
+    simulated["tt"].update(sampled_offset(point, tt, Path(folder) / "offset"))
+    return simulated["tt"]["offset_samples"]
+
+
+def offset_near_budget(predictions, corrections):
+    """Whether the model, with ngspice's offset so far, puts code 15's offset near enough its budget to sample it."""
+    factor = corrections.get("tt", NO_CORRECTION)["offset_top"]
+    return predictions["tt"]["top"]["offset_mv"] * factor >= OFFSET_SAMPLE_SHARE * BUDGET["offset_v"] * 1e3
+
+
+def judged(point, predictions, simulated, dac, target):
+    """Every budget that ngspice's figures, the DAC's grading or the drawing miss, as readable lines, and the area
+    drawn at the measured currents."""
+    checked = constraints(merge_simulated(predictions, simulated), target)
+    misses = [entry.message for entry in checked if entry.slack < 0]
+    # the wiring is rated at the corners' currents, which the crossings' match to a few microamps
+    drawn = {"predictions": predictions,
+             "verification": {name: figures for name, figures in simulated.items() if name not in PROXY}}
+    area = None
+    try:
+        area = layout.area_um2(point, layout.branch_currents(drawn), dac)
+    except ValueError as error:
+        misses.append(f"the layout cannot draw it at the measured current: {error}")
+    if dac["short"]:
+        misses.append(f"the string DAC's grading reaches {dac['map_step_db']:.3f} dB on the maps, under the "
+                      f"{dac_aim()} dB step aim")
+    return misses, area
 
 
 def render(point, dac_point):
@@ -668,31 +743,30 @@ def size(target, work, start=None):
         # the model again at the new DAC's taps, so that ngspice's offsets compare like with like
         predictions = predict(point, table_biases(point, device_tables, dac["fractions"], target), target)
         progress(f"{label}checking it in ngspice with its DAC")
-        simulated, count, samples = verify(point, dac, target, folder)
-        runs += count + samples
-        sampled += samples
-        checked = constraints(merge_simulated(predictions, simulated), target)
-        misses = [entry.message for entry in checked if entry.slack < 0]
-        drawn = {"predictions": predictions, "verification": simulated}
-        try:
-            area = layout.area_um2(point, layout.branch_currents(drawn), dac)
-        except ValueError as error:
-            misses.append(f"the layout cannot draw it at the measured current: {error}")
+        sample = offset_near_budget(predictions, corrections)
+        simulated, count = verify(point, dac, target, folder, sample=sample)
+        runs += count
+        misses, area = judged(point, predictions, simulated, dac, target)
+        if not misses and not sample:
+            # the point would be kept, so its offset is sampled all the same
+            runs += sample_offset(simulated, point, target, folder)
+            misses, area = judged(point, predictions, simulated, dac, target)
+        if "offset_samples" in simulated["tt"]:
+            sampled += simulated["tt"]["offset_samples"]
         history.append({"round": round_index + 1, "area_um2": area, "misses": misses,
                         "dac_map_step_db": dac["map_step_db"],
-                        "noise_uvrms": {name: figures["noise_uvrms"] for name, figures in simulated.items()},
-                        "offset_top_mv": simulated["tt"]["offset_top_mv"],
-                        "offset_top_upper_mv": simulated["tt"]["offset_top_upper_mv"]})
-        if dac["short"]:
-            misses.append(f"the string DAC's grading reaches {dac['map_step_db']:.3f} dB on the maps, under the "
-                          f"{dac_aim()} dB step aim")
+                        "noise_uvrms": {name: figures["noise_uvrms"] for name, figures in simulated.items()
+                                        if "noise_uvrms" in figures},
+                        "offset_top_mv": simulated["tt"].get("offset_top_mv"),
+                        "offset_top_upper_mv": simulated["tt"].get("offset_top_upper_mv")})
         progress(f"{label}" + ("; ".join(misses) if misses else "ngspice holds every budget"))
         if not misses:
             break
         # correct the model by what ngspice showed, keeping the most cautious offset of every round
+        held = held_entries(predictions)
         for name, figures in simulated.items():
             corrections[name] = overshoot(cautious(corrections.get(name, NO_CORRECTION),
-                                                   offsets(figures, predictions[name])), figures, target, name)
+                                                   offsets(figures, held[name])), figures, target, name)
         if dac["short"]:
             name = dac["least_span_corner"]
             corrections[name] = short_grading_correction(corrections[name], dac, dac_aim())
@@ -705,7 +779,10 @@ def size(target, work, start=None):
         "predictions": predictions,
         "verification": {name: dict(figures, bottom={"peaking_db": figures["codes_peaking_db"][0]},
                                     top={"peaking_db": figures["codes_peaking_db"][-1]})
-                         for name, figures in simulated.items()},
+                         for name, figures in simulated.items() if name not in PROXY},
+        "crossings": {name: dict(figures, bottom={"peaking_db": figures["codes_peaking_db"][0]},
+                                 top={"peaking_db": figures["codes_peaking_db"][-1]})
+                      for name, figures in simulated.items() if name in PROXY},
         "rounds": round_index + 1,
         "model_corrections": corrections,
         "area_um2": area,
@@ -729,7 +806,8 @@ def offsets(simulated, modelled):
             "steps": list(np.diff(found) - np.diff(expected)),
             "tail_margin": simulated["tail_margin_v"] - modelled["tail_margin_v"],
             "current": simulated["current_a"] - modelled["current_a"],
-            "noise": simulated["noise_uvrms"] / modelled["noise_uvrms"],
+            "noise": (simulated["noise_uvrms"] / modelled["noise_uvrms"]
+                      if "noise_uvrms" in simulated and "noise_uvrms" in modelled else 1.0),
             "offset_top": (simulated["offset_top_upper_mv"] / modelled["top"]["offset_mv"]
                            if "offset_top_upper_mv" in simulated else 1.0)}
 
@@ -753,20 +831,20 @@ def overshoot(correction, simulated, target, name):
     top_floor = target.peaking_top_min_db + BUDGET["top_margin_tt_db" if name == "tt" else "top_margin_db"]
     bottom_ceiling = target.peaking_bottom_max_db - BUDGET["bottom_margin_db"]
     peaking = simulated["codes_peaking_db"]
-    step_floor = STEP_MIN_DB + BUDGET["step_margin_db"]
     found["top"] -= max(0.0, top_floor - peaking[-1])
     found["bottom"] += max(0.0, peaking[0] - bottom_ceiling)
-    found["steps"] = [value - max(0.0, step_floor - step) for value, step in zip(found["steps"], np.diff(peaking))]
+    found["steps"] = [value - max(0.0, STEP_BUDGET_DB - step) for value, step in zip(found["steps"], np.diff(peaking))]
     found["tail_margin"] -= max(0.0, BUDGET["tail_margin_v"] - simulated["tail_margin_v"])
     found["current"] += max(0.0, simulated["current_a"] - target.current_budget_a)
-    found["noise"] *= max(1.0, simulated["noise_uvrms"] / (BUDGET["noise_v"] * 1e6))
+    if "noise_uvrms" in simulated:
+        found["noise"] *= max(1.0, simulated["noise_uvrms"] / (BUDGET["noise_v"] * 1e6))
     if "offset_top_upper_mv" in simulated:
         found["offset_top"] *= max(1.0, simulated["offset_top_upper_mv"] / (BUDGET["offset_v"] * 1e3))
     return found
 
 
 def merge_simulated(predictions, simulated):
-    merged = copy.deepcopy(predictions)
+    merged = copy.deepcopy(held_entries(predictions))
     for name, figures in simulated.items():
         values = figures["codes_peaking_db"]
         merged[name]["bottom"]["peaking_db"] = values[0]
@@ -774,7 +852,8 @@ def merge_simulated(predictions, simulated):
         merged[name]["codes_peaking_db"] = list(values)
         merged[name]["tail_margin_v"] = figures["tail_margin_v"]
         merged[name]["current_a"] = figures["current_a"]
-        merged[name]["noise_uvrms"] = figures["noise_uvrms"]
+        if "noise_uvrms" in figures:
+            merged[name]["noise_uvrms"] = figures["noise_uvrms"]
         if "offset_top_upper_mv" in figures:
             merged[name]["top"]["offset_mv"] = figures["offset_top_upper_mv"]
     return merged

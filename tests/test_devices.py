@@ -74,9 +74,16 @@ def kit_behaviour():
     return found[0]
 
 
-@pytest.mark.xfail(strict=True, reason="busora:miss:own_decks_without_kit_behaviour: Busora's own ngspice runs leave out "
-                   "the kit's ngbehavior=hsa, which signoff sets")
 def test_own_decks_run_under_the_kits_ngspice_behaviour(tmp_path):
     deck = "* behaviour probe\n.control\necho $ngbehavior > behaviour.txt\n.endc\n.end\n"
     folder = devices.run_deck(deck, tmp_path, "probe.sp", ["behaviour.txt"])
     assert (folder / "behaviour.txt").read_text().split() == [kit_behaviour()]
+
+
+def test_a_kit_spinit_without_a_behaviour_is_refused(tmp_path, monkeypatch):
+    spinit = tmp_path / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+    spinit.parent.mkdir(parents=True)
+    spinit.write_text("* no behaviour here\nset ng_nomodcheck\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(devices.SimulationError, match="sets no ngbehavior"):
+        devices.spiceinit()

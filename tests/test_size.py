@@ -52,7 +52,92 @@ def test_the_sized_point_holds_every_budget_but_the_bottom_code_zero(biases):
 def test_a_tail_margin_just_under_budget_is_reported(biases):
     predictions = size.predict(POINT, biases)
     predictions["ff_cold"]["tail_margin_v"] = size.BUDGET["tail_margin_v"] - 1e-4
-    assert older_violations(predictions) == ["ff_cold: tail Vds only 150 mV above Vdsat, under 150 mV"]
+    # fast_high_passives is held through ff_cold until ngspice has shown the two apart
+    assert older_violations(predictions) == ["ff_cold: tail Vds only 150 mV above Vdsat, under 150 mV",
+                                             "fast_high_passives: tail Vds only 150 mV above Vdsat, under 150 mV"]
+
+
+def test_the_sizing_holds_the_corners_and_the_six_crossings_under_the_target():
+    import dataclasses as dc
+
+    target = dc.replace(TARGET, load_f=45e-15)
+    items = size.conditions(target)
+    assert [item.name for item in items] == ["tt", "ss_hot", "ff_cold", "slow_cold", "fast_hot_low",
+                                             "slow_low_passives", "fast_high_passives", "skewed_sf", "skewed_fs"]
+    assert {item.params["cload"] for item in items} == {45e-15}
+    assert {size.PROXY[item.name] for item in items[3:]} <= {"tt", "ss_hot", "ff_cold"}
+
+
+def with_codes(predictions):
+    # the ngspice operating points give the end codes alone, so the codes between lie evenly from bottom to top
+    for entry in predictions.values():
+        entry["codes_peaking_db"] = list(np.linspace(entry["bottom"]["peaking_db"], entry["top"]["peaking_db"], 16))
+    return predictions
+
+
+def crossing_correction(**changes):
+    return dict(copy.deepcopy(size.NO_CORRECTION), **changes)
+
+
+def test_a_crossing_moves_by_its_own_correction_alone(biases):
+    predictions = size.predict(POINT, biases)
+    floor = TARGET.peaking_top_min_db + size.BUDGET["top_margin_db"]
+    shortfall = predictions["ss_hot"]["top"]["peaking_db"] - floor + 0.01
+    misses = size.violations(predictions, TARGET, {"slow_low_passives": crossing_correction(top=-shortfall)})
+    tops = [line for line in misses if "top-code peaking" in line]
+    assert tops == [f"slow_low_passives: top-code peaking {floor - 0.01:.2f} dB under {floor:.2f} dB"]
+
+
+def test_a_crossing_that_ngspice_ran_takes_its_own_figures(biases):
+    predictions = with_codes(size.predict(POINT, biases))
+    proxy = predictions["tt"]
+    measured = {"codes_peaking_db": list(proxy["codes_peaking_db"]), "tail_margin_v": proxy["tail_margin_v"],
+                "current_a": proxy["current_a"]}
+    measured["codes_peaking_db"][-1] = 6.0
+    merged = size.merge_simulated(predictions, {"skewed_fs": measured})
+    assert merged["skewed_fs"]["top"]["peaking_db"] == 6.0
+    assert merged["skewed_sf"]["top"]["peaking_db"] == proxy["top"]["peaking_db"]
+    misses = [line for line in size.violations(merged, TARGET) if "top-code" in line]
+    assert misses == ["skewed_fs: top-code peaking 6.00 dB under 6.50 dB"]
+
+
+@pytest.mark.parametrize("smallest, missed", [(size.STEP_BUDGET_DB - 1e-4, True), (size.STEP_BUDGET_DB + 1e-4, False)])
+def test_a_step_just_past_the_dac_plans_budget(biases, smallest, missed):
+    predictions = with_codes(size.predict(POINT, biases))
+    codes = list(predictions["tt"]["codes_peaking_db"])
+    codes[8] = codes[7] + smallest
+    codes[9:] = [value + 1.0 for value in codes[9:]]
+    predictions["tt"]["codes_peaking_db"] = codes
+    steps = [line for line in size.violations(predictions, TARGET) if line.startswith("tt: smallest peaking step")]
+    assert bool(steps) == missed
+
+
+@pytest.mark.parametrize("share, sampled", [(size.OFFSET_SAMPLE_SHARE - 1e-3, False),
+                                            (size.OFFSET_SAMPLE_SHARE + 1e-3, True)])
+def test_the_offset_is_sampled_only_near_its_budget(share, sampled):
+    budget_mv = size.BUDGET["offset_v"] * 1e3
+    predictions = {"tt": {"top": {"offset_mv": share * budget_mv / 2}}}
+    assert size.offset_near_budget(predictions, {"tt": crossing_correction(offset_top=2.0)}) == sampled
+    assert size.offset_near_budget(predictions, {}) is False
+
+
+def test_a_small_miss_moves_the_next_round_by_its_shortfall_and_no_more(biases):
+    predictions = with_codes(size.predict(POINT, biases))
+    floor = TARGET.peaking_top_min_db + size.BUDGET["top_margin_db"]
+    # the model put the top code on its floor; ngspice read it 0.03 dB short
+    modelled = copy.deepcopy(predictions["ss_hot"])
+    lift = floor - modelled["codes_peaking_db"][-1]
+    modelled["codes_peaking_db"] = [value + lift for value in modelled["codes_peaking_db"]]
+    simulated = {"codes_peaking_db": list(modelled["codes_peaking_db"]), "tail_margin_v": modelled["tail_margin_v"],
+                 "current_a": modelled["current_a"]}
+    simulated["codes_peaking_db"][-1] = floor - 0.03
+    found = size.overshoot(size.cautious(size.NO_CORRECTION, size.offsets(simulated, modelled)), simulated, TARGET,
+                           "ss_hot")
+    assert found["top"] == pytest.approx(-0.06)
+    assert found["bottom"] == pytest.approx(0.0)
+    assert found["tail_margin"] == pytest.approx(0.0)
+    assert max(abs(value) for value in found["steps"][:-1]) == pytest.approx(0.0, abs=1e-12)
+    assert found["steps"][-1] == pytest.approx(-0.03)
 
 
 def test_md_at_the_code_15_level_is_far_above_rd_at_every_corner(biases, tmp_path):

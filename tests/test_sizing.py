@@ -324,7 +324,7 @@ def grid_problem(device_tables, monkeypatch):
     # the grid sizing held no step, noise or bottom-code zero budget
     monkeypatch.setitem(size.BUDGET, "noise_v", 1.0)
     monkeypatch.setitem(size.BUDGET, "bottom_zero_ratio", 1e3)
-    monkeypatch.setattr(size, "STEP_MIN_DB", -10.0)
+    monkeypatch.setattr(size, "STEP_BUDGET_DB", -10.0)
     problem = size.Problem(TARGET, device_tables, DAC)
     start = size.encode(size.GRID_POINT, TARGET)
     # a point the optimiser must beat: the signed-off point of the full budgets, smaller than the grid point
