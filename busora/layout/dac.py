@@ -46,6 +46,9 @@ INVERTER_SLOTS = {0: (-1, 0), 1: (-1, 1), 2: (1, 0), 3: (1, 1)}
 CHANNEL_SIGNALS = ["code1", "code1_b", "code2", "code2_b", "code3", "code3_b"]
 LEAF_SIGNALS = ["code0_b", "code0"]
 
+# fingers shorter than this get gate contacts on both sides
+ONE_SIDED_LEAST_L = 0.26
+
 POINT_KEYS = {"segments_l": None, "segments_w": None, "bottom": ("w", "l", "nf"), "logic": ("nw", "pw", "tw", "l")}
 
 
@@ -68,8 +71,13 @@ def check_point(point):
         if len(point[key]) != dac_string.SEGMENTS:
             raise ValueError(f"the string takes {dac_string.SEGMENTS} segments, the point's {key} has "
                              f"{len(point[key])}")
-    if point["bottom"]["nf"] != 1:
-        raise ValueError("the bottom diode is drawn with one finger")
+    nf = point["bottom"]["nf"]
+    if not isinstance(nf, int) or nf < 1:
+        raise ValueError(f"the bottom diode's finger count is {nf!r}")
+    # the generator alternates the gate contacts of short multi-finger gates, which a one-sided diode cannot take
+    if nf > 1 and point["bottom"]["l"] < ONE_SIDED_LEAST_L:
+        raise ValueError(f"a bottom diode of {nf} fingers needs a length of {ONE_SIDED_LEAST_L} um or more, "
+                         f"not {number(point['bottom']['l'])} um")
 
 
 class Resistor:
@@ -115,7 +123,7 @@ class Plan:
         self.inverter_n = Nfet(logic["nw"], logic["l"], 1, one_side=True)
         self.inverter_p = Pfet(logic["pw"], logic["l"], 1, one_side=True)
         bottom = point["bottom"]
-        self.diode = Nfet(bottom["w"], bottom["l"], 1, one_side=True)
+        self.diode = Nfet(bottom["w"] / bottom["nf"], bottom["l"], bottom["nf"], one_side=True)
 
         # the string row: a dummy at each end at its neighbour's size
         self.pieces = dac_string.pieces(point["segments_l"], point["segments_w"])
@@ -163,6 +171,9 @@ class Plan:
         tallest = max(2 * resistor.half_height for _, resistor in self.row)
         self.row_top = grid(-self.vdd_height - 0.4)
         self.row_bottom = grid(self.row_top - tallest)
+        if self.diode.w + self.diode.below + 0.46 > tallest + 1e-9:
+            raise ValueError(f"bottom diode fingers of {number(self.diode.w)} um stand taller than the string row "
+                             f"({number(tallest)} um), use more fingers")
         self.upper_tap = grid(self.row_bottom - 0.6)
         # leaf bank: nfets over pfets
         leaf_n_top = self.upper_tap - 1.6
@@ -319,18 +330,23 @@ def string(plan):
     script.pin("vss", "metal2", plan.half - 0.2, plan.upper_tap)
     plan.terminals["vss"] = ("metal2", plan.upper_tap, plan.vss_height / 2)
 
-    # bottom diode, gate tied to its drain, source down to the rail
+    # bottom diode, each drain tied to the gate bar, each source down to the rail
     diode, x = plan.diode, plan.diode_x
     y = plan.row_bottom + 0.13 + diode.w / 2
     nfet(script, "xmbottom", diode, x, y)
-    drain_x, source_x = x + diode.drains()[0], x + diode.sources()[0]
+    drains = [x + contact for contact in diode.drains()]
     top = y + diode.w / 2
     script.rect("metal1", x + diode.fingers[0] - diode.poly_half, top + diode.bar_low - diode.w / 2,
-                drain_x + STRIP / 2, top + 0.39)
-    script.rect("metal1", drain_x - STRIP / 2, top - 0.2, drain_x + STRIP / 2, top + 0.39)
-    script.wire("dac", "metal1", source_x - STRIP / 2, plan.upper_tap, source_x + STRIP / 2, y - diode.w / 2, current)
-    script.rated_via("dac", "via1", source_x, plan.upper_tap, current)
+                max(drains[-1] + STRIP / 2, x + diode.fingers[-1] + diode.poly_half), top + 0.39)
+    for drain_x in drains:
+        script.rect("metal1", drain_x - STRIP / 2, top - 0.2, drain_x + STRIP / 2, top + 0.39)
+    for contact in diode.sources():
+        source_x = x + contact
+        script.wire("dac", "metal1", source_x - STRIP / 2, plan.upper_tap, source_x + STRIP / 2, y - diode.w / 2,
+                    current)
+        script.rated_via("dac", "via1", source_x, plan.upper_tap, current)
     # the string's free end is at the top of its last piece when that piece's lower head takes a junction
+    drain_x = drains[0]
     end_x = plan.row_x[-2]
     end_y = grid(tops[-2] - 0.8) if (len(plan.pieces) - 2) % 2 == 0 else head_low
     landing = grid(min(max(end_y, y - diode.w / 2 + 0.3), top - 0.4))
@@ -340,6 +356,12 @@ def string(plan):
         script.wire("dac", "metal2", drain_x - PAD / 2, min(landing, end_y), drain_x + PAD / 2, max(landing, end_y),
                     current)
     script.rated_via("dac", "via1", drain_x, landing, current)
+    # further drains take the string's current on metal2, so the gate bar carries none
+    if len(drains) > 1:
+        script.wire("dac", "metal2", drain_x - PAD / 2, landing - PAD / 2, drains[-1] + PAD / 2, landing + PAD / 2,
+                    current)
+        for other_x in drains[1:]:
+            script.rated_via("dac", "via1", other_x, landing, current)
 
 
 def leaves(plan):
