@@ -206,15 +206,38 @@ def test_capacitor_halves_keep_clear_of_the_upper_risers(side, fits):
             core.Plan(point, CURRENTS)
 
 
-@pytest.mark.parametrize("width, fits", [(20.0, True), (20.01, False)])
-def test_a_bias_diode_wider_than_a_tail_finger_is_refused(width, fits):
+@pytest.mark.parametrize("tail_w, width, fingers", [(200, 20.0, 1), (200, 20.01, 2), (200, 40.0, 2), (200, 40.01, 3),
+                                                    (109.1, 10.91, 1), (109.1, 10.92, 2)])
+def test_a_bias_diode_past_a_tail_finger_takes_another_finger(tmp_path, tail_w, width, fingers):
+    # 109.1 / 10 is 10.909999999999998 in floating point, so 10.91 must still take one finger
     point = copy.deepcopy(POINTS["sized_point"])
+    point["tail"]["w"] = tail_w
     point["bias"]["w"] = width
+    _, drawn = drawn_devices(tcl_of(tmp_path, point))["xm5"]
+    _, rendered = netlist_devices(point)["xm5"]
+    assert core.bias_fingers(point) == int(drawn["nf"]) == int(rendered["nf"]) == fingers
+    assert float(drawn["w"]) * fingers == pytest.approx(width, rel=1e-4)
+    assert float(drawn["w"]) <= tail_w / point["tail"]["nf"] + 1e-9
+    assert float(rendered["w"]) == pytest.approx(width)
+
+
+@pytest.mark.parametrize("width, length, fits", [(20.01, 0.26, True), (20.01, 0.25, False), (20.0, 0.25, True)])
+def test_a_short_bias_diode_of_several_fingers_is_refused(width, length, fits):
+    point = copy.deepcopy(POINTS["sized_point"])
+    point["bias"].update(w=width, l=length)
     if fits:
         core.Plan(point, CURRENTS)
     else:
-        with pytest.raises(ValueError, match="wider than a tail finger"):
+        with pytest.raises(ValueError, match="needs a length of 0.26 um or more"):
             core.Plan(point, CURRENTS)
+
+
+@pytest.mark.parametrize("fingers", [0, 1.5, "2", None])
+def test_a_garbled_bias_finger_count_is_refused(fingers):
+    point = copy.deepcopy(POINTS["sized_point"])
+    point["bias"]["nf"] = fingers
+    with pytest.raises(ValueError, match="finger count"):
+        core.Plan(point, CURRENTS)
 
 
 @pytest.mark.parametrize("unit_a, fits", [(0.4995e-3, True), (0.5025e-3, False)])

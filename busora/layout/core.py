@@ -29,6 +29,11 @@ TAIL_SOURCE_STRIP = 0.4
 GATE_LINE_REACH = {"inp": 0.4, "inn": 0.9}
 
 
+# a width ratio within this of a whole number is taken as that number, so a rounded width takes no extra finger
+FINGER_TOLERANCE = 1e-6
+# fingers shorter than this get gate contacts on both sides
+ONE_SIDED_LEAST_L = 0.26
+
 RATED_PATHS = ("vss", "tail", "source", "drain", "load", "vdd")
 
 CURRENT_SOURCES = (("verification", "the ngspice check"), ("predictions", "the model"))
@@ -50,15 +55,25 @@ def branch_currents(sizing):
 
 
 
+def bias_fingers(devices):
+    """The bias diode's finger count as drawn: enough fingers that none is wider than a tail finger, since the
+    diode shares the tail rows. templates/ctle.spice.j2 renders the same count."""
+    tail_finger = devices["tail"]["w"] / devices["tail"]["nf"]
+    return max(devices["bias"]["nf"], math.ceil(devices["bias"]["w"] / tail_finger - FINGER_TOLERANCE))
+
+
 def check_point(devices):
     if devices["tail"]["units_per_side"] != 2 or devices["pair"]["dummies"] != 2:
         raise ValueError("the floorplan holds two tail units a side and two pair dummies")
     if devices["load"]["units_per_side"] != 2:
         raise ValueError("the floorplan holds two load units a side")
-    if devices["bias"]["nf"] != 1:
-        raise ValueError("the bias diode is drawn with one finger")
-    if devices["bias"]["w"] > devices["tail"]["w"] / devices["tail"]["nf"]:
-        raise ValueError("the bias diode is wider than a tail finger, so it reaches into the channel")
+    bias = devices["bias"]
+    if not isinstance(bias["nf"], int) or bias["nf"] < 1:
+        raise ValueError(f"the bias diode's finger count is {bias['nf']!r}")
+    # the generator alternates the gate contacts of short multi-finger gates, which a one-sided diode cannot take
+    if bias_fingers(devices) > 1 and bias["l"] < ONE_SIDED_LEAST_L:
+        raise ValueError(f"a bias diode of {bias_fingers(devices)} fingers needs a length of {ONE_SIDED_LEAST_L} um "
+                         f"or more, not {number(bias['l'])} um")
     if devices["md"]["w"] / devices["md"]["nf"] < 2:
         raise ValueError(f"md fingers of {number(devices['md']['w'] / devices['md']['nf'])} um are too short "
                          f"to take both source lines")
@@ -84,7 +99,8 @@ class Plan:
         self.pair_dummy = Nfet(pair["dummy_w"], pair["l"], 1)
         self.tail = Nfet(tail["w"] / tail["nf"], tail["l"], tail["nf"], one_side=True)
         self.tail_end = Nfet(self.tail.w, self.tail.l, 1, one_side=True)
-        self.bias = Nfet(devices["bias"]["w"], devices["bias"]["l"], 1, one_side=True)
+        bias_nf = bias_fingers(devices)
+        self.bias = Nfet(devices["bias"]["w"] / bias_nf, devices["bias"]["l"], bias_nf, one_side=True)
         self.md = Nfet(devices["md"]["w"] / devices["md"]["nf"], devices["md"]["l"], devices["md"]["nf"])
         self.load = Resistor(devices["load"]["w"], devices["load"]["l"])
         self.rdeg = Resistor(devices["rdeg"]["w"], devices["rdeg"]["l"])
@@ -170,10 +186,12 @@ def tails(plan):
                 dummy_tie(script, device, x, 0.0, side * (diff_top + 0.39))
                 continue
             if device is half:
-                # diode tie to the bar, and drain and source strips down to the channel
-                drain_x, source_x = x + device.drains()[0], x + device.sources()[0]
-                script.rect("metal1", drain_x - 0.115, side * (diff_top - 0.1), drain_x + 0.115, side * (diff_top + 0.48))
-                for strip_x in (drain_x, source_x):
+                # every drain tied to the bar, the first drain and every source strip down to the channel
+                drains = [x + contact for contact in device.drains()]
+                for drain_x in drains:
+                    script.rect("metal1", drain_x - 0.115, side * (diff_top - 0.1), drain_x + 0.115,
+                                side * (diff_top + 0.48))
+                for strip_x in drains[:1] + [x + contact for contact in device.sources()]:
                     script.rect("metal1", strip_x - 0.115, 0.0, strip_x + 0.115, side * (diff_top - device.w + 0.1))
                 continue
             # a source strip takes its whole current to the channel, so it is widened over its length
@@ -192,7 +210,8 @@ def tails(plan):
     for x in (xs[1], xs[3]):
         for contact, current in zip(unit.sources(), unit.strip_currents(plan.unit_a, unit.sources())):
             script.rated_via("vss", "via1", x + contact, 0.0, 2 * current, columns=1)
-    script.rated_via("vss", "via1", xs[2] + half.sources()[0], 0.0, plan.bias_a, columns=1, least=SUPPLY_CUTS)
+    for contact, current in zip(half.sources(), half.strip_currents(plan.bias_a, half.sources())):
+        script.rated_via("vss", "via1", xs[2] + contact, 0.0, current, columns=1, least=SUPPLY_CUTS)
     for x in (xs[0], xs[-1]):
         script.via("via1", x, 0.0, 1, 2)
 
