@@ -34,7 +34,18 @@ def context(point, source="sizing.json"):
     pair = dict(point["pair"], units=_pair_units(point["pair"]))
     load = dict(point["load"], units=_side_units(point["load"]["units_per_side"], "outn", "outp", "1", "2"))
     tail = dict(point["tail"], units=_side_units(point["tail"]["units_per_side"], "sp", "sn", "3", "4"))
-    return dict(point, pair=pair, load=load, tail=tail, source=source)
+    return dict(point, pair=pair, load=load, tail=tail, bias=drawn_bias(point), source=source)
+
+
+def drawn_bias(point):
+    """The bias diode with the finger count that the layout draws it with."""
+    from busora.layout.core import bias_fingers
+
+    try:
+        return dict(point["bias"], nf=bias_fingers(point))
+    except (KeyError, TypeError, ValueError, ZeroDivisionError):
+        # a garbled diode goes on as it stands, for the bench's own check to refuse
+        return point.get("bias")
 
 
 def _environment(folder):
@@ -90,7 +101,7 @@ def write(sizing_path, out_dir):
     sizing = read_sizing(sizing_path)
     point, dac_point, source = sizing["devices"], sizing["dac"]["point"], sizing_path.name
     # the benches are rendered first, since they check the bias diode and the core's template takes it as it stands
-    files = {f"{BENCH_FOLDER}/{cell}.sp": render_dac_bench(cell, point.get("bias"), source) for cell in DAC_BENCH_CELLS}
+    files = {f"{BENCH_FOLDER}/{cell}.sp": render_dac_bench(cell, drawn_bias(point) if "bias" in point else None, source) for cell in DAC_BENCH_CELLS}
     text = files["ctle.spice"] = render(point, dac_point, source)
     files[f"{dac_string.CELL}.spice"] = dac_string.netlist(dac_point, source)
     for name, content in files.items():

@@ -106,7 +106,7 @@ def decode(x, target):
     side_w = 2 * tail_w
     bias_w = snap(side_w * target.ibias_a / values["side_current"])
     pair_finger = snap(values["pair_finger"])
-    return {
+    point = {
         "pair": {"w": round(pair_finger * pair_nf, 2), "l": tables.PAIR_LENGTHS[int(round(values["pair_l"]))],
                  "nf": pair_nf, "dummies": 2, "dummy_w": pair_finger},
         "load": {"w": RESISTOR_WIDTHS[int(round(values["load_w"]))], "l": snap(values["load_l"]), "units_per_side": 2},
@@ -117,6 +117,8 @@ def decode(x, target):
         "md": {"w": round(snap(values["md_finger"]) * md_nf, 2), "l": tables.MD_LENGTHS[int(round(values["md_l"]))],
                "nf": md_nf},
     }
+    point["bias"]["nf"] = layout.core.bias_fingers(point)
+    return point
 
 
 def encode(point, target):

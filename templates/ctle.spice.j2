@@ -26,8 +26,7 @@ xrld1 vss vss vss sky130_fd_pr__res_high_po w={{ load.w }} l={{ load.l }}
 xm{{ unit.side }}{{ unit.index }} {{ unit.node }} ibias vss vss sky130_fd_pr__nfet_01v8 w={{ tail.w }} l={{ tail.l }} nf={{ tail.nf }}
 {% endfor -%}
 {#- the bias diode takes as many fingers as keep each no wider than a tail finger, as busora/layout/core.py draws it -#}
-{%- set bias_nf = [bias.nf, (bias.w * tail.nf / tail.w - 1e-6) | round(0, 'ceil') | int] | max -%}
-xm5 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w={{ bias.w }} l={{ bias.l }} nf={{ bias_nf }}
+xm5 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w={{ bias.w }} l={{ bias.l }} nf={{ bias.nf }}
 {% for index in range(4) -%}
 xmtd{{ index }} vss vss vss vss sky130_fd_pr__nfet_01v8 w={{ tail.w / tail.nf }} l={{ tail.l }} nf=1
 {% endfor %}

@@ -102,7 +102,7 @@ def test_a_bottom_code_zero_just_over_its_share_of_the_output_pole_is_missed(pre
 def test_the_smallest_step_is_found_wherever_it_lies(predictions, where):
     peaking = list(np.arange(16) * 0.5)
     for code in range(where + 1, 16):
-        peaking[code] -= 0.5 - 0.079
+        peaking[code] -= 0.5 - (size.STEP_BUDGET_DB - 0.001)
     changed = shifted(predictions, ("tt", "codes_peaking_db"), peaking)
     missed = [entry for entry in size.constraints(changed, TARGET) if entry.name == "tt: peaking step"]
     assert missed[0].slack < 0 and f"code {where} to {where + 1}" in missed[0].message
@@ -172,9 +172,9 @@ def test_a_missed_budget_moves_its_correction_on_by_the_shortfall():
     assert found["tail_margin"] == pytest.approx(-0.023)
     # tt's top floor is 6 + 1 dB
     assert found["top"] == pytest.approx(-0.11)
-    # step 8 to 9 is 0.11 dB and step 9 to 10 0.89 dB, both held; step 14 to 15 is -0.01 dB, 0.09 dB short
+    # step 8 to 9 is 0.11 dB and step 9 to 10 0.89 dB, both held; step 14 to 15 is -0.01 dB, 0.11 dB short
     assert found["steps"][8] == 0.0 and found["steps"][9] == 0.0
-    assert found["steps"][14] == pytest.approx(-0.09)
+    assert found["steps"][14] == pytest.approx(-0.11)
     assert found["noise"] == pytest.approx(1.02 * 240 / 235)
     assert found["offset_top"] == pytest.approx(1.2 * 3.6 / 3.5)
     assert found["bottom"] == 0.0 and found["current"] == 0.0
