@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from busora import dac
+from busora import dac, dac_loop
 from busora.size import workers
 
 CELL = "dac_r2r"
@@ -120,11 +120,28 @@ def decoder(point):
 def context(point):
     return {"dividers": dividers(point), "ladder": ladder(point), "decoder": decoder(point),
             "resistor": {"w": point["w"], "lw": point["ladder"]["w"]}, "bias": point["bias"], "ota": point["ota"],
-            "sink": point["sink"], "cap": point["cap"], "switch": point["switch"], "logic": point["logic"]}
+            "sink": point["sink"], "cap": point["cap"], "switch": point["switch"], "logic": point["logic"],
+            "sense": {side: f"fb{side}" for side in SIDES}, "probe": []}
 
 
 def netlist(point, source="dac.json"):
     return dac.render(CELL, context(point), source)
+
+
+# reference loops, broken at each ota's feedback gate in the loop bench's copy of the cell
+
+LOOPS = {f"v{side}": (f"fb{side}", f"sense{side}") for side in SIDES}
+
+
+def loop_netlist(point, source="dac.json"):
+    values = context(point)
+    values["sense"] = {side: LOOPS[f"v{side}"][1] for side in SIDES}
+    values["probe"] = [line for node, gate in LOOPS.values() for line in dac_loop.probe_lines(node, gate)]
+    return dac.render(CELL, values, source)
+
+
+def loop_margins(point, core_path, folder, counter):
+    return dac_loop.run(loop_netlist(point), CELL, LOOPS, core_path, folder, counter)
 
 
 def area_um2(point):

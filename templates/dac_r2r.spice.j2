@@ -21,7 +21,7 @@ xmpd pref pref vdd vdd sky130_fd_pr__pfet_01v8 w={{ bias.pw }} l={{ bias.pl }} n
 * nfet sink against a pfet source, with a miller capacitor from the level to the sink's gate
 {% for side in ("h", "l") -%}
 xo{{ side }}tail t{{ side }} ibias vss vss sky130_fd_pr__nfet_01v8 w={{ bias.tw }} l={{ bias.tl }} nf={{ bias.tnf }}
-xo{{ side }}ina a{{ side }} fb{{ side }} t{{ side }} vss sky130_fd_pr__nfet_01v8 w={{ ota.iw }} l={{ ota.il }} nf={{ ota.inf }}
+xo{{ side }}ina a{{ side }} {{ sense[side] }} t{{ side }} vss sky130_fd_pr__nfet_01v8 w={{ ota.iw }} l={{ ota.il }} nf={{ ota.inf }}
 xo{{ side }}inb o{{ side }} ibias t{{ side }} vss sky130_fd_pr__nfet_01v8 w={{ ota.iw }} l={{ ota.il }} nf={{ ota.inf }}
 xo{{ side }}pa a{{ side }} a{{ side }} vdd vdd sky130_fd_pr__pfet_01v8 w={{ ota.pw }} l={{ ota.pl }} nf={{ ota.pnf }}
 xo{{ side }}pb o{{ side }} a{{ side }} vdd vdd sky130_fd_pr__pfet_01v8 w={{ ota.pw }} l={{ ota.pl }} nf={{ ota.pnf }}
@@ -53,4 +53,7 @@ xpass n3 pass vout vss sky130_fd_pr__nfet_01v8 w={{ switch.nw }} l={{ switch.l }
 xpassp n3 pass_b vout vdd sky130_fd_pr__pfet_01v8 w={{ switch.pw }} l={{ switch.l }} nf=1
 xtop vout zero_b vdd vdd sky130_fd_pr__pfet_01v8 w={{ logic.ew }} l={{ logic.l }} nf=1
 xbottom vout full vss vss sky130_fd_pr__nfet_01v8 w={{ logic.ew }} l={{ logic.l }} nf=1
+{% for line in probe %}
+{{ line }}
+{% endfor -%}
 .ends dac_r2r
