@@ -4,7 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from busora import dac, dac_loop
+from busora import dac, dac_loop, devices, measure
+from busora.layout import draw
 from busora.size import workers
 
 CELL = "dac_r2r"
@@ -15,13 +16,18 @@ UNIT_PIECES = 4
 UNIT_PIECE_UM = 6.5
 DIVIDER_BOTTOM_UM = 80.0
 REFERENCE_A = 5e-6
-SOURCE_A = {"h": 35e-6, "l": 15e-6}
+# vl's sink must keep about 10 uA at code 15, where the ladder feeds vl nothing, so that its gm holds the loop's
+# second pole above the crossing
+SOURCE_A = {"h": 35e-6, "l": 30e-6}
 TAIL_A = 4e-6
 LOGIC = {"nw": 0.42, "pw": 0.84, "ew": 1.0, "l": 0.15}
 SWITCH = {"nw": 3.0, "pw": 16.0, "l": 0.15}
 OTA = {"iw": 16.0, "inf": 2, "pw": 4.0, "pl": 1.0, "pnf": 1}
 SINK = {"w": 8.0, "l": 0.5, "nf": 1}
-CAP = {"w": 5.0, "l": 5.0}
+# an nfet miller capacitor from vl to the sink's gate sits in depletion, so the loops use a mim capacitor with a
+# res_high_po nulling resistor of about 29 kohm, well above 1/gm of the sink at every code
+CAP = {"w": 10.0, "l": 10.0}
+NULL_L_UM = 25.0
 PFET_L_UM = 1.0
 PFET_UM_PER_A = 0.8e6
 # vh's current source needs this much of vdd above vh to stay near saturation
@@ -49,7 +55,7 @@ def sizes(top_h_l, top_l_l, bias, bottom_l=DIVIDER_BOTTOM_UM, unit_l=UNIT_PIECE_
             "bottom_l": dac.snap(bottom_l),
             "ladder": {"w": WIDTH_UM, "l": dac.snap(unit_l), "pieces": unit_pieces},
             "bias": bias_sizes(bias), "ota": {**OTA, "il": bias["l"]}, "sink": dict(SINK),
-            "cap": dict(CAP), "switch": dict(SWITCH), "logic": dict(LOGIC)}
+            "cap": dict(CAP), "null_l": dac.snap(NULL_L_UM), "switch": dict(SWITCH), "logic": dict(LOGIC)}
 
 
 def dividers(point):
@@ -67,6 +73,13 @@ def sections():
         found.append((f"leg{bit}", f"s{bit}", f"n{bit}", 2))
         if bit < BITS - 1:
             found.append((f"ser{bit}", f"n{bit}", f"n{bit + 1}", 1))
+    return found
+
+
+def nulling(point):
+    found = []
+    for side in SIDES:
+        found += dac.chain(f"null{side}", f"z{side}", f"o{side}", dac.pieces_of(point["null_l"]))
     return found
 
 
@@ -118,7 +131,7 @@ def decoder(point):
 
 
 def context(point):
-    return {"dividers": dividers(point), "ladder": ladder(point), "decoder": decoder(point),
+    return {"dividers": dividers(point), "ladder": ladder(point), "decoder": decoder(point), "nulling": nulling(point),
             "resistor": {"w": point["w"], "lw": point["ladder"]["w"]}, "bias": point["bias"], "ota": point["ota"],
             "sink": point["sink"], "cap": point["cap"], "switch": point["switch"], "logic": point["logic"],
             "sense": {side: f"fb{side}" for side in SIDES}, "probe": []}
@@ -144,13 +157,23 @@ def loop_margins(point, core_path, folder, counter):
     return dac_loop.run(loop_netlist(point), CELL, LOOPS, core_path, folder, counter)
 
 
+def loop_check(point, core_path, folder, counter):
+    """The loops' margins at every condition as study figures, and a miss for each loop under the least margin; a
+    bench that does not run is a miss too."""
+    try:
+        table = loop_margins(point, core_path, folder, counter)
+    except (dac.DacError, devices.SimulationError, measure.MeasureError) as error:
+        return {"table": None, "worst": None}, [f"the loop-gain bench failed: {error}"]
+    return {"table": table, "worst": dac_loop.worst(table)}, dac_loop.misses(table)
+
+
 def area_um2(point):
-    """Ladder and divider pieces in rows of resistors, the switches, decoder and inverters in rows of nfets and
-    pfets, and the references in one nfet row and one pfet row."""
+    """Ladder, divider and nulling pieces in rows of resistors, the switches, decoder and inverters in rows of nfets
+    and pfets, and the references in one nfet row, one pfet row and a row of their two mim capacitors."""
     logic, switch, ota, bias = point["logic"], point["switch"], point["ota"], point["bias"]
     sink, cap = point["sink"], point["cap"]
     resistors = ([dac.resistor_box(point["ladder"]["w"], piece["l"]) for piece in ladder(point)]
-                 + [dac.resistor_box(point["w"], piece["l"]) for piece in dividers(point)])
+                 + [dac.resistor_box(point["w"], piece["l"]) for piece in dividers(point) + nulling(point)])
     resistors.sort(key=lambda box: box[1], reverse=True)
     nfets, pfets = [], []
     for device in decoder(point):
@@ -165,12 +188,13 @@ def area_um2(point):
     analog_n = ([dac.nfet_box(bias["nw"], bias["nl"], bias["nnf"])]
                 + [dac.nfet_box(bias["tw"], bias["tl"], bias["tnf"])] * sides
                 + [dac.nfet_box(ota["iw"], ota["il"], ota["inf"])] * 2 * sides
-                + [dac.nfet_box(sink["w"], sink["l"], sink["nf"])] * sides
-                + [dac.nfet_box(cap["w"], cap["l"])] * sides)
+                + [dac.nfet_box(sink["w"], sink["l"], sink["nf"])] * sides)
     analog_p = ([dac.nfet_box(bias["pw"], bias["pl"], bias["pnf"])]
                 + [dac.nfet_box(bias["sw"][side], bias["pl"], bias["snf"][side]) for side in SIDES]
                 + [dac.nfet_box(ota["pw"], ota["pl"], ota["pnf"])] * 2 * sides)
-    references = [dac.row(analog_n), dac.row(analog_p, well=True)]
+    mim = draw.Mim(cap["w"], cap["l"])
+    references = [dac.row(analog_n), dac.row(analog_p, well=True),
+                  dac.row([(2 * mim.half_width, 2 * mim.half_height)] * sides)]
     best = None
     for resistor_rows in range(1, 9):
         rows = [dac.row(part, gap=dac.RESISTOR_GAP) for part in dac.split(resistors, resistor_rows)]

@@ -8,7 +8,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from busora import ROOT, dac, dac_string, netlist
+from busora import ROOT, dac, dac_loop, dac_string, netlist
 
 VERSIONS = {"string": "busora.dac_string", "r2r": "busora.dac_r2r", "current": "busora.dac_current"}
 NAMES = {"string": "resistor string", "r2r": "R-2R ladder", "current": "current steering"}
@@ -50,6 +50,10 @@ def run(sizing_path, out, versions=tuple(VERSIONS)):
         text = module(version).netlist(point, "dac.json")
         dac.progress(f"checking the {NAMES[version]} in circuit, alone, in mismatch and in settling")
         result = dac.evaluate(cell, text, core_path, work / f"{version}_check", counter)
+        loops = checked_loops(version, point, core_path, work / f"{version}_loop", counter)
+        if loops is not None:
+            result["figures"]["loops"] = loops[0]
+            result["misses"] += loops[1]
         if refusal:
             result["misses"] = [refusal] + result["misses"]
         (out / f"{cell}.spice").write_text(text)
@@ -66,6 +70,15 @@ def run(sizing_path, out, versions=tuple(VERSIONS)):
               "conditions": [item.name for item in dac.conditions()]}
     (out / "dac.json").write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
     return result
+
+
+def checked_loops(version, point, core_path, folder, counter):
+    """A version's loop-gain figures and misses, or None for a version without a loop bench."""
+    check = getattr(module(version), "loop_check", None)
+    if check is None:
+        return None
+    dac.progress(f"breaking the {NAMES[version]}'s loops at every condition")
+    return check(point, core_path, folder, counter)
 
 
 def choose(found):
@@ -90,8 +103,9 @@ DESCRIPTIONS = {
               "for code 15.",
     "r2r": "Four R-2R sections of equal res_high_po units take the inverted code bits between two levels vh and vl. "
            "Each level is the ibias node times a res_high_po divider's gain, held by an OTA that drives an nfet sink "
-           "against a mirrored pfet source, so the ladder's code-dependent current cannot move it. An end-code decoder "
-           "switches vdd onto the output at code 0 and vss at code 15.",
+           "against a mirrored pfet source, so the ladder's code-dependent current cannot move it. Each loop is "
+           "compensated by a cap_mim_m3_1 Miller capacitor in series with a res_high_po nulling resistor from the "
+           "level to the sink's gate. An end-code decoder switches vdd onto the output at code 0 and vss at code 15.",
     "current": "An nfet copy of the bias diode takes the 20 uA reference from the ibias node into a pfet diode. Units of "
                "pfet_01v8 at the diode's own finger size, in binary groups of 1, 2, 4 and 8 beside always-on units, are "
                "switched by the code bits into a res_high_po over an nfet diode, which sets MD's gate. An end-code "
@@ -260,6 +274,15 @@ def report(study, commit, sizing=None, values=None, run=None):
         value, condition, key = max(found)
         return f"{shown(value)} ({condition}, {key.replace('_to_', ' to ')})"
 
+    def margins(entry):
+        loops = entry["figures"].get("loops")
+        if loops is None:
+            return "no loop bench"
+        if loops["worst"] is None:
+            return "bench failed"
+        return ", ".join(f"{name} {value['margin_deg']:.1f}° ({value['condition']}, code {value['code']}, "
+                         f"{value['unity_hz'] / 1e6:.1f} MHz)" for name, value in loops["worst"].items())
+
     rows = [
         ("devices", counts),
         ("area", lambda entry: f"{entry['area_um2']:.0f} um²"),
@@ -276,6 +299,7 @@ def report(study, commit, sizing=None, values=None, run=None):
         ("step_min_lsb, least of 40 samples", lambda entry: f"{entry['figures']['step_min_lsb_samples_min']:.3f}"),
         ("settling at ss_hot", settle),
         ("slowest settling of the middle step, every condition", middle),
+        ("least phase margin of each reference loop", margins),
         ("ngspice runs, sizing and check", lambda entry: f"{entry['ngspice_runs']['sizing']} and {entry['ngspice_runs']['check']}"),
         ("budgets missed", lambda entry: "; ".join(entry["misses"]) or "none"),
     ]
@@ -287,6 +311,7 @@ def report(study, commit, sizing=None, values=None, run=None):
         lines.append(f"| {condition} | " + cells(lambda entry: "{:.3f} dB, code {} to {}".format(
             entry["in_circuit"][condition]["step_min_db"], entry["in_circuit"][condition]["step_min_code"],
             entry["in_circuit"][condition]["step_min_code"] + 1)) + " |")
+    lines += loop_table(versions)
     budget = study["budget"]
     lines += ["", "## Budgets and runs", "",
               f"In circuit, each version drives MD's gate in the sized core's schematic at tt, ss_hot, ff_cold and the six "
@@ -307,6 +332,27 @@ def report(study, commit, sizing=None, values=None, run=None):
               "generators draw them, in rows at the core layout's spacing, with its references and decoder.",
               ""]
     return "\n".join(lines)
+
+
+def loop_table(versions):
+    """Each reference loop's least margin over the codes at each condition, for every version with a loop bench."""
+    lines = []
+    for version, entry in versions.items():
+        loops = entry.get("figures", {}).get("loops") if entry.get("sized") else None
+        if not loops or not loops["table"]:
+            continue
+        lines += ["", f"## Reference loops of the {NAMES[version]}", "",
+                  f"Each loop is broken at its OTA's feedback gate in a copy of the cell made for the loop-gain bench "
+                  f"alone, with a series voltage and a shunt current injection (Tian's method), at every code and "
+                  f"condition with the DAC in circuit. The table gives the code with the least phase margin. The study "
+                  f"refuses the version when a loop has less than {dac_loop.MARGIN_DEG:g} degrees anywhere.", "",
+                  "| Condition | Loop | Code | Low-frequency loop gain | Unity-gain frequency | Phase margin |",
+                  "|---|---|---|---|---|---|"]
+        for condition, found in loops["table"].items():
+            for name, value in found.items():
+                lines.append(f"| {condition} | {name} | {value['code']} | {value['gain_db']:.1f} dB | "
+                             f"{value['unity_hz'] / 1e6:.2f} MHz | {value['margin_deg']:.1f}° |")
+    return lines
 
 
 def module_netlist(entry):

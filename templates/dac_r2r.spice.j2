@@ -18,7 +18,8 @@ xmref pref ibias vss vss sky130_fd_pr__nfet_01v8 w={{ bias.nw }} l={{ bias.nl }}
 xmpd pref pref vdd vdd sky130_fd_pr__pfet_01v8 w={{ bias.pw }} l={{ bias.pl }} nf={{ bias.pnf }}
 
 * vh and vl, each the ibias node times its divider's gain: an ota with its inputs at the ibias node drives an
-* nfet sink against a pfet source, with a miller capacitor from the level to the sink's gate
+* nfet sink against a pfet source, with a mim miller capacitor and a nulling resistor from the level to the
+* sink's gate
 {% for side in ("h", "l") -%}
 xo{{ side }}tail t{{ side }} ibias vss vss sky130_fd_pr__nfet_01v8 w={{ bias.tw }} l={{ bias.tl }} nf={{ bias.tnf }}
 xo{{ side }}ina a{{ side }} {{ sense[side] }} t{{ side }} vss sky130_fd_pr__nfet_01v8 w={{ ota.iw }} l={{ ota.il }} nf={{ ota.inf }}
@@ -27,7 +28,10 @@ xo{{ side }}pa a{{ side }} a{{ side }} vdd vdd sky130_fd_pr__pfet_01v8 w={{ ota.
 xo{{ side }}pb o{{ side }} a{{ side }} vdd vdd sky130_fd_pr__pfet_01v8 w={{ ota.pw }} l={{ ota.pl }} nf={{ ota.pnf }}
 xo{{ side }}src v{{ side }} pref vdd vdd sky130_fd_pr__pfet_01v8 w={{ bias.sw[side] }} l={{ bias.pl }} nf={{ bias.snf[side] }}
 xo{{ side }}sink v{{ side }} o{{ side }} vss vss sky130_fd_pr__nfet_01v8 w={{ sink.w }} l={{ sink.l }} nf={{ sink.nf }}
-xo{{ side }}cap o{{ side }} v{{ side }} o{{ side }} vss sky130_fd_pr__nfet_01v8 w={{ cap.w }} l={{ cap.l }} nf=1
+xo{{ side }}cap z{{ side }} v{{ side }} sky130_fd_pr__cap_mim_m3_1 w={{ cap.w }} l={{ cap.l }}
+{% endfor %}
+{% for piece in nulling -%}
+xr{{ piece.name }} {{ piece.high }} {{ piece.low }} vss sky130_fd_pr__res_high_po w={{ resistor.w }} l={{ piece.l }}
 {% endfor %}
 * dividers, each from its level to the feedback tap and on to vss
 {% for piece in dividers -%}

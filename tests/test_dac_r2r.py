@@ -2,7 +2,8 @@ import re
 
 import pytest
 
-from busora import dac, dac_r2r
+from busora import dac, dac_r2r, measure
+from busora import devices as devices_module
 
 BIAS = {"w": 6.96, "l": 1.5, "nf": 1}
 
@@ -34,7 +35,7 @@ def test_only_kit_devices(point):
     for line in lines:
         assert line[0].lower() not in "viegbrc", line
         assert " m=" not in line, line
-        assert re.search(r"sky130_fd_pr__(nfet_01v8|pfet_01v8|res_high_po) ", line), line
+        assert re.search(r"sky130_fd_pr__(nfet_01v8|pfet_01v8|res_high_po|cap_mim_m3_1) ", line), line
 
 
 def test_ports_in_harness_order(point):
@@ -171,3 +172,58 @@ def test_window_scales_with_the_gains():
     assert moved[14] == pytest.approx(vb * (1.45 + 0.45 / 16))
     assert high == pytest.approx(vb * 1.9)
     assert moved[0] == levels[0] and moved[-1] == levels[-1]
+
+
+def test_each_loop_has_a_miller_capacitor_and_nulling_resistor(point):
+    found = devices(dac_r2r.netlist(point))
+    for side in dac_r2r.SIDES:
+        cap = next(entry for entry in found if entry["name"] == f"xo{side}cap")
+        assert cap["model"] == "sky130_fd_pr__cap_mim_m3_1"
+        assert cap["nodes"] == [f"z{side}", f"v{side}"]
+        nulling = [entry for entry in found if entry["name"].startswith(f"xrnull{side}")]
+        assert nulling and all(entry["model"].endswith("res_high_po") for entry in nulling)
+        ends = [node for entry in nulling for node in entry["nodes"][:2]]
+        assert {node for node in ends if ends.count(node) == 1} == {f"z{side}", f"o{side}"}
+
+
+def test_the_loop_bench_copy_differs_only_at_the_feedback_gates(point):
+    closed = dac_r2r.netlist(point).splitlines()
+    broken = dac_r2r.loop_netlist(point).splitlines()
+    assert not [line for line in closed if "probe" in line or "sense" in line]
+    added = [line for line in broken if line not in closed]
+    removed = [line for line in closed if line not in broken]
+    assert sorted(line.split()[0] for line in removed) == ["xohina", "xolina"]
+    assert sorted(line.split()[0] for line in added) == ["iprobe_senseh", "iprobe_sensel", "vprobe_senseh",
+                                                         "vprobe_sensel", "xohina", "xolina"]
+    for line in added:
+        if line.startswith("xo"):
+            assert line.split()[2] == f"sense{line[2]}"
+
+
+def margins_table(vh, vl):
+    entry = {"unity_hz": 1.5e7, "gain_db": 60.0, "crossings": 1, "code": 15}
+    return {"tt": {"vh": {**entry, "margin_deg": 70.0}, "vl": {**entry, "margin_deg": 70.0}},
+            "slow_cold": {"vh": {**entry, "margin_deg": vh}, "vl": {**entry, "margin_deg": vl}}}
+
+
+@pytest.mark.parametrize("vh, vl, missed", [(60.1, 61.0, []), (59.9, 61.0, ["vh"]), (61.0, 59.9, ["vl"]),
+                                            (59.9, 59.8, ["vh", "vl"])])
+def test_a_loop_under_sixty_degrees_is_a_miss(monkeypatch, point, vh, vl, missed):
+    monkeypatch.setattr(dac_r2r, "loop_margins", lambda *arguments: margins_table(vh, vl))
+    figures, misses = dac_r2r.loop_check(point, "core.spice", "work", {})
+    assert [line.split()[1] for line in misses] == missed
+    assert figures["worst"]["vh"]["margin_deg"] == min(70.0, vh)
+    for line in misses:
+        assert "at slow_cold (code 15), under 60 degrees" in line
+
+
+@pytest.mark.parametrize("error", [dac.DacError("no crossing"), measure.MeasureError("vh_code7_voltage.txt: no data"),
+                                   devices_module.SimulationError("ngspice failed")])
+def test_a_loop_bench_that_fails_is_a_miss(monkeypatch, point, error):
+    def fail(*arguments):
+        raise error
+
+    monkeypatch.setattr(dac_r2r, "loop_margins", fail)
+    figures, misses = dac_r2r.loop_check(point, "core.spice", "work", {})
+    assert figures == {"table": None, "worst": None}
+    assert misses == [f"the loop-gain bench failed: {error}"]
