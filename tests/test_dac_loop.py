@@ -236,3 +236,39 @@ def test_the_deck_drives_one_loop_at_a_time(tmp_path):
             driven = [entry for entry in lines[index - 2:index] if entry.endswith("= 1")]
             assert len(driven) == 1, lines[index - 4:index + 1]
     assert set(dac_loop.files(loops, [7, 8])) == {entry.split()[1] for entry in lines if entry.startswith("wrdata")}
+
+
+def test_the_step_of_a_single_pole_matches_its_exponential():
+    frequency = np.linspace(0.1e6, 1e9, 10000)
+    time = np.linspace(0, 300e-9, 301)
+    found = dac_loop.step_response(frequency, 1 / (1 + 1j * frequency / 5e6), time)
+    assert found == pytest.approx(1 - np.exp(-2 * math.pi * 5e6 * time), abs=1e-3)
+    figures = dac_loop.step_figures(time, found)
+    assert figures["overshoot"] < 1e-3
+    # a single pole enters the 10 % band after ln(10) time constants
+    assert figures["settle_s"] == pytest.approx(math.log(10) / (2 * math.pi * 5e6), abs=1.5e-9)
+
+
+@pytest.mark.parametrize("damping", [0.3, 0.6])
+def test_the_overshoot_of_a_second_order_step(damping):
+    time = np.linspace(0, 2e-6, 20001)
+    omega = 2 * math.pi * 10e6
+    ringing = omega * math.sqrt(1 - damping ** 2)
+    value = -(1 - np.exp(-damping * omega * time) * (np.cos(ringing * time)
+                                                     + damping * omega / ringing * np.sin(ringing * time)))
+    figures = dac_loop.step_figures(time, value)
+    assert figures["final"] == pytest.approx(-1, abs=1e-6)
+    assert figures["overshoot"] == pytest.approx(math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2)), abs=1e-4)
+
+
+def test_a_step_that_never_settles_fails():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(dac_loop.LoopError, match="does not settle"):
+        dac_loop.step_figures(time, 1 - np.cos(2 * math.pi * 20e6 * time))
+
+
+def test_a_step_without_a_final_value_fails():
+    with pytest.raises(dac_loop.LoopError, match="no final value"):
+        dac_loop.step_figures(np.linspace(0, 1e-6, 101), np.zeros(101))
+    with pytest.raises(dac_loop.LoopError, match="finite"):
+        dac_loop.step_figures(np.linspace(0, 1e-6, 3), [0.0, math.nan, 1.0])
