@@ -11,7 +11,8 @@ from busora import dac, devices, measure
 from busora.size import workers
 
 MARGIN_DEG = 60.0
-SWEEP = "dec 20 100 10e9"
+START_HZ = 100.0
+SWEEP = f"dec 20 {START_HZ:g} 10e9"
 # a loop whose phase starts further than this from zero feeds back positively, or has poles below the sweep
 START_PHASE_DEG = 120.0
 INJECTIONS = ("voltage", "current")

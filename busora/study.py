@@ -346,7 +346,8 @@ def loop_table(versions):
                   f"alone, with a series voltage and a shunt current injection (Tian's method), at every code and "
                   f"condition with the DAC in circuit. The table gives the code with the least phase margin. The study "
                   f"refuses the version when a loop has less than {dac_loop.MARGIN_DEG:g} degrees anywhere.", "",
-                  "| Condition | Loop | Code | Low-frequency loop gain | Unity-gain frequency | Phase margin |",
+                  f"| Condition | Loop | Code | Loop gain at {dac_loop.START_HZ:g} Hz | Unity-gain frequency | "
+                  f"Phase margin |",
                   "|---|---|---|---|---|---|"]
         for condition, found in loops["table"].items():
             for name, value in found.items():

@@ -19,7 +19,7 @@ xmpd pref pref vdd vdd sky130_fd_pr__pfet_01v8 w={{ bias.pw }} l={{ bias.pl }} n
 
 * vh and vl, each the ibias node times its divider's gain: an ota with its inputs at the ibias node drives an
 * nfet sink against a pfet source, with a mim miller capacitor and a nulling resistor from the level to the
-* sink's gate
+* sink's gate. the mim's bottom plate is on the level, whose load hides its parasitic.
 {% for side in ("h", "l") -%}
 xo{{ side }}tail t{{ side }} ibias vss vss sky130_fd_pr__nfet_01v8 w={{ bias.tw }} l={{ bias.tl }} nf={{ bias.tnf }}
 xo{{ side }}ina a{{ side }} {{ sense[side] }} t{{ side }} vss sky130_fd_pr__nfet_01v8 w={{ ota.iw }} l={{ ota.il }} nf={{ ota.inf }}
