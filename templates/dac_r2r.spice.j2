@@ -18,16 +18,20 @@ xmref pref ibias vss vss sky130_fd_pr__nfet_01v8 w={{ bias.nw }} l={{ bias.nl }}
 xmpd pref pref vdd vdd sky130_fd_pr__pfet_01v8 w={{ bias.pw }} l={{ bias.pl }} nf={{ bias.pnf }}
 
 * vh and vl, each the ibias node times its divider's gain: an ota with its inputs at the ibias node drives an
-* nfet sink against a pfet source, with a miller capacitor from the level to the sink's gate
+* nfet sink against a pfet source, with a mim miller capacitor and a nulling resistor from the level to the
+* sink's gate. the mim's bottom plate is on the level, whose load hides its parasitic.
 {% for side in ("h", "l") -%}
 xo{{ side }}tail t{{ side }} ibias vss vss sky130_fd_pr__nfet_01v8 w={{ bias.tw }} l={{ bias.tl }} nf={{ bias.tnf }}
-xo{{ side }}ina a{{ side }} fb{{ side }} t{{ side }} vss sky130_fd_pr__nfet_01v8 w={{ ota.iw }} l={{ ota.il }} nf={{ ota.inf }}
+xo{{ side }}ina a{{ side }} {{ sense[side] }} t{{ side }} vss sky130_fd_pr__nfet_01v8 w={{ ota.iw }} l={{ ota.il }} nf={{ ota.inf }}
 xo{{ side }}inb o{{ side }} ibias t{{ side }} vss sky130_fd_pr__nfet_01v8 w={{ ota.iw }} l={{ ota.il }} nf={{ ota.inf }}
 xo{{ side }}pa a{{ side }} a{{ side }} vdd vdd sky130_fd_pr__pfet_01v8 w={{ ota.pw }} l={{ ota.pl }} nf={{ ota.pnf }}
 xo{{ side }}pb o{{ side }} a{{ side }} vdd vdd sky130_fd_pr__pfet_01v8 w={{ ota.pw }} l={{ ota.pl }} nf={{ ota.pnf }}
 xo{{ side }}src v{{ side }} pref vdd vdd sky130_fd_pr__pfet_01v8 w={{ bias.sw[side] }} l={{ bias.pl }} nf={{ bias.snf[side] }}
 xo{{ side }}sink v{{ side }} o{{ side }} vss vss sky130_fd_pr__nfet_01v8 w={{ sink.w }} l={{ sink.l }} nf={{ sink.nf }}
-xo{{ side }}cap o{{ side }} v{{ side }} o{{ side }} vss sky130_fd_pr__nfet_01v8 w={{ cap.w }} l={{ cap.l }} nf=1
+xo{{ side }}cap z{{ side }} v{{ side }} sky130_fd_pr__cap_mim_m3_1 w={{ cap.w }} l={{ cap.l }}
+{% endfor %}
+{% for piece in nulling -%}
+xr{{ piece.name }} {{ piece.high }} {{ piece.low }} vss sky130_fd_pr__res_high_po w={{ resistor.w }} l={{ piece.l }}
 {% endfor %}
 * dividers, each from its level to the feedback tap and on to vss
 {% for piece in dividers -%}
@@ -53,4 +57,7 @@ xpass n3 pass vout vss sky130_fd_pr__nfet_01v8 w={{ switch.nw }} l={{ switch.l }
 xpassp n3 pass_b vout vdd sky130_fd_pr__pfet_01v8 w={{ switch.pw }} l={{ switch.l }} nf=1
 xtop vout zero_b vdd vdd sky130_fd_pr__pfet_01v8 w={{ logic.ew }} l={{ logic.l }} nf=1
 xbottom vout full vss vss sky130_fd_pr__nfet_01v8 w={{ logic.ew }} l={{ logic.l }} nf=1
+{% for line in probe %}
+{{ line }}
+{% endfor -%}
 .ends dac_r2r
