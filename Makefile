@@ -4,7 +4,7 @@ TARGET ?= specs/ctle_2g.toml
 BUILD := build/ctle
 DAC := build/dac
 # the core's sizing grades the string DAC, so the study's other versions and its report are all it leaves out
-CORE_SOURCES := $(filter-out busora/dac_r2r.py busora/dac_current.py busora/study.py,$(wildcard busora/*.py))
+CORE_SOURCES := $(filter-out busora/dac_r2r.py busora/dac_current.py busora/dac_loop.py busora/study.py,$(wildcard busora/*.py))
 
 # the tree's own busora is run with python -m from here, so a patched copy of the project runs its own code
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)

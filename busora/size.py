@@ -43,8 +43,6 @@ GRID_UM = 0.01
 OFFSET_SAMPLES = 200
 OFFSET_FIRST_SEED = 1001
 OFFSET_CONFIDENCE = 0.95
-# a round samples the offset only where the model puts it this near its budget, and always on the point it keeps
-OFFSET_SAMPLE_SHARE = 0.8
 PROGRESS_GENERATIONS = 10
 LEAST_FINGER_UM = 0.42
 CODES = measure.CODES
@@ -686,12 +684,6 @@ def sample_offset(simulated, point, target, folder):
     return simulated["tt"]["offset_samples"]
 
 
-def offset_near_budget(predictions, corrections):
-    """Whether the model, with ngspice's offset so far, puts code 15's offset near enough its budget to sample it."""
-    factor = corrections.get("tt", NO_CORRECTION)["offset_top"]
-    return predictions["tt"]["top"]["offset_mv"] * factor >= OFFSET_SAMPLE_SHARE * BUDGET["offset_v"] * 1e3
-
-
 def judged(point, predictions, simulated, dac, target):
     """Every budget that ngspice's figures, the DAC's grading or the drawing miss, as readable lines, and the area
     drawn at the measured currents."""
@@ -745,12 +737,12 @@ def size(target, work, start=None):
         # the model again at the new DAC's taps, so that ngspice's offsets compare like with like
         predictions = predict(point, table_biases(point, device_tables, dac["fractions"], target), target)
         progress(f"{label}checking it in ngspice with its DAC")
-        sample = offset_near_budget(predictions, corrections)
-        simulated, count = verify(point, dac, target, folder, sample=sample)
+        simulated, count = verify(point, dac, target, folder, sample=False)
         runs += count
         misses, area = judged(point, predictions, simulated, dac, target)
-        if not misses and not sample:
-            # the point would be kept, so its offset is sampled all the same
+        if not misses:
+            # the mismatch samples cost ten times the rest of the check, so only a point that holds every other
+            # budget is sampled
             runs += sample_offset(simulated, point, target, folder)
             misses, area = judged(point, predictions, simulated, dac, target)
         if "offset_samples" in simulated["tt"]:

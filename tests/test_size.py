@@ -112,15 +112,6 @@ def test_a_step_just_past_the_dac_plans_budget(biases, smallest, missed):
     assert bool(steps) == missed
 
 
-@pytest.mark.parametrize("share, sampled", [(size.OFFSET_SAMPLE_SHARE - 1e-3, False),
-                                            (size.OFFSET_SAMPLE_SHARE + 1e-3, True)])
-def test_the_offset_is_sampled_only_near_its_budget(share, sampled):
-    budget_mv = size.BUDGET["offset_v"] * 1e3
-    predictions = {"tt": {"top": {"offset_mv": share * budget_mv / 2}}}
-    assert size.offset_near_budget(predictions, {"tt": crossing_correction(offset_top=2.0)}) == sampled
-    assert size.offset_near_budget(predictions, {}) is False
-
-
 def test_a_small_miss_moves_the_next_round_by_its_shortfall_and_no_more(biases):
     predictions = with_codes(size.predict(POINT, biases))
     floor = TARGET.peaking_top_min_db + size.BUDGET["top_margin_db"]

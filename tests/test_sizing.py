@@ -369,7 +369,10 @@ def second(tmp_path_factory):
 
 def test_the_second_target_is_sized_within_300_ngspice_runs_and_its_mismatch_samples(second):
     assert second["cost"]["ngspice_runs"] - second["cost"]["mismatch_runs"] <= 300
-    assert second["cost"]["mismatch_runs"] == second["rounds"] * 40
+    # only a round whose point held every other budget samples the offset, and the kept point always does
+    sampled = [entry["offset_top_mv"] is not None for entry in second["history"]]
+    assert sampled[-1]
+    assert second["cost"]["mismatch_runs"] == sum(sampled) * 40
     assert second["cost"]["evaluations"] > 0
     # the DAC's gradings are counted apart: the maps, the string's sweeps and its current at nine conditions
     assert 0 < second["cost"]["dac_ngspice_runs"] <= (second["rounds"] + 1) * 120
