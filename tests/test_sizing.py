@@ -319,16 +319,30 @@ def test_a_target_the_optimiser_cannot_meet_names_its_binding_budget(tmp_path, m
         size.size(target, tmp_path)
 
 
-@pytest.fixture
-def grid_problem(device_tables, monkeypatch):
+def grid_budgets(monkeypatch):
     # the grid sizing held no step, noise or bottom-code zero budget
     monkeypatch.setitem(size.BUDGET, "noise_v", 1.0)
     monkeypatch.setitem(size.BUDGET, "bottom_zero_ratio", 1e3)
     monkeypatch.setattr(size, "STEP_BUDGET_DB", -10.0)
+
+
+@pytest.mark.xfail(strict=True, reason="busora:miss:signed_off_point_under_kit_behaviour: under device tables run "
+                   "with the kit's ngspice behaviour the point's tt offset is 3.51 mV, over the 3.5 mV budget")
+def test_the_signed_off_point_lies_under_the_grid_budgets(device_tables, monkeypatch):
+    grid_budgets(monkeypatch)
+    problem = size.Problem(TARGET, device_tables, DAC)
+    named = size.encode(json.loads((ROOT / "tests" / "cases" / "signed_off_point.json").read_text()), TARGET)
+    assert problem.cost(named) < 1e6
+
+
+@pytest.fixture
+def grid_problem(device_tables, monkeypatch):
+    grid_budgets(monkeypatch)
     problem = size.Problem(TARGET, device_tables, DAC)
     start = size.encode(size.GRID_POINT, TARGET)
-    # a point the optimiser must beat: the signed-off point of the full budgets, smaller than the grid point
-    named = size.encode(json.loads((ROOT / "tests" / "cases" / "signed_off_point.json").read_text()), TARGET)
+    # a point the optimiser must beat: the first point sized at the nine conditions (commit 33fcca2), smaller than
+    # the grid point
+    named = size.encode(json.loads((ROOT / "tests" / "cases" / "nine_conditions_point.json").read_text()), TARGET)
     return monkeypatch, problem, start, named
 
 
