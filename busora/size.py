@@ -30,7 +30,7 @@ DB = (1.0, "dB", 2)
 HEAD_OHM_UM = 345.8312
 # the string DAC puts vss on MD's gate at code 15 and vdd at code 0
 TOP_VCTL = 0.0
-ROUNDS = 4
+ROUNDS = 6
 # a string graded short of its step aim needs that shortfall on each of the 15 steps
 SHORT_GRADING_STEPS = 15
 SEED = 20261223
@@ -724,6 +724,13 @@ def size(target, work, start=None):
         label = f"round {round_index + 1}: "
         problem = Problem(target, device_tables, dac, corrections)
         x = refine(problem, minimise(problem, start_x, label))
+        if round_index:
+            # a small miss is often mended next to the last point, where the model's corrections were measured,
+            # while the new minimum may lie far off where they were not
+            nearby = refine(problem, start_x)
+            if problem.cost(nearby) < problem.cost(x):
+                progress(f"{label}the point next to the last one is smaller, {problem.cost(nearby):.0f} um2")
+                x = nearby
         evaluations += problem.evaluations
         point, predictions, area, found = problem.evaluate(x)
         missed = [entry for entry in found if entry.slack < 0]

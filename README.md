@@ -31,13 +31,13 @@ Two commands do all set-up on a fresh machine. Each creates the virtual environm
 
 `busora size` minimises the drawn area of the cell, as the layout generator would draw it, with scipy's differential evolution (fixed seed, 60 generations of 20 members a free size) followed by a compass search on the snapped sizes. The free sizes are the pair's finger width, finger count and length, the load's width and length, the tails' finger width, finger count and length, the side current (set through the bias diode's width), RD's width and length, CD's side and MD's finger width, finger count and length. Lengths and resistor widths are taken from the lists that the device tables hold, and every other size is snapped to 0.01 um.
 
-The operating points come from device tables that one ngspice run a corner measures at the start: nfet_01v8 swept in gate, bulk and drain voltage at each tabled length, drain noise of one device at each length, and res_high_po at each width and three lengths. Every candidate is held at all three corners to the budgets below. MD's gate level at each code is the string DAC's: vdd at code 0, vss at code 15, and between them each tap at its share of the string's resistance above the bottom diode, whose gate sits at the bias diode's level since it runs at the same current density.
+Every deck that Busora runs itself takes the `set` lines of the kit's ngspice `spinit` (`ngbehavior=hsa` among them), as signoff runs its benches, and one thread. The operating points come from device tables that one ngspice run a corner measures at the start: nfet_01v8 swept in gate, bulk and drain voltage at each tabled length, drain noise of one device at each length, and res_high_po at each width and three lengths. Every candidate is held at the three corners to the budgets below, and at the six crossings of the DAC plan (`doc/reports/crossings.md`) to those of peaking, step, tail margin and current. The model has device tables at the corners alone, so each crossing is held through the corner of its supply and temperature (slow_cold, fast_hot_low and slow_low_passives through ss_hot, fast_high_passives through ff_cold, skewed_sf and skewed_fs through tt), moved by ngspice's offset between the crossing and that corner's model at the last checked point. MD's gate level at each code is the string DAC's: vdd at code 0, vss at code 15, and between them each tap at its share of the string's resistance above the bottom diode, whose gate sits at the bias diode's level since it runs at the same current density.
 
 | Budget | Value |
 |---|---|
 | top-code peaking | target plus 1.0 dB at tt, plus 0.5 dB at the other corners |
 | bottom-code peaking | target less 0.5 dB |
-| smallest peaking step | 0.05 dB plus 0.03 dB |
+| smallest peaking step | 0.1 dB, the DAC plan's budget |
 | tail Vds above Vdsat | 150 mV |
 | MD at the code-15 level | above 10 RD |
 | output pole at ss_hot | 3.5 times the Nyquist frequency |
@@ -46,7 +46,7 @@ The operating points come from device tables that one ngspice run a corner measu
 | input-referred noise, 1 MHz to 1 GHz, code 15 | 235 uVrms |
 | supply current | the target's budget |
 
-Before the minimisation and after each one, the string DAC is graded on the point as the DAC study grades it (below), and the tap shares of that grading enter the next minimisation. A grading must reach 0.125 dB on the maps, the study's aim above its 0.1 dB step budget. The string is graded at 18 uA first and then at 15 uA and 12 uA, and the first current whose grading reaches the aim is taken. Where none does, the point is a miss of its round, and the top-code floor of the next minimisation is raised at the corner whose map spans the fewest dB, by 15 times the shortfall, so that each of the 15 steps can gain it. The sizing never ends on a grading under the aim. The point is then checked in ngspice on the schematic with that DAC on MD's gate. At every corner the ac bench gives the peaking of all 16 codes, driving the code pins, the noise bench the input-referred noise of code 15, and an operating point of the whole core the tail margin and the supply current, to which the DAC's largest current at the corner is added. At tt, 200 mismatch samples of the offset deck (seeds 1001 to 1200) give the offset sigma of code 15, and the offset budget is held by the upper end of its 95 % confidence interval (1.109 times the sample sigma for 200 samples). Where ngspice misses a budget, the model is corrected and the minimisation is run again, at most three times. Peaking at the end codes and on each step, tail margin and current are corrected by ngspice's offsets, and noise and the code-15 offset by ngspice's ratio to the model. The most cautious correction of every round is kept. The layout is drawn for the largest branch current of the check or the model at any corner, and the area is taken at that current. The area is that of the whole `ctle` cell, the DAC included, as the layout generator draws it. `sizing.json` records the point, the DAC (its point, tap shares, largest current at each condition), the predictions, the check, the corrections, the binding budgets and the cost (ngspice runs, of which mismatch samples and DAC gradings, and model evaluations). `busora size` prints its progress on stderr: the tables, every tenth generation of the minimisation and each check round.
+Before the minimisation and after each one, the string DAC is graded on the point as the DAC study grades it (below), and the tap shares of that grading enter the next minimisation. A grading must reach 0.125 dB on the maps, the study's aim above its 0.1 dB step budget. The string is graded at 18 uA first and then at 15 uA and 12 uA, and the first current whose grading reaches the aim is taken. Where none does, the point is a miss of its round, and the top-code floor of the next minimisation is raised at the corner whose map spans the fewest dB, by 15 times the shortfall, so that each of the 15 steps can gain it. The sizing never ends on a grading under the aim. The point is then checked in ngspice on the schematic with that DAC on MD's gate. At every corner and crossing the ac bench gives the peaking of all 16 codes, driving the code pins, and an operating point of the whole core the tail margin and the supply current, to which the DAC's largest current at that condition is added. At the corners the noise bench gives the input-referred noise of code 15. A point that holds every other budget is then sampled at tt: 200 mismatch samples of the offset deck (seeds 1001 to 1200) give the offset sigma of code 15, and the offset budget is held by the upper end of its 95 % confidence interval (1.109 times the sample sigma for 200 samples). A round whose point misses some other budget skips the samples, which cost ten times the rest of the check. Where ngspice misses a budget, the model is corrected and the minimisation is run again, at most three times. Peaking at the end codes and on each step, tail margin and current are corrected by ngspice's offsets, and noise and the code-15 offset by ngspice's ratio to the model. The most cautious correction of every round is kept. The layout is drawn for the largest branch current of the check or the model at any corner (the crossings' currents lie within a few microamps of the corners'), and the area is taken at that current. The area is that of the whole `ctle` cell, the DAC included, as the layout generator draws it. `sizing.json` records the point, the DAC (its point, tap shares, largest current at each condition), the predictions, the check, the corrections, the binding budgets and the cost (ngspice runs, of which mismatch samples and DAC gradings, and model evaluations). `busora size` prints its progress on stderr: the tables, every tenth generation of the minimisation and each check round.
 
 The sizing accepts targets in the range below and refuses any other with a message that names the key.
 
