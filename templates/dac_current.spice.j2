@@ -25,7 +25,7 @@ xdiode{{ index }} pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w={{ unit.w }} l={
 xu{{ group.name }}_{{ index }} {{ group.node }} pbias vdd vdd sky130_fd_pr__pfet_01v8 w={{ unit.w }} l={{ unit.l }} nf=1
 {% endfor -%}
 {% if group.gate -%}
-xs{{ group.name }} level {{ group.gate }} {{ group.node }} vdd sky130_fd_pr__pfet_01v8 w={{ logic.pw }} l={{ logic.l }} nf=1
+xs{{ group.name }} level {{ group.gate }} {{ group.node }} vdd sky130_fd_pr__pfet_01v8 w={{ group.switch_w }} l={{ logic.l }} nf=1
 {% endif -%}
 {% endfor %}
 * load: res_high_po pieces above a diode of the bias diode's length
