@@ -20,11 +20,14 @@ CHARACTERISATION_DIODES = 16
 RES_W_UM = 0.35
 # load diode width and length; a short narrow diode carries more of the level than the resistor, whose corner
 # spread moves the whole ladder
-LOADS_UM = ((2.0, 0.5), (4.0, 0.5), (8.0, 0.5), (2.0, 1.5), (4.0, 1.5), (8.0, 1.5))
+LOADS_UM = ((2.0, 0.5), (4.0, 0.5), (8.0, 0.5), (16.0, 0.5), (32.0, 0.5), (4.0, 1.5), (8.0, 1.5))
 # every unit keeps this share of the current it gives with UNIT_REFERENCE_V across it, at each interior level
 UNIT_KEEP = 0.95
 UNIT_REFERENCE_V = 0.5
 UNIT_DRAIN_LOW_V = 0.5
+# every step alone at the corners, the first from vdd included, at least this share of its tt value; the budget
+# is 0.5, and the first step shrinks most, at ss_hot, as the top level nears the low vdd
+ALONE_AIM = 0.52
 UNIT_DRAIN_STEP_V = 0.01
 CURRENT_AIM_A = 0.08e-3
 # each interior step at least this share of vdd / 15 at the three corners; res_high_po sets the span, so a wider
@@ -281,10 +284,12 @@ def predicted_levels(conditions, counts, offsets, load, diode_count, ohms_tt, co
 
 def judge(conditions, levels, counts, offsets, diode_count):
     """Smallest map step over every condition, the smallest interior volt step in shares of vdd / 15 at the three
-    corners, and whether the units keep their current at every interior level and the current budget holds."""
+    corners, and whether the steps alone keep their share of tt's there, the units keep their current at every
+    interior level and the current budget holds."""
     worst = None
     floor = None
     allowed = None
+    nominal = -np.diff(levels["tt"], axis=-1)
     for name, condition in conditions.items():
         steps = np.diff(condition.map(levels[name]), axis=-1).min(axis=-1)
         worst = steps if worst is None else np.minimum(worst, steps)
@@ -294,6 +299,8 @@ def judge(conditions, levels, counts, offsets, diode_count):
         if name in dac.SPEC_CORNERS:
             share = (-np.diff(levels[name][..., 1:-1], axis=-1)).min(axis=-1) / (condition.item.vdd / (dac.CODES - 1))
             floor = share if floor is None else np.minimum(floor, share)
+            alone = (-np.diff(levels[name], axis=-1) / nominal).min(axis=-1)
+            allowed = allowed & (alone >= ALONE_AIM)
     unit = max(condition.unit_most(diode_count) for condition in conditions.values())
     reference = max(condition.unit_most(CHARACTERISATION_DIODES) for condition in conditions.values())
     current = CHARACTERISATION_DIODES * reference + unit * unit_table(counts, np.asarray(offsets)).max(axis=-1)
