@@ -12,9 +12,9 @@ BITS = 4
 LOGIC = {"nw": 0.42, "pw": 0.84, "l": 0.15}
 # pfet units and the pfet diode they mirror share one size, so their ratio holds over process; the reference nfet
 # is a copy of the core's bias diode, since narrower nfets carry 0.7 to 1.06 of their share of its current.
-# a unit of 1.5/2 leaves its current at 0.93 with 0.2 V across it at ss_hot, so the top level had to stay 0.22 V
-# under vdd and the ff_cold steps near the top code fell to 0.035 dB; 6/2 keeps 0.98 there and halves the mismatch
-UNIT = {"w": 6.0, "l": 2.0}
+# a unit of 1.5/2 falls to 0.93 of its current with 0.2 V across it at ss_hot, which holds down the top level at the
+# low vdd while the step alone from vdd keeps its share
+UNIT = {"w": 1.5, "l": 2.0}
 DIODE_COUNTS = (13, 16, 20, 26)
 CHARACTERISATION_DIODES = 16
 RES_W_UM = 0.35
