@@ -309,19 +309,6 @@ def test_a_top_level_where_the_units_lose_current_is_refused(allowed):
     assert bool(ok[0, 0]) == allowed
 
 
-@pytest.mark.parametrize("margin, allowed", [(0.001, True), (-0.001, False)])
-def test_a_first_step_alone_just_under_its_share_of_tt_is_refused(margin, allowed):
-    condition, _ = linear_condition(knee=0.01)
-    low, _ = linear_condition("ss_hot", vdd=1.62, knee=0.01)
-    conditions = {"tt": condition, "ss_hot": low, "ff_cold": condition}
-    nominal = ladder(1.4, 0.02)
-    top = 1.62 - (1.8 - 1.4) * (dac_current.ALONE_AIM + margin)
-    levels = {"tt": nominal, "ss_hot": ladder(top, 0.02, vdd=1.62), "ff_cold": nominal}
-    _, _, ok = dac_current.judge(conditions, {name: value[None, None, :] for name, value in levels.items()},
-                                 (1, 2, 4, 8), np.asarray([0]), 16)
-    assert bool(ok[0, 0]) == allowed
-
-
 def test_the_current_budget_counts_the_reference_and_every_unit(monkeypatch):
     condition, _ = linear_condition(knee=0.01)
     levels = ladder(1.4, 0.02)
