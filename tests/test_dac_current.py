@@ -290,8 +290,10 @@ def ladder(top, step, vdd=1.8, first=None):
     return levels
 
 
+# a step just over the row's 0.1 LSB is refused too, as the grading keeps a margin above the row
 @pytest.mark.parametrize("share, allowed", [(dac_current.STEP_FLOOR_LSB + 0.001, True),
-                                            (dac_current.STEP_FLOOR_LSB - 0.001, False)])
+                                            (dac_current.STEP_FLOOR_LSB - 0.001, False), (0.1001, False),
+                                            (0.0999, False)])
 def test_an_interior_step_just_under_the_floor_is_refused(share, allowed):
     condition, _ = linear_condition(knee=0.01)
     lsb = 1.8 / (dac.CODES - 1)
