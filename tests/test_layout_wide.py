@@ -112,3 +112,14 @@ def test_lvs_fails_when_either_diode_differs_from_the_drawing(drawn, tmp_path):
     assert items["ctle"]["status"] == "fail" and "xm5" in items["ctle"]["text"], log
     assert items["dac_string"]["status"] == "fail" and "xmbottom" in items["dac_string"]["text"], log
     assert report["checks"]["lvs"]["status"] == "fail"
+
+
+def test_a_narrow_tail_unit_reaches_its_node_and_passes_lvs(tmp_path):
+    # the point of 9384eaf's sizing: 8 um tail units, whose upper drain tracks ended short of the sp and sn risers
+    point = json.loads((ROOT / "tests" / "cases" / "narrow_tail_point.json").read_text())
+    dac_record = {"point": RECORD["point"], "current_max_a": RECORD["current_max_a"]}
+    layout.build(point, CURRENTS, dac_record, tmp_path)
+    (tmp_path / "ctle.spice").write_text(netlist.render(point, dac_record["point"]))
+    (tmp_path / "dac_string.spice").write_text(dac_string.netlist(dac_record["point"]))
+    report, output = judge(tmp_path, {cell: tmp_path / f"{cell}.spice" for cell in CELLS}, "lvs")
+    assert report["checks"]["lvs"]["status"] == "pass", output[-2000:]

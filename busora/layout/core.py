@@ -217,9 +217,15 @@ def tails(plan):
 
     # drain tracks; the lower row reaches in to the capacitor plate strips
     strip_x = MIM_GAP + (cdeg.half_width - cdeg.capm_high) / 2
+    # a narrow unit's track is drawn on to the via2 pads of its node, which need not lie over the unit
+    pad = span("via2", 2) / 2 + VIA_METAL
     for (side, node), (low, high) in segments.items():
         if side < 0:
-            low, high = (low, -MIM_GAP - 0.3) if high < 0 else (MIM_GAP + 0.3, high)
+            low, high = ((min(low, -strip_x - pad), -MIM_GAP - 0.3) if high < 0
+                         else (MIM_GAP + 0.3, max(high, strip_x + pad)))
+        else:
+            riser = -plan.sp_x if node == "sp" else plan.sn_x
+            low, high = min(low, riser - pad), max(high, riser + pad)
         script.wire("tail", "metal2", low, side * track_y - track_height / 2, high, side * track_y + track_height / 2,
                     plan.unit_a)
     script.rated_via("tail", "via2", -plan.sp_x, track_y, plan.unit_a, columns=2)
