@@ -34,6 +34,9 @@ FINGER_TOLERANCE = 1e-6
 # fingers shorter than this get gate contacts on both sides
 ONE_SIDED_LEAST_L = 0.26
 
+# the via2 arrays that join the tail drain tracks to sp, sn and the capacitor strips
+TRACK_VIA2_COLUMNS = 2
+
 RATED_PATHS = ("vss", "tail", "source", "drain", "load", "vdd")
 
 CURRENT_SOURCES = (("verification", "the ngspice check"), ("predictions", "the model"))
@@ -218,7 +221,7 @@ def tails(plan):
     # drain tracks; the lower row reaches in to the capacitor plate strips
     strip_x = MIM_GAP + (cdeg.half_width - cdeg.capm_high) / 2
     # a narrow unit's track is drawn on to the via2 pads of its node, which need not lie over the unit
-    pad = span("via2", 2) / 2 + VIA_METAL
+    pad = span("via2", TRACK_VIA2_COLUMNS) / 2 + VIA_METAL
     for (side, node), (low, high) in segments.items():
         if side < 0:
             low, high = ((min(low, -strip_x - pad), -MIM_GAP - 0.3) if high < 0
@@ -228,15 +231,15 @@ def tails(plan):
             low, high = min(low, riser - pad), max(high, riser + pad)
         script.wire("tail", "metal2", low, side * track_y - track_height / 2, high, side * track_y + track_height / 2,
                     plan.unit_a)
-    script.rated_via("tail", "via2", -plan.sp_x, track_y, plan.unit_a, columns=2)
-    script.rated_via("tail", "via2", plan.sn_x, track_y, plan.unit_a, columns=2)
+    script.rated_via("tail", "via2", -plan.sp_x, track_y, plan.unit_a, columns=TRACK_VIA2_COLUMNS)
+    script.rated_via("tail", "via2", plan.sn_x, track_y, plan.unit_a, columns=TRACK_VIA2_COLUMNS)
 
     # degeneration capacitors over the lower row, plate strips towards the axis
     cap_y = -track_y
     for name, side in (("xcd1", -1), ("xcd2", 1)):
         script.device(name, "sky130_fd_pr__cap_mim_m3_1", f"w {number(cdeg.w)} l {number(cdeg.l)}",
                       side * (MIM_GAP + cdeg.half_width), cap_y, cdeg.half_width, cdeg.half_height, flip=side > 0)
-        script.rated_via("tail", "via2", side * strip_x, cap_y, plan.unit_a, columns=2)
+        script.rated_via("tail", "via2", side * strip_x, cap_y, plan.unit_a, columns=TRACK_VIA2_COLUMNS)
 
     # top plates up to the short riser of their own node
     top_y = track_y + track_height / 2 + 0.6
