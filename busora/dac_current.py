@@ -28,6 +28,9 @@ UNIT_KEEP = 0.95
 UNIT_REFERENCE_V = 0.5
 UNIT_DRAIN_LOW_V = 0.5
 UNIT_DRAIN_STEP_V = 0.01
+# ngspice leaves a unit with its drain at the supply at a solver's zero of either sign (-6.9e-18 A at slow_cold on the
+# core of commit 9384eaf); a current this small is taken as none, and anything more negative is a garbled sweep
+SOLVER_ZERO_A = 1e-12
 CURRENT_AIM_A = 0.08e-3
 # each interior step at least this share of vdd / 15 at the three corners; res_high_po sets the span, so a wider
 # span gives the floor but pushes the ends of the span off the levels the maps want (0.15 leaves about 0.03 dB)
@@ -181,6 +184,7 @@ class Condition:
 
     def __init__(self, item, curve, currents, diodes, unit_v, unit_a, ohm_c0, ohm_slope):
         unit_v, unit_a = np.asarray(unit_v, float), np.asarray(unit_a, float)
+        unit_a = np.where(np.abs(unit_a) < SOLVER_ZERO_A, 0.0, unit_a)
         if len(unit_v) < 2 or np.any(np.diff(unit_v) <= 0) or np.any(unit_a < 0) or unit_a.max() <= 0:
             raise dac.DacError(f"{item.name}: the unit's current is no sweep of rising drain voltage with a positive "
                                "current")

@@ -223,6 +223,19 @@ def test_a_garbled_unit_sweep_fails(volts, amps):
         dac_current.Condition(Item("tt", 1.8), None, CURRENTS, {}, volts, amps, 100.0, 1000.0)
 
 
+@pytest.mark.parametrize("last_a, accepted", [(-6.9e-18, True), (-0.9e-12, True), (-1.1e-12, False)])
+def test_a_solver_zero_at_the_supply_is_no_current_and_more_is_garbled(last_a, accepted):
+    # slow_cold on the core of commit 9384eaf gave -6.9e-18 A with the unit's drain at the supply
+    volts, amps = [0.5, 1.0, 1.8], [1.2e-6, 1.1e-6, last_a]
+    if not accepted:
+        with pytest.raises(dac.DacError, match="rising drain voltage"):
+            dac_current.Condition(Item("slow_cold", 1.8), None, CURRENTS, {}, volts, amps, 100.0, 1000.0)
+        return
+    condition = dac_current.Condition(Item("slow_cold", 1.8), None, CURRENTS, {}, volts, amps, 100.0, 1000.0)
+    assert condition.unit_at(1.8, 16) == 0.0
+    assert condition.unit_at(1.0, 16) == pytest.approx(1.1e-6)
+
+
 def test_a_missing_characterisation_file_fails(tmp_path, monkeypatch):
     asked = []
 
