@@ -46,7 +46,7 @@ Every deck that Busora runs itself takes the `set` lines of the kit's ngspice `s
 | input-referred noise, 1 MHz to 1 GHz, code 15 | 235 uVrms |
 | supply current | the target's budget |
 
-Before the minimisation and after each one, the string DAC is graded on the point as the DAC study grades it (below), and the tap shares of that grading enter the next minimisation. A grading must reach 0.125 dB on the maps, the study's aim above its 0.1 dB step budget. The string is graded at 18 uA first and then at 15 uA and 12 uA, and the first current whose grading reaches the aim is taken. Where none does, the point is a miss of its round, and the top-code floor of the next minimisation is raised at the corner whose map spans the fewest dB, by 15 times the shortfall, so that each of the 15 steps can gain it. The sizing never ends on a grading under the aim. The point is then checked in ngspice on the schematic with that DAC on MD's gate. At every corner and crossing the ac bench gives the peaking of all 16 codes, driving the code pins, and an operating point of the whole core the tail margin and the supply current, to which the DAC's largest current at that condition is added. At the corners the noise bench gives the input-referred noise of code 15. A point that holds every other budget is then sampled at tt: 200 mismatch samples of the offset deck (seeds 1001 to 1200) give the offset sigma of code 15, and the offset budget is held by the upper end of its 95 % confidence interval (1.109 times the sample sigma for 200 samples). A round whose point misses some other budget skips the samples, which cost ten times the rest of the check. Where ngspice misses a budget, the model is corrected and the minimisation is run again, at most three times. Peaking at the end codes and on each step, tail margin and current are corrected by ngspice's offsets, and noise and the code-15 offset by ngspice's ratio to the model. The most cautious correction of every round is kept. The layout is drawn for the largest branch current of the check or the model at any corner (the crossings' currents lie within a few microamps of the corners'), and the area is taken at that current. The area is that of the whole `ctle` cell, the DAC included, as the layout generator draws it. `sizing.json` records the point, the DAC (its point, tap shares, largest current at each condition), the predictions, the check, the corrections, the binding budgets and the cost (ngspice runs, of which mismatch samples and DAC gradings, and model evaluations). `busora size` prints its progress on stderr: the tables, every tenth generation of the minimisation and each check round.
+Before the minimisation and after each one, the string DAC is graded on the point as the DAC study grades it (below), and the tap shares of that grading enter the next minimisation. A grading must reach 0.125 dB on the maps, the study's aim above its 0.1 dB step budget. The string is graded at 18 uA first and then at 15 uA and 12 uA, and the first current whose grading reaches the aim is taken. Where none does, the point is a miss of its round, and the top-code floor of the next minimisation is raised at the corner whose map spans the fewest dB, by 15 times the shortfall, so that each of the 15 steps can gain it. The sizing never ends on a grading under the aim. The point is then checked in ngspice on the schematic with that DAC on MD's gate. At every corner and crossing the ac bench gives the peaking of all 16 codes, driving the code pins, and an operating point of the whole core the tail margin and the supply current, to which the DAC's largest current at that condition is added. At the corners the noise bench gives the input-referred noise of code 15. A point that holds every other budget is then sampled at tt: 200 mismatch samples of the offset deck (seeds 1001 to 1200) give the offset sigma of code 15, and the offset budget is held by the upper end of its 95 % confidence interval (1.109 times the sample sigma for 200 samples). A round whose point misses some other budget skips the samples, which cost ten times the rest of the check. Where ngspice misses a budget, the model is corrected and the minimisation is run again, at most five times. Peaking at the end codes and on each step, tail margin and current are corrected by ngspice's offsets, and noise and the code-15 offset by ngspice's ratio to the model. The most cautious correction of every round is kept. The layout is drawn for the largest branch current of the check or the model at any corner (the crossings' currents lie within a few microamps of the corners'), and the area is taken at that current. The area is that of the whole `ctle` cell, the DAC included, as the layout generator draws it. `sizing.json` records the point, the DAC (its point, tap shares, largest current at each condition), the predictions, the check, the corrections, the binding budgets and the cost (ngspice runs, of which mismatch samples and DAC gradings, and model evaluations). `busora size` prints its progress on stderr: the tables, every tenth generation of the minimisation and each check round.
 
 The sizing accepts targets in the range below and refuses any other with a message that names the key.
 
@@ -82,7 +82,7 @@ The boost DAC sets MD's gate from a 4-bit code. Code 0 gives the least peaking, 
 
 `python -m busora.study size build/ctle/sizing.json` (`make dac`) first maps the core's 1 GHz peaking against an ideal level on MD's gate at tt, ss_hot, ff_cold and the six crossings. Each version grades its levels on those maps and is then checked with the cell driving the core's schematic. In circuit, every one of the 15 peaking steps must be at least 0.1 dB at all nine conditions, the bottom code at most 1.5 dB and the top code at least 6.5 dB. Alone, every output step must keep at least half of its tt value at the three corners and in 40 mismatch samples (seeds 2001 to 2040). The static current of the DAC and its references must stay at or under 0.1 mA at every code and condition. After a change from code 0 to 15 and back at ss_hot, with MD's gate as the load, the output must settle within half a mean step in 1 us. The change from code 7 to 8 and back, which exercises a version's reference loops, is held to the same limit at every condition, and each transient runs for 2 us so that a slow swing shows. Each version's area is the floorplan of its device boxes, as Magic's generators draw them, in rows at the core layout's spacing. The smallest version that meets every budget is chosen. `python -m busora.study report build/dac/dac.json --commit HASH` writes `doc/reports/dac.md`, which compares the versions.
 
-On the core sized before the DAC was drawn, the study chose the resistor string. On the core sized with its DAC (`doc/reports/dac.md`, from the build of commit 0ea67f1), the string graded at 18 uA reaches 0.129 dB on the maps and 0.127 dB in circuit, but every version misses the study's 6.5 dB top-code budget at slow_low_passives on the schematic (5.93 dB), a budget that the core sets, so the study chooses none. The R-2R ladder's reference loops also swing without settling after a change from code 7 to 8, and its and the current steering's smallest steps fall under 0.1 dB. The string that `ctle` holds is the one that the core's sizing graded on the sized core, with the study's maps and grading.
+On the core sized at the nine conditions (`doc/reports/dac.md`, from the build of commit 61dc6b0), the study chooses the resistor string, 667 um², whose smallest in-circuit step is 0.237 dB. The R-2R ladder meets every budget too, at 3057 um². The current steering, at 2775 um², keeps only 0.48 of its tt step alone at ss_hot, under the study's 0.5, and is not chosen. The string that `ctle` holds is the one that the core's sizing graded on the sized core, with the study's maps and grading.
 
 The signoff bench `dac` sweeps the DAC inside `ctle` over the 16 codes and reads `vctl`, which is labelled in the top cell. The benches `dac_string`, `dac_r2r` and `dac_current` sweep each cell alone. The last two take the reference current through an nfet diode of the sized bias diode's size (M5), so their deck is rendered from `sizing.json` by `busora netlist`, with the netlists, into `build/ctle/benches/` from the one template `benches/dac_alone.sp.j2`. Each prints `step_min_lsb`, the smallest output step in the falling direction in units of the mean step |V15 − V0|/15 (`python -m busora.measure dac`). A step the wrong way is negative, and a flat, missing or garbled sweep fails.
 
@@ -90,7 +90,7 @@ The signoff bench `dac` sweeps the DAC inside `ctle` over the 16 codes and reads
 
 `busora/layout/` draws the cells with Magic from Tcl that Python writes. `draw.py` is the toolkit that both cells use: Magic's 5 nm grid, the kit generators' device boxes, vias and straps rated for their DC current with two cuts at least at every supply joint, tap rings and strips, and the Magic run that writes GDS and LEF. `core.py` places the core: the tail quad with the capacitor halves over its lower row, MD between the RD halves, the input pair in its guard ring and the loads under the vdd strap. `dac.py` places the string DAC: the string's pieces in one row in string order with a dummy at each end, the 16 leaf switches under the taps, the tree's upper levels in a second bank with its n-well, the code inverters at the ends and the bottom diode beside the row.
 
-`ctle` holds the DAC 2 um below the core, across the core's width or the DAC's own least width where that is wider. The gap keeps the capacitors' bottom plates 1.34 um from the DAC's metal3 (capm.11). The capacitors' top-plate metal4 leaves no room on the axis, so `vctl` rises from the DAC's output to MD's gate on a 1.6 um metal5 line along the axis, where it couples equally to both halves. At both edges of the cell, metal2 lines join the DAC's vss rail to the core's vss strap and metal4 lines join its vdd rail to the core's vdd strap. The DAC's drawing is copied flat into `ctle`, and `dac_string.gds` is written alone for the DAC's own `[[cell]]` entry. Its tap strips take their contacts in short pieces every 3 um, which cut the extracted ctle of commit 25a7627 from 16290 to 9763 wire resistors. In the build of commit 0ea67f1 the cell is 50.53 um by 87.37 um (4414 um²), of which the core alone takes 2720 um² and the DAC 1407 um² (`doc/reports/ctle_with_dac.md`). Each GDS is written in its own Magic run, because a cell that Magic wrote second in one run came out without the rpm of the string's resistors (rpm.1a), which then extracted as res_generic_po.
+`ctle` holds the DAC 2 um below the core, across the core's width or the DAC's own least width where that is wider. The gap keeps the capacitors' bottom plates 1.34 um from the DAC's metal3 (capm.11). The capacitors' top-plate metal4 leaves no room on the axis, so `vctl` rises from the DAC's output to MD's gate on a 1.6 um metal5 line along the axis, where it couples equally to both halves. At both edges of the cell, metal2 lines join the DAC's vss rail to the core's vss strap and metal4 lines join its vdd rail to the core's vdd strap. The DAC's drawing is copied flat into `ctle`, and `dac_string.gds` is written alone for the DAC's own `[[cell]]` entry. Its tap strips take their contacts in short pieces every 3 um, which cut the extracted ctle of commit 25a7627 from 16290 to 9763 wire resistors. In the build of commit 61dc6b0 the cell is 55.63 um by 97.19 um (5406 um²), of which the core alone takes 55.61 um by 65.38 um (3636 um²) and the DAC 54.41 um by 29.80 um (1622 um²) (`doc/reports/ctle_with_dac.md`). Each GDS is written in its own Magic run, because a cell that Magic wrote second in one run came out without the rpm of the string's resistors (rpm.1a), which then extracted as res_generic_po.
 
 ## Current rating
 

@@ -70,7 +70,7 @@ The bench keeps KLU. The two solvers agree to 1e-11 V on the output waveform, an
 
 ## The resized point
 
-The core was sized again after this study, when the sizing began to refuse a DAC grading under its aim (`doc/reports/sizing.md`). The signoff run of commit 0ea67f1 gives -45.31 dB at tt, -49.35 dB at ss_hot and -41.32 dB at ff_cold with the same bench under KLU, so the stretch row is met at every corner. Code 0 still sets the figure. The solver comparison and the hand estimate above were not run again on that build.
+The core has since been sized again, at the nine conditions of the DAC plan (`doc/reports/sizing.md`). The signoff run of commit 61dc6b0, which ended `SIGNOFF OPEN ctle (not signed off): 7 passed; open: spec; not applicable: goals`, gives -47.15 dB at tt, -51.20 dB at ss_hot and -42.90 dB at ff_cold with the same bench under KLU, so the stretch row is met at every corner. Code 0 sets the figure at every corner. The solver comparison and the hand estimate above were not run again on that build.
 
 ## Commands
 

@@ -1,6 +1,6 @@
 # First ctle block
 
-This report describes the first ctle core, of commit 3f4dc17, a point that no longer exists: the core has since been resized twice, and the cell now holds the boost DAC (`doc/reports/ctle_with_dac.md`). It is kept as history, and none of its figures describe the current build.
+This report describes the first ctle core, of commit 3f4dc17, a point that no longer exists: the core has since been resized several times, last at the nine conditions of the DAC plan, and the cell now holds the boost DAC (`doc/reports/ctle_with_dac.md`). It is kept as history, and none of its figures describe the current build.
 
 The first ctle core was sized by `busora size specs/ctle_2g.toml`, drawn by `busora layout` and judged by `signoff run signoff/ctle.toml` on the extracted netlist, with resistance and capacitance extracted (`parasitics = "rc"`). The figures below come from one run of `.ci/run` on a clean clone of commit 3f4dc17, with an empty HOME and the run held to 2 cores (`taskset -c 2,3`). It ended `SIGNOFF OPEN` with only the rows of `signoff/pending` open. The whole script took 16 min 10 s, of which the spec check took 427 s and the five faults 480 s.
 

@@ -22,24 +22,24 @@ On the build of commit ef9cb78, without the wiring resistance the real DC gain w
 
 ## Results
 
-The figures below come from `signoff run signoff/ctle.toml` on the extracted netlist of the core sized with its DAC, in the `.ci/run` of commit 0ea67f1 (`doc/reports/ctle_with_dac.md`). The locked limits are 1.5 dB and 25 %, and the project's goal is 0.5 dB on peaking and 10 % on the zero.
+The figures below come from `signoff run signoff/ctle.toml` on the extracted netlist of the core sized with its DAC, in the `.ci/run` of commit 61dc6b0, which ended `SIGNOFF OPEN ctle (not signed off): 7 passed; open: spec; not applicable: goals` (`doc/reports/ctle_with_dac.md`). The locked limits are 1.5 dB and 25 %, and the project's goal is 0.5 dB on peaking and 10 % on the zero.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| `ideal_peak_error_db` | 0.07 | 0.05 | 0.10 | 1.5 |
-| `ideal_zero_error_pct` | 6.6 | 1.6 | 12.3 | 25 |
-| `ideal_gain_error_db` | 0.07 | 0.04 | 0.09 | 1.5 |
-| `ideal_pole_error_pct` | 5.8 | 2.0 | 11.5 | 25 |
-| `real_peak_error_db` | 0.57 | 0.65 | 0.46 | 1.5 |
-| `real_zero_error_pct` | 10.7 | 16.1 | 8.4 | 25 |
-| `real_gain_error_db` | 0.40 | 0.63 | 0.31 | 1.5 |
-| `real_pole_error_pct` | 9.9 | 14.4 | 8.8 | 25 |
+| `ideal_peak_error_db` | 0.16 | 0.12 | 0.24 | 1.5 |
+| `ideal_zero_error_pct` | 3.7 | 1.5 | 6.1 | 25 |
+| `ideal_gain_error_db` | 0.08 | 0.06 | 0.12 | 1.5 |
+| `ideal_pole_error_pct` | 4.0 | 1.7 | 6.3 | 25 |
+| `real_peak_error_db` | 0.32 | 0.31 | 0.32 | 1.5 |
+| `real_zero_error_pct` | 12.0 | 5.7 | 8.7 | 25 |
+| `real_gain_error_db` | 0.26 | 0.12 | 0.15 | 1.5 |
+| `real_pole_error_pct` | 12.8 | 6.9 | 9.8 | 25 |
 
-Every row holds at every corner. The real peaking error meets the goal at ff_cold (0.46 dB) and misses it at tt (0.57 dB) and ss_hot (0.65 dB), and the real zero error meets it at ff_cold (8.4 %) and misses it at tt (10.7 %) and ss_hot (16.1 %). The ideal zero is at most 12.3 % off (ff_cold). On the resized core of commit f7f90ca it was 24.8 % off at ff_cold code 0, where MD was fully on and the bottom code's doublet lay near the output pole. The sizing's budget on the bottom-code zero (at most 0.4 of the output pole) keeps the doublet under the pole. Without that budget the same flow sized a core whose ideal zero was 37 % off at tt and 89 % off at ff_cold (`signoff sim signoff/ctle.toml predict` on the build of commit 998dc45).
+Every row holds at every corner. The real peaking error meets the goal at tt (0.32 dB), ss_hot (0.31 dB) and ff_cold (0.32 dB), and the real zero error meets the goal at ss_hot (5.7 %) and ff_cold (8.7 %) and misses it at tt (12.0 %). The ideal zero is at most 6.1 % off (ff_cold). On the resized core of commit f7f90ca it was 24.8 % off at ff_cold code 0, where MD was fully on and the bottom code's doublet lay near the output pole. The sizing's budget on the bottom-code zero (at most 0.4 of the output pole) keeps the doublet under the pole. Without that budget the same flow sized a core whose ideal zero was 37 % off at tt and 89 % off at ff_cold (`signoff sim signoff/ctle.toml predict` on the build of commit 998dc45).
 
 Counting the trunk of the source wiring once moved the real figures of the build of commit 5089395 by these amounts (`signoff sim signoff/ctle.toml predict` at each corner, before and after the change): the real peaking error from 0.49, 0.39 and 0.67 dB to 0.61, 0.49 and 0.78 dB (tt, ss_hot, ff_cold), the real zero error from 8.6 % to 11.2 % at tt, and the real gain error at code 0 at tt from 0.24 dB to 0.13 dB. The double count had partly offset the part of the trunk that CD's branch shares, which the half circuit still places inside CD's branch. A variant that also took that shared part out of CD's branch cut the real peaking error by 0.2 dB but moved the code-0 real zero error to 42 % (tt) and 64 % (ff_cold) on the build of commit 998dc45, so it was not taken.
 
-With the half_circuit_rdeg patch (gm·Rdeg in place of gm·Rdeg/2) the bench at tt gave a real gain error of 4.51 dB and a real peaking error of 2.72 dB on the build of commit ef9cb78. The fault is run again by every signoff run.
+With the half_circuit_rdeg patch (gm·Rdeg in place of gm·Rdeg/2) the bench at tt gave a real gain error of 4.51 dB and a real peaking error of 2.72 dB on the build of commit ef9cb78. Every signoff run plants the fault again, and in the run above it failed `prediction_gain_real` with 4.94 dB at tt.
 
 ## Codes at tt
 
@@ -49,75 +49,75 @@ Each cell gives the predicted figure, then the fitted (zero, poles, gain) or sim
 
 | code | vctl (V) | DC gain (dB) | zero (MHz) | first pole (MHz) | 1 GHz peaking (dB) |
 |---|---|---|---|---|---|
-| 0 | 1.799 | -0.19 / -0.25 | 1868 / 1752 | 2302 / 2175 | 0.33 / 0.32 |
-| 1 | 1.555 | -0.81 / -0.88 | 1339 / 1296 | 1772 / 1729 | 0.72 / 0.71 |
-| 2 | 1.463 | -1.25 / -1.31 | 1105 / 1084 | 1539 / 1520 | 1.06 / 1.05 |
-| 3 | 1.411 | -1.61 / -1.67 | 962 / 949 | 1396 / 1387 | 1.37 / 1.37 |
-| 4 | 1.375 | -1.92 / -1.98 | 862 / 854 | 1296 / 1293 | 1.67 / 1.66 |
-| 5 | 1.348 | -2.19 / -2.24 | 786 / 782 | 1220 / 1222 | 1.94 / 1.93 |
-| 6 | 1.327 | -2.43 / -2.48 | 728 / 727 | 1162 / 1166 | 2.19 / 2.17 |
-| 7 | 1.309 | -2.66 / -2.70 | 680 / 681 | 1114 / 1120 | 2.43 / 2.40 |
-| 8 | 1.291 | -2.90 / -2.94 | 634 / 636 | 1068 / 1076 | 2.68 / 2.65 |
-| 9 | 1.273 | -3.16 / -3.18 | 591 / 594 | 1025 / 1033 | 2.96 / 2.92 |
-| 10 | 1.255 | -3.43 / -3.44 | 550 / 555 | 984 / 994 | 3.25 / 3.20 |
-| 11 | 1.237 | -3.70 / -3.70 | 513 / 519 | 947 / 957 | 3.55 / 3.49 |
-| 12 | 1.216 | -3.99 / -3.99 | 477 / 483 | 912 / 921 | 3.87 / 3.81 |
-| 13 | 1.190 | -4.32 / -4.32 | 441 / 446 | 876 / 884 | 4.24 / 4.17 |
-| 14 | 1.154 | -4.67 / -4.67 | 408 / 412 | 843 / 849 | 4.62 / 4.56 |
-| 15 | 0.001 | -5.09 / -5.11 | 372 / 374 | 807 / 811 | 5.09 / 5.04 |
+| 0 | 1.798 | -0.89 / -0.98 | 1404 / 1354 | 1672 / 1609 | 0.45 / 0.43 |
+| 1 | 1.367 | -2.49 / -2.57 | 622 / 613 | 890 / 876 | 1.99 / 1.98 |
+| 2 | 1.326 | -2.92 / -3.00 | 533 / 526 | 801 / 790 | 2.47 / 2.45 |
+| 3 | 1.296 | -3.30 / -3.38 | 469 / 465 | 738 / 729 | 2.90 / 2.87 |
+| 4 | 1.273 | -3.66 / -3.73 | 421 / 418 | 690 / 682 | 3.29 / 3.26 |
+| 5 | 1.255 | -3.99 / -4.05 | 383 / 381 | 651 / 645 | 3.67 / 3.62 |
+| 6 | 1.237 | -4.35 / -4.39 | 348 / 347 | 616 / 611 | 4.06 / 4.00 |
+| 7 | 1.219 | -4.74 / -4.78 | 314 / 314 | 583 / 578 | 4.49 / 4.42 |
+| 8 | 1.201 | -5.17 / -5.19 | 283 / 284 | 551 / 548 | 4.97 / 4.88 |
+| 9 | 1.183 | -5.64 / -5.64 | 254 / 256 | 522 / 520 | 5.48 / 5.37 |
+| 10 | 1.166 | -6.12 / -6.10 | 229 / 231 | 497 / 495 | 6.00 / 5.87 |
+| 11 | 1.148 | -6.60 / -6.57 | 207 / 209 | 475 / 473 | 6.51 / 6.37 |
+| 12 | 1.129 | -7.10 / -7.06 | 187 / 189 | 455 / 453 | 7.05 / 6.89 |
+| 13 | 1.105 | -7.65 / -7.60 | 169 / 170 | 437 / 434 | 7.63 / 7.46 |
+| 14 | 1.074 | -8.20 / -8.17 | 152 / 153 | 421 / 417 | 8.21 / 8.06 |
+| 15 | 0.001 | -8.96 / -8.98 | 133 / 133 | 401 / 397 | 9.01 / 8.90 |
 
 | largest error | value | code |
 |---|---|---|
-| peak error (dB) | 0.07 | 13 |
-| zero error (%) | 6.60 | 0 |
-| gain error (dB) | 0.07 | 0 |
-| pole error (%) | 5.82 | 0 |
+| peak error (dB) | 0.16 | 13 |
+| zero error (%) | 3.71 | 0 |
+| gain error (dB) | 0.08 | 0 |
+| pole error (%) | 3.95 | 0 |
 
 ### Real devices, against the netlist under test
 
 | code | vctl (V) | DC gain (dB) | zero (MHz) | first pole (MHz) | 1 GHz peaking (dB) |
 |---|---|---|---|---|---|
-| 0 | 1.799 | 0.41 / 0.32 | 889 / 930 | 1199 / 1299 | 1.22 / 1.03 |
-| 1 | 1.555 | -0.18 / -0.22 | 726 / 772 | 1049 / 1148 | 1.77 / 1.54 |
-| 2 | 1.463 | -0.63 / -0.61 | 634 / 682 | 964 / 1061 | 2.21 / 1.94 |
-| 3 | 1.411 | -1.01 / -0.94 | 569 / 618 | 904 / 999 | 2.60 / 2.29 |
-| 4 | 1.375 | -1.36 / -1.24 | 519 / 568 | 857 / 949 | 2.97 / 2.61 |
-| 5 | 1.348 | -1.68 / -1.52 | 478 / 526 | 820 / 909 | 3.31 / 2.92 |
-| 6 | 1.327 | -1.98 / -1.77 | 445 / 492 | 789 / 876 | 3.62 / 3.20 |
-| 7 | 1.309 | -2.27 / -2.02 | 416 / 462 | 762 / 846 | 3.93 / 3.47 |
-| 8 | 1.291 | -2.58 / -2.30 | 387 / 432 | 736 / 816 | 4.27 / 3.78 |
-| 9 | 1.273 | -2.92 / -2.60 | 359 / 402 | 710 / 786 | 4.64 / 4.12 |
-| 10 | 1.255 | -3.30 / -2.95 | 332 / 371 | 685 / 755 | 5.04 / 4.50 |
-| 11 | 1.237 | -3.70 / -3.32 | 306 / 342 | 661 / 726 | 5.48 / 4.91 |
-| 12 | 1.216 | -4.16 / -3.76 | 279 / 311 | 637 / 695 | 5.97 / 5.40 |
-| 13 | 1.190 | -4.70 / -4.31 | 252 / 278 | 612 / 661 | 6.55 / 6.00 |
-| 14 | 1.154 | -5.30 / -4.98 | 226 / 244 | 588 / 627 | 7.19 / 6.72 |
-| 15 | 0.001 | -6.10 / -6.00 | 197 / 203 | 561 / 585 | 8.03 / 7.82 |
+| 0 | 1.798 | 0.17 / 0.21 | 738 / 838 | 923 / 1059 | 1.13 / 0.87 |
+| 1 | 1.367 | -1.36 / -1.27 | 424 / 472 | 631 / 707 | 2.69 / 2.43 |
+| 2 | 1.326 | -1.79 / -1.68 | 374 / 415 | 585 / 652 | 3.14 / 2.88 |
+| 3 | 1.296 | -2.18 / -2.05 | 336 / 372 | 549 / 609 | 3.56 / 3.30 |
+| 4 | 1.273 | -2.55 / -2.40 | 306 / 337 | 521 / 576 | 3.95 / 3.68 |
+| 5 | 1.255 | -2.90 / -2.74 | 280 / 309 | 498 / 547 | 4.33 / 4.05 |
+| 6 | 1.237 | -3.28 / -3.10 | 256 / 282 | 476 / 521 | 4.73 / 4.45 |
+| 7 | 1.219 | -3.71 / -3.51 | 233 / 255 | 454 / 494 | 5.19 / 4.89 |
+| 8 | 1.201 | -4.20 / -3.98 | 210 / 229 | 432 / 468 | 5.70 / 5.40 |
+| 9 | 1.183 | -4.74 / -4.50 | 188 / 204 | 412 / 444 | 6.26 / 5.95 |
+| 10 | 1.166 | -5.30 / -5.05 | 168 / 182 | 394 / 422 | 6.85 / 6.53 |
+| 11 | 1.148 | -5.88 / -5.62 | 151 / 163 | 378 / 402 | 7.45 / 7.13 |
+| 12 | 1.129 | -6.51 / -6.25 | 135 / 145 | 363 / 384 | 8.10 / 7.79 |
+| 13 | 1.105 | -7.21 / -6.95 | 120 / 127 | 349 / 366 | 8.83 / 8.53 |
+| 14 | 1.074 | -7.95 / -7.71 | 106 / 111 | 336 / 350 | 9.58 / 9.31 |
+| 15 | 0.001 | -9.02 / -8.86 | 89 / 92 | 321 / 331 | 10.68 / 10.49 |
 
 | largest error | value | code |
 |---|---|---|
-| peak error (dB) | 0.57 | 12 |
-| zero error (%) | 10.69 | 10 |
-| gain error (dB) | 0.40 | 12 |
-| pole error (%) | 9.87 | 6 |
+| peak error (dB) | 0.32 | 11 |
+| zero error (%) | 12.00 | 0 |
+| gain error (dB) | 0.26 | 12 |
+| pole error (%) | 12.84 | 0 |
 
 ### Zero shift, real against ideal
 
 | code | ideal zero (MHz) | real zero (MHz) | shift (%) |
 |---|---|---|---|
-| 0 | 1868 | 889 | -52.4 |
-| 1 | 1339 | 726 | -45.7 |
-| 2 | 1105 | 634 | -42.6 |
-| 3 | 962 | 569 | -40.9 |
-| 4 | 862 | 519 | -39.8 |
-| 5 | 786 | 478 | -39.2 |
-| 6 | 728 | 445 | -38.9 |
-| 7 | 680 | 416 | -38.8 |
-| 8 | 634 | 387 | -38.9 |
-| 9 | 591 | 359 | -39.2 |
-| 10 | 550 | 332 | -39.7 |
-| 11 | 513 | 306 | -40.5 |
-| 12 | 477 | 279 | -41.5 |
-| 13 | 441 | 252 | -42.9 |
-| 14 | 408 | 226 | -44.6 |
-| 15 | 372 | 197 | -47.1 |
+| 0 | 1404 | 738 | -47.5 |
+| 1 | 622 | 424 | -31.8 |
+| 2 | 533 | 374 | -29.8 |
+| 3 | 469 | 336 | -28.4 |
+| 4 | 421 | 306 | -27.5 |
+| 5 | 383 | 280 | -26.8 |
+| 6 | 348 | 256 | -26.3 |
+| 7 | 314 | 233 | -26.0 |
+| 8 | 283 | 210 | -25.8 |
+| 9 | 254 | 188 | -26.0 |
+| 10 | 229 | 168 | -26.3 |
+| 11 | 207 | 151 | -26.9 |
+| 12 | 187 | 135 | -27.8 |
+| 13 | 169 | 120 | -29.0 |
+| 14 | 152 | 106 | -30.4 |
+| 15 | 133 | 89 | -32.9 |
