@@ -27,6 +27,8 @@ The cell is 55.63 um by 97.19 um (5406 umÂ²). The area function gives 5404.5 umÂ
 
 These are the three budgets nearest their limits, as `sizing.json` records them. At tt the check's 200 mismatch samples (seeds 1001 to 1200) gave a code-15 offset sigma of 2.66 mV on the schematic, 2.95 mV at the upper end of its 95 % interval.
 
+The step budget binds in the corrected model at 0.102 dB at fast_hot_low, where the last check gives 0.245 dB on the schematic, because each correction keeps the most cautious offset of every round. In the check the ss_hot noise and tail margin lie nearer their budgets (226 uVrms against 235 uVrms, 164 mV against 150 mV).
+
 The rounds, with the ngspice check's misses:
 
 | Round | Area at the measured current | Grading on the maps | Offset sampled | Missed |
@@ -70,7 +72,7 @@ Extraction moves the bottom code by +0.32 dB (ff_cold) to +0.46 dB (slow_cold). 
 
 A grading at one string current takes 47 runs: 9 for the peaking maps, 2 for the resistance of the two piece widths, 27 for three attempts at the nine conditions and 9 for the graded string's supply current. A string that falls short of its aim at 18 uA is graded again at 15 and 12 uA, which costs more. The 454 runs are over the 400 that the sizing-cost plan asks, which `signoff/pending` lists as `busora:miss:sizing_runs_over_400`.
 
-In the `.ci/run` above, the sizing took 709 s on its two cores, which it shared with the test suite. Measured one after the other on the same machine, on two cores with other runs on the rest, the sizing took 1079 s at commit d85a39e (4 rounds, 839 core runs of which 800 mismatch samples, and 293 DAC runs), before the check ran its mismatch samples only on a point that holds every other budget, and 457 s at commit f416a86, whose sizing code is the same as this commit's. The same sizing took 579 s in the targets run below, with every core of the machine busy.
+In the `.ci/run` above, the sizing took 709 s on its two cores, which it shared with the test suite. Measured one after the other on the same machine, on two cores with other runs on the rest, the sizing took 1079 s at commit d85a39e (4 rounds, 839 core runs of which 800 mismatch samples, and 293 DAC runs), before the check ran its mismatch samples only on a point that holds every other budget, and 457 s at commit f416a86, which sized the same point with the same runs as this commit. The same sizing took 579 s in the targets run below, with every core of the machine busy.
 
 ## Targets across the accepted range
 
