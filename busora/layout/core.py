@@ -34,8 +34,8 @@ FINGER_TOLERANCE = 1e-6
 # fingers shorter than this get gate contacts on both sides
 ONE_SIDED_LEAST_L = 0.26
 
-# the via2 arrays that join the tail drain tracks to sp, sn and the capacitor strips
-TRACK_VIA2_COLUMNS = 2
+# via2 columns wherever a metal3 riser or a capacitor plate strip lands on metal2
+RISER_VIA2_COLUMNS = 2
 
 RATED_PATHS = ("vss", "tail", "source", "drain", "load", "vdd")
 
@@ -109,7 +109,7 @@ class Plan:
         self.rdeg = Resistor(devices["rdeg"]["w"], devices["rdeg"]["l"])
         self.cdeg = Mim(devices["cdeg"]["w"], devices["cdeg"]["l"])
         self.riser_width = width_for("metal3", self.unit_a, 0.6)
-        self.riser_via_half = span("via2", 2) / 2 + VIA_METAL
+        self.riser_via_half = span("via2", RISER_VIA2_COLUMNS) / 2 + VIA_METAL
         # the capacitor halves sit over the lower tail row and must keep clear of the upper row's riser vias
         track_y = grid(CHANNEL_HALF + self.tail.w / 2)
         track_via_half = span("via2", math.ceil(cuts_for("via2", self.unit_a) / 2)) / 2 + VIA_METAL
@@ -221,25 +221,25 @@ def tails(plan):
     # drain tracks; the lower row reaches in to the capacitor plate strips
     strip_x = MIM_GAP + (cdeg.half_width - cdeg.capm_high) / 2
     # a narrow unit's track is drawn on to the via2 pads of its node, which need not lie over the unit
-    pad = span("via2", TRACK_VIA2_COLUMNS) / 2 + VIA_METAL
+    pad = plan.riser_via_half
+    risers = {"sp": -plan.sp_x, "sn": plan.sn_x}
     for (side, node), (low, high) in segments.items():
         if side < 0:
             low, high = ((min(low, -strip_x - pad), -MIM_GAP - 0.3) if high < 0
                          else (MIM_GAP + 0.3, max(high, strip_x + pad)))
         else:
-            riser = -plan.sp_x if node == "sp" else plan.sn_x
-            low, high = min(low, riser - pad), max(high, riser + pad)
+            low, high = min(low, risers[node] - pad), max(high, risers[node] + pad)
         script.wire("tail", "metal2", low, side * track_y - track_height / 2, high, side * track_y + track_height / 2,
                     plan.unit_a)
-    script.rated_via("tail", "via2", -plan.sp_x, track_y, plan.unit_a, columns=TRACK_VIA2_COLUMNS)
-    script.rated_via("tail", "via2", plan.sn_x, track_y, plan.unit_a, columns=TRACK_VIA2_COLUMNS)
+    for x in risers.values():
+        script.rated_via("tail", "via2", x, track_y, plan.unit_a, columns=RISER_VIA2_COLUMNS)
 
     # degeneration capacitors over the lower row, plate strips towards the axis
     cap_y = -track_y
     for name, side in (("xcd1", -1), ("xcd2", 1)):
         script.device(name, "sky130_fd_pr__cap_mim_m3_1", f"w {number(cdeg.w)} l {number(cdeg.l)}",
                       side * (MIM_GAP + cdeg.half_width), cap_y, cdeg.half_width, cdeg.half_height, flip=side > 0)
-        script.rated_via("tail", "via2", side * strip_x, cap_y, plan.unit_a, columns=TRACK_VIA2_COLUMNS)
+        script.rated_via("tail", "via2", side * strip_x, cap_y, plan.unit_a, columns=RISER_VIA2_COLUMNS)
 
     # top plates up to the short riser of their own node
     top_y = track_y + track_height / 2 + 0.6
@@ -368,7 +368,7 @@ def pair(plan):
         for x, start in places:
             script.wire("source", "metal3", x - plan.riser_width / 2, start - 0.3, x + plan.riser_width / 2,
                         source_y + 0.6, plan.unit_a)
-            script.rated_via("source", "via2", x, source_y, plan.unit_a, columns=2)
+            script.rated_via("source", "via2", x, source_y, plan.unit_a, columns=RISER_VIA2_COLUMNS)
 
     plan.anchor.update(pair_top=ring_top + TAP_WIDTH / 2 + IMPLANT, pair_ring_x=ring_x, pair_y=y,
                        drain_y=drain_y, outn_x=outn_x, outp_x=outp_x)
@@ -397,7 +397,7 @@ def loads(plan):
             script.rated_via(path, "via2", x, via2_y, plan.unit_a, columns=HEAD_VIA2_COLUMNS)
             script.wire(path, "metal2", x - 0.59, via1_y, x + 0.59, via2_y, plan.unit_a)
         # riser from the pair's drain track
-        script.rated_via("drain", "via2", x, drain_y, plan.unit_a, columns=2)
+        script.rated_via("drain", "via2", x, drain_y, plan.unit_a, columns=RISER_VIA2_COLUMNS)
         script.wire("drain", "metal3", x - plan.riser_width / 2, drain_y - 0.6, x + plan.riser_width / 2,
                     low_head + 0.95, plan.unit_a)
 
